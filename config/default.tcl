@@ -1,0 +1,66 @@
+# =============================================================================
+# default.tcl
+# Embedded default configuration of gist-floor
+# =============================================================================
+
+# ---- kit and operating point -------------------------------------------------
+dict set config kit            ihp-sg13g2
+dict set config corner         tt
+dict set config model_section  mos_tt
+dict set config mismatch_section mos_tt_mismatch
+dict set config temperature    25
+dict set config vnom           1.20
+
+# ---- cells -------------------------------------------------------------------
+dict set config cells {
+    sg13g2_inv_1
+    sg13g2_nor2_1
+    sg13g2_nand3_1
+    sg13g2_a21oi_1
+    sg13g2_xnor2_1
+    sg13g2_buf_8
+}
+
+# Cells that have anchor tables in this release.
+dict set config anchor_cells {
+    sg13g2_inv_1
+}
+
+# ---- supplies ----------------------------------------------------------------
+dict set config vfit {
+    0.04 0.05 0.06 0.07 0.08 0.09 0.10 0.12 0.15
+    0.20 0.25 0.30 0.35 0.40 0.45 0.50
+}
+
+# ---- anchor grid -------------------------------------------------------------
+# Slews are 20 % to 80 % times in ns, loads in pF, both geometric.
+dict set config anchor slews   {0.0100 0.0220 0.0485 0.107 0.235 0.517 1.14 2.50}
+dict set config anchor loads   {0.00100 0.00226 0.00510 0.0115 0.0260 0.0588 0.133 0.300}
+dict set config anchor settle_ns       12.0
+dict set config anchor steps_per_ramp  20
+dict set config anchor max_step_ps     2.0
+dict set config anchor refine_pct      2.5
+dict set config anchor refine_floor_ps 1.0
+dict set config anchor arc_error_pct   5.0
+dict set config anchor arc_error_ps    2.0
+dict set config anchor refine_rounds   3
+dict set config anchor capacitance_point {3 3}
+dict set config anchor rail_tolerance  0.01
+
+# ---- function recognition ----------------------------------------------------
+dict set config function low_fraction  0.10
+dict set config function high_fraction 0.90
+
+# ---- Monte Carlo -------------------------------------------------------------
+dict set config seeds_ci       100
+dict set config seed_base      1001
+dict set config chain_lengths_ci   {3 9 27 81}
+dict set config chain_lengths_full {3 9 27 81 243 729}
+dict set config training_lengths   {3 9}
+dict set config check_lengths      {27 81}
+
+# ---- design check ------------------------------------------------------------
+dict set config design verilog       designs/inv_chain.v
+dict set config design top           inv_chain
+dict set config design input_slew_ns 0.107
+dict set config design load_pf       0.0115

@@ -1,0 +1,33 @@
+# =============================================================================
+# load.tcl
+# Loads the gist-floor library into the running interpreter
+# =============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::gf {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach ::gf::part {
+    core/error.tcl
+    core/data.tcl
+    core/config.tcl
+    spice/template.tcl
+    spice/measure.tcl
+    spice/cache.tcl
+    spice/runner.tcl
+    kit/kit.tcl
+    extract/logic.tcl
+    extract/function.tcl
+    timing/wave.tcl
+    timing/table.tcl
+    timing/anchor.tcl
+    liberty/writer.tcl
+    design/design.tcl
+} {
+    if {[file exists [file join $::gf::root lib $::gf::part]]} {
+        source [file join $::gf::root lib $::gf::part]
+    }
+}
+unset ::gf::part

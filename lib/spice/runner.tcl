@@ -1,0 +1,267 @@
+# =============================================================================
+# runner.tcl
+# ngspice worker pool, one run folder per deck
+# =============================================================================
+
+namespace eval ::gf::spice {
+    variable settings [dict create \
+        jobs      "" \
+        runs      "" \
+        cache     "" \
+        use_cache 1]
+    variable pool
+
+    # Log lines that name an error or warning but are no fault of the run.
+    variable allowed_lines {}
+}
+
+proc ::gf::spice::configure {args} {
+    variable settings
+    foreach {option value} $args {
+        set key [string trimleft $option -]
+        if {![dict exists $settings $key]} {
+            ::gf::fail "unknown runner option $option"
+        }
+        dict set settings $key $value
+    }
+    return $settings
+}
+
+proc ::gf::spice::setting {key} {
+    variable settings
+    set value [dict get $settings $key]
+    if {$value ne ""} {
+        return $value
+    }
+    switch -- $key {
+        runs  { return [file join $::gf::root build runs] }
+        cache { return [file join $::gf::root build cache] }
+        jobs  { return [core_count] }
+    }
+    return $value
+}
+
+proc ::gf::spice::core_count {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# ---- log scan ----------------------------------------------------------------
+
+proc ::gf::spice::scan_log {text label} {
+    variable allowed_lines
+    foreach line [split $text \n] {
+        if {![regexp -nocase {\m(error|warning)} $line]} continue
+        set allowed 0
+        foreach pattern $allowed_lines {
+            if {[regexp -- $pattern $line]} {
+                set allowed 1
+                break
+            }
+        }
+        if {!$allowed} {
+            ::gf::fail "$label: ngspice reported '[string trim $line]'"
+        }
+    }
+}
+
+# ---- one run -----------------------------------------------------------------
+
+proc ::gf::spice::prepare {job key} {
+    set name [dict get $job name]
+    if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
+        ::gf::fail "run name '$name' is not a plain file name"
+    }
+    set folder [file join [setting runs] $name-[string range $key 0 11]]
+    file delete -force $folder
+    file mkdir $folder
+    set inputs [spiceinit_inputs [pdk_root]]
+    file copy -force [dict get $inputs init] [file join $folder .spiceinit]
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel [dict get $job deck]
+    close $channel
+    return $folder
+}
+
+proc ::gf::spice::collect {job folder log} {
+    set label "ngspice run in $folder"
+    scan_log $log $label
+    set expected [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
+    set measures [parse_measures $log $expected $label]
+    set data [dict create]
+    if {[dict exists $job data]} {
+        foreach file [dict get $job data] {
+            dict set data $file [parse_wrdata [file join $folder $file]]
+        }
+    }
+    return [dict create measures $measures data $data]
+}
+
+proc ::gf::spice::launch {index} {
+    variable pool
+    set job [lindex $pool(jobs) $index]
+    set folder [prepare $job [lindex $pool(keys) $index]]
+    set pool(folder,$index) $folder
+    set pool(log,$index) ""
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list [::gf::program ngspice] -b deck.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0 -translation auto
+    fileevent $channel readable [list ::gf::spice::drain $index $channel]
+    incr pool(active)
+}
+
+proc ::gf::spice::drain {index channel} {
+    variable pool
+    append pool(log,$index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } elseif {[lindex $code 0] ne "NONE"} {
+            set status "($message)"
+        }
+    }
+    set folder $pool(folder,$index)
+    set log $pool(log,$index)
+    set handle [open [file join $folder deck.log] w]
+    puts -nonewline $handle $log
+    close $handle
+    incr pool(active) -1
+
+    set job [lindex $pool(jobs) $index]
+    if {$status ne "0"} {
+        lappend pool(failures) "ngspice run in $folder exited with status $status"
+    } elseif {[catch {collect $job $folder $log} results]} {
+        lappend pool(failures) $results
+    } else {
+        set pool(result,$index) $results
+        if {[setting use_cache]} {
+            cache_store [setting cache] [lindex $pool(keys) $index] [dict get $job deck] $results
+        }
+    }
+    fill_pool
+}
+
+proc ::gf::spice::fill_pool {} {
+    variable pool
+    while {$pool(active) < $pool(limit) && [llength $pool(queue)] \
+           && [llength $pool(failures)] == 0} {
+        set index [lindex $pool(queue) 0]
+        set pool(queue) [lrange $pool(queue) 1 end]
+        if {[catch {launch $index} message]} {
+            lappend pool(failures) $message
+        }
+    }
+    if {$pool(active) == 0} {
+        set pool(done) 1
+    }
+}
+
+# ---- batch -------------------------------------------------------------------
+
+# Runs a list of jobs, each a dict with name, deck, expect (result names) and
+# data (wrdata files), and returns one result dict per job in the same order.
+proc ::gf::spice::run {jobs args} {
+    variable pool
+    set limit [setting jobs]
+    foreach {option value} $args {
+        switch -- $option {
+            -jobs   { set limit $value }
+            default { ::gf::fail "unknown option $option" }
+        }
+    }
+    if {![string is integer -strict $limit] || $limit < 1} {
+        ::gf::fail "worker count '$limit' is not a positive whole number"
+    }
+    ::gf::program ngspice
+
+    array unset pool
+    set pool(jobs)     $jobs
+    set pool(keys)     {}
+    set pool(queue)    {}
+    set pool(limit)    $limit
+    set pool(active)   0
+    set pool(failures) {}
+    set pool(done)     0
+
+    # names and keys
+    variable checksums
+    array unset checksums
+    set checksums(batch) 1
+    set names {}
+    foreach job $jobs {
+        foreach field {name deck} {
+            if {![dict exists $job $field]} {
+                ::gf::fail "run job without $field"
+            }
+        }
+        if {[dict get $job name] in $names} {
+            ::gf::fail "two runs are named [dict get $job name]"
+        }
+        lappend names [dict get $job name]
+        lappend pool(keys) [cache_key [dict get $job deck]]
+    }
+    array unset checksums
+
+    # cached results
+    set index 0
+    foreach job $jobs key $pool(keys) {
+        set hit {}
+        if {[setting use_cache]} {
+            set hit [cache_lookup [setting cache] $key [dict get $job deck]]
+        }
+        if {$hit ne ""} {
+            set pool(result,$index) $hit
+        } else {
+            lappend pool(queue) $index
+        }
+        incr index
+    }
+    variable last_counts [dict create runs [llength $pool(queue)] \
+        cached [expr {[llength $jobs] - [llength $pool(queue)]}]]
+
+    # runs, with the thread count and kit name forced for every child
+    set saved {}
+    foreach {variable value} [list PDK ihp-sg13g2 OMP_NUM_THREADS 1] {
+        lappend saved $variable [expr {[info exists ::env($variable)] ? [list 1 $::env($variable)] : [list 0 {}]}]
+        set ::env($variable) $value
+    }
+    try {
+        if {[llength $pool(queue)]} {
+            fill_pool
+            if {!$pool(done)} {
+                vwait ::gf::spice::pool(done)
+            }
+        }
+    } finally {
+        foreach {variable state} $saved {
+            lassign $state present value
+            if {$present} {
+                set ::env($variable) $value
+            } else {
+                unset -nocomplain ::env($variable)
+            }
+        }
+    }
+    if {[llength $pool(failures)]} {
+        ::gf::fail [join $pool(failures) \n]
+    }
+
+    set results {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend results $pool(result,$index)
+    }
+    return $results
+}

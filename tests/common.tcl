@@ -1,0 +1,41 @@
+# =============================================================================
+# common.tcl
+# Shared set-up of the tcltest files
+# =============================================================================
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib load.tcl]
+::gf::config::load
+
+set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+::tcltest::configure -tmpdir $tmp
+
+# Scratch folder of one test file, removed at the end of the run.
+proc scratch {name} {
+    set path [file join [::tcltest::temporaryDirectory] gf-$name-[pid]]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# Runs a script with the runner's folders moved to a scratch folder.
+proc with_runner {folder script} {
+    set saved $::gf::spice::settings
+    ::gf::spice::configure -runs [file join $folder runs] -cache [file join $folder cache]
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::gf::spice::settings $saved
+    }
+}
+
+# Message of an error raised by a script; an error is expected.
+proc error_of {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return $message
+}

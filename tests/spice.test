@@ -1,0 +1,320 @@
+# =============================================================================
+# spice.test
+# Deck writer, runner, measure parser and result cache
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch spice]
+
+# ---- template writer ---------------------------------------------------------
+
+test fill-complete {every field filled} -body {
+    ::gf::spice::fill "v1 a 0 @V@\nr1 a 0 @R@" {V 1.2 R 1k}
+} -result "v1 a 0 1.2\nr1 a 0 1k"
+
+test fill-unfilled {an unfilled field fails} -body {
+    error_of {::gf::spice::fill "v1 a 0 @V@\nr1 a 0 @R@" {V 1.2}}
+} -match glob -result {*field @R@ is not filled*}
+
+test fill-extra {a value for no field fails} -body {
+    error_of {::gf::spice::fill "v1 a 0 @V@" {V 1.2 R 1k}}
+} -match glob -result {*value given for R, which is no field*}
+
+test fill-lowercase-at {ngspice's @device[param] is no field} -body {
+    ::gf::spice::fill "let i = @vdd\[i\]\nv1 a 0 @V@" {V 1}
+} -result "let i = @vdd\[i\]\nv1 a 0 1"
+
+test fill-template-missing {a missing template fails} -body {
+    error_of {::gf::spice::deck nosuchdeck {}}
+} -match glob -result {*missing deck template*}
+
+# ---- measure parser ----------------------------------------------------------
+
+set goodLog {
+Circuit: test
+tpd                 =  7.445836e-11 targ=  1.157792e-09 trig=  1.083333e-09
+out_y_3 = 1.200000e+00
+Note: Simulation executed from .control section
+}
+
+test parse-good {results by name} -body {
+    ::gf::spice::parse_measures $goodLog {tpd out_y_3}
+} -result {tpd 7.445836e-11 out_y_3 1.2}
+
+test parse-failed {a failed measure fails} -body {
+    error_of {::gf::spice::parse_measures "$goodLog\n meas tran tbad trig v(a) val=0.6 rise=3 targ v(y) val=0.6 fall=1 failed!\n" {tpd out_y_3}}
+} -match glob -result {*a measure failed*}
+
+test parse-failed-error-line {ngspice's measure error line fails} -body {
+    error_of {::gf::spice::parse_measures "$goodLog\nError: measure  tbad  trig(TRIG) : out of interval\n" {tpd out_y_3}}
+} -match glob -result {*a measure failed*}
+
+test parse-non-numeric {a value that is not a number fails} -body {
+    error_of {::gf::spice::parse_measures "tpd = abc\n" {tpd}}
+} -match glob -result {*'abc', which is not a number*}
+
+test parse-suffix {an engineering suffix is not read as a number} -body {
+    error_of {::gf::spice::parse_measures "tpd = 74.5p\n" {tpd}}
+} -match glob -result {*not a number*}
+
+test parse-duplicate {a duplicate name fails} -body {
+    error_of {::gf::spice::parse_measures "tpd = 1e-9\ntpd = 2e-9\n" {tpd}}
+} -match glob -result {*printed twice*}
+
+test parse-missing {a missing expected name fails} -body {
+    error_of {::gf::spice::parse_measures $goodLog {tpd out_y_3 out_y_4}}
+} -match glob -result {*expected result out_y_4 is missing*}
+
+test parse-unexpected {a result the deck should not print fails} -body {
+    error_of {::gf::spice::parse_measures $goodLog {tpd}}
+} -match glob -result {*out_y_3 is not expected*}
+
+test parse-garbled {a garbled log with no results fails} -body {
+    error_of {::gf::spice::parse_measures "\x01\x02 tpd ==\n%%%\n" {tpd}}
+} -match glob -result {*expected result tpd is missing*}
+
+# ---- wrdata parser -----------------------------------------------------------
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test wrdata-good {columns by name} -body {
+    set path [write_file [file join $work good.txt] " time v(a)\n 0 1\n 1e-9 2\n"]
+    ::gf::spice::parse_wrdata $path
+} -result {names {time v(a)} columns {{0 1e-9} {1 2}}}
+
+test wrdata-garbled {a non-numeric field fails} -body {
+    set path [write_file [file join $work bad.txt] " time v(a)\n 0 1\n 1e-9 x\n"]
+    error_of {::gf::spice::parse_wrdata $path}
+} -match glob -result {*'x', which is not a number*}
+
+test wrdata-short-row {a short row fails} -body {
+    set path [write_file [file join $work short.txt] " time v(a)\n 0 1\n 1e-9\n"]
+    error_of {::gf::spice::parse_wrdata $path}
+} -match glob -result {*holds 1 fields, not 2*}
+
+test wrdata-missing {a missing data file fails} -body {
+    error_of {::gf::spice::parse_wrdata [file join $work none.txt]}
+} -match glob -result {*missing data file*}
+
+# ---- runner ------------------------------------------------------------------
+
+set inverterDeck {* runner test deck
+.options num_threads=1
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+vdd VDD 0 1.2
+vss VSS 0 0
+vin A 0 @VIN@
+xdut Y A VDD VSS sg13g2_inv_1
+.control
+op
+let out_y = v(Y)
+print out_y
+.endc
+.end
+}
+
+proc inverter_job {name vin} {
+    dict create name $name deck [::gf::spice::fill $::inverterDeck [list VIN $vin]] expect {out_y}
+}
+
+test run-good {a clean run returns its result and leaves its folder} -body {
+    with_runner [file join $work good] {
+        set result [lindex [::gf::spice::run [list [inverter_job low 0]]] 0]
+        set folders [glob -directory [file join $work good runs] low-*]
+        list [expr {[dict get $result measures out_y] > 1.19}] \
+             [file exists [file join [lindex $folders 0] .spiceinit]] \
+             [file exists [file join [lindex $folders 0] deck.sp]]
+    }
+} -result {1 1 1}
+
+test run-error-line {an ngspice error line fails and names the folder} -body {
+    with_runner [file join $work error] {
+        set job [dict create name broken deck [string map {sg13g2_inv_1 sg13g2_nosuchcell} \
+            [::gf::spice::fill $inverterDeck {VIN 0}]] expect {out_y}]
+        error_of {::gf::spice::run [list $job]}
+    }
+} -match regexp -result {ngspice run in \S+/runs/broken-[0-9a-f]+( exited with status|: ngspice reported)}
+
+test run-failed-measure {a failed measure in a run fails and names the folder} -body {
+    with_runner [file join $work measure] {
+        set deck [string map {"print out_y" "tran 1p 10p\nmeas tran tbad when v(Y)=5"} \
+            [::gf::spice::fill $inverterDeck {VIN 0}]]
+        error_of {::gf::spice::run [list [dict create name measure deck $deck expect {tbad}]]}
+    }
+} -match regexp -result {ngspice run in \S+/runs/measure-[0-9a-f]+}
+
+# A stand-in ngspice on PATH gives the exit status and log of a broken run.
+proc with_fake_ngspice {folder body script} {
+    file mkdir $folder
+    set fake [file join $folder ngspice]
+    write_file $fake "#!/bin/sh\nif \[ \"\$1\" = \"-v\" \]; then echo '** ngspice-45 : fake'; exit 0; fi\n$body\n"
+    file attributes $fake -permissions 0755
+    set saved $::env(PATH)
+    set ::env(PATH) "$folder:$saved"
+    set version $::gf::spice::version_line
+    set ::gf::spice::version_line ""
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved
+        set ::gf::spice::version_line $version
+    }
+}
+
+test run-exit-status {a non-zero ngspice exit fails and names the folder} -body {
+    with_fake_ngspice [file join $work fake1] "echo 'out_y = 1.2'\nexit 3" {
+        with_runner [file join $work exit] {
+            error_of {::gf::spice::run [list [inverter_job status 0]]}
+        }
+    }
+} -match regexp -result {ngspice run in \S+/runs/status-[0-9a-f]+ exited with status 3}
+
+test run-error-exit-zero {an error line fails a run that exits with status 0} -body {
+    with_fake_ngspice [file join $work fake3] "echo 'out_y = 1.2'\necho 'Error: no such model'\nexit 0" {
+        with_runner [file join $work errzero] {
+            error_of {::gf::spice::run [list [inverter_job errzero 0]]}
+        }
+    }
+} -match regexp -result {ngspice run in \S+/runs/errzero-[0-9a-f]+: ngspice reported 'Error: no such model'}
+
+test run-warning {a warning line fails a run} -body {
+    with_fake_ngspice [file join $work fake4] "echo 'out_y = 1.2'\necho 'Warning: singular matrix'" {
+        with_runner [file join $work warning] {
+            error_of {::gf::spice::run [list [inverter_job warning 0]]}
+        }
+    }
+} -match glob -result {*ngspice reported 'Warning: singular matrix'}
+
+test run-garbled-log {a garbled log fails and names the folder} -body {
+    with_fake_ngspice [file join $work fake2] "printf 'out_y = \\001\\002garbage\\n'" {
+        with_runner [file join $work garbled] {
+            error_of {::gf::spice::run [list [inverter_job garbled 0]]}
+        }
+    }
+} -match regexp -result {ngspice run in \S+/runs/garbled-[0-9a-f]+: result out_y has the value}
+
+test run-no-ngspice {a missing ngspice fails} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $work empty]
+    try {
+        with_runner [file join $work none] {
+            error_of {::gf::spice::run [list [inverter_job none 0]]}
+        }
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -result {ngspice is not on PATH}
+
+test run-same-name {two runs of one name fail} -body {
+    with_runner [file join $work twice] {
+        error_of {::gf::spice::run [list [inverter_job twin 0] [inverter_job twin 1.2]]}
+    }
+} -match glob -result {*two runs are named twin*}
+
+test run-workers {the same decks give identical results with one worker and with four} -body {
+    set jobs {}
+    foreach vin {0 0.3 0.5 0.6 0.7 1.2} {
+        lappend jobs [inverter_job v$vin $vin]
+    }
+    set results {}
+    foreach workers {1 4} {
+        with_runner [file join $work workers$workers] {
+            ::gf::spice::configure -use_cache 0
+            lappend results [::gf::spice::run $jobs -jobs $workers]
+        }
+    }
+    expr {[lindex $results 0] eq [lindex $results 1]}
+} -result 1
+
+# ---- cache -------------------------------------------------------------------
+
+# A copy of the kit's ngspice set-up and cell netlist under a new PDK_ROOT.
+proc copy_kit {target} {
+    set source [file join $::env(PDK_ROOT) ihp-sg13g2]
+    foreach part {libs.tech/ngspice libs.ref/sg13g2_stdcell/spice} {
+        file mkdir [file dirname [file join $target ihp-sg13g2 $part]]
+        file copy -force [file join $source $part] [file join $target ihp-sg13g2 $part]
+    }
+    return $target
+}
+
+proc flip_byte {path offset} {
+    set channel [open $path r+]
+    fconfigure $channel -translation binary
+    seek $channel $offset
+    set byte [read $channel 1]
+    binary scan $byte cu value
+    seek $channel $offset
+    puts -nonewline $channel [binary format c [expr {$value ^ 0x01}]]
+    close $channel
+}
+
+proc key_under {root deck} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
+    try {
+        return [::gf::spice::cache_key $deck]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+set copyRoot [copy_kit [file join $work kitcopy]]
+set cacheDeck [::gf::spice::fill $inverterDeck {VIN 0}]
+set baseKey [key_under $copyRoot $cacheDeck]
+
+test cache-copy-same {an unchanged copy of the kit gives the same key} -body {
+    expr {[key_under $copyRoot $cacheDeck] eq [::gf::spice::cache_key $cacheDeck]}
+} -result 1
+
+foreach {label part} {
+    osdi      libs.tech/ngspice/osdi/psp103.osdi
+    parm      libs.tech/ngspice/models/sg13g2_moslv_parm.lib
+    mismatch  libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib
+    netlist   libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    spiceinit libs.tech/ngspice/.spiceinit
+} {
+    test cache-key-$label "one byte changed in [file tail $part] changes the key" -body {
+        set path [file join $copyRoot ihp-sg13g2 $part]
+        flip_byte $path 200
+        set changed [key_under $copyRoot $cacheDeck]
+        flip_byte $path 200
+        list [expr {$changed ne $baseKey}] [expr {[key_under $copyRoot $cacheDeck] eq $baseKey}]
+    } -result {1 1}
+}
+
+test cache-key-deck {one character of the deck changes the key} -body {
+    expr {[key_under $copyRoot [string map {{.temp 25} {.temp 26}} $cacheDeck]] ne $baseKey}
+} -result 1
+
+test cache-other-deck {a stored entry whose deck text differs is not used} -body {
+    set folder [file join $work store]
+    ::gf::spice::cache_store $folder $baseKey "other deck text" {measures {out_y 9.9} data {}}
+    list [::gf::spice::cache_lookup $folder $baseKey $cacheDeck] \
+         [::gf::spice::cache_lookup $folder $baseKey "other deck text"]
+} -result {{} {measures {out_y 9.9} data {}}}
+
+test cache-hit {a second batch of the same deck is read from the cache} -body {
+    with_runner [file join $work hit] {
+        set first [::gf::spice::run [list [inverter_job hit 0]]]
+        set counts1 $::gf::spice::last_counts
+        set second [::gf::spice::run [list [inverter_job hit 0]]]
+        list [expr {$first eq $second}] $counts1 $::gf::spice::last_counts
+    }
+} -result {1 {runs 1 cached 0} {runs 0 cached 1}}
+
+test cache-missing-kit-file {a missing model file fails the key} -body {
+    file delete [file join $copyRoot ihp-sg13g2 libs.tech/ngspice/models/sg13g2_moslv_parm.lib]
+    error_of {key_under $copyRoot $cacheDeck}
+} -match glob -result {*sg13g2_moslv_parm.lib*}
+
+file delete -force $work
+cleanupTests
