@@ -13,6 +13,7 @@ foreach ::gf::part {
     core/error.tcl
     core/data.tcl
     core/config.tcl
+    core/pending.tcl
     spice/template.tcl
     spice/measure.tcl
     spice/cache.tcl

@@ -11,7 +11,8 @@ source [file join $root lib load.tcl]
 ::gf::config::load
 
 set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
-::tcltest::configure -tmpdir $tmp
+file mkdir [file join $tmp gf-tests-[pid]]
+::tcltest::configure -tmpdir [file join $tmp gf-tests-[pid]]
 
 # Scratch folder of one test file, removed at the end of the run.
 proc scratch {name} {

@@ -1,0 +1,261 @@
+=====================================
+Design review findings and coverage
+=====================================
+
+This document is the project's record of the design review. It holds one row
+for every finding of the design review (R1 to R15), with the failing case, its
+severity, the fix taken into the architecture and the test or run that covers
+it. This release builds the SPICE layer, the kit reader, function recognition,
+the sg13g2_inv_1 anchor library at 1.20 V, the Liberty writer, the Yosys and
+OpenSTA design check and CI. A finding whose test belongs to a later stage is
+marked open, and the stage that will build the test is named.
+
+
+1 Findings of the design review
+===============================
+
+The findings are listed in the table below. The figures in the failing cases
+are the design review's own, from hand calculation and planning runs, and none
+of them comes from a run of this release.
+
+.. list-table:: Findings R1 to R15
+   :header-rows: 1
+   :widths: 5 38 8 33 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At 50 % yield the closed form puts inv_1 at about 30 to 100 mV for
+       N = 3 to 81, below the old ladder's lowest supply of 0.10 V. A cell
+       with \|b\| above about 65 mV raises V_NT to 0.35 V, above its top, so
+       the predictor would read parameters that were never fitted.
+     - High
+     - The fit ladder runs from 0.04 V to 0.50 V, in finer steps below
+       0.15 V. The fit keeps the exact (1 - exp(-V_DS/U_T)) factor with the
+       filter V_DS >= 0.1 V_fit. A parameter asked for outside the fitted
+       supplies is an error, and an answer outside them is listed as a miss.
+     - Open. Built with the predictor.
+   * - R2
+     - Because f - g = 2(aV - c), eq. (28) is negative below V = c/a (about
+       20 mV), for example -0.87 at 0 V for b = 0. Bisection from 0 V then
+       takes log1p of a value below -1, or an even N turns P^N positive and
+       gives a false root.
+     - High
+     - P_INV is max(0, Phi(f/sigma) - Phi(g/sigma)). The bracket runs from
+       max(c/a, lowest fitted supply) to the highest fitted supply, and both
+       ends are checked before the first step (the architecture,
+       Section 9.2).
+     - Open. Built with the predictor.
+   * - R3
+     - The sigma_p + sigma_n patch scales the slope term by 1.326. At N = 81
+       and Y = 0.5 this adds about 10 mV to nand3_1 (\|b\| about 60 mV,
+       V_DDmin about 110 mV), a move of 8 to 9.5 % that the 10 % gate and
+       the Monte Carlo band can both miss.
+     - High
+     - The move is confirmed at the design point (10^6 gates, 99.9 % yield),
+       where it is 14 to 19 %. Each planted fault is run against the
+       predictor's test suite, whose hand calculations fail
+       deterministically and whose V_IL and V_IH spread check sees a 33 %
+       shift.
+     - Open. Built with the predictor.
+   * - R4
+     - For nor2_1 with \|b\| of 0 to 10 mV at N = 3, eq. (40) and eq. (41)
+       keep one tail of P_INV and lie 15.9 % below the exact eq. (29) at
+       b = 0 and 10.3 % below at \|b\| = 2.5 mV, while eq. (37) is within
+       1.7 %. A perfect model would fail the 10 % gate.
+     - High
+     - The closed form is the larger of eq. (37) and the branch chosen by
+       the sign of b. All three and the exact value are reported, with the
+       closed form's error against the exact value.
+     - Open. Built with the predictor.
+   * - R5
+     - A block chain of N/2 inv_1 then N/2 nand3_1 built to 81 stages has
+       its taps at 3, 9 and 27 among inverters only, and N/2 is not a whole
+       number at odd N. Eq. (42) would be compared with an inverter chain.
+     - Medium
+     - The block kind is one chain per length, floor(N/2) inv_1 then
+       ceil(N/2) nand3_1. The deck writer returns the (cell, count) pairs
+       upstream of every tap, and the predictor takes its counts from them.
+     - Open. Built with the reference Monte Carlo.
+   * - R6
+     - The kit's MOSFETs run in psp103.osdi, which .spiceinit names by a path
+       that does not change when the library is rebuilt. The model files
+       nest (cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib,
+       and two more files for mismatch), so a changed parameter or OSDI file
+       would reuse stale cache entries.
+     - High
+     - The cache key holds the checksums of every file ngspice opens: the
+       .spiceinit, each OSDI library named there, the cell netlist and the
+       whole .lib and .include closure.
+     - tests/spice.test, cache key cases. One byte is changed in a copy of
+       psp103.osdi, of sg13g2_moslv_parm.lib and of
+       sg13g2_moslv_mismatch.lib in turn, and a new key is expected each
+       time.
+   * - R7
+     - A sigma of ln(delay) of about 0.35 (inv_1 fall at V_NT) has a standard
+       error of 0.025 from 100 samples, a 95 % half-width of 0.049. A perfect
+       predictor misses the 0.05 bound on about 4 % of arcs, and on at least
+       one of the six single-NMOS fall arcs about 24 % of the time.
+     - Medium
+     - The bound and the 100 CI samples stay as the specification's. Every
+       Monte Carlo sigma is reported with its bootstrap band, a miss inside
+       the band is still a miss, and the full run uses 1000 samples. No
+       bound is widened.
+     - Open. Built with the delay spread.
+   * - R8
+     - The plan's budget table summed to 66 minutes. The chains were
+       undercounted (35 CPU minutes at 2 mV steps to 300 mV), and the share
+       of sign-off was a guess.
+     - High
+     - Sign-off is budgeted from a planning measurement of about 3 s per
+       cell. CI prints every stage's wall time, and if the machine cannot
+       fit the flow, CI runs a fixed sample named in config/. R12 and R13
+       changed the sweep step and the table again.
+     - In part. .ci/run prints the wall time and deck count of each stage.
+       The 60-minute budget with two workers is not yet shown, because most
+       stages are not built.
+   * - R9
+     - One deck per chain kind plus a delay deck gave nine decks per sample
+       index. The lone copies saw only supply sweeps, so they could not give
+       V_IL and V_IH.
+     - Medium
+     - One deck per sample holds every chain kind and every lone copy, the
+       lone copies on a fixed 0.10 V supply with their input mapped from the
+       chain sweep. The delay Monte Carlo stays a separate study with one
+       deck per sample, because merging it would make every transient step
+       evaluate every chain transistor (about 25 more CPU minutes in CI).
+     - Open. Built with the reference Monte Carlo.
+   * - R10
+     - The PMOS of inv_1 is 3.9 times stronger in subthreshold, so eq. (12)
+       puts V_IH above V_DD below 67 mV and curves at 50 to 80 mV have one
+       unity-gain point inside the rails. Taken as an error, this failed
+       extraction on the low rungs and cost about 13 % of lone copies their
+       V_IH at 0.10 V.
+     - High
+     - Transfer curves are swept from -0.5 V_DD to 1.5 V_DD. A unity-gain
+       point outside the rails is valid and flagged.
+     - Open. Built with extraction and the reference Monte Carlo.
+   * - R11
+     - The calibrated intercept was refitted per chain kind, so the mixed
+       kinds were fitted on their own medians and eq. (42) went untested.
+       Blocks such as the adder kept ungated device-only values, and the
+       predictor no longer read extraction files only.
+     - High
+     - The intercept is refitted per cell on single-cell chain kinds at the
+       training lengths only, and mixed kinds and blocks reuse it through
+       eq. (42). The predictor reads the training rows as an explicit input.
+       A device-only model Monte Carlo is added (the architecture,
+       Section 9.3).
+     - Open. Built with the predictor.
+   * - R12
+     - At 81 stages the output difference jumps from 0 to 0.52 V_DD within
+       0.25 mV, so a 4 mV sweep put the crossing 3 mV late. Of 100 samples,
+       43 % (27 stages) and 68 % (81 stages) differed from a 1 mV run by
+       more than 0.5 mV, and the 27-stage median moved by 1.1 % to 1.6 %.
+     - High
+     - Chain sweeps use 1 mV steps from 40 mV to 160 mV in CI, and to
+       220 mV in the full run.
+     - Open. Built with the reference Monte Carlo.
+   * - R13
+     - The chain row gave 14 s per sample as minutes, the third input sweep
+       alone cost about 12 CPU minutes, and the anchor runs of method D were
+       missing. The corrected total was 61 to 66 CPU minutes, and the
+       fallback sampled arc states only.
+     - Medium
+     - The lone copies take their input from the chain sweep, so no third
+       sweep is run. The table reads about 70 CPU minutes, wall time is
+       stated as CPU x s / workers, and the fallback names a fixed sample of
+       arc states and chain kinds (the architecture, Section 17).
+     - Open. Built with the reference Monte Carlo.
+   * - R14
+     - Anchoring every other index point of an 8-point axis leaves one end
+       interval unanchored, where the correction is least bilinear. Also,
+       16 of the 64 grid points were anchors, which an on-grid scoring point
+       could hit with zero error.
+     - Medium
+     - Method D anchors at indices 0, 2, 5 and 7 of each axis. Scoring
+       points are disjoint from every anchor of methods C and D, and some
+       lie in the last interval of each axis.
+     - Open. Built with the near-threshold tables.
+   * - R15
+     - In a planning run of 300 chain samples of 200 stages, one nand3_1
+       sample stopped converging in the DC supply sweep near 147 mV.
+       ngspice's fallbacks then ran at every point for more than 15 minutes,
+       which would time CI out or fail the whole study.
+     - High
+     - The chain decks limit ngspice's fallbacks by count. A sample whose
+       sweep fails is run once more as a quasi-static transient of the chain
+       supply (64 s for that sample), slow enough that the lag at the
+       longest tap stays below 0.5 mV. Only a sample that fails both ways
+       fails the study.
+     - Open. Built with the reference Monte Carlo.
+
+R15 was found by a planning run after the review rounds, not by the review
+itself.
+
+The design review also notes that V_NT can flip between 0.30 V and 0.35 V on a
+difference of a few per cent between the closed form and the exact solution.
+No fix is taken. The V_NT rule is deterministic, and the generated
+near-threshold sign-off configuration is tested against a fresh copy, so a
+flip shows as a failing test and a regenerated file rather than as a silent
+change.
+
+
+2 Cases from a second reading
+=============================
+
+A second reading of the plan found the three cases in the table below. Each
+holds for the plan as written. No simulation has been run for them yet, so
+their figures are the estimates made in the reading, from the plan's own
+numbers and the kit netlist. The rules are adopted now and will be built with
+the stages named.
+
+.. list-table:: Cases C1 to C3
+   :header-rows: 1
+   :widths: 5 17 36 32 10
+
+   * - Case
+     - Applies to
+     - Failing case
+     - Rule adopted
+     - Status
+   * - C1
+     - Delay spread and its Liberty variation tables (the architecture,
+       Section 13)
+     - A late spread written as D (exp(sigma) - 1) scales with the delay, so
+       it is zero or negative wherever the delay is. For inv_1 at 0.30 V
+       with a falling input, 250 ns slew and 1 fF load, the delay is
+       estimated at about -30 ns. The late spread then comes out at about
+       -2 ns, while the real spread is about +10 ns.
+     - The spread in time is found by perturbation runs across the grid and
+       written as positive values. Monte Carlo points are added at slow
+       slew and light load. The sigma of ln(delay) is kept only where the
+       delay is positive.
+     - Not built yet
+   * - C2
+     - V_DDmin per cell, the V_NT rule and block counts (the architecture,
+       Sections 2, 9.2 and 10)
+     - The xnor2_1 chain holds B = 0, where the path from A is one stage.
+       With B = 1 the path passes through a first stage shaped like a
+       NAND2. In the kit netlist, net1 is pulled down by XN0 and XN1 in
+       series, gated by B and A. The case estimates that this moves b from
+       -52 mV to about -79 mV and raises V_DDmin by about 25 mV at 101
+       stages, which a check of the B = 0 state alone does not see.
+     - A cell's V_DDmin is the worst over its arc states, and that value is
+       used for V_NT and for block counts. The reference Monte Carlo gains
+       an xnor2_1 chain with B = 1.
+     - Not built yet
+   * - C3
+     - Liberty writer and near-threshold tables (the architecture, Sections
+       12 and 14)
+     - The timing group without ``when`` holds, point by point, the slowest
+       arc state of an input. If a slow state's table misses its bound and
+       is left out, that group holds the slowest remaining state and is
+       optimistic.
+     - When any table of any arc state of a cell misses its bound, the whole
+       cell is left out of the library and listed by name with its measured
+       error.
+     - Not built yet
