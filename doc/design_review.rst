@@ -207,55 +207,61 @@ change.
 2 Cases from a second reading
 =============================
 
-A second reading of the plan found the three cases in the table below. Each
-holds for the plan as written. No simulation has been run for them yet, so
-their figures are the estimates made in the reading, from the plan's own
-numbers and the kit netlist. The rules are adopted now and will be built with
-the stages named.
+A second reading of the plan found the three cases in the table below. The
+shortest run that bears on each was made with the decks review_c1.sp and
+review_c2.sp in tests/cases, which tests/review.test runs, and every figure
+in the table comes from that run. C1 did not hold at the point it names. C2
+held for the plan at the supplies where the xnor2_1 paths have gain. C3 held
+for the plan and is handled by the Liberty writer for the nominal library.
 
 .. list-table:: Cases C1 to C3
    :header-rows: 1
-   :widths: 5 17 36 32 10
+   :widths: 5 16 37 32 10
 
    * - Case
      - Applies to
-     - Failing case
+     - Case and probe
      - Rule adopted
      - Status
    * - C1
-     - Delay spread and its Liberty variation tables (the architecture,
-       Section 13)
-     - A late spread written as D (exp(sigma) - 1) scales with the delay, so
-       it is zero or negative wherever the delay is. For inv_1 at 0.30 V
-       with a falling input, 250 ns slew and 1 fF load, the delay is
-       estimated at about -30 ns. The late spread then comes out at about
-       -2 ns, while the real spread is about +10 ns.
-     - The spread in time is found by perturbation runs across the grid and
-       written as positive values. Monte Carlo points are added at slow
-       slew and light load. The sigma of ln(delay) is kept only where the
-       delay is positive.
-     - Not built yet
+     - Delay spread and its Liberty variation tables
+     - A late spread written as D (exp(sigma) - 1) is zero or negative
+       wherever the delay is, and the case put the delay of inv_1 at 0.30 V
+       (falling input, 250 ns slew, 1 fF) at about -30 ns. The probe gives
+       +134.7 ns there. The DC threshold is 169 mV, but the output lags the
+       ramp and crosses half the supply only when the input is down to
+       53 mV. The sign turns at far slower ramps, and at 16 us slew the
+       probe gives -760 ns.
+     - The sigma of ln(delay) is written only where the delay is positive.
+       Where a table holds a delay at or below zero, the spread is found in
+       time by perturbation runs and written as positive values, and Monte
+       Carlo points are added at slow slew and light load.
+     - Wrong at the stated point. The rule stands for slower ramps and is
+       built with the delay spread.
    * - C2
-     - V_DDmin per cell, the V_NT rule and block counts (the architecture,
-       Sections 2, 9.2 and 10)
+     - V_DDmin per cell, the V_NT rule and block counts
      - The xnor2_1 chain holds B = 0, where the path from A is one stage.
-       With B = 1 the path passes through a first stage shaped like a
-       NAND2. In the kit netlist, net1 is pulled down by XN0 and XN1 in
-       series, gated by B and A. The case estimates that this moves b from
-       -52 mV to about -79 mV and raises V_DDmin by about 25 mV at 101
-       stages, which a check of the B = 0 state alone does not see.
+       With B = 1 the path passes through a first stage shaped like a NAND2
+       (net1 is pulled down by XN0 and XN1 in series). The probe takes the
+       largest DC gain of each path at 0.06, 0.08, 0.10 and 0.12 V. The
+       two-stage path's gain per stage (the square root of its gain) is
+       0.62, 1.10 and 1.99 at 0.08, 0.10 and 0.12 V, against 0.67, 1.43 and
+       2.61 for B = 0, so the B = 1 state is the weaker one there. At
+       0.06 V, where neither state has gain, the order turns (0.30 against
+       0.26). Both states are far weaker than inv_1 (gain 2.09 at 0.08 V).
      - A cell's V_DDmin is the worst over its arc states, and that value is
        used for V_NT and for block counts. The reference Monte Carlo gains
        an xnor2_1 chain with B = 1.
-     - Not built yet
+     - Not built yet. Listed in signoff/pending. The 0.06 V point is a
+       listed miss of tests/review.test.
    * - C3
-     - Liberty writer and near-threshold tables (the architecture, Sections
-       12 and 14)
+     - Liberty writer and near-threshold tables
      - The timing group without ``when`` holds, point by point, the slowest
        arc state of an input. If a slow state's table misses its bound and
-       is left out, that group holds the slowest remaining state and is
-       optimistic.
+       is left out alone, that group holds the slowest remaining state and
+       is optimistic.
      - When any table of any arc state of a cell misses its bound, the whole
        cell is left out of the library and listed by name with its measured
        error.
-     - Not built yet
+     - Already handled for the nominal library, whose writer passes or
+       leaves out a cell as a whole. The near-threshold writer is not built.

@@ -1,7 +1,6 @@
 # =============================================================================
 # logic.test
-# Tests of lib/extract/logic.tcl: function string, unateness and arc states
-# from a truth table, the Liberty function evaluator and when strings
+# Function strings, unateness, arc states and when strings
 # =============================================================================
 
 package require tcltest 2.5

@@ -1,8 +1,6 @@
 # =============================================================================
 # logic.tcl
-# Function recognition from a DC truth table: Liberty function string,
-# unateness and arc states (architecture Section 7.1), and a Liberty function
-# evaluator
+# Liberty function, unateness and arc states from a truth table
 # =============================================================================
 
 namespace eval ::gf::logic {
@@ -17,8 +15,7 @@ namespace eval ::gf::logic {
 #   inputs  input pin names in netlist order
 #   truth   2^n output bits; entry v is the output for the vector in which
 #           input i has the value of bit (n-1-i) of v (first input = MSB)
-# Returns a dict with keys function, unate and arcs (see the proc bodies below
-# and architecture Section 7.1).
+# Returns a dict with keys function, unate and arcs.
 proc ::gf::logic::analyse {inputs truth} {
     CheckTable $inputs $truth
     set n [llength $inputs]

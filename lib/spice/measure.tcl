@@ -43,32 +43,50 @@ proc ::gf::spice::parse_wrdata {path} {
         ::gf::fail "missing data file $path"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
+    set text [string trim [read $channel]]
     close $channel
-    if {[llength $lines] < 3} {
-        ::gf::fail "$path: fewer than two data rows"
+    set newline [string first \n $text]
+    if {$newline < 0} {
+        ::gf::fail "$path: no data rows"
     }
-    set names [string trim [lindex $lines 0]]
+    set names [string trim [string range $text 0 $newline]]
+    set body [string range $text $newline+1 end]
     set width [llength $names]
     if {$width < 2} {
-        ::gf::fail "$path: garbled header '[lindex $lines 0]'"
+        ::gf::fail "$path: garbled header '$names'"
     }
-    set columns [lrepeat $width {}]
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set fields [string trim $line]
-        if {[catch {llength $fields} count] || $count != $width} {
-            ::gf::fail "$path: line $row holds $count fields, not $width"
-        }
-        set index 0
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                ::gf::fail "$path: line $row holds '$field', which is not a number"
+
+    # rows of full width, every field a number
+    set rows [split $body \n]
+    if {[llength $rows] < 2} {
+        ::gf::fail "$path: fewer than two data rows"
+    }
+    set flat [string map {\n " "} $body]
+    if {[catch {llength $flat} count] || $count != [llength $rows] * $width} {
+        set row 1
+        foreach line $rows {
+            incr row
+            if {[catch {llength $line} fields] || $fields != $width} {
+                ::gf::fail "$path: line $row holds $fields fields, not $width"
             }
-            lset columns $index end+1 $field
-            incr index
         }
+    }
+    set index 0
+    foreach field $flat {
+        if {![string is double -strict $field]} {
+            ::gf::fail "$path: line [expr {$index / $width + 2}] holds '$field', which is not a number"
+        }
+        incr index
+    }
+
+    # columns
+    set columns {}
+    for {set column 0} {$column < $width} {incr column} {
+        set values {}
+        for {set index $column} {$index < $count} {incr index $width} {
+            lappend values [lindex $flat $index]
+        }
+        lappend columns $values
     }
     return [dict create names $names columns $columns]
 }

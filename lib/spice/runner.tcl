@@ -41,8 +41,10 @@ proc ::gf::spice::setting {key} {
     return $value
 }
 
+# GNU nproc honours OMP_NUM_THREADS, which every run sets to one, so those
+# variables are cleared for the call.
 proc ::gf::spice::core_count {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     return 1
@@ -140,10 +142,16 @@ proc ::gf::spice::drain {index channel} {
     close $handle
     incr pool(active) -1
 
+    # The next run starts before this one's results are read, so that the
+    # workers stay busy while Tcl parses the data files.
     set job [lindex $pool(jobs) $index]
     if {$status ne "0"} {
         lappend pool(failures) "ngspice run in $folder exited with status $status"
-    } elseif {[catch {collect $job $folder $log} results]} {
+        fill_pool
+        return
+    }
+    fill_pool
+    if {[catch {collect $job $folder $log} results]} {
         lappend pool(failures) $results
     } else {
         set pool(result,$index) $results
@@ -151,7 +159,9 @@ proc ::gf::spice::drain {index channel} {
             cache_store [setting cache] [lindex $pool(keys) $index] [dict get $job deck] $results
         }
     }
-    fill_pool
+    if {[llength $pool(failures)] && $pool(active) == 0} {
+        set pool(done) 1
+    }
 }
 
 proc ::gf::spice::fill_pool {} {

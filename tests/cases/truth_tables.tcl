@@ -1,7 +1,6 @@
 # =============================================================================
 # truth_tables.tcl
-# Truth tables, Liberty functions and arc states of the release's six cells,
-# written by hand (architecture Sections 1 and 7.1)
+# Six cells' truth tables and arc states, written by hand
 # =============================================================================
 #
 # truth_tables: cell -> {inputs truth function arcs}
