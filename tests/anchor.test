@@ -261,6 +261,25 @@ test anchor-charge-second-simulation {pin capacitance against ngspice's own inte
     list [expr {abs($ours / $reference - 1) < 0.01}] [expr {$ours > 0.002 && $ours < 0.006}]
 } -result {1 1}
 
+test anchor-workers {the same anchor decks give identical results with one worker and with four} -body {
+    set jobs [lmap slew {0.01 0.0485 0.235 1.14} {
+        ::gf::anchor::job $description $inverterArc rise $slew {0.001 0.0588} $levels
+    }]
+    set results {}
+    foreach workers {1 4} {
+        with_runner [file join $work workers$workers] {
+            ::gf::spice::configure -use_cache 0
+            set outcomes [::gf::spice::run $jobs -jobs $workers]
+        }
+        lappend results [lmap outcome $outcomes {
+            lmap file {wave_0.txt wave_1.txt} {
+                ::gf::anchor::measure [dict get $outcome data $file] $inverterArc Y rise $levels $file
+            }
+        }]
+    }
+    list [expr {[lindex $results 0] eq [lindex $results 1]}] [llength [lindex $results 0]]
+} -result {1 4}
+
 test anchor-ramp {the index slew is the 20 % to 80 % time of the ramp} -body {
     format %.6f [::gf::anchor::ramp_ns 0.06 rise $levels]
 } -result 0.100000

@@ -201,6 +201,20 @@ test run-garbled-log {a garbled log fails and names the folder} -body {
     }
 } -match regexp -result {ngspice run in \S+/runs/garbled-[0-9a-f]+: result out_y has the value}
 
+foreach {label body pattern} {
+    duplicate   "echo 'out_y = 1.2'\necho 'out_y = 1.3'"   {result out_y is printed twice}
+    missing     "echo 'Circuit: test'"                     {expected result out_y is missing}
+    nonnumeric  "echo 'out_y = high'"                      {result out_y has the value 'high'}
+} {
+    test run-$label "a $label result fails and names the folder" -body {
+        with_fake_ngspice [file join $work fake-$label] $body {
+            with_runner [file join $work $label] {
+                error_of {::gf::spice::run [list [inverter_job $label 0]]}
+            }
+        }
+    } -match regexp -result "ngspice run in \\S+/runs/$label-\[0-9a-f\]+: $pattern"
+}
+
 test run-no-ngspice {a missing ngspice fails} -body {
     set saved $::env(PATH)
     set ::env(PATH) [file join $work empty]

@@ -27,7 +27,21 @@ This release contains the foundation of the flow, listed in the table below.
 
 The near-threshold stages (extraction, V_DDmin predictor, reference Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
-## 3 Operation
+## 3 Results of this release
+
+The figures below come from one run of `bash .ci/run` on a clean clone (8 cores), which ran `make`, `make test` and `signoff run signoff/nominal.toml`. The generated report `doc/results.md` holds the tables of the anchor stage, and `doc/liberty/gist_floor_tt_1p20V_25C.lib` is the committed Liberty sample, which signoff's rebuilt check holds to the built one.
+
+| Figure | Value | Made by |
+|---|---|---|
+| sign-off verdict of the anchor library | SIGNOFF PASS (logic, liberty, arcs, reference, rebuilt) | `signoff run signoff/nominal.toml` |
+| kit median error (`kit_median_error_tt_plain_pct`) | 6.83 % (the specification's bound is 25 %) | the same run |
+| sg13g2_inv_1 grid after refinement | 13 slews x 15 loads | `gist-floor anchor` |
+| worst between-points error over 2120 points | +2.89 % (rise_transition, 35.25 ps, 4.39 fF) | `gist-floor anchor` |
+| pin capacitance of A, rise and fall | 3.749 fF and 3.749 fF | `gist-floor anchor` |
+| inverter chain mapped by Yosys and timed by OpenSTA | 40 cells, 0.1939 ns arrival, no warning | `gist-floor design` |
+| wall time of tests, flow and sign-off | 18 s, 107 s and 3 s | `.ci/run` |
+
+## 4 Operation
 
 The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the tcltest suite, which must pass.
 
@@ -46,7 +60,7 @@ Sign-off is made by the project's `signoff` command, for example `signoff run si
 
 The ngspice runner sets `PDK=ihp-sg13g2` for every run, so the `PDK` variable of the shell is not used. Built files go under `build/`, and deleting `build/cache/` changes no result.
 
-## 4 Requirements
+## 5 Requirements
 
 The tools in the table below must be on the path.
 
@@ -60,7 +74,7 @@ The tools in the table below must be on the path.
 | coreutils | GNU coreutils |
 | signoff | the project's sign-off command |
 
-## 5 Layout
+## 6 Layout
 
 The repository is laid out as shown below. The folders under `lib/` follow the stages of the flow.
 
@@ -70,7 +84,7 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/core` | error reporting, configuration loading, data files between stages |
 | `lib/spice` | deck writer, runner, measure parser, result cache |
 | `lib/kit` | PDK paths, corner libraries, cell netlist reader, mismatch statistics |
-| `lib/extract` | function recognition and cell topology |
+| `lib/extract` | function recognition |
 | `lib/timing` | waveform measures and anchor tables |
 | `lib/liberty` | Liberty writer and merge |
 | `lib/design` | Yosys and OpenSTA design check |
