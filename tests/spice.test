@@ -233,6 +233,20 @@ test run-same-name {two runs of one name fail} -body {
     }
 } -match glob -result {*two runs are named twin*}
 
+test run-threads {a deck without .options num_threads=1 is refused} -body {
+    with_runner [file join $work threads] {
+        set deck [string map {".options num_threads=1" ".options reltol=1e-3"} [::gf::spice::fill $inverterDeck {VIN 0}]]
+        error_of {::gf::spice::run [list [dict create name threads deck $deck expect {out_y}]]}
+    }
+} -result {deck of run threads does not set .options num_threads=1}
+
+test run-threads-two {num_threads=12 is not num_threads=1} -body {
+    with_runner [file join $work threads2] {
+        set deck [string map {"num_threads=1" "num_threads=12"} [::gf::spice::fill $inverterDeck {VIN 0}]]
+        error_of {::gf::spice::run [list [dict create name threads2 deck $deck expect {out_y}]]}
+    }
+} -result {deck of run threads2 does not set .options num_threads=1}
+
 test run-workers {the same decks give identical results with one worker and with four} -body {
     set jobs {}
     foreach vin {0 0.3 0.5 0.6 0.7 1.2} {

@@ -158,6 +158,13 @@ proc ::gf::spice::drain {index channel} {
         if {[setting use_cache]} {
             cache_store [setting cache] [lindex $pool(keys) $index] [dict get $job deck] $results
         }
+
+        # data files of a clean run are held in the results; the deck and log stay
+        if {[dict exists $job data]} {
+            foreach file [dict get $job data] {
+                file delete [file join $folder $file]
+            }
+        }
     }
     if {[llength $pool(failures)] && $pool(active) == 0} {
         set pool(done) 1
@@ -219,6 +226,9 @@ proc ::gf::spice::run {jobs args} {
         }
         if {[dict get $job name] in $names} {
             ::gf::fail "two runs are named [dict get $job name]"
+        }
+        if {![regexp -line -nocase {^\s*\.options\M.*\mnum_threads\s*=\s*1\M} [dict get $job deck]]} {
+            ::gf::fail "deck of run [dict get $job name] does not set .options num_threads=1"
         }
         lappend names [dict get $job name]
         lappend pool(keys) [cache_key [dict get $job deck]]
