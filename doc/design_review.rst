@@ -115,8 +115,9 @@ of them comes from a run of this release.
        fit the flow, CI runs a fixed sample named in config/. R12 and R13
        changed the sweep step and the table again.
      - In part. .ci/run prints the wall time and deck count of each stage.
-       The 60-minute budget with two workers is not yet shown, because most
-       stages are not built.
+       Held to two cores, the whole CI run of this release took under six
+       minutes (flow 284 s). The 60-minute budget of the whole flow is not
+       yet shown, because most stages are not built.
    * - R9
      - One deck per chain kind plus a delay deck gave nine decks per sample
        index. The lone copies saw only supply sweeps, so they could not give

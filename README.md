@@ -29,7 +29,7 @@ The near-threshold stages (extraction, V_DDmin predictor, reference Monte Carlo,
 
 ## 3 Results of this release
 
-The figures below come from one run of `bash .ci/run` on a clean clone (8 cores), which ran `make`, `make test` and `signoff run signoff/nominal.toml`. The generated report `doc/results.md` holds the tables of the anchor stage, and `doc/liberty/gist_floor_tt_1p20V_25C.lib` is the committed Liberty sample, which signoff's rebuilt check holds to the built one.
+The figures below come from runs of `bash .ci/run` on clean clones, which ran `make test`, `make` and `signoff run signoff/nominal.toml`, once with the machine's 8 cores and once held to 2 cores by `taskset -c 0,1`. The generated report `doc/results.md` holds the tables of the anchor stage, and `doc/liberty/gist_floor_tt_1p20V_25C.lib` is the committed Liberty sample, which signoff's rebuilt check holds to the built one.
 
 | Figure | Value | Made by |
 |---|---|---|
@@ -39,7 +39,8 @@ The figures below come from one run of `bash .ci/run` on a clean clone (8 cores)
 | worst between-points error over 2120 points | +2.89 % (rise_transition, 35.25 ps, 4.39 fF) | `gist-floor anchor` |
 | pin capacitance of A, rise and fall | 3.749 fF and 3.749 fF | `gist-floor anchor` |
 | inverter chain mapped by Yosys and timed by OpenSTA | 40 cells, 0.1939 ns arrival, no warning | `gist-floor design` |
-| wall time of tests, flow and sign-off | 18 s, 107 s and 3 s | `.ci/run` |
+| wall time of tests, flow and sign-off on 8 cores | 28 s, 101 s and 2 s | `.ci/run` |
+| the same on 2 cores | 28 s, 284 s and 3 s | `taskset -c 0,1 bash .ci/run` |
 
 ## 4 Operation
 
