@@ -11,6 +11,7 @@ namespace eval ::gf {
 
 foreach ::gf::part {
     core/error.tcl
+    core/text.tcl
     core/data.tcl
     core/config.tcl
     core/pending.tcl

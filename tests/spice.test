@@ -76,25 +76,18 @@ test parse-garbled {a garbled log with no results fails} -body {
 
 # ---- wrdata parser -----------------------------------------------------------
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 test wrdata-good {columns by name} -body {
-    set path [write_file [file join $work good.txt] " time v(a)\n 0 1\n 1e-9 2\n"]
+    set path [::gf::write_text [file join $work good.txt] " time v(a)\n 0 1\n 1e-9 2\n"]
     ::gf::spice::parse_wrdata $path
 } -result {names {time v(a)} columns {{0 1e-9} {1 2}}}
 
 test wrdata-garbled {a non-numeric field fails} -body {
-    set path [write_file [file join $work bad.txt] " time v(a)\n 0 1\n 1e-9 x\n"]
+    set path [::gf::write_text [file join $work bad.txt] " time v(a)\n 0 1\n 1e-9 x\n"]
     error_of {::gf::spice::parse_wrdata $path}
 } -match glob -result {*'x', which is not a number*}
 
 test wrdata-short-row {a short row fails} -body {
-    set path [write_file [file join $work short.txt] " time v(a)\n 0 1\n 1e-9\n"]
+    set path [::gf::write_text [file join $work short.txt] " time v(a)\n 0 1\n 1e-9\n"]
     error_of {::gf::spice::parse_wrdata $path}
 } -match glob -result {*holds 1 fields, not 2*}
 
@@ -155,7 +148,7 @@ test run-failed-measure {a failed measure in a run fails and names the folder} -
 proc with_fake_ngspice {folder body script} {
     file mkdir $folder
     set fake [file join $folder ngspice]
-    write_file $fake "#!/bin/sh\nif \[ \"\$1\" = \"-v\" \]; then echo '** ngspice-45 : fake'; exit 0; fi\n$body\n"
+    ::gf::write_text $fake "#!/bin/sh\nif \[ \"\$1\" = \"-v\" \]; then echo '** ngspice-45 : fake'; exit 0; fi\n$body\n"
     file attributes $fake -permissions 0755
     set saved $::env(PATH)
     set ::env(PATH) "$folder:$saved"

@@ -22,9 +22,7 @@ proc ::gf::data::read {path} {
     if {![file exists $path]} {
         ::gf::fail "missing data file $path"
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::gf::read_text $path]
     set body {}
     foreach line [split $text \n] {
         if {[string match "#*" [string trimleft $line]]} continue

@@ -20,9 +20,7 @@ proc ::gf::pending::read_rows {path} {
     if {![file isfile $path]} {
         ::gf::fail "missing pending list $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::gf::read_text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {

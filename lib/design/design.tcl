@@ -91,10 +91,10 @@ proc ::gf::design::run {liberty_file verilog_file top out_dir {options {}}} {
     } else {
         set mapping  techmap
         set map_step "techmap -map $cell_map"
-        write_file $cell_map [cell_map $library $liberty_file]
+        ::gf::write_text $cell_map [cell_map $library $liberty_file]
     }
-    set template [read_file [file join $::gf::root sta map.ys.tpl]]
-    write_file [dict get $files yosys_script] [::gf::spice::fill $template [dict create \
+    set template [::gf::read_text [file join $::gf::root sta map.ys.tpl]]
+    ::gf::write_text [dict get $files yosys_script] [::gf::spice::fill $template [dict create \
         LIBERTY $liberty_file \
         VERILOG $verilog_file \
         TOP     $top \
@@ -131,14 +131,14 @@ proc ::gf::design::run {liberty_file verilog_file top out_dir {options {}}} {
         append driver [list set $name $value] \n
     }
     append driver [list source [file join $::gf::root sta timing.tcl]] \n
-    write_file [dict get $files sta_script] $driver
+    ::gf::write_text [dict get $files sta_script] $driver
     run_tool sta [list $sta -no_init -no_splash -exit [dict get $files sta_script]] \
         [dict get $files sta_log] $masks
     check_log [dict get $files sta_log] sta $masks
 
     # worst path, before and after the SDF read-back
-    set path     [parse_report [read_file [dict get $files report]] [dict get $files report]]
-    set path_sdf [parse_report [read_file [dict get $files report_sdf]] [dict get $files report_sdf]]
+    set path     [parse_report [::gf::read_text [dict get $files report]] [dict get $files report]]
+    set path_sdf [parse_report [::gf::read_text [dict get $files report_sdf]] [dict get $files report_sdf]]
     set arrival     [dict get $path arrival_ns]
     set arrival_sdf [dict get $path_sdf arrival_ns]
     # The SDF holds six digits and the reports four, so they agree to rounding.
@@ -165,7 +165,7 @@ proc ::gf::design::run_tool {label command log {masks {}}} {
     }
     set first {}
     if {[file exists $log]} {
-        set first [lindex [scan_log [read_file $log] $masks] 0]
+        set first [lindex [scan_log [::gf::read_text $log] $masks] 0]
     }
     set context [expr {$first eq "" ? "" : "; first: $first"}]
     set code [dict get $options -errorcode]
@@ -201,7 +201,7 @@ proc ::gf::design::scan_log {text {masks {}}} {
 }
 
 proc ::gf::design::check_log {log label {masks {}}} {
-    set found [scan_log [read_file $log] $masks]
+    set found [scan_log [::gf::read_text $log] $masks]
     if {[llength $found]} {
         set more [expr {[llength $found] > 5 ? "\n  ([llength $found] lines in all)" : ""}]
         ::gf::fail "design: $label log $log holds warnings or errors:\n  [join [lrange $found 0 4] "\n  "]$more"
@@ -214,7 +214,7 @@ proc ::gf::design::check_log {log label {masks {}}} {
 # transition table. The patterns fit the layout of gist-floor's own writer,
 # and a syntax error is left to Yosys and OpenSTA, which read the file too.
 proc ::gf::design::liberty_summary {path} {
-    set text [regsub -all {/\*.*?\*/} [read_file $path] { }]
+    set text [regsub -all {/\*.*?\*/} [::gf::read_text $path] { }]
     if {![regexp {\mlibrary\s*\(\s*([^\s)]+)\s*\)\s*\{} $text - name]} {
         ::gf::fail "design: $path holds no library group"
     }
@@ -358,7 +358,7 @@ proc ::gf::design::cell_map {library liberty_file} {
 # Cell counts of a netlist from write_verilog, which must hold nothing but
 # declarations, plain assignments and instances of library cells
 proc ::gf::design::check_netlist {netlist library_cells {mapping abc}} {
-    set text [read_file $netlist]
+    set text [::gf::read_text $netlist]
     regsub -all {/\*.*?\*/} $text { } text
     regsub -all {//[^\n]*} $text { } text
     regsub -all {\mendmodule\M} $text {endmodule;} text
@@ -450,21 +450,4 @@ proc ::gf::design::parse_report {text {where report}} {
     }
     return [dict create startpoint $startpoint endpoint $endpoint arrival_ns $arrival \
         path $path points $points]
-}
-
-# ---- files -------------------------------------------------------------------
-
-proc ::gf::design::read_file {path} {
-    if {[catch {open $path r} channel]} {
-        ::gf::fail "design: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ::gf::design::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }

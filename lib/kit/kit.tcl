@@ -64,13 +64,6 @@ proc ::gf::kit::path {item} {
     return $path
 }
 
-proc ::gf::kit::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ---- SPICE numbers -----------------------------------------------------------
 
 proc ::gf::kit::spice_number {text} {
@@ -97,7 +90,7 @@ proc ::gf::kit::netlists {} {
 
     # continuation lines joined first
     set lines {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [::gf::read_text $path] \n] {
         if {[string match "+*" $line] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
@@ -178,7 +171,7 @@ proc ::gf::kit::cell {name} {
 proc ::gf::kit::mismatch {} {
     set path [path mismatch]
     set result [dict create path $path]
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [::gf::read_text $path] \n] {
         if {[regexp {^\s*\.param\s+sg13g2_lv_(nmos|pmos)_delvto_mm\s*=\s*(\S+)} $line -> kind value]} {
             dict set result $kind [spice_number $value]
             dict set result ${kind}_parameter sg13g2_lv_${kind}_delvto_mm
@@ -208,7 +201,7 @@ proc ::gf::kit::sigma_vt {device} {
 proc ::gf::kit::liberty_header {} {
     variable header_attributes
     set path [path liberty]
-    set text [read_file $path]
+    set text [::gf::read_text $path]
     set stop [string first "operating_conditions" $text]
     if {$stop < 0} {
         ::gf::fail "$path: no operating_conditions group"
@@ -231,7 +224,7 @@ proc ::gf::kit::liberty_header {} {
 
 proc ::gf::kit::lef_macro {name} {
     set path [path lef]
-    set text [read_file $path]
+    set text [::gf::read_text $path]
     if {![regexp "\nMACRO $name\n(.*?)\nEND $name\n" $text -> body]} {
         ::gf::fail "$path holds no MACRO $name"
     }

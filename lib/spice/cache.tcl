@@ -58,9 +58,7 @@ proc ::gf::spice::spiceinit_inputs {root} {
     if {![file isfile $init]} {
         ::gf::fail "missing kit file $init"
     }
-    set channel [open $init r]
-    set text [read $channel]
-    close $channel
+    set text [::gf::read_text $init]
     set osdi {}
     set sourcepath {}
     foreach line [split $text \n] {
@@ -110,9 +108,7 @@ proc ::gf::spice::include_closure {text directory sourcepath} {
             set path [resolve $name $base $sourcepath]
             if {$path in $found} continue
             lappend found $path
-            set channel [open $path r]
-            lappend pending [list [read $channel] [file dirname $path]]
-            close $channel
+            lappend pending [list [::gf::read_text $path] [file dirname $path]]
         }
     }
     return $found

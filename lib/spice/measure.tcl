@@ -42,9 +42,7 @@ proc ::gf::spice::parse_wrdata {path} {
     if {![file exists $path]} {
         ::gf::fail "missing data file $path"
     }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
+    set text [string trim [::gf::read_text $path]]
     set newline [string first \n $text]
     if {$newline < 0} {
         ::gf::fail "$path: no data rows"

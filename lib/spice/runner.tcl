@@ -81,9 +81,7 @@ proc ::gf::spice::prepare {job key} {
     file mkdir $folder
     set inputs [spiceinit_inputs [pdk_root]]
     file copy -force [dict get $inputs init] [file join $folder .spiceinit]
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [dict get $job deck]
-    close $channel
+    ::gf::write_text [file join $folder deck.sp] [dict get $job deck]
     return $folder
 }
 
@@ -137,9 +135,7 @@ proc ::gf::spice::drain {index channel} {
     }
     set folder $pool(folder,$index)
     set log $pool(log,$index)
-    set handle [open [file join $folder deck.log] w]
-    puts -nonewline $handle $log
-    close $handle
+    ::gf::write_text [file join $folder deck.log] $log
     incr pool(active) -1
 
     # The next run starts before this one's results are read, so that the

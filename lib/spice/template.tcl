@@ -46,8 +46,5 @@ proc ::gf::spice::fill {text values {label template}} {
 }
 
 proc ::gf::spice::deck {name values} {
-    set channel [open [template_path $name] r]
-    set text [read $channel]
-    close $channel
-    return [fill $text $values $name.sp.tpl]
+    return [fill [::gf::read_text [template_path $name]] $values $name.sp.tpl]
 }
