@@ -24,6 +24,7 @@ dict set config cells {
 # Cells that have anchor tables in this release.
 dict set config anchor_cells {
     sg13g2_inv_1
+    sg13g2_nor2_1
 }
 
 # ---- supplies ----------------------------------------------------------------
@@ -33,12 +34,20 @@ dict set config vfit {
 }
 
 # ---- anchor grid -------------------------------------------------------------
-# Slews are 20 % to 80 % times in ns, loads in pF, both geometric.
+# Slews are 20 % to 80 % times in ns, loads in pF, both geometric. The largest
+# time step of a point is the transition measured at the load below over
+# steps_per_edge, and its stop time lies settle_edges such transitions, scaled
+# by the load ratio, past the later of the ramp's end and the output's
+# crossing. The smallest load takes max_step_ps and a settling time of
+# settle_base_ns plus settle_ns_per_pf times the load.
 dict set config anchor slews   {0.0100 0.0220 0.0485 0.107 0.235 0.517 1.14 2.50}
 dict set config anchor loads   {0.00100 0.00226 0.00510 0.0115 0.0260 0.0588 0.133 0.300}
-dict set config anchor settle_ns       12.0
-dict set config anchor steps_per_ramp  20
-dict set config anchor max_step_ps     2.0
+dict set config anchor steps_per_edge  20
+dict set config anchor settle_edges    8
+dict set config anchor ramp_pieces     10
+dict set config anchor max_step_ps     0.5
+dict set config anchor settle_base_ns  0.5
+dict set config anchor settle_ns_per_pf 20.0
 dict set config anchor refine_pct      2.5
 dict set config anchor refine_floor_ps 1.0
 dict set config anchor arc_error_pct   5.0
@@ -58,6 +67,24 @@ dict set config chain_lengths_ci   {3 9 27 81}
 dict set config chain_lengths_full {3 9 27 81 243 729}
 dict set config training_lengths   {3 9}
 dict set config check_lengths      {27 81}
+
+# ---- results report ----------------------------------------------------------
+# The build that the anchor stage is compared with: its Liberty sample and the
+# cost of its inv_1 anchor stage, measured from an empty cache.
+dict set config report previous_liberty doc/previous/gist_floor_tt_1p20V_25C_1363c0d.lib
+dict set config report previous_cost    doc/previous/anchor_1363c0d.tcl
+dict set config report table_match_pct  0.5
+# Entries of the previous build off by more than table_match_pct, which the
+# test anchor-previous-entries runs again with a finer step.
+dict set config report previous_checked {
+    {sg13g2_inv_1 rise_transition 0.022  0.001}
+    {sg13g2_inv_1 fall_transition 0.022  0.001}
+    {sg13g2_inv_1 fall_transition 0.022  0.00163}
+    {sg13g2_inv_1 fall_transition 0.022  0.00226}
+    {sg13g2_inv_1 fall_transition 0.0485 0.001}
+    {sg13g2_inv_1 fall_transition 0.0485 0.00163}
+}
+dict set config report ci_workers       2
 
 # ---- design check ------------------------------------------------------------
 dict set config design verilog       designs/inv_chain.v

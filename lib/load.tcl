@@ -15,6 +15,7 @@ foreach ::gf::part {
     core/data.tcl
     core/config.tcl
     core/pending.tcl
+    core/usage.tcl
     spice/template.tcl
     spice/measure.tcl
     spice/cache.tcl
@@ -22,14 +23,13 @@ foreach ::gf::part {
     kit/kit.tcl
     extract/logic.tcl
     extract/function.tcl
-    timing/wave.tcl
     timing/table.tcl
     timing/anchor.tcl
     liberty/writer.tcl
+    liberty/reader.tcl
     design/design.tcl
+    report/results.tcl
 } {
-    if {[file exists [file join $::gf::root lib $::gf::part]]} {
-        source [file join $::gf::root lib $::gf::part]
-    }
+    source [file join $::gf::root lib $::gf::part]
 }
 unset ::gf::part

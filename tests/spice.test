@@ -74,27 +74,6 @@ test parse-garbled {a garbled log with no results fails} -body {
     error_of {::gf::spice::parse_measures "\x01\x02 tpd ==\n%%%\n" {tpd}}
 } -match glob -result {*expected result tpd is missing*}
 
-# ---- wrdata parser -----------------------------------------------------------
-
-test wrdata-good {columns by name} -body {
-    set path [::gf::write_text [file join $work good.txt] " time v(a)\n 0 1\n 1e-9 2\n"]
-    ::gf::spice::parse_wrdata $path
-} -result {names {time v(a)} columns {{0 1e-9} {1 2}}}
-
-test wrdata-garbled {a non-numeric field fails} -body {
-    set path [::gf::write_text [file join $work bad.txt] " time v(a)\n 0 1\n 1e-9 x\n"]
-    error_of {::gf::spice::parse_wrdata $path}
-} -match glob -result {*'x', which is not a number*}
-
-test wrdata-short-row {a short row fails} -body {
-    set path [::gf::write_text [file join $work short.txt] " time v(a)\n 0 1\n 1e-9\n"]
-    error_of {::gf::spice::parse_wrdata $path}
-} -match glob -result {*holds 1 fields, not 2*}
-
-test wrdata-missing {a missing data file fails} -body {
-    error_of {::gf::spice::parse_wrdata [file join $work none.txt]}
-} -match glob -result {*missing data file*}
-
 # ---- runner ------------------------------------------------------------------
 
 set inverterDeck {* runner test deck
@@ -118,15 +97,17 @@ proc inverter_job {name vin} {
     dict create name $name deck [::gf::spice::fill $::inverterDeck [list VIN $vin]] expect {out_y}
 }
 
-test run-good {a clean run returns its result and leaves its folder} -body {
+test run-good {a clean run returns its result and names the folder it leaves} -body {
     with_runner [file join $work good] {
         set result [lindex [::gf::spice::run [list [inverter_job low 0]]] 0]
         set folders [glob -directory [file join $work good runs] low-*]
         list [expr {[dict get $result measures out_y] > 1.19}] \
              [file exists [file join [lindex $folders 0] .spiceinit]] \
-             [file exists [file join [lindex $folders 0] deck.sp]]
+             [file exists [file join [lindex $folders 0] deck.sp]] \
+             [expr {[dict get $result folder] eq [lindex $folders 0]}] \
+             [lsort [dict keys $result]]
     }
-} -result {1 1 1}
+} -result {1 1 1 1 {cpu_seconds folder key measures}}
 
 test run-error-line {an ngspice error line fails and names the folder} -body {
     with_runner [file join $work error] {
@@ -161,6 +142,25 @@ proc with_fake_ngspice {folder body script} {
         set ::gf::spice::version_line $version
     }
 }
+
+# The runner reads each run's CPU time around its close; a run that computes
+# for a while and one that sleeps are told apart.
+set spinBody {if grep -q spin deck.sp; then awk 'BEGIN { for (i = 0; i < 20000000; i++) s += i }'; else sleep 0.3; fi
+echo 'out_y = 1.2'}
+
+test run-cpu-seconds {the CPU seconds of a run are its own} -body {
+    with_fake_ngspice [file join $work fake-cpu] $spinBody {
+        with_runner [file join $work cpu] {
+            ::gf::spice::configure -use_cache 0
+            set spin  [dict create name spin deck "* spin\n.options num_threads=1\n" expect {out_y}]
+            set sleep [dict create name sleep deck "* sleep\n.options num_threads=1\n" expect {out_y}]
+            lassign [::gf::spice::run [list $spin $sleep] -jobs 2] first second
+            list [expr {[dict get $first cpu_seconds] > 0.2}] [expr {[dict get $second cpu_seconds] < 0.1}] \
+                [expr {abs([dict get $::gf::spice::last_counts cpu_seconds] \
+                    - [dict get $first cpu_seconds] - [dict get $second cpu_seconds]) < 1e-9}]
+        }
+    }
+} -result {1 1 1}
 
 test run-exit-status {a non-zero ngspice exit fails and names the folder} -body {
     with_fake_ngspice [file join $work fake1] "echo 'out_y = 1.2'\nexit 3" {
@@ -249,7 +249,7 @@ test run-workers {the same decks give identical results with one worker and with
     foreach workers {1 4} {
         with_runner [file join $work workers$workers] {
             ::gf::spice::configure -use_cache 0
-            lappend results [::gf::spice::run $jobs -jobs $workers]
+            lappend results [lmap outcome [::gf::spice::run $jobs -jobs $workers] {dict get $outcome measures}]
         }
     }
     expr {[lindex $results 0] eq [lindex $results 1]}
@@ -318,19 +318,26 @@ test cache-key-deck {one character of the deck changes the key} -body {
 
 test cache-other-deck {a stored entry whose deck text differs is not used} -body {
     set folder [file join $work store]
-    ::gf::spice::cache_store $folder $baseKey "other deck text" {measures {out_y 9.9} data {}}
+    ::gf::spice::cache_store $folder $baseKey "other deck text" {measures {out_y 9.9} cpu_seconds 0.2}
     list [::gf::spice::cache_lookup $folder $baseKey $cacheDeck] \
          [::gf::spice::cache_lookup $folder $baseKey "other deck text"]
-} -result {{} {measures {out_y 9.9} data {}}}
+} -result {{} {measures {out_y 9.9} cpu_seconds 0.2}}
 
-test cache-hit {a second batch of the same deck is read from the cache} -body {
+test cache-other-layout {an entry that holds waveform data is a miss} -body {
+    set folder [file join $work layout]
+    ::gf::spice::cache_store $folder $baseKey $cacheDeck {measures {out_y 9.9} data {wave.txt {names time columns {0}}}}
+    ::gf::spice::cache_lookup $folder $baseKey $cacheDeck
+} -result {}
+
+test cache-hit {a second batch of the same deck is read from the cache, with the CPU time of its run} -body {
     with_runner [file join $work hit] {
         set first [::gf::spice::run [list [inverter_job hit 0]]]
         set counts1 $::gf::spice::last_counts
         set second [::gf::spice::run [list [inverter_job hit 0]]]
-        list [expr {$first eq $second}] $counts1 $::gf::spice::last_counts
+        list [expr {$first eq $second}] [dict get $counts1 runs] [dict get $counts1 cached] \
+            [expr {[dict get $counts1 cpu_seconds] > 0}] $::gf::spice::last_counts
     }
-} -result {1 {runs 1 cached 0} {runs 0 cached 1}}
+} -result {1 1 0 1 {runs 0 cached 1 cpu_seconds 0.0}}
 
 test cache-missing-kit-file {a missing model file fails the key} -body {
     file delete [file join $copyRoot ihp-sg13g2 libs.tech/ngspice/models/sg13g2_moslv_parm.lib]

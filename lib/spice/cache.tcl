@@ -137,7 +137,7 @@ proc ::gf::spice::cache_key {deck {root ""}} {
 # ---- store -------------------------------------------------------------------
 
 proc ::gf::spice::cache_lookup {directory key deck} {
-    set path [file join $directory $key.tcl]
+    set path [cache_path $directory $key]
     if {![file exists $path]} {
         return {}
     }
@@ -145,10 +145,19 @@ proc ::gf::spice::cache_lookup {directory key deck} {
     if {![dict exists $entry deck] || [dict get $entry deck] ne $deck} {
         return {}
     }
+
+    # an entry of another layout is a miss, not a result
+    if {![dict exists $entry results] || [lsort [dict keys [dict get $entry results]]] ne {cpu_seconds measures}} {
+        return {}
+    }
     return [dict get $entry results]
 }
 
+proc ::gf::spice::cache_path {directory key} {
+    file join $directory $key.tcl
+}
+
 proc ::gf::spice::cache_store {directory key deck results} {
-    ::gf::data::write [file join $directory $key.tcl] "gist-floor ngspice runner" \
+    ::gf::data::write [cache_path $directory $key] "gist-floor ngspice runner" \
         [dict create deck $deck results $results]
 }

@@ -76,7 +76,7 @@ proc ::gf::spice::prepare {job key} {
     if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
         ::gf::fail "run name '$name' is not a plain file name"
     }
-    set folder [file join [setting runs] $name-[string range $key 0 11]]
+    set folder [folder $job $key]
     file delete -force $folder
     file mkdir $folder
     set inputs [spiceinit_inputs [pdk_root]]
@@ -89,14 +89,11 @@ proc ::gf::spice::collect {job folder log} {
     set label "ngspice run in $folder"
     scan_log $log $label
     set expected [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
-    set measures [parse_measures $log $expected $label]
-    set data [dict create]
-    if {[dict exists $job data]} {
-        foreach file [dict get $job data] {
-            dict set data $file [parse_wrdata [file join $folder $file]]
-        }
-    }
-    return [dict create measures $measures data $data]
+    return [parse_measures $log $expected $label]
+}
+
+proc ::gf::spice::folder {job key} {
+    file join [setting runs] [dict get $job name]-[string range $key 0 11]
 }
 
 proc ::gf::spice::launch {index} {
@@ -123,7 +120,10 @@ proc ::gf::spice::drain {index channel} {
     if {![eof $channel]} {
         return
     }
+    # A blocking close waits for the child, so the children's CPU time read
+    # around it is this run's own.
     fconfigure $channel -blocking 1
+    set before [dict get [::gf::usage::cpu_seconds] children]
     set status 0
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
@@ -133,13 +133,15 @@ proc ::gf::spice::drain {index channel} {
             set status "($message)"
         }
     }
+    set seconds [expr {[dict get [::gf::usage::cpu_seconds] children] - $before}]
     set folder $pool(folder,$index)
     set log $pool(log,$index)
     ::gf::write_text [file join $folder deck.log] $log
     incr pool(active) -1
+    set pool(cpu) [expr {$pool(cpu) + $seconds}]
 
-    # The next run starts before this one's results are read, so that the
-    # workers stay busy while Tcl parses the data files.
+    # The next run starts before this one's log is read, so that the workers
+    # stay busy while Tcl parses it.
     set job [lindex $pool(jobs) $index]
     if {$status ne "0"} {
         lappend pool(failures) "ngspice run in $folder exited with status $status"
@@ -147,19 +149,13 @@ proc ::gf::spice::drain {index channel} {
         return
     }
     fill_pool
-    if {[catch {collect $job $folder $log} results]} {
-        lappend pool(failures) $results
+    if {[catch {collect $job $folder $log} measures]} {
+        lappend pool(failures) $measures
     } else {
+        set results [dict create measures $measures cpu_seconds $seconds]
         set pool(result,$index) $results
         if {[setting use_cache]} {
             cache_store [setting cache] [lindex $pool(keys) $index] [dict get $job deck] $results
-        }
-
-        # data files of a clean run are held in the results; the deck and log stay
-        if {[dict exists $job data]} {
-            foreach file [dict get $job data] {
-                file delete [file join $folder $file]
-            }
         }
     }
     if {[llength $pool(failures)] && $pool(active) == 0} {
@@ -184,8 +180,9 @@ proc ::gf::spice::fill_pool {} {
 
 # ---- batch -------------------------------------------------------------------
 
-# Runs a list of jobs, each a dict with name, deck, expect (result names) and
-# data (wrdata files), and returns one result dict per job in the same order.
+# Runs a list of jobs, each a dict with name, deck and expect (result names),
+# and returns for each job, in the same order, its measures, the ngspice CPU
+# seconds of the run that made them, its cache key and its run folder.
 proc ::gf::spice::run {jobs args} {
     variable pool
     set limit [setting jobs]
@@ -208,6 +205,7 @@ proc ::gf::spice::run {jobs args} {
     set pool(active)   0
     set pool(failures) {}
     set pool(done)     0
+    set pool(cpu)      0.0
 
     # names and keys
     variable checksums
@@ -245,8 +243,8 @@ proc ::gf::spice::run {jobs args} {
         }
         incr index
     }
-    variable last_counts [dict create runs [llength $pool(queue)] \
-        cached [expr {[llength $jobs] - [llength $pool(queue)]}]]
+    set queued [llength $pool(queue)]
+    ::gf::usage::ticks
 
     # runs, with the thread count and kit name forced for every child
     set saved {}
@@ -271,13 +269,17 @@ proc ::gf::spice::run {jobs args} {
             }
         }
     }
+    variable last_counts [dict create runs $queued cached [expr {[llength $jobs] - $queued}] \
+        cpu_seconds $pool(cpu)]
     if {[llength $pool(failures)]} {
         ::gf::fail [join $pool(failures) \n]
     }
 
     set results {}
     for {set index 0} {$index < [llength $jobs]} {incr index} {
-        lappend results $pool(result,$index)
+        set key [lindex $pool(keys) $index]
+        lappend results [dict merge $pool(result,$index) \
+            [dict create key $key folder [folder [lindex $jobs $index] $key]]]
     }
     return $results
 }

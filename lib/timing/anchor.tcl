@@ -3,9 +3,7 @@
 # NLDM anchor tables at the nominal supply
 # =============================================================================
 
-namespace eval ::gf::anchor {
-    variable tables {cell_rise rise_transition cell_fall fall_transition}
-}
+namespace eval ::gf::anchor {}
 
 # ---- arc states and edges ----------------------------------------------------
 
@@ -48,93 +46,156 @@ proc ::gf::anchor::ramp_ns {slew edge levels} {
 
 # ---- deck --------------------------------------------------------------------
 
-proc ::gf::anchor::job {description arc output_edge slew loads levels {step_divider 1}} {
-    set cell  [dict get $description name]
-    set pin   [dict get $arc pin]
-    set vdd   [::gf::config::get vnom]
-    set edge  [input_edge [dict get $arc sense] $output_edge]
-    set ramp  [ramp_ns $slew $edge $levels]
-    set start 0.05
-    set steps [::gf::config::get anchor steps_per_ramp]
-    set limit [expr {[::gf::config::get anchor max_step_ps] * 1e-3}]
-    set step  [expr {min($limit, $ramp / $steps) / $step_divider}]
+# Names of the scalars that the deck prints for each load.
+proc ::gf::anchor::quantities {} {
+    return {t_in t_mid t_mid_last t_low t_low_last t_high t_high_last v_final charge points}
+}
+
+# Deck of one arc state, output edge and slew over a list of rising loads
+# (pF). Previous is the point measured at the nearest load below the first
+# one, as a dict of load (pF), edge_time (s) and mid (s), or empty when
+# there is none; without it the first load takes a step bounded by the ramp
+# and a fixed limit, and a stop time that grows with the load.
+proc ::gf::anchor::job {description arc output_edge slew loads levels {previous {}} {step_divider 1}} {
+    set cell   [dict get $description name]
+    set pin    [dict get $arc pin]
+    set vdd    [::gf::config::get vnom]
+    set edge   [input_edge [dict get $arc sense] $output_edge]
+    set ramp   [ramp_ns $slew $edge $levels]
+    set start  0.05
+    set steps  [expr {[::gf::config::get anchor steps_per_edge] * $step_divider}]
+    set pieces [::gf::config::get anchor ramp_pieces]
+    set limit  [expr {[::gf::config::get anchor max_step_ps] * 1e-3 / $step_divider}]
+    if {[llength $loads] == 0} {
+        ::gf::fail "anchor deck of $cell $pin without loads"
+    }
+    set chain $loads
+    if {[dict size $previous]} {
+        set chain [linsert $loads 0 [dict get $previous load]]
+    }
+    foreach low [lrange $chain 0 end-1] high [lrange $chain 1 end] {
+        if {$high <= $low} {
+            ::gf::fail "anchor deck of $cell $pin: loads do not rise at $high pF"
+        }
+    }
+    set first  [lindex $loads 0]
+    set step   [expr {min($limit, $ramp / $steps)}]
+    set settle [expr {[::gf::config::get anchor settle_base_ns] + [::gf::config::get anchor settle_ns_per_pf] * $first}]
+    set stop   [expr {$start + $ramp + $settle}]
+
+    # input ramp in equal pieces
+    set v_start [expr {$edge eq "rise" ? 0.0 : $vdd}]
+    set v_end   [expr {$edge eq "rise" ? $vdd : 0.0}]
+    set ramp_points {}
+    for {set piece 0} {$piece <= $pieces} {incr piece} {
+        set fraction [expr {double($piece) / $pieces}]
+        lappend ramp_points [format "%.9e %.6g" [expr {($start + $ramp * $fraction) * 1e-9}] \
+            [expr {$v_start + ($v_end - $v_start) * $fraction}]]
+    }
 
     set side_sources {}
     dict for {side_pin level} [dict get $arc side] {
         lappend side_sources "vside_$side_pin $side_pin 0 [expr {$level ? $vdd : 0}]"
     }
-    set load_list {}
-    foreach load $loads {
-        lappend load_list [format %.6e [expr {$load * 1e-12}]]
+    set farads [lmap load $loads {format %.6e [expr {$load * 1e-12}]}]
+    set output [dict get $description outputs]
+    if {[dict size $previous]} {
+        set previous_values [list [format %.6e [expr {[dict get $previous load] * 1e-12}]] \
+            [format %.6e [dict get $previous edge_time]] [format %.6e [dict get $previous mid]]]
+    } else {
+        set previous_values {0 0 0}
     }
 
     set deck [::gf::spice::deck anchor [dict create \
-        CELL             $cell \
-        PIN              $pin \
-        SIDE             [side_label [dict get $arc side]] \
-        EDGE             $output_edge \
-        SLEW_NS          [format %.6g $slew] \
-        SECTION          [::gf::config::get model_section] \
-        TEMP             [::gf::config::get temperature] \
-        VDD              $vdd \
-        V_START          [expr {$edge eq "rise" ? 0 : $vdd}] \
-        V_END            [expr {$edge eq "rise" ? $vdd : 0}] \
-        T_START          [format %.9e [expr {$start * 1e-9}]] \
-        T_END            [format %.9e [expr {($start + $ramp) * 1e-9}]] \
-        SIDE_SOURCES     [join $side_sources \n] \
-        PORTS            [dict get $description ports] \
-        OUTPUT           [dict get $description outputs] \
-        LOADS            [join $load_list] \
-        SETTLE_BASE      [format %.6e [expr {[::gf::config::get anchor settle_ns] * 0.25e-9}]] \
-        SETTLE_PER_FARAD [format %.6e [expr {[::gf::config::get anchor settle_ns] * 0.75e-9 / 0.3e-12}]] \
-        STEP             [format %.6e [expr {$step * 1e-9}]] \
-        MAX_STEP         [format %.6e [expr {$step * 1e-9}]]]]
-    set data {}
+        CELL                $cell \
+        PIN                 $pin \
+        SIDE                [side_label [dict get $arc side]] \
+        EDGE                $output_edge \
+        IN_EDGE             $edge \
+        SLEW_NS             [format %.6g $slew] \
+        SECTION             [::gf::config::get model_section] \
+        TEMP                [::gf::config::get temperature] \
+        VDD                 $vdd \
+        V_START             [format %.6g $v_start] \
+        RAMP                [join $ramp_points] \
+        T_END               [format %.9e [expr {($start + $ramp) * 1e-9}]] \
+        SIDE_SOURCES        [join $side_sources \n] \
+        PORTS               [dict get $description ports] \
+        OUTPUT              $output \
+        LOADS               [join $farads] \
+        PREVIOUS_LOAD       [lindex $previous_values 0] \
+        PREVIOUS_TRANSITION [lindex $previous_values 1] \
+        PREVIOUS_MID        [lindex $previous_values 2] \
+        FIRST_STEP          [format %.6e [expr {$step * 1e-9}]] \
+        FIRST_STOP          [format %.6e [expr {$stop * 1e-9}]] \
+        STEPS_PER_EDGE      $steps \
+        SETTLE_EDGES        [::gf::config::get anchor settle_edges] \
+        V_IN                [format %.6g [expr {[dict get $levels input_$edge] * $vdd}]] \
+        V_MID               [format %.6g [expr {[dict get $levels output_$output_edge] * $vdd}]] \
+        V_LOW               [format %.6g [expr {[dict get $levels lower_$output_edge] * $vdd}]] \
+        V_HIGH              [format %.6g [expr {[dict get $levels upper_$output_edge] * $vdd}]]]]
+
+    set expect {}
     for {set index 0} {$index < [llength $loads]} {incr index} {
-        lappend data wave_$index.txt
+        foreach quantity [quantities] {
+            lappend expect ${quantity}_$index
+        }
     }
     set name [format "anchor-%s-%s-%s-%s-s%.6g" $cell $pin [side_label [dict get $arc side]] $output_edge $slew]
     if {$step_divider != 1} {
         append name -fine$step_divider
     }
-    return [dict create name $name deck $deck data $data]
+    return [dict create name $name deck $deck expect $expect]
 }
 
 # ---- measurement -------------------------------------------------------------
 
-# Delay, transition (ns) and input charge over swing (pF) of one waveform.
-proc ::gf::anchor::measure {table arc output_pin output_edge levels label} {
-    set vdd    [::gf::config::get vnom]
-    set pin    [dict get $arc pin]
-    set edge   [input_edge [dict get $arc sense] $output_edge]
-    set time   [::gf::wave::column $table time]
-    set input  [::gf::wave::column $table v([string tolower $pin])]
-    set output [::gf::wave::column $table v([string tolower $output_pin])]
-    set current [::gf::wave::column $table i(vin)]
+# Delay, transition (ns), input charge over swing (pF) and time points of one
+# load of a deck, from the scalars it printed, with the output's 20 % to 80 %
+# time and 50 % crossing (s) that the next deck at this slew starts from. An output that crosses one of
+# its levels more than once, ends off its rail or draws charge of the wrong
+# sign fails.
+proc ::gf::anchor::point {measures index arc output_edge levels label} {
+    set vdd  [::gf::config::get vnom]
+    set edge [input_edge [dict get $arc sense] $output_edge]
+    set value [dict create]
+    foreach quantity [quantities] {
+        if {![dict exists $measures ${quantity}_$index]} {
+            ::gf::fail "$label: no measure ${quantity}_$index"
+        }
+        dict set value $quantity [dict get $measures ${quantity}_$index]
+    }
 
-    set t_in  [::gf::wave::crossing $time $input [expr {[dict get $levels input_$edge] * $vdd}] $edge "$label input"]
-    set t_out [::gf::wave::crossing $time $output [expr {[dict get $levels output_$output_edge] * $vdd}] $output_edge "$label output"]
-    set t_low [::gf::wave::crossing $time $output [expr {[dict get $levels lower_$output_edge] * $vdd}] $output_edge "$label output"]
-    set t_high [::gf::wave::crossing $time $output [expr {[dict get $levels upper_$output_edge] * $vdd}] $output_edge "$label output"]
-    set transition [expr {abs($t_high - $t_low) / [dict get $levels derate]}]
+    # one crossing of each output level
+    foreach level {mid low high} {
+        if {[dict get $value t_$level] != [dict get $value t_${level}_last]} {
+            ::gf::fail [format "%s: output crosses its %s level more than once (%.6g ns and %.6g ns)" \
+                $label $level [expr {[dict get $value t_$level] * 1e9}] [expr {[dict get $value t_${level}_last] * 1e9}]]
+        }
+    }
 
     # settled output
-    set final  [lindex $output end]
-    set target [expr {$output_edge eq "rise" ? $vdd : 0.0}]
+    set final     [dict get $value v_final]
+    set target    [expr {$output_edge eq "rise" ? $vdd : 0.0}]
     set tolerance [expr {[::gf::config::get anchor rail_tolerance] * $vdd}]
     if {abs($final - $target) > $tolerance} {
         ::gf::fail "$label: output ends at [format %.4f $final] V, not settled at $target V"
     }
 
-    # charge drawn from the input source over the swing
+    # charge drawn from the input source over the swing, in fC per V
     set swing [expr {$edge eq "rise" ? $vdd : -$vdd}]
-    set charge [expr {-[::gf::wave::integral $time $current]}]
-    set capacitance [expr {$charge / $swing}]
+    set capacitance [expr {-[dict get $value charge] / $swing * 1e-3}]
     if {$capacitance <= 0} {
-        ::gf::fail "$label: input charge over swing is [format %.4g $capacitance] F, not positive"
+        ::gf::fail "$label: input charge over swing is [format %.4g $capacitance] pF, not positive"
     }
-    return [dict create delay [expr {($t_out - $t_in) * 1e9}] \
-        transition [expr {$transition * 1e9}] capacitance [expr {$capacitance * 1e12}]]
+    set edge_time [expr {abs([dict get $value t_high] - [dict get $value t_low])}]
+    return [dict create \
+        delay       [expr {([dict get $value t_mid] - [dict get $value t_in]) * 1e9}] \
+        transition  [expr {$edge_time / [dict get $levels derate] * 1e9}] \
+        capacitance $capacitance \
+        points      [expr {int([dict get $value points])}] \
+        edge_time   $edge_time \
+        mid         [dict get $value t_mid]]
 }
 
 # ---- grid --------------------------------------------------------------------
@@ -143,39 +204,75 @@ proc ::gf::anchor::union {first second} {
     lsort -real -unique [concat $first $second]
 }
 
-# Runs every deck of a cell for the given slews and loads and returns
-# arc index -> output edge -> slew -> load -> measurement.
-proc ::gf::anchor::simulate {description function slews loads {step_divider 1}} {
+# The measured point at the nearest load below a load, as the previous
+# point of a deck, or empty when there is none.
+proc ::gf::anchor::below {points arc_index output_edge slew load} {
+    if {![dict exists $points $arc_index $output_edge $slew]} {
+        return {}
+    }
+    set best {}
+    dict for {known value} [dict get $points $arc_index $output_edge $slew] {
+        if {$known < $load && ($best eq "" || $known > $best)} {
+            set best $known
+        }
+    }
+    if {$best eq ""} {
+        return {}
+    }
+    set value [dict get $points $arc_index $output_edge $slew $best]
+    return [dict create load $best edge_time [dict get $value edge_time] mid [dict get $value mid]]
+}
+
+# Runs the points of a grid that are not in points yet, one deck per arc
+# state, output edge and slew with the missing loads, and returns the points
+# with the new ones added, and the cost of the batch.
+proc ::gf::anchor::simulate {description function points slews loads {step_divider 1}} {
     set levels [thresholds]
+    set arcs [dict get $function arcs]
     set jobs {}
     set keys {}
-    set arc_index 0
-    foreach arc [dict get $function arcs] {
+    for {set arc_index 0} {$arc_index < [llength $arcs]} {incr arc_index} {
+        set arc [lindex $arcs $arc_index]
         foreach output_edge {rise fall} {
             foreach slew $slews {
-                lappend jobs [job $description $arc $output_edge $slew $loads $levels $step_divider]
-                lappend keys [list $arc_index $output_edge $slew]
+                set missing {}
+                foreach load [lsort -real $loads] {
+                    if {![dict exists $points $arc_index $output_edge $slew $load]} {
+                        lappend missing $load
+                    }
+                }
+                if {[llength $missing] == 0} continue
+                set previous [below $points $arc_index $output_edge $slew [lindex $missing 0]]
+                lappend jobs [job $description $arc $output_edge $slew $missing $levels $previous $step_divider]
+                lappend keys [list $arc_index $output_edge $slew $missing]
             }
         }
-        incr arc_index
     }
+    set cost [dict create decks [llength $jobs] runs 0 transients 0 time_points 0 \
+        cpu_seconds 0.0 recorded_cpu_seconds 0.0 cache_keys {}]
+    if {[llength $jobs] == 0} {
+        return [dict create points $points cost $cost]
+    }
+
     set outcomes [::gf::spice::run $jobs]
-    set points [dict create]
-    foreach key $keys job $jobs outcome $outcomes {
-        lassign $key arc_index output_edge slew
-        set arc [lindex [dict get $function arcs] $arc_index]
+    foreach key $keys outcome $outcomes {
+        lassign $key arc_index output_edge slew missing
+        set arc [lindex $arcs $arc_index]
         set index 0
-        foreach load $loads {
-            set file wave_$index.txt
-            set label "[dict get $job name] load [format %.4g $load] pF"
-            dict set points $arc_index $output_edge $slew $load \
-                [measure [dict get $outcome data $file] $arc [dict get $description outputs] \
-                     $output_edge $levels $label]
+        foreach load $missing {
+            set label "ngspice run in [dict get $outcome folder], load [format %.4g $load] pF"
+            set value [point [dict get $outcome measures] $index $arc $output_edge $levels $label]
+            dict set points $arc_index $output_edge $slew $load $value
+            dict incr cost transients
+            dict incr cost time_points [dict get $value points]
             incr index
         }
+        dict set cost recorded_cpu_seconds [expr {[dict get $cost recorded_cpu_seconds] + [dict get $outcome cpu_seconds]}]
+        dict lappend cost cache_keys [dict get $outcome key]
     }
-    return [dict create points $points decks [llength $jobs] \
-        runs [dict get $::gf::spice::last_counts runs]]
+    dict set cost runs [dict get $::gf::spice::last_counts runs]
+    dict set cost cpu_seconds [dict get $::gf::spice::last_counts cpu_seconds]
+    return [dict create points $points cost $cost]
 }
 
 proc ::gf::anchor::table_name {kind output_edge} {
@@ -276,7 +373,8 @@ proc ::gf::anchor::pin_capacitances {arcs points slew load inputs} {
 # ---- characterisation --------------------------------------------------------
 
 # Anchor tables of one cell, with its index refined where the between-points
-# check asks for it, up to a fixed number of rounds.
+# check asks for it, up to a fixed number of rounds. Every round simulates
+# only the points that no earlier round ran.
 proc ::gf::anchor::characterise {cell function} {
     set description [::gf::kit::describe $cell]
     set slews   [::gf::config::get anchor slews]
@@ -285,16 +383,22 @@ proc ::gf::anchor::characterise {cell function} {
     set floor   [expr {[::gf::config::get anchor refine_floor_ps] * 1e-3}]
     set rounds  [::gf::config::get anchor refine_rounds]
     set arcs    [dict get $function arcs]
-    set decks   0
-    set runs    0
+    set points  [dict create]
+    set cost    [dict create decks 0 runs 0 transients 0 time_points 0 cpu_seconds 0.0 \
+        recorded_cpu_seconds 0.0 cache_keys {}]
 
     for {set round 1} {1} {incr round} {
         set check_slews [union $slews [::gf::table::midpoints $slews]]
         set check_loads [union $loads [::gf::table::midpoints $loads]]
-        set simulation [simulate $description $function $check_slews $check_loads]
-        incr decks [dict get $simulation decks]
-        incr runs  [dict get $simulation runs]
+        set simulation [simulate $description $function $points $check_slews $check_loads]
         set points [dict get $simulation points]
+        dict for {name value} [dict get $simulation cost] {
+            if {$name eq "cache_keys"} {
+                dict lappend cost cache_keys {*}$value
+            } else {
+                dict set cost $name [expr {[dict get $cost $name] + $value}]
+            }
+        }
         set check [between_check $points [llength $arcs] $slews $loads \
             $check_slews $check_loads $percent $floor]
         set done [expr {[dict get $check worst ratio] <= 1.0}]
@@ -321,6 +425,19 @@ proc ::gf::anchor::characterise {cell function} {
         incr arc_index
     }
 
+    # cache written, as the size of the entries of this cell's decks
+    set cache_bytes 0
+    foreach key [lsort -unique [dict get $cost cache_keys]] {
+        set path [::gf::spice::cache_path [::gf::spice::setting cache] $key]
+        if {[file exists $path]} {
+            incr cache_bytes [file size $path]
+        }
+    }
+    dict unset cost cache_keys
+    dict set cost cache_bytes $cache_bytes
+    dict set cost arc_states [llength $arcs]
+    dict set cost workers [::gf::spice::setting jobs]
+
     return [dict create cell $cell function [dict get $function function] \
         inputs [dict get $description inputs] output [dict get $description outputs] \
         unate [dict get $function unate] area [dict get $description area] \
@@ -330,5 +447,5 @@ proc ::gf::anchor::characterise {cell function} {
             percent $percent floor_ps [::gf::config::get anchor refine_floor_ps]] \
         between [dict create worst [dict get $spec worst] points [dict get $spec count] \
             pass [expr {[dict get $spec worst ratio] <= 1.0}]] \
-        decks $decks runs $runs]
+        cost $cost]
 }

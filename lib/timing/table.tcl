@@ -50,10 +50,13 @@ proc ::gf::table::lookup {index1 index2 values x1 x2} {
                   + $u * (1 - $v) * $v10 + $u * $v * $v11}]
 }
 
+# Midpoints of every interval, rounded as refine rounds them, so that a
+# midpoint checked in one round and written to the index in the next is the
+# same point.
 proc ::gf::table::midpoints {index} {
     set result {}
     foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
-        lappend result [expr {0.5 * ($low + $high)}]
+        lappend result [round [expr {0.5 * ($low + $high)}]]
     }
     return $result
 }

@@ -1,0 +1,155 @@
+# =============================================================================
+# report.test
+# Liberty tables read back, table comparison and cost figures of the report
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch report]
+set caseLibrary [file join $root tests cases reader_tables.lib]
+
+proc write_case {name text} {
+    ::gf::write_text [file join $::work $name] $text
+}
+
+# ---- reader ------------------------------------------------------------------
+
+set cells [::gf::liberty::read_timing $caseLibrary]
+
+test read-cells {cells in file order} -body {
+    dict keys $cells
+} -result {case_inv case_nor}
+
+test read-table {indexes and rows of a table whose corners all differ} -body {
+    dict get [lindex [dict get $cells case_inv] 0] tables cell_rise
+} -result {index_1 {0.01 0.1} index_2 {0.001 0.01 0.1} values {{1.0 2.0 3.0} {5.0 7.0 11.0}}}
+
+test read-groups {related pin, when and sense of each timing group} -body {
+    lmap timing [concat [dict get $cells case_inv] [dict get $cells case_nor]] {
+        list [dict get $timing related_pin] [dict get $timing when] [dict get $timing timing_sense] \
+            [dict keys [dict get $timing tables]]
+    }
+} -result {{A {} negative_unate {cell_rise fall_transition}} {B !A {} cell_fall} {B {} {} cell_fall}}
+
+test read-template {a table without indexes takes them from its template} -body {
+    set timing [lindex [dict get [::gf::liberty::read_timing [file join $root tests cases design_inv.lib]] sg13g2_inv_1] 0]
+    set table [dict get $timing tables cell_rise]
+    list [dict get $timing related_pin] [lsort [dict keys [dict get $timing tables]]] \
+        [lrange [dict get $table index_1] 0 1] [llength [dict get $table values]]
+} -result {A {cell_fall cell_rise fall_transition rise_transition} {0.01 0.022} 8}
+
+test read-written {the library written by the writer reads back its own tables} -body {
+    set result [dict create cell c function !A inputs A output Y unate {A negative_unate} area 1.0 \
+        index_1 {0.01 0.1} index_2 {0.001 0.01 0.1} pins {A {rise_capacitance 0.002 fall_capacitance 0.003}} \
+        arcs [list [dict create pin A side {} sense negative_unate tables [dict create \
+            cell_rise {{1 2 3} {5 7 11}} rise_transition {{13 17 19} {23 29 31}} \
+            cell_fall {{37 41 43} {47 53 59}} fall_transition {{61 67 71} {73 79 83}}]]]]
+    set text "[::gf::liberty::header tt 1.2 25 test][::gf::liberty::cell_group $result]\}\n"
+    set timing [lindex [dict get [::gf::liberty::read_timing [write_case written.lib $text]] c] 0]
+    dict get $timing tables fall_transition
+} -result {index_1 {0.01 0.1} index_2 {0.001 0.01 0.1} values {{61.0 67.0 71.0} {73.0 79.0 83.0}}}
+
+test read-short-values {a table with a value too few fails} -body {
+    set path [write_case short.lib [string map {"0.0625" ""} [::gf::read_text $caseLibrary]]]
+    error_of {::gf::liberty::read_timing $path}
+} -match glob -result {*fall_transition: 3 values for a table of 2 x 2}
+
+test read-no-index {a table without index_2 fails} -body {
+    set path [write_case index.lib [string map {{index_2 ("0.001,0.01, 0.1");} {}} [::gf::read_text $caseLibrary]]]
+    error_of {::gf::liberty::read_timing $path}
+} -match glob -result {*cell_rise: no index_2}
+
+test read-garbled-number {a value that is not a number fails} -body {
+    set path [write_case garbled.lib [string map {"11.0" "1l.0"} [::gf::read_text $caseLibrary]]]
+    error_of {::gf::liberty::read_timing $path}
+} -match glob -result {*'1l.0' is not a number}
+
+test read-unclosed {a group that is not closed fails} -body {
+    set text [::gf::read_text $caseLibrary]
+    set path [write_case open.lib [string range $text 0 [string first {values ("29} $text]-1]]
+    error_of {::gf::liberty::read_timing $path}
+} -match glob -result {*group is not closed}
+
+test read-no-cell {a library without cells fails} -body {
+    set path [write_case empty.lib "library (empty) {\n  time_unit : \"1ns\";\n}\n"]
+    error_of {::gf::liberty::read_timing $path}
+} -match glob -result {*holds no cell group}
+
+test read-missing {a missing file fails} -body {
+    error_of {::gf::liberty::read_timing [file join $work none.lib]}
+} -match glob -result {cannot read*none.lib}
+
+# ---- table comparison --------------------------------------------------------
+
+proc one_table {index_1 index_2 values} {
+    dict create c [list [dict create related_pin A when {} timing_sense negative_unate \
+        tables [dict create cell_rise [dict create index_1 $index_1 index_2 $index_2 values $values]]]]
+}
+
+# Allowance is 0.5 % of the old value: 1.0 against 1.00499 lies inside it,
+# 2.0 against 2.01002 (0.501 %) past it.
+test compare-limit {just inside and just past the allowance} -body {
+    set old [one_table {1 2} {10 20} {{1.0 2.0} {3.0 4.0}}]
+    set new [one_table {1 2} {10 20} {{1.00499 2.01002} {3.0 4.0}}]
+    set result [::gf::report::compare_tables $old $new 0.5]
+    list [dict get $result count] [lmap entry [dict get $result outside] {lrange $entry 1 3}]
+} -result {4 {{cell_rise 1 20}}}
+
+test compare-both-orders {unequal values in both orders give the same entries, of opposite sign} -body {
+    set old [one_table {1 2} {10 20} {{1.0 2.0} {3.0 4.0}}]
+    set new [one_table {1 2} {10 20} {{1.1 2.0} {3.0 3.6}}]
+    set forward  [::gf::report::compare_tables $old $new 0.5]
+    set backward [::gf::report::compare_tables $new $old 0.5]
+    list [lmap entry [dict get $forward outside] {format %+.2f [lindex $entry end]}] \
+         [lmap entry [dict get $backward outside] {format %+.2f [lindex $entry end]}]
+} -result {{+10.00 -10.00} {-9.09 +11.11}}
+
+test compare-common-points {only index points that both tables hold are compared} -body {
+    set old [one_table {1 2 3} {10 20} {{1.0 2.0} {3.0 4.0} {5.0 6.0}}]
+    set new [one_table {1 1.5 3} {10 15 20} {{1.0 9.0 2.0} {9.0 9.0 9.0} {5.0 9.0 6.6}}]
+    set result [::gf::report::compare_tables $old $new 0.5]
+    list [dict get $result count] [lmap entry [dict get $result outside] {lrange $entry 2 3}]
+} -result {4 {{3 20}}}
+
+test compare-unmatched {a table the new library lacks is named} -body {
+    set old [one_table {1 2} {10 20} {{1.0 2.0} {3.0 4.0}}]
+    set new [dict create c [list [dict create related_pin A when !B timing_sense negative_unate tables {}]]]
+    dict get [::gf::report::compare_tables $old $new 0.5] unmatched
+} -result {{c A {} cell_rise}}
+
+test entry-keys {entries in any spelling and order give one key list} -body {
+    list [::gf::report::entry_keys {{c t 0.0220 0.001} {c s 0.1 0.00100}}] \
+         [::gf::report::entry_keys {{c s 1e-1 0.001} {c t 0.022 1.0e-3}}]
+} -result {{{c s 0.1 0.001} {c t 0.022 0.001}} {{c s 0.1 0.001} {c t 0.022 0.001}}}
+
+# ---- cost figures ------------------------------------------------------------
+
+# 30 s for one arc state and 120 s for two: 150 s over 3 states, so 16 states
+# take 800 s by hand.
+test projected-hand {the projection weights cells by their arc states} -body {
+    ::gf::report::projected_seconds {{recorded_cpu_seconds 30.0 arc_states 1} {recorded_cpu_seconds 120.0 arc_states 2}} 16
+} -result 800.0
+
+test projected-none {a projection from no arc state fails} -body {
+    error_of {::gf::report::projected_seconds {} 16}
+} -result {no measured arc state to project from}
+
+test median-orders {the median of values in either order, odd and even counts} -body {
+    list [::gf::report::median {253.49 184.44 214.54}] [::gf::report::median {184.44 214.54 253.49}] \
+        [::gf::report::median {4.0 1.0 3.0 2.0}]
+} -result {214.54 214.54 2.5}
+
+test median-none {the median of no values fails} -body {
+    error_of {::gf::report::median {}}
+} -result {median of no values}
+
+test ratio-zero {a ratio over a figure of zero fails} -body {
+    error_of {::gf::report::ratio 12.0 0}
+} -result {figure of the previous build is 0, not positive}
+
+test ratio-hand {a ratio by hand} -body {
+    ::gf::report::ratio 32.2 184.4
+} -match glob -result 0.17462*
+
+file delete -force $work
+cleanupTests

@@ -13,34 +13,41 @@ All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2
 
 ## 2 This release
 
-This release contains the foundation of the flow, listed in the table below.
+This release contains the foundation of the flow and the nominal anchor library of two cells, listed in the table below.
 
 | Part | Contents |
 |---|---|
-| SPICE layer | deck template writer, worker pool, `.measure` parser, result cache keyed on the checksums of every file ngspice opens |
+| SPICE layer | deck template writer, worker pool, `.measure` parser, result cache of named scalars keyed on the checksums of every file ngspice opens |
 | Kit reader | cell netlists, corner libraries, mismatch statistics, Liberty header and cell areas from the PDK |
 | Function recognition | truth table, Liberty function string and arc states from a DC run of each cell's netlist |
-| Anchor library | NLDM tables of sg13g2_inv_1 at 1.20 V and 25 C |
-| Liberty writer | one cell group per file, merged into one library per supply |
+| Anchor library | NLDM tables of sg13g2_inv_1 and sg13g2_nor2_1 at 1.20 V and 25 C, measured by ngspice's own measure statements |
+| Liberty writer and reader | one cell group per file, merged into one library per supply; tables read back for comparison with an earlier build |
 | Design check | Yosys and OpenSTA read the written Liberty and use it on the design in `designs/` |
-| CI | `.ci/run`, with the wall time and deck count of every stage |
+| Results report | `doc/results.md`, with the cost of the anchor stage and its comparison with the build at 1363c0d |
+| CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
 
-The near-threshold stages (extraction, V_DDmin predictor, reference Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The anchor deck runs one arc state, output edge and slew, and loops over the loads. Each load's largest time step is the output transition measured at the load below it over 20, and its stop time follows from the same transition, so that a slow edge is not simulated in 2 ps steps. The input ramp is drawn in ten equal pieces, whose corners ngspice takes as breakpoints, and the input charge is integrated by a 1 fF capacitor in the deck. A refinement round simulates only the points that no earlier round ran.
+
+The other four cells and the near-threshold stages (extraction, V_DDmin predictor, reference Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
-The figures below come from runs of `bash .ci/run` on clean clones, which ran `make test`, `make` and `signoff run signoff/nominal.toml`, once with the machine's 8 cores and once held to 2 cores by `taskset -c 0,1`. The generated report `doc/results.md` holds the tables of the anchor stage, and `doc/liberty/gist_floor_tt_1p20V_25C.lib` is the committed Liberty sample, which signoff's rebuilt check holds to the built one.
+The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` holds the tables and cost of the anchor stage, made by `rm -rf build; make; make sample` from an empty cache on 8 workers, and `doc/liberty/gist_floor_tt_1p20V_25C.lib` is the committed Liberty sample, which signoff's rebuilt check holds to the built one.
 
 | Figure | Value | Made by |
 |---|---|---|
 | sign-off verdict of the anchor library | SIGNOFF PASS (logic, liberty, arcs, reference, rebuilt) | `signoff run signoff/nominal.toml` |
-| kit median error (`kit_median_error_tt_plain_pct`) | 6.83 % (the specification's bound is 25 %) | the same run |
-| sg13g2_inv_1 grid after refinement | 13 slews x 15 loads | `gist-floor anchor` |
-| worst between-points error over 2120 points | +2.89 % (rise_transition, 35.25 ps, 4.39 fF) | `gist-floor anchor` |
-| pin capacitance of A, rise and fall | 3.749 fF and 3.749 fF | `gist-floor anchor` |
-| inverter chain mapped by Yosys and timed by OpenSTA | 40 cells, 0.1939 ns arrival, no warning | `gist-floor design` |
-| wall time of tests, flow and sign-off on 8 cores | 28 s, 101 s and 2 s | `.ci/run` |
-| the same on 2 cores | 28 s, 284 s and 3 s | `taskset -c 0,1 bash .ci/run` |
+| kit median error (`kit_median_error_tt_plain_pct`) | 5.37 % over both cells (the specification's bound is 25 %) | the same run |
+| kit median error per cell | sg13g2_inv_1 6.81 %, sg13g2_nor2_1 4.86 % | median of the entries of that run's `models/reference.tt.csv`, split by cell |
+| grids after refinement | sg13g2_inv_1 13 x 15, sg13g2_nor2_1 14 x 15 | `gist-floor anchor` |
+| worst between-points error | +2.90 % (inv_1 rise_transition), -1.58 % (nor2_1 cell_fall) | `gist-floor anchor` |
+| ngspice CPU of the inv_1 anchor stage, after over before | 0.215 (46.2 s against the median 214.5 s of three runs at 1363c0d) | `doc/results.md`, section 4 |
+| peak memory of the anchor stage | 20.1 MB (inv_1) and 31.2 MB (nor2_1), against 2950 MB for inv_1 at 1363c0d | the same |
+| cache per arc state | 606 kB (inv_1) and 647 kB (nor2_1), against 343 MB at 1363c0d | the same |
+| inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
+| finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
+| projected anchor cost of all 16 arc states | 13 to 14 CPU minutes, about 7 minutes of wall time on two workers | `doc/results.md`, section 3 |
+| wall time of tests, flow and sign-off on 8 cores | see section 7 | `.ci/run` |
 
 ## 4 Operation
 
@@ -72,7 +79,7 @@ The tools in the table below must be on the path.
 | yosys | synthesis and mapping of the design check |
 | sta | OpenSTA, timing of the design check |
 | make | GNU make |
-| coreutils | GNU coreutils |
+| coreutils | GNU coreutils, and `getconf` of the C library for the clock tick of `/proc` |
 | signoff | the project's sign-off command |
 
 ## 6 Layout
@@ -82,12 +89,13 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | Path | Contents |
 |---|---|
 | `bin/` | command-line entry, one subcommand per stage |
-| `lib/core` | error reporting, configuration loading, data files between stages |
+| `lib/core` | error reporting, configuration loading, data files between stages, CPU time and peak memory from `/proc` |
 | `lib/spice` | deck writer, runner, measure parser, result cache |
 | `lib/kit` | PDK paths, corner libraries, cell netlist reader, mismatch statistics |
 | `lib/extract` | function recognition |
-| `lib/timing` | waveform measures and anchor tables |
-| `lib/liberty` | Liberty writer and merge |
+| `lib/timing` | anchor tables, table lookup and refinement |
+| `lib/liberty` | Liberty writer and merge, table reader |
+| `lib/report` | results report |
 | `lib/design` | Yosys and OpenSTA design check |
 | `decks/` | SPICE deck templates |
 | `config/` | cell list, grids, supplies, seeds and chain lengths |
@@ -95,5 +103,5 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `sta/` | Yosys script and OpenSTA Tcl |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | tcltest files, with `cases/` (inputs written here), `fixtures/` (files taken from elsewhere) and `faults/` (planted-fault patches) |
-| `doc/` | datasheet-style documents, including the design review findings and their coverage |
+| `doc/` | datasheet-style documents, including the design review findings and their coverage, and in `doc/previous/` the Liberty sample and anchor cost of the build at 1363c0d |
 | `build/` | built files, not committed |

@@ -17,10 +17,46 @@ The table below gives the function and the arc states that the DC run of each ce
 
 ## 2 Anchor library at 1.20 V, 25 C
 
-The table below gives, for each cell with anchor tables, the final grid, the refinement rounds, the ngspice decks, the worst between-points error of the tables against fresh runs off the grid (the specification's bound is 5.0 % or 2.0 ps) and the pin capacitance by charge over swing.
+The table below gives, for each cell with anchor tables, the final grid, the refinement rounds, the worst between-points error of the tables against fresh runs off the grid (the specification's bound is 5.0 % or 2.0 ps) and the pin capacitance by charge over swing.
 
-| Cell | Grid | Rounds | Decks | Points checked | Worst error | Table, slew, load | Pin capacitance rise / fall (fF) |
-|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 13 x 15 | 2 | 80 | 2120 | +2.89 % | rise_transition, 0.03525 ns, 0.00439 pF | A 3.749 / 3.749 |
+| Cell | Grid | Rounds | Points checked | Worst error | Table, slew, load | Pin capacitance rise / fall (fF) |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 13 x 15 | 2 | 2120 | +2.90 % | rise_transition, 0.03525 ns, 0.00439 pF | A 3.749 / 3.749 |
+| sg13g2_nor2_1 | 14 x 15 | 2 | 4584 | -1.58 % | cell_fall, 1.48 ns, 0.07735 pF | A 3.586 / 3.681, B 3.749 / 3.749 |
 
 Every cell with anchor tables meets the bound and is written to the library.
+
+## 3 Cost of the anchor stage
+
+The table below gives the cost of the anchor stage of each cell in the build that wrote this file. ngspice CPU seconds are the user and system time of each run, read from the stage's own process status when the run ended and kept with its cached result, so they are the cost of a build from an empty cache on the given number of workers. Peak memory is the stage's own resident peak, and the cache is the size of the entries of the cell's decks.
+
+| Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 46.2 | 46.2 | 19.4 | 605.9 |
+| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 147.4 | 73.7 | 27.8 | 647.4 |
+
+At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 1032 CPU seconds of ngspice (17.2 minutes), or about 8.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
+
+## 4 Against the build at 1363c0d
+
+The table below compares the anchor stage of sg13g2_inv_1 with the same stage at commit 1363c0d, whose cost was measured from an empty cache on 8 workers of the same machine and is kept in `doc/previous/anchor_1363c0d.tcl`. Times on these machines move from run to run, so the figures are given as ratios, and the CPU time of that build is the median of its 3 runs (184.4, 253.5, 214.5 s).
+
+| Figure | At 1363c0d | This build | Ratio |
+|---|---|---|---|
+| workers | 8 | 8 | 1.000 |
+| decks | 80 | 80 | 1.000 |
+| transients | 1900 | 1450 | 0.763 |
+| ngspice CPU (s) | 214.5 | 46.2 | 0.215 |
+| peak memory of the stage (MB) | 2949.7 | 19.4 | 0.007 |
+| cache per arc state (kB) | 351087.8 | 605.9 | 0.002 |
+
+Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
+
+| Cell | Table | Slew (ns) | Load (pF) | At 1363c0d (ns) | This build (ns) | Difference |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | rise_transition | 0.022 | 0.001 | 0.0115547 | 0.0114909 | -0.55 % |
+| sg13g2_inv_1 | fall_transition | 0.022 | 0.001 | 0.00886331 | 0.00873852 | -1.41 % |
+| sg13g2_inv_1 | fall_transition | 0.022 | 0.00163 | 0.0103117 | 0.01024 | -0.70 % |
+| sg13g2_inv_1 | fall_transition | 0.022 | 0.00226 | 0.0119424 | 0.0118621 | -0.67 % |
+| sg13g2_inv_1 | fall_transition | 0.0485 | 0.001 | 0.0148283 | 0.0147335 | -0.64 % |
+| sg13g2_inv_1 | fall_transition | 0.0485 | 0.00163 | 0.0162061 | 0.0161212 | -0.52 % |
