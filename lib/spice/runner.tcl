@@ -244,6 +244,9 @@ proc ::gf::spice::run {jobs args} {
         incr index
     }
     set queued [llength $pool(queue)]
+
+    # The tick rate is read now, because reading it later would start a child
+    # of its own while runs are timed.
     ::gf::usage::ticks
 
     # runs, with the thread count and kit name forced for every child
