@@ -6,8 +6,8 @@ This document is the project's record of the design review. It holds one row
 for every finding of the design review (R1 to R15), with the failing case, its
 severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
-the sg13g2_inv_1 anchor library at 1.20 V, the Liberty writer, the Yosys and
-OpenSTA design check and CI. A finding whose test belongs to a later stage is
+the anchor library of sg13g2_inv_1 and sg13g2_nor2_1 at 1.20 V, the Liberty
+writer and reader, the Yosys and OpenSTA design check and CI. A finding whose test belongs to a later stage is
 marked open, and the stage that will build the test is named.
 
 
@@ -114,10 +114,10 @@ of them comes from a run of this release.
        cell. CI prints every stage's wall time, and if the machine cannot
        fit the flow, CI runs a fixed sample named in config/. R12 and R13
        changed the sweep step and the table again.
-     - In part. .ci/run prints the wall time and deck count of each stage.
-       Held to two cores, the whole CI run of this release took under six
-       minutes (flow 284 s). The 60-minute budget of the whole flow is not
-       yet shown, because most stages are not built.
+     - In part. .ci/run prints the wall time, decks, transients, ngspice CPU
+       seconds and peak memory of each stage. Held to two cores, the whole
+       CI run of this release took 91 s (flow 63 s). The 60-minute budget of
+       the whole flow is not yet shown, because most stages are not built.
    * - R9
      - One deck per chain kind plus a delay deck gave nine decks per sample
        index. The lone copies saw only supply sweeps, so they could not give

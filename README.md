@@ -46,8 +46,9 @@ The figures below come from the runs named in the last column, on this project's
 | cache per arc state | 606 kB (inv_1) and 647 kB (nor2_1), against 343 MB at 1363c0d | the same |
 | inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
 | finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
-| projected anchor cost of all 16 arc states | 13 to 14 CPU minutes, about 7 minutes of wall time on two workers | `doc/results.md`, section 3 |
-| wall time of tests, flow and sign-off on 8 cores | see section 7 | `.ci/run` |
+| projected anchor cost of all 16 arc states | 1032 CPU seconds (17.2 minutes) at the 8-worker cost per arc state, about 8.6 minutes of wall time on two workers | `doc/results.md`, section 3 |
+| wall time of tests, flow and sign-off on 8 cores, HOME empty | 32 s, 30 s and 1 s (66 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone |
+| the same on 2 cores | 24 s, 63 s and 1 s (91 s in all); the anchor stage took 27.5 s and 82.8 s of ngspice CPU there | `taskset -c 0,1 bash .ci/run` on a clean clone, HOME empty |
 
 ## 4 Operation
 
