@@ -38,8 +38,9 @@ dict set config vfit {
 # time step of a point is the transition measured at the load below over
 # steps_per_edge, and its stop time lies settle_edges such transitions, scaled
 # by the load ratio, past the later of the ramp's end and the output's
-# crossing. The smallest load takes max_step_ps and a settling time of
-# settle_base_ns plus settle_ns_per_pf times the load.
+# crossing. A deck's first load with no measured load below it takes the
+# lesser of the full ramp over steps_per_edge and max_step_ps, and a settling
+# time of settle_base_ns plus settle_ns_per_pf times the load.
 dict set config anchor slews   {0.0100 0.0220 0.0485 0.107 0.235 0.517 1.14 2.50}
 dict set config anchor loads   {0.00100 0.00226 0.00510 0.0115 0.0260 0.0588 0.133 0.300}
 dict set config anchor steps_per_edge  20
