@@ -33,6 +33,17 @@ dict set config vfit {
     0.20 0.25 0.30 0.35 0.40 0.45 0.50
 }
 
+# ---- extraction --------------------------------------------------------------
+# The fit deck sweeps input and output of a stage from 0 to V_fit in
+# fit_steps steps each and keeps points with V_DS of at least vds_fraction
+# V_fit. Transfer curves run from curve_low to curve_high times the supply in
+# curve_steps steps. Both step counts must be even.
+dict set config extract fit_steps    40
+dict set config extract vds_fraction 0.1
+dict set config extract curve_steps  400
+dict set config extract curve_low    -0.5
+dict set config extract curve_high   1.5
+
 # ---- anchor grid -------------------------------------------------------------
 # Slews are 20 % to 80 % times in ns, loads in pF, both geometric. The largest
 # time step of a point is the transition measured at the load below over
@@ -86,6 +97,8 @@ dict set config report previous_checked {
     {sg13g2_inv_1 fall_transition 0.0485 0.00163}
 }
 dict set config report ci_workers       2
+# Supplies of the extraction tables; the build files hold the whole ladder.
+dict set config report extract_supplies {0.10 0.30}
 
 # ---- design check ------------------------------------------------------------
 dict set config design verilog       designs/inv_chain.v

@@ -6,9 +6,11 @@ This document is the project's record of the design review. It holds one row
 for every finding of the design review (R1 to R15), with the failing case, its
 severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
-the anchor library of sg13g2_inv_1 and sg13g2_nor2_1 at 1.20 V, the Liberty
-writer and reader, the Yosys and OpenSTA design check and CI. A finding whose test belongs to a later stage is
-marked open, and the stage that will build the test is named.
+the extraction of all six cells (stage split, fits of eq. (1) and transfer
+curves over the supply ladder), the anchor library of sg13g2_inv_1 and
+sg13g2_nor2_1 at 1.20 V, the Liberty writer and reader, the Yosys and OpenSTA
+design check and CI. A finding whose test belongs to a later stage is marked
+open, and the stage that will build the test is named.
 
 
 1 Findings of the design review
@@ -37,7 +39,11 @@ of them comes from a run of this release.
        0.15 V. The fit keeps the exact (1 - exp(-V_DS/U_T)) factor with the
        filter V_DS >= 0.1 V_fit. A parameter asked for outside the fitted
        supplies is an error, and an answer outside them is listed as a miss.
-     - Open. Built with the predictor.
+     - Partly built. The extract stage fits every stage on the whole ladder
+       with the exact factor and the filter (tests fit-synthetic and
+       fit-filter-edge), and look-ups at 0.03 V and 0.60 V fail (tests
+       lookup-below and lookup-above). The predictor's answers between
+       fitted supplies are open and built with the predictor.
    * - R2
      - Because f - g = 2(aV - c), eq. (28) is negative below V = c/a (about
        20 mV), for example -0.87 at 0 V for b = 0. Bisection from 0 V then
@@ -138,7 +144,10 @@ of them comes from a run of this release.
      - High
      - Transfer curves are swept from -0.5 V_DD to 1.5 V_DD. A unity-gain
        point outside the rails is valid and flagged.
-     - Open. Built with extraction and the reference Monte Carlo.
+     - Partly built. The test curve-inv-60mv gives inv_1 at 0.06 V a V_IL
+       near 45 mV and a V_IH above the rail, flagged and without error. The
+       100-sample check of lone copies is built with the reference Monte
+       Carlo.
    * - R11
      - The calibrated intercept was refitted per chain kind, so the mixed
        kinds were fitted on their own medians and eq. (42) went untested.

@@ -23,12 +23,17 @@ foreach ::gf::part {
     kit/kit.tcl
     extract/logic.tcl
     extract/function.tcl
+    extract/stages.tcl
+    extract/fit.tcl
+    extract/curve.tcl
+    extract/extract.tcl
     timing/table.tcl
     timing/anchor.tcl
     liberty/writer.tcl
     liberty/reader.tcl
     design/design.tcl
     report/results.tcl
+    report/extraction.tcl
 } {
     source [file join $::gf::root lib $::gf::part]
 }

@@ -151,5 +151,21 @@ test ratio-hand {a ratio by hand} -body {
     ::gf::report::ratio 32.2 184.4
 } -match glob -result 0.17462*
 
+# ---- extraction section ------------------------------------------------------
+
+test lowest-gain-orders {the lowest supply with a peak gain of two, supplies in either order} -body {
+    list [::gf::report::lowest_with_gain {path {0.10 {peak 2.5} 0.08 {peak 1.99} 0.09 {peak 2.0}}} 2.0] \
+         [::gf::report::lowest_with_gain {path {0.08 {peak 1.99} 0.09 {peak 2.0} 0.10 {peak 2.5}}} 2.0]
+} -result {0.09 0.09}
+
+test lowest-gain-none {no supply with a peak gain of two gives none} -body {
+    ::gf::report::lowest_with_gain {path {0.08 {peak 1.2} 0.09 {peak 1.999}}} 2.0
+} -result none
+
+test level-outside {a level outside the rails is marked} -body {
+    list [::gf::report::level {vil 0.045 vih 0.065 outside vih} vih] \
+         [::gf::report::level {vil 0.045 vih 0.065 outside vih} vil]
+} -result {65.0* 45.0}
+
 file delete -force $work
 cleanupTests

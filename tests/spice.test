@@ -70,6 +70,15 @@ test parse-unexpected {a result the deck should not print fails} -body {
     error_of {::gf::spice::parse_measures $goodLog {tpd}}
 } -match glob -result {*out_y_3 is not expected*}
 
+test parse-optional {an optional name may be printed or left out} -body {
+    list [::gf::spice::parse_measures $goodLog {tpd} "parse" {out_y_3 out_y_4}] \
+         [::gf::spice::parse_measures "tpd = 1e-9\n" {tpd} "parse" {out_y_3}]
+} -result {{tpd 7.445836e-11 out_y_3 1.2} {tpd 1e-9}}
+
+test parse-optional-other {a name neither expected nor optional still fails} -body {
+    error_of {::gf::spice::parse_measures $goodLog {tpd} "parse" {out_y_4}}
+} -match glob -result {*out_y_3 is not expected*}
+
 test parse-garbled {a garbled log with no results fails} -body {
     error_of {::gf::spice::parse_measures "\x01\x02 tpd ==\n%%%\n" {tpd}}
 } -match glob -result {*expected result tpd is missing*}

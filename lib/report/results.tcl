@@ -259,5 +259,6 @@ proc ::gf::report::results {build} {
                 $cell $table $slew $load $before $after $error]
         }
     }
+    lappend lines "" {*}[extraction $build 5]
     return [join $lines \n]\n
 }

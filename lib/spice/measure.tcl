@@ -6,8 +6,9 @@
 namespace eval ::gf::spice {}
 
 # Every line of the form 'name = value ...' is a result, as printed by meas,
-# print and echo. The deck prints nothing else in that form.
-proc ::gf::spice::parse_measures {text expected {label "ngspice log"}} {
+# print and echo. The deck prints nothing else in that form. Optional names
+# may be printed, and are not missed when they are not.
+proc ::gf::spice::parse_measures {text expected {label "ngspice log"} {optional {}}} {
     set results [dict create]
     set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     foreach line [split $text \n] {
@@ -24,7 +25,7 @@ proc ::gf::spice::parse_measures {text expected {label "ngspice log"}} {
         if {![regexp $number $value]} {
             ::gf::fail "$label: result $name has the value '$value', which is not a number"
         }
-        if {$name ni $expected} {
+        if {$name ni $expected && $name ni $optional} {
             ::gf::fail "$label: result $name is not expected from this deck"
         }
         dict set results $name [expr {double($value)}]

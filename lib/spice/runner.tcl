@@ -89,7 +89,8 @@ proc ::gf::spice::collect {job folder log} {
     set label "ngspice run in $folder"
     scan_log $log $label
     set expected [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
-    return [parse_measures $log $expected $label]
+    set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
+    return [parse_measures $log $expected $label $optional]
 }
 
 proc ::gf::spice::folder {job key} {
@@ -180,9 +181,10 @@ proc ::gf::spice::fill_pool {} {
 
 # ---- batch -------------------------------------------------------------------
 
-# Runs a list of jobs, each a dict with name, deck and expect (result names),
-# and returns for each job, in the same order, its measures, the ngspice CPU
-# seconds of the run that made them, its cache key and its run folder.
+# Runs a list of jobs, each a dict with name, deck, expect (result names) and
+# optional (names that may be missing), and returns for each job, in the same
+# order, its measures, the ngspice CPU seconds of the run that made them, its
+# cache key and its run folder.
 proc ::gf::spice::run {jobs args} {
     variable pool
     set limit [setting jobs]

@@ -13,22 +13,25 @@ All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2
 
 ## 2 This release
 
-This release contains the foundation of the flow and the nominal anchor library of two cells, listed in the table below.
+This release contains the foundation of the flow, the extraction of all six cells at low supply and the nominal anchor library of two cells, listed in the table below.
 
 | Part | Contents |
 |---|---|
 | SPICE layer | deck template writer, worker pool, `.measure` parser, result cache of named scalars keyed on the checksums of every file ngspice opens |
 | Kit reader | cell netlists, corner libraries, mismatch statistics, Liberty header and cell areas from the PDK |
 | Function recognition | truth table, Liberty function string and arc states from a DC run of each cell's netlist |
+| Extraction | channel-connected stages and the stage chain of every arc state, fits of eq. (1) per stage and supply of the ladder (0.04 V to 0.50 V), look-up between ladder supplies, transfer curves with V_IL, V_IH, V_OH and V_OL, and eqs. (9), (10), (12) and (13) against them |
 | Anchor library | NLDM tables of sg13g2_inv_1 and sg13g2_nor2_1 at 1.20 V and 25 C, measured by ngspice's own measure statements |
 | Liberty writer and reader | one cell group per file, merged into one library per supply; tables read back for comparison with an earlier build |
 | Design check | Yosys and OpenSTA read the written Liberty and use it on the design in `designs/` |
-| Results report | `doc/results.md`, with the cost of the anchor stage and its comparison with the build at 1363c0d |
+| Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d and the extraction |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
 
 The anchor deck runs one arc state, output edge and slew, and loops over the loads. Each load's largest time step is the output transition measured at the load below it over 20, and its stop time follows from the same transition, so that a slow edge is not simulated in 2 ps steps. The input ramp is drawn in ten equal pieces, whose corners ngspice takes as breakpoints, and the input charge is integrated by a 1 fF capacitor in the deck. A refinement round simulates only the points that no earlier round ran.
 
-The other four cells and the near-threshold stages (extraction, V_DDmin predictor, reference Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The extraction splits each cell into channel-connected stages and finds, by a switch-level run of the netlist, the stages that switch with each arc state, with the level of every other gate. Each stage gets one deck per ladder supply, built from the cell's own transistor lines. It forces the stage's input and output over a 41 by 41 grid, takes the pull-down and pull-up currents from sources of their own, and forms inside ngspice the sums of the linear form of eq. (1) over the points with V_DS of at least 0.1 V_fit. The tool solves them for ln beta, n and eta of each network, with the exact (1 - exp(-V_DS/U_T)) factor kept. The same deck sweeps the stage with its output free. One more deck per arc state and supply sweeps the whole cell from -0.5 to 1.5 times the supply, with every gate behind a zero-volt source of its own and the inner stage nets probed. V_IL and V_IH are found in ngspice as the points of unity gain, by central differences and linear interpolation between sweep points. A curve with no unity-gain point is recorded as having no gain, and one with one or three or more is an error of its arc state.
+
+The anchor tables of the other four cells and the near-threshold stages (V_DDmin predictor, reference Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -47,6 +50,13 @@ The figures below come from the runs named in the last column, on this project's
 | inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
 | finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
 | projected anchor cost of all 16 arc states | 1032 CPU seconds (17.2 minutes) at the 8-worker cost per arc state, about 8.6 minutes of wall time on two workers | `doc/results.md`, section 3 |
+| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies), 145.5 s of ngspice CPU, 27 s of wall time on 8 workers, at most 18.8 MB per stage; no fit or curve failed | `make` from an empty build, stage prints and `doc/results.md` section 5.6 |
+| inv_1 fit at 0.10 V | n_n 1.460, eta_n 0.085, n_p 1.519, eta_p 0.071, beta_p/beta_n 3.86, b -51.7 mV, RMS of ln I 0.0022 and 0.0055 | `doc/results.md` sections 5.2 and 5.4 |
+| lowest ladder supply with gain | inv_1 and nor2_1 0.06 V, buf_8 0.07 V, a21oi_1 0.09 V (A1, A2) and 0.06 V (B1), xnor2_1 0.09 V (one stage) and 0.10 V (two stages), nand3_1 0.12 V | `doc/results.md` section 5.1 |
+| eqs. (9), (10), (12), (13) against the stage curves | worst error over the ladder from -10.0 mV (inv_1, V_IH at 0.50 V) to -33.8 mV (nand3_1, V_OL at 0.12 V) | `doc/results.md` section 5.3 |
+| fit by hand at two grid points, inv_1 at 0.20 V | n 1.428 and 1.500 against the fitted 1.447 and 1.509, eta of the pull-down 0.088 against 0.085, all within 5 %; eta of the pull-up 0.047 against 0.054 (13 %), a listed miss | tests fit-hand-n-* and fit-hand-eta-*, `tests/misses` |
+| V_IL and V_IH of inv_1 at 0.10 V, 400 against 4000 steps | 57.56 and 91.44 mV, within 0.007 mV of the finer run | test curve-second-simulation |
+| inv_1 at 0.06 V | V_IL 45.3 mV, V_IH 65.0 mV above the rail, flagged | test curve-inv-60mv |
 | wall time of tests, flow and sign-off on 8 cores, HOME empty | 32 s, 30 s and 1 s (66 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone |
 | the same on 2 cores | 24 s, 63 s and 1 s (91 s in all); the anchor stage took 27.5 s and 82.8 s of ngspice CPU there | `taskset -c 0,1 bash .ci/run` on a clean clone, HOME empty |
 
@@ -93,10 +103,10 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/core` | error reporting, configuration loading, data files between stages, CPU time and peak memory from `/proc` |
 | `lib/spice` | deck writer, runner, measure parser, result cache |
 | `lib/kit` | PDK paths, corner libraries, cell netlist reader, mismatch statistics |
-| `lib/extract` | function recognition |
+| `lib/extract` | function recognition, stage split, fits of eq. (1), unity-gain points of transfer curves |
 | `lib/timing` | anchor tables, table lookup and refinement |
 | `lib/liberty` | Liberty writer and merge, table reader |
-| `lib/report` | results report |
+| `lib/report` | results report and its extraction section |
 | `lib/design` | Yosys and OpenSTA design check |
 | `decks/` | SPICE deck templates |
 | `config/` | cell list, grids, supplies, seeds and chain lengths |

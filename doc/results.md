@@ -32,10 +32,10 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 46.2 | 46.2 | 19.4 | 605.9 |
-| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 147.4 | 73.7 | 27.8 | 647.4 |
+| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 36.3 | 36.3 | 20.3 | 606.0 |
+| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 90.9 | 45.4 | 31.2 | 647.4 |
 
-At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 1032 CPU seconds of ngspice (17.2 minutes), or about 8.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
+At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 678 CPU seconds of ngspice (11.3 minutes), or about 5.7 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
 
 ## 4 Against the build at 1363c0d
 
@@ -46,9 +46,9 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | workers | 8 | 8 | 1.000 |
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
-| ngspice CPU (s) | 214.5 | 46.2 | 0.215 |
-| peak memory of the stage (MB) | 2949.7 | 19.4 | 0.007 |
-| cache per arc state (kB) | 351087.8 | 605.9 | 0.002 |
+| ngspice CPU (s) | 214.5 | 36.3 | 0.169 |
+| peak memory of the stage (MB) | 2949.7 | 20.3 | 0.007 |
+| cache per arc state (kB) | 351087.8 | 606.0 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
 
@@ -60,3 +60,223 @@ Of the 780 table entries that the library at 1363c0d and this build hold at the 
 | sg13g2_inv_1 | fall_transition | 0.022 | 0.00226 | 0.0119424 | 0.0118621 | -0.67 % |
 | sg13g2_inv_1 | fall_transition | 0.0485 | 0.001 | 0.0148283 | 0.0147335 | -0.64 % |
 | sg13g2_inv_1 | fall_transition | 0.0485 | 0.00163 | 0.0162061 | 0.0161212 | -0.52 % |
+
+## 5 Extraction at low supply
+
+The figures of this section come from the extract stage of the build that wrote this file (`make extract`). Each stage of each arc state has one deck per supply of the ladder (0.04 V to 0.50 V, 16 supplies) that sweeps its input and forces its output to fit eq. (1) of Fuketa et al., and sweeps its input again with the output free for the stage's own transfer curve. Each arc state has one more deck per supply for the transfer curve of the whole cell, swept from -0.5 to 1.5 times the supply in 400 steps. U_T is 25.693 mV.
+
+### 5.1 Stage chains and working range
+
+The table below gives, for each arc state, its chain of channel-connected stages from the switching input to the output, the levels of the other gates of each stage (in and !in for gates that move with the stage input or against it), and the lowest ladder supplies at which the transfer curve of the whole cell reaches a gain of one and a peak gain of two. Below the first the arc state has no gain.
+
+| Arc state | Stages | Side gates | Gain of one from (V) | Peak gain of two from (V) | Failures |
+|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | A to Y | none | 0.06 | 0.08 | 0 |
+| sg13g2_nor2_1/A/B0 | A to Y | B=0 | 0.06 | 0.09 | 0 |
+| sg13g2_nor2_1/B/A0 | B to Y | A=0 | 0.06 | 0.09 | 0 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | B=1, C=1 | 0.12 | 0.15 | 0 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | A=1, C=1 | 0.12 | 0.15 | 0 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | A=1, B=1 | 0.12 | 0.15 | 0 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | A2=1, B1=0 | 0.09 | 0.12 | 0 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | A1=1, B1=0 | 0.09 | 0.12 | 0 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | A1=0, A2=0 | 0.06 | 0.09 | 0 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | A1=0, A2=1 | 0.06 | 0.09 | 0 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | A1=1, A2=0 | 0.06 | 0.09 | 0 |
+| sg13g2_xnor2_1/A/B0 | A to Y | B=0, net1=1 | 0.09 | 0.12 | 0 |
+| sg13g2_xnor2_1/A/B1 | A to net1, net1 to Y | B=1; A=!in, B=1 | 0.10 | 0.12 | 0 |
+| sg13g2_xnor2_1/B/A0 | B to Y | A=0, net1=1 | 0.09 | 0.12 | 0 |
+| sg13g2_xnor2_1/B/A1 | B to net1, net1 to Y | A=1; A=1, B=!in | 0.10 | 0.12 | 0 |
+| sg13g2_buf_8/A/none | A to net1, net1 to X | none; none | 0.07 | 0.08 | 0 |
+
+Every fit and every curve of every arc state and supply was measured without failure.
+
+### 5.2 Fits of eq. (1)
+
+The table below gives the fitted parameters of each stage at 0.10 and 0.30 V. The fit keeps the points with V_DS of at least 0.1 V_fit, on a grid of 41 by 41 points. n is the harmonic mean of n_n and n_p (eq. 7), and the RMS is the residual of ln I of the pull-down and pull-up fits. The build file `build/extract/CELL.tcl` holds every supply of the ladder.
+
+| Arc state | Stage | V_fit (V) | n_n | eta_n | beta_n (A) | n_p | eta_p | beta_p (A) | n | beta_p/beta_n | Points | RMS ln I |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | A to Y | 0.10 | 1.460 | 0.085 | 3.347e-12 | 1.519 | 0.071 | 1.292e-11 | 1.489 | 3.860 | 1517 | 0.0022 / 0.0055 |
+| sg13g2_inv_1/A/none | A to Y | 0.30 | 1.436 | 0.083 | 3.241e-12 | 1.502 | 0.047 | 1.330e-11 | 1.468 | 4.104 | 1517 | 0.0146 / 0.0123 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.10 | 1.887 | 0.109 | 6.028e-12 | 1.972 | 0.083 | 1.308e-11 | 1.929 | 2.170 | 1517 | 0.0474 / 0.0437 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.30 | 1.523 | 0.088 | 4.560e-12 | 1.614 | 0.027 | 1.627e-11 | 1.567 | 3.569 | 1517 | 0.1186 / 0.0944 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.10 | 1.887 | 0.109 | 6.028e-12 | 1.982 | 0.087 | 1.314e-11 | 1.934 | 2.181 | 1517 | 0.0474 / 0.0426 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.30 | 1.523 | 0.088 | 4.559e-12 | 1.612 | 0.046 | 1.563e-11 | 1.566 | 3.428 | 1517 | 0.1186 / 0.1094 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.10 | 2.284 | 0.109 | 3.368e-12 | 2.401 | 0.111 | 3.439e-11 | 2.341 | 10.213 | 1517 | 0.0592 / 0.0577 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.30 | 1.624 | 0.079 | 4.397e-12 | 1.677 | 0.053 | 2.424e-11 | 1.650 | 5.512 | 1517 | 0.1926 / 0.1768 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.10 | 2.271 | 0.096 | 3.374e-12 | 2.403 | 0.112 | 3.439e-11 | 2.335 | 10.190 | 1517 | 0.0588 / 0.0576 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.30 | 1.635 | 0.042 | 4.811e-12 | 1.677 | 0.053 | 2.424e-11 | 1.656 | 5.037 | 1517 | 0.1551 / 0.1768 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.10 | 2.267 | 0.094 | 3.372e-12 | 2.403 | 0.112 | 3.439e-11 | 2.333 | 10.197 | 1517 | 0.0593 / 0.0576 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.30 | 1.631 | 0.036 | 4.808e-12 | 1.677 | 0.053 | 2.424e-11 | 1.654 | 5.041 | 1517 | 0.1490 / 0.1768 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.10 | 2.626 | 0.137 | 6.440e-12 | 2.768 | 0.117 | 2.205e-11 | 2.695 | 3.424 | 1517 | 0.0121 / 0.0142 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.30 | 1.646 | 0.085 | 5.529e-12 | 1.727 | 0.028 | 2.310e-11 | 1.686 | 4.177 | 1517 | 0.1074 / 0.0913 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.10 | 2.618 | 0.122 | 6.467e-12 | 2.769 | 0.117 | 2.204e-11 | 2.691 | 3.408 | 1517 | 0.0128 / 0.0141 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.30 | 1.667 | 0.047 | 6.171e-12 | 1.727 | 0.028 | 2.310e-11 | 1.697 | 3.743 | 1517 | 0.0942 / 0.0913 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.10 | 1.679 | 0.094 | 4.674e-12 | 1.766 | 0.077 | 1.333e-11 | 1.721 | 2.852 | 1517 | 0.0317 / 0.0270 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.30 | 1.478 | 0.084 | 3.879e-12 | 1.565 | 0.046 | 1.478e-11 | 1.521 | 3.810 | 1517 | 0.0695 / 0.0616 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.10 | 1.860 | 0.107 | 5.852e-12 | 1.951 | 0.086 | 1.316e-11 | 1.905 | 2.249 | 1517 | 0.0458 / 0.0409 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.30 | 1.523 | 0.088 | 4.562e-12 | 1.611 | 0.046 | 1.563e-11 | 1.566 | 3.426 | 1517 | 0.1188 / 0.1093 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.10 | 1.857 | 0.103 | 5.855e-12 | 1.951 | 0.086 | 1.316e-11 | 1.903 | 2.248 | 1517 | 0.0457 / 0.0409 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.30 | 1.521 | 0.087 | 4.554e-12 | 1.611 | 0.046 | 1.563e-11 | 1.565 | 3.431 | 1517 | 0.1174 / 0.1093 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.10 | 2.605 | 0.110 | 5.845e-12 | 2.770 | 0.121 | 2.462e-11 | 2.685 | 4.213 | 1517 | 0.0141 / 0.0131 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.30 | 1.662 | 0.043 | 6.145e-12 | 1.730 | 0.030 | 2.316e-11 | 1.695 | 3.769 | 1517 | 0.0918 / 0.0919 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.10 | 1.888 | 0.080 | 2.944e-12 | 2.009 | 0.097 | 1.885e-11 | 1.946 | 6.403 | 1517 | 0.0442 / 0.0445 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.30 | 1.562 | 0.041 | 3.706e-12 | 1.620 | 0.051 | 1.532e-11 | 1.590 | 4.133 | 1517 | 0.0909 / 0.1158 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.10 | 1.895 | 0.098 | 3.598e-12 | 1.983 | 0.091 | 2.251e-11 | 1.938 | 6.256 | 1517 | 0.0490 / 0.0490 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.30 | 1.545 | 0.080 | 3.934e-12 | 1.602 | 0.050 | 1.900e-11 | 1.573 | 4.829 | 1517 | 0.1259 / 0.1176 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.10 | 2.605 | 0.110 | 5.845e-12 | 2.781 | 0.124 | 2.468e-11 | 2.690 | 4.223 | 1517 | 0.0141 / 0.0120 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.30 | 1.662 | 0.043 | 6.143e-12 | 1.724 | 0.049 | 2.215e-11 | 1.693 | 3.606 | 1517 | 0.0920 / 0.0970 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.10 | 1.897 | 0.096 | 2.932e-12 | 2.007 | 0.096 | 1.887e-11 | 1.950 | 6.436 | 1517 | 0.0454 / 0.0443 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.30 | 1.546 | 0.079 | 3.333e-12 | 1.620 | 0.051 | 1.532e-11 | 1.582 | 4.595 | 1517 | 0.1251 / 0.1159 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.10 | 1.895 | 0.098 | 3.598e-12 | 1.978 | 0.090 | 2.244e-11 | 1.936 | 6.236 | 1517 | 0.0490 / 0.0486 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.30 | 1.545 | 0.080 | 3.934e-12 | 1.599 | 0.049 | 1.889e-11 | 1.572 | 4.800 | 1517 | 0.1259 / 0.1157 |
+| sg13g2_buf_8/A/none | A to net1 | 0.10 | 1.460 | 0.085 | 1.004e-11 | 1.519 | 0.071 | 3.876e-11 | 1.489 | 3.860 | 1517 | 0.0022 / 0.0055 |
+| sg13g2_buf_8/A/none | A to net1 | 0.30 | 1.436 | 0.083 | 9.723e-12 | 1.502 | 0.047 | 3.990e-11 | 1.468 | 4.104 | 1517 | 0.0144 / 0.0122 |
+| sg13g2_buf_8/A/none | net1 to X | 0.10 | 1.461 | 0.085 | 2.680e-11 | 1.518 | 0.071 | 1.033e-10 | 1.489 | 3.853 | 1517 | 0.0025 / 0.0056 |
+| sg13g2_buf_8/A/none | net1 to X | 0.30 | 1.436 | 0.083 | 2.593e-11 | 1.502 | 0.047 | 1.064e-10 | 1.468 | 4.104 | 1517 | 0.0143 / 0.0122 |
+
+Over the whole ladder the largest RMS residual of ln I is 0.3418, in sg13g2_nand3_1/A/B1C1, stage A to Y, at 0.50 V. The residual grows toward the top of the ladder, where the stages leave weak inversion and eq. (1) no longer holds.
+
+### 5.3 Eqs. (9), (10), (12) and (13) against the stage curves
+
+The table below compares, stage by stage, the logical thresholds and output levels of eqs. (9), (10), (12) and (13), evaluated with the stage's own fit at the same supply, with the unity-gain points of the stage's own transfer curve. The figures are simulation / model in mV. An asterisk marks a point outside the rails, which is valid. The last column is the largest model error in mV over the four figures and every supply at which the stage has gain.
+
+| Arc state | Stage | V_DD (V) | V_IL | V_IH | V_OH | V_OL | Worst error over the ladder (mV) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | A to Y | 0.10 | 57.6 / 64.9 | 91.4 / 84.0 | 84.1 / 80.9 | 15.6 / 19.1 | -10.0 (vih at 0.50 V) |
+| sg13g2_inv_1/A/none | A to Y | 0.30 | 145.6 / 154.6 | 194.7 / 186.0 | 284.8 / 281.1 | 14.9 / 18.9 | -10.0 (vih at 0.50 V) |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.10 | 51.9 / 61.6 | 86.3 / 73.1 | 80.6 / 75.2 | 16.9 / 24.8 | -13.3 (vih at 0.12 V) |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.30 | 145.1 / 152.7 | 192.0 / 180.0 | 284.5 / 279.9 | 15.0 / 20.1 | -13.3 (vih at 0.12 V) |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.10 | 51.9 / 61.7 | 86.3 / 73.2 | 80.6 / 75.2 | 17.0 / 24.8 | -13.7 (vih at 0.50 V) |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.30 | 145.1 / 152.0 | 194.4 / 182.2 | 284.5 / 279.9 | 15.0 / 20.1 | -13.7 (vih at 0.50 V) |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.10 | no gain | | | | -33.4 (vol at 0.12 V) |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.30 | 147.9 / 167.6 | 198.0 / 195.6 | 284.3 / 278.8 | 16.6 / 21.2 | -33.4 (vol at 0.12 V) |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.10 | no gain | | | | -33.8 (vol at 0.12 V) |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.30 | 153.9 / 172.1 | 198.0 / 194.3 | 284.3 / 278.7 | 16.6 / 21.3 | -33.8 (vol at 0.12 V) |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.10 | no gain | | | | -33.8 (vol at 0.12 V) |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.30 | 154.8 / 172.8 | 198.0 / 194.1 | 284.4 / 278.8 | 16.6 / 21.2 | -33.8 (vol at 0.12 V) |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.10 | 73.3 / 94.6 | 104.4* / 86.6 | 73.6 / 65.4 | 32.8 / 34.6 | +21.2 (vil at 0.10 V) |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.30 | 146.2 / 160.5 | 193.5 / 185.1 | 284.3 / 278.3 | 15.7 / 21.7 | +21.2 (vil at 0.10 V) |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.10 | 73.1 / 95.0 | 104.3* / 86.4 | 74.1 / 65.4 | 32.8 / 34.6 | +21.9 (vil at 0.10 V) |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.30 | 152.2 / 165.4 | 193.5 / 183.8 | 284.3 / 278.2 | 15.7 / 21.8 | +21.9 (vil at 0.10 V) |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.10 | 54.8 / 63.8 | 89.0 / 79.0 | 82.5 / 77.9 | 16.3 / 22.1 | -12.0 (vih at 0.50 V) |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.30 | 145.4 / 153.6 | 194.6 / 183.9 | 284.7 / 280.5 | 15.0 / 19.5 | -12.0 (vih at 0.50 V) |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.10 | 52.3 / 62.0 | 86.7 / 74.0 | 80.9 / 75.5 | 16.9 / 24.5 | -13.7 (vih at 0.50 V) |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.30 | 145.1 / 152.0 | 194.4 / 182.2 | 284.5 / 279.9 | 15.0 / 20.1 | -13.7 (vih at 0.50 V) |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.10 | 52.3 / 62.1 | 86.7 / 74.0 | 81.0 / 75.6 | 16.9 / 24.4 | -13.7 (vih at 0.50 V) |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.30 | 145.1 / 152.1 | 194.4 / 182.1 | 284.6 / 279.9 | 15.0 / 20.1 | -13.7 (vih at 0.50 V) |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.10 | 81.4 / 102.6 | 111.4* / 93.8 | 73.6 / 65.5 | 35.1 / 34.5 | +21.7 (vil at 0.12 V) |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.30 | 152.3 / 165.7 | 193.7 / 183.9 | 284.3 / 278.2 | 15.8 / 21.8 | +21.7 (vil at 0.12 V) |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.10 | 81.1 / 90.1 | 113.1* / 100.2 | 76.8 / 75.0 | 33.5 / 25.0 | +15.4 (vil at 0.20 V) |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.30 | 151.2 / 165.3 | 194.8 / 188.4 | 284.5 / 279.6 | 15.8 / 20.4 | +15.4 (vil at 0.20 V) |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.10 | 80.4 / 88.7 | 112.0* / 99.7 | 76.2 / 75.1 | 33.9 / 24.9 | +16.0 (vil at 0.20 V) |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.30 | 146.7 / 162.0 | 196.3 / 191.3 | 284.5 / 279.8 | 15.7 / 20.2 | +16.0 (vil at 0.20 V) |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.10 | 81.4 / 102.7 | 111.5* / 93.9 | 73.7 / 65.4 | 35.2 / 34.6 | +21.7 (vil at 0.12 V) |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.30 | 152.3 / 164.9 | 196.0 / 186.1 | 284.4 / 278.3 | 15.8 / 21.7 | +21.7 (vil at 0.12 V) |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.10 | 81.4 / 89.7 | 113.1* / 100.5 | 76.3 / 74.9 | 33.4 / 25.1 | +16.1 (vil at 0.20 V) |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.30 | 145.3 / 160.6 | 194.8 / 189.7 | 284.4 / 279.7 | 15.8 / 20.3 | +16.1 (vil at 0.20 V) |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.10 | 80.4 / 88.6 | 112.0* / 99.7 | 76.2 / 75.1 | 33.7 / 24.9 | +16.0 (vil at 0.20 V) |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.30 | 146.7 / 162.0 | 196.2 / 191.2 | 284.5 / 279.8 | 15.7 / 20.2 | +16.0 (vil at 0.20 V) |
+| sg13g2_buf_8/A/none | A to net1 | 0.10 | 57.6 / 64.9 | 91.4 / 84.0 | 84.1 / 80.9 | 15.6 / 19.1 | -10.0 (vih at 0.50 V) |
+| sg13g2_buf_8/A/none | A to net1 | 0.30 | 145.6 / 154.6 | 194.7 / 186.0 | 284.8 / 281.1 | 14.9 / 18.9 | -10.0 (vih at 0.50 V) |
+| sg13g2_buf_8/A/none | net1 to X | 0.10 | 57.6 / 64.9 | 91.4 / 84.0 | 84.1 / 80.9 | 15.6 / 19.1 | -10.0 (vih at 0.50 V) |
+| sg13g2_buf_8/A/none | net1 to X | 0.30 | 145.6 / 154.6 | 194.7 / 186.0 | 284.8 / 281.1 | 14.9 / 18.9 | -10.0 (vih at 0.50 V) |
+
+### 5.4 Margins of eq. (24)
+
+The table below gives a_f, a_g, b and c of each stage in the readings of eqs. (24), (26) and (27) that the architecture sets out, and the margins f = a_f V_DD + b - c and g = -a_g V_DD + b + c of eq. (23) from the fit, beside 2 (V_OH - V_IL) and -2 (V_IH - V_OL) of the stage's own curve, in mV. A stage works for threshold offsets between g and f.
+
+| Arc state | Stage | V_DD (V) | a_f | a_g | b (mV) | c (mV) | f fit / curve | g fit / curve |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | A to Y | 0.10 | 1.106 | 1.050 | -51.7 | 27.0 | 32.0 / 53.1 | -129.7 / -151.6 |
+| sg13g2_inv_1/A/none | A to Y | 0.30 | 1.108 | 1.023 | -53.3 | 26.1 | 253.0 / 278.3 | -334.2 / -359.6 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.10 | 1.134 | 1.059 | -38.4 | 47.8 | 27.2 / 57.4 | -96.6 / -138.8 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.30 | 1.120 | 0.997 | -51.2 | 30.4 | 254.3 / 278.9 | -319.8 / -354.1 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.10 | 1.137 | 1.060 | -38.7 | 48.0 | 26.9 / 57.5 | -96.8 / -138.6 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.30 | 1.119 | 1.017 | -49.6 | 30.4 | 255.8 / 278.9 | -324.1 / -358.8 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.10 | 1.137 | 1.083 | -139.7 | 69.6 | no gain | no gain |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.30 | 1.097 | 1.036 | -72.4 | 34.2 | 222.4 / 272.7 | -348.9 / -362.9 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.10 | 1.127 | 1.080 | -139.3 | 69.3 | no gain | no gain |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.30 | 1.055 | 1.039 | -68.8 | 34.5 | 213.3 / 260.8 | -346.1 / -362.8 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.10 | 1.126 | 1.079 | -139.2 | 69.2 | no gain | no gain |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.30 | 1.050 | 1.038 | -68.7 | 34.4 | 211.9 / 259.1 | -345.8 / -362.8 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.10 | 1.167 | 1.087 | -85.2 | 89.9 | -58.4 / 0.5 | -104.0 / -143.2 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.30 | 1.111 | 1.003 | -61.9 | 35.9 | 235.6 / 276.1 | -327.0 / -355.7 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.10 | 1.154 | 1.086 | -84.8 | 89.7 | -59.1 / 1.9 | -103.7 / -143.1 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.30 | 1.065 | 1.010 | -57.5 | 36.4 | 225.6 / 264.2 | -324.0 / -355.6 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.10 | 1.122 | 1.050 | -46.3 | 37.6 | 28.2 / 55.5 | -113.7 / -145.4 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.30 | 1.115 | 1.016 | -52.3 | 28.4 | 253.8 / 278.6 | -328.8 / -359.2 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.10 | 1.133 | 1.060 | -39.7 | 46.5 | 27.1 / 57.3 | -99.1 / -139.6 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.30 | 1.119 | 1.017 | -49.5 | 30.4 | 255.8 / 278.9 | -324.1 / -358.8 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.10 | 1.130 | 1.059 | -39.6 | 46.5 | 26.9 / 57.5 | -99.1 / -139.6 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.30 | 1.118 | 1.016 | -49.6 | 30.4 | 255.6 / 278.9 | -324.0 / -358.8 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.10 | 1.144 | 1.086 | -99.2 | 89.3 | -74.2 / -15.5 | -118.5 / -152.6 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.30 | 1.064 | 1.009 | -57.8 | 36.4 | 225.1 / 264.1 | -324.2 / -355.9 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.10 | 1.114 | 1.063 | -92.8 | 48.6 | -30.1 / -8.7 | -150.5 / -159.3 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.30 | 1.060 | 1.031 | -58.0 | 31.5 | 228.6 / 266.6 | -335.9 / -358.1 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.10 | 1.123 | 1.066 | -91.3 | 48.2 | -27.3 / -8.3 | -149.7 / -156.2 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.30 | 1.100 | 1.031 | -63.6 | 30.7 | 235.6 / 275.6 | -342.3 / -361.2 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.10 | 1.146 | 1.088 | -99.6 | 89.6 | -74.6 / -15.4 | -118.7 / -152.5 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.30 | 1.062 | 1.030 | -55.8 | 36.2 | 226.7 / 264.1 | -328.6 / -360.4 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.10 | 1.127 | 1.065 | -93.3 | 48.8 | -29.5 / -10.1 | -150.9 / -159.4 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.30 | 1.104 | 1.026 | -62.0 | 31.1 | 238.1 / 278.3 | -338.7 / -358.1 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.10 | 1.121 | 1.066 | -91.0 | 48.1 | -27.0 / -8.3 | -149.6 / -156.6 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.30 | 1.099 | 1.031 | -63.3 | 30.7 | 235.6 / 275.6 | -342.0 / -361.1 |
+| sg13g2_buf_8/A/none | A to net1 | 0.10 | 1.106 | 1.050 | -51.7 | 27.0 | 32.0 / 53.1 | -129.7 / -151.6 |
+| sg13g2_buf_8/A/none | A to net1 | 0.30 | 1.108 | 1.023 | -53.3 | 26.1 | 253.0 / 278.3 | -334.2 / -359.6 |
+| sg13g2_buf_8/A/none | net1 to X | 0.10 | 1.105 | 1.050 | -51.6 | 27.0 | 32.0 / 53.1 | -129.7 / -151.6 |
+| sg13g2_buf_8/A/none | net1 to X | 0.30 | 1.108 | 1.023 | -53.3 | 26.1 | 253.1 / 278.3 | -334.2 / -359.6 |
+
+### 5.5 Transfer curves of the arc states
+
+The table below gives the unity-gain points of each arc state's whole-cell transfer curve, with the output levels there and the peak gain, in mV. For the arc states of two stages the inner stage net is given at V_IL and V_IH.
+
+| Arc state | V_DD (V) | Peak gain | V_IL | V_IH | V_OH | V_OL | Inner nets at V_IL / V_IH |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | 0.10 | 3.09 | 57.6 | 91.4 | 84.1 | 15.6 | none |
+| sg13g2_inv_1/A/none | 0.30 | 13.79 | 145.6 | 194.7 | 284.8 | 14.9 | none |
+| sg13g2_nor2_1/A/B0 | 0.10 | 2.67 | 51.9 | 86.3 | 80.6 | 16.9 | none |
+| sg13g2_nor2_1/A/B0 | 0.30 | 16.31 | 145.1 | 192.0 | 284.5 | 15.0 | none |
+| sg13g2_nor2_1/B/A0 | 0.10 | 2.66 | 51.9 | 86.3 | 80.6 | 17.0 | none |
+| sg13g2_nor2_1/B/A0 | 0.30 | 13.67 | 145.1 | 194.4 | 284.5 | 15.0 | none |
+| sg13g2_nand3_1/A/B1C1 | 0.10 | 0.36 | no gain | | | | |
+| sg13g2_nand3_1/A/B1C1 | 0.30 | 13.35 | 147.9 | 198.0 | 284.3 | 16.6 | none |
+| sg13g2_nand3_1/B/A1C1 | 0.10 | 0.36 | no gain | | | | |
+| sg13g2_nand3_1/B/A1C1 | 0.30 | 22.59 | 153.9 | 198.0 | 284.3 | 16.6 | none |
+| sg13g2_nand3_1/C/A1B1 | 0.10 | 0.36 | no gain | | | | |
+| sg13g2_nand3_1/C/A1B1 | 0.30 | 25.41 | 154.8 | 198.0 | 284.4 | 16.6 | none |
+| sg13g2_a21oi_1/A1/A21B10 | 0.10 | 1.53 | 73.3 | 104.4* | 73.6 | 32.8 | none |
+| sg13g2_a21oi_1/A1/A21B10 | 0.30 | 16.09 | 146.2 | 193.5 | 284.3 | 15.7 | none |
+| sg13g2_a21oi_1/A2/A11B10 | 0.10 | 1.54 | 73.1 | 104.3* | 74.1 | 32.8 | none |
+| sg13g2_a21oi_1/A2/A11B10 | 0.30 | 29.87 | 152.2 | 193.5 | 284.3 | 15.7 | none |
+| sg13g2_a21oi_1/B1/A10A20 | 0.10 | 2.88 | 54.8 | 89.0 | 82.5 | 16.3 | none |
+| sg13g2_a21oi_1/B1/A10A20 | 0.30 | 13.73 | 145.4 | 194.6 | 284.7 | 15.0 | none |
+| sg13g2_a21oi_1/B1/A10A21 | 0.10 | 2.69 | 52.3 | 86.7 | 80.9 | 16.9 | none |
+| sg13g2_a21oi_1/B1/A10A21 | 0.30 | 13.67 | 145.1 | 194.4 | 284.5 | 15.0 | none |
+| sg13g2_a21oi_1/B1/A11A20 | 0.10 | 2.70 | 52.3 | 86.7 | 81.0 | 16.9 | none |
+| sg13g2_a21oi_1/B1/A11A20 | 0.30 | 13.68 | 145.1 | 194.4 | 284.6 | 15.0 | none |
+| sg13g2_xnor2_1/A/B0 | 0.10 | 1.43 | 82.1 | 111.8* | 73.3 | 35.8 | none |
+| sg13g2_xnor2_1/A/B0 | 0.30 | 29.62 | 152.3 | 193.7 | 284.3 | 15.8 | none |
+| sg13g2_xnor2_1/A/B1 | 0.10 | 1.21 | 72.9 | 91.8 | 85.7 | 64.1 | net1 83.7 / 63.5 |
+| sg13g2_xnor2_1/A/B1 | 0.30 | 93.83 | 167.1 | 175.3 | 299.2 | 1.8 | net1 239.1 / 91.2 |
+| sg13g2_xnor2_1/B/A0 | 0.10 | 1.43 | 82.1 | 111.8* | 73.3 | 35.9 | none |
+| sg13g2_xnor2_1/B/A0 | 0.30 | 23.67 | 152.3 | 196.0 | 284.4 | 15.8 | none |
+| sg13g2_xnor2_1/B/A1 | 0.10 | 1.18 | 73.3 | 91.5 | 85.4 | 65.0 | net1 83.1 / 63.9 |
+| sg13g2_xnor2_1/B/A1 | 0.30 | 80.93 | 163.2 | 174.0 | 298.8 | 2.3 | net1 232.2 / 101.8 |
+| sg13g2_buf_8/A/none | 0.10 | 5.63 | 53.4 | 77.4 | 93.8 | 20.1 | net1 87.6 / 41.6 |
+| sg13g2_buf_8/A/none | 0.30 | 83.43 | 163.6 | 174.1 | 298.9 | 1.9 | net1 230.6 / 101.0 |
+
+### 5.6 Cost of the extract stage
+
+The table below gives the decks and ngspice CPU seconds of the extract stage of each cell in the build that wrote this file, with the stage's peak memory. The CPU seconds are those recorded with each deck's result when it ran, so they are the cost of a build from an empty cache.
+
+| Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 1 | 32 | 5.2 | 12.0 |
+| sg13g2_nor2_1 | 2 | 64 | 13.6 | 13.1 |
+| sg13g2_nand3_1 | 3 | 96 | 26.0 | 14.3 |
+| sg13g2_a21oi_1 | 5 | 160 | 41.6 | 17.0 |
+| sg13g2_xnor2_1 | 4 | 160 | 48.5 | 17.7 |
+| sg13g2_buf_8 | 1 | 48 | 10.6 | 12.8 |
+| all | | 560 | 145.5 | |
+
