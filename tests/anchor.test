@@ -8,14 +8,6 @@ source [file join $root tests waveform.tcl]
 
 set work [scratch anchor]
 
-proc close_to {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc relative {value reference} {
-    expr {abs($value / $reference - 1.0)}
-}
-
 # ---- crossings of the waveform route -------------------------------------------
 
 test crossing-off-grid {a rising crossing between samples} -body {

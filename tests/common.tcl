@@ -40,3 +40,11 @@ proc error_of {script} {
     }
     return $message
 }
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc relative {value reference} {
+    expr {abs($value / $reference - 1.0)}
+}

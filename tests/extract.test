@@ -9,14 +9,6 @@ source [file join $root tests cases stages.tcl]
 set work [scratch extract]
 set ut [::gf::fit::thermal_voltage 25]
 
-proc close_to {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc relative {value reference} {
-    expr {abs($value / $reference - 1.0)}
-}
-
 proc run_decks {jobs} {
     with_runner $::work {
         ::gf::spice::run $jobs

@@ -43,6 +43,31 @@ proc ::gf::report::lowest_with_gain {arc limit} {
     return none
 }
 
+# Every stage of every arc state as {key entry ladder}, in cell order.
+proc ::gf::report::stage_ladders {extractions} {
+    set result {}
+    dict for {cell extraction} $extractions {
+        dict for {key arc} [dict get $extraction arcs] {
+            dict for {index ladder} [dict get $arc stages] {
+                lappend result [list $key [lindex [dict get $arc chain] $index] $ladder]
+            }
+        }
+    }
+    return $result
+}
+
+# Supply and result pairs of a ladder at the supplies shown in the report.
+proc ::gf::report::shown_results {ladder shown} {
+    set result {}
+    foreach supply $shown {
+        set supply [format %.2f $supply]
+        if {[dict exists $ladder $supply]} {
+            lappend result $supply [dict get $ladder $supply]
+        }
+    }
+    return $result
+}
+
 proc ::gf::report::extraction {build number} {
     set cells [::gf::config::get cells]
     set shown [::gf::config::get report extract_supplies]
@@ -116,30 +141,23 @@ proc ::gf::report::extraction {build number} {
     lappend lines "| Arc state | Stage | V_fit (V) | n_n | eta_n | beta_n (A) | n_p | eta_p | beta_p (A) | n | beta_p/beta_n | Points | RMS ln I |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set worst {0.0 {} {} {}}
-    dict for {cell extraction} $extractions {
-        dict for {key arc} [dict get $extraction arcs] {
-            dict for {index ladder} [dict get $arc stages] {
-                set entry [lindex [dict get $arc chain] $index]
-                dict for {supply result} $ladder {
-                    foreach side {pull_down pull_up} {
-                        if {[dict get $result $side rms] > [lindex $worst 0]} {
-                            set worst [list [dict get $result $side rms] $key [stage_label $entry] $supply]
-                        }
-                    }
-                }
-                foreach supply $shown {
-                    set supply [format %.2f $supply]
-                    if {![dict exists $ladder $supply]} continue
-                    set result [dict get $ladder $supply]
-                    set down [dict get $result pull_down]
-                    set up [dict get $result pull_up]
-                    lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3e | %.3f | %.3f | %.3e | %.3f | %.3f | %d | %.4f / %.4f |" \
-                        $key [stage_label $entry] $supply [dict get $down n] [dict get $down eta] \
-                        [dict get $down beta] [dict get $up n] [dict get $up eta] [dict get $up beta] \
-                        [dict get $result equivalent n] [dict get $result equivalent ratio] \
-                        [dict get $down points] [dict get $down rms] [dict get $up rms]]
+    foreach stage [stage_ladders $extractions] {
+        lassign $stage key entry ladder
+        dict for {supply result} $ladder {
+            foreach side {pull_down pull_up} {
+                if {[dict get $result $side rms] > [lindex $worst 0]} {
+                    set worst [list [dict get $result $side rms] $key [stage_label $entry] $supply]
                 }
             }
+        }
+        foreach {supply result} [shown_results $ladder $shown] {
+            set down [dict get $result pull_down]
+            set up [dict get $result pull_up]
+            lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.3e | %.3f | %.3f | %.3e | %.3f | %.3f | %d | %.4f / %.4f |" \
+                $key [stage_label $entry] $supply [dict get $down n] [dict get $down eta] \
+                [dict get $down beta] [dict get $up n] [dict get $up eta] [dict get $up beta] \
+                [dict get $result equivalent n] [dict get $result equivalent ratio] \
+                [dict get $down points] [dict get $down rms] [dict get $up rms]]
         }
     }
     lappend lines ""
@@ -158,71 +176,57 @@ proc ::gf::report::extraction {build number} {
         four figures and every supply at which the stage has gain." ""
     lappend lines "| Arc state | Stage | V_DD (V) | V_IL | V_IH | V_OH | V_OL | Worst error over the ladder (mV) |"
     lappend lines "|---|---|---|---|---|---|---|---|"
-    dict for {cell extraction} $extractions {
-        dict for {key arc} [dict get $extraction arcs] {
-            dict for {index ladder} [dict get $arc stages] {
-                set entry [lindex [dict get $arc chain] $index]
-                set largest 0.0
-                set where {}
-                dict for {supply result} $ladder {
-                    if {![dict exists $result error]} continue
-                    dict for {field error} [dict get $result error] {
-                        if {abs($error) > abs($largest)} {
-                            set largest $error
-                            set where "$field at $supply V"
-                        }
-                    }
-                }
-                set worst_text [expr {$where eq "" ? "no gain" : "[format %+.1f [expr {1e3 * $largest}]] ($where)"}]
-                foreach supply $shown {
-                    set supply [format %.2f $supply]
-                    if {![dict exists $ladder $supply]} continue
-                    set result [dict get $ladder $supply]
-                    set curve [dict get $result curve]
-                    if {[dict get $curve gain] ne "yes"} {
-                        lappend lines "| $key | [stage_label $entry] | $supply | no gain | | | | $worst_text |"
-                        continue
-                    }
-                    set cells_text {}
-                    foreach field {vil vih voh vol} {
-                        lappend cells_text "[level $curve $field] / [millivolts [dict get $result model $field]]"
-                    }
-                    lappend lines "| $key | [stage_label $entry] | $supply | [join $cells_text { | }] | $worst_text |"
+    foreach stage [stage_ladders $extractions] {
+        lassign $stage key entry ladder
+        set largest 0.0
+        set where {}
+        dict for {supply result} $ladder {
+            if {![dict exists $result error]} continue
+            dict for {field error} [dict get $result error] {
+                if {abs($error) > abs($largest)} {
+                    set largest $error
+                    set where "$field at $supply V"
                 }
             }
+        }
+        set worst_text [expr {$where eq "" ? "no gain" : "[format %+.1f [expr {1e3 * $largest}]] ($where)"}]
+        foreach {supply result} [shown_results $ladder $shown] {
+            set curve [dict get $result curve]
+            if {[dict get $curve gain] ne "yes"} {
+                lappend lines "| $key | [stage_label $entry] | $supply | no gain | | | | $worst_text |"
+                continue
+            }
+            set cells_text {}
+            foreach field {vil vih voh vol} {
+                lappend cells_text "[level $curve $field] / [millivolts [dict get $result model $field]]"
+            }
+            lappend lines "| $key | [stage_label $entry] | $supply | [join $cells_text { | }] | $worst_text |"
         }
     }
     lappend lines ""
 
     # margins in the readings of the rendered equations
     lappend lines "### $number.4 Margins of eq. (24)" ""
-    lappend lines "The table below gives a_f, a_g, b and c of each stage in the readings of eqs. (24),\
-        (26) and (27) that the architecture sets out, and the margins f = a_f V_DD + b - c\
+    lappend lines "The table below gives a_f, a_g, b and c of each stage, with eqs. (24), (26) and\
+        (27) read as they follow from eqs. (9) to (13), and the margins f = a_f V_DD + b - c\
         and g = -a_g V_DD + b + c of eq. (23) from the fit, beside 2 (V_OH - V_IL) and\
         -2 (V_IH - V_OL) of the stage's own curve, in mV. A stage works for threshold\
         offsets between g and f." ""
     lappend lines "| Arc state | Stage | V_DD (V) | a_f | a_g | b (mV) | c (mV) | f fit / curve | g fit / curve |"
     lappend lines "|---|---|---|---|---|---|---|---|---|"
-    dict for {cell extraction} $extractions {
-        dict for {key arc} [dict get $extraction arcs] {
-            dict for {index ladder} [dict get $arc stages] {
-                set entry [lindex [dict get $arc chain] $index]
-                foreach supply $shown {
-                    set supply [format %.2f $supply]
-                    if {![dict exists $ladder $supply]} continue
-                    set result [dict get $ladder $supply]
-                    set equivalent [dict get $result equivalent]
-                    set margins "no gain | no gain"
-                    if {[dict exists $result margin]} {
-                        set margin [dict get $result margin]
-                        set margins "[millivolts [dict get $margin f_model]] / [millivolts [dict get $margin f_curve]] |\
-                            [millivolts [dict get $margin g_model]] / [millivolts [dict get $margin g_curve]]"
-                    }
-                    lappend lines [format "| %s | %s | %s | %.3f | %.3f | %s | %s | %s |" $key \
-                        [stage_label $entry] $supply [dict get $equivalent a_f] [dict get $equivalent a_g] \
-                        [millivolts [dict get $equivalent b]] [millivolts [dict get $equivalent c]] $margins]
-                }
+    foreach stage [stage_ladders $extractions] {
+        lassign $stage key entry ladder
+        foreach {supply result} [shown_results $ladder $shown] {
+            set equivalent [dict get $result equivalent]
+            set margins "no gain | no gain"
+            if {[dict exists $result margin]} {
+                set margin [dict get $result margin]
+                set margins "[millivolts [dict get $margin f_model]] / [millivolts [dict get $margin f_curve]] |\
+                    [millivolts [dict get $margin g_model]] / [millivolts [dict get $margin g_curve]]"
             }
+            lappend lines [format "| %s | %s | %s | %.3f | %.3f | %s | %s | %s |" $key \
+                [stage_label $entry] $supply [dict get $equivalent a_f] [dict get $equivalent a_g] \
+                [millivolts [dict get $equivalent b]] [millivolts [dict get $equivalent c]] $margins]
         }
     }
     lappend lines ""

@@ -184,7 +184,7 @@ The table below compares, stage by stage, the logical thresholds and output leve
 
 ### 5.4 Margins of eq. (24)
 
-The table below gives a_f, a_g, b and c of each stage in the readings of eqs. (24), (26) and (27) that the architecture sets out, and the margins f = a_f V_DD + b - c and g = -a_g V_DD + b + c of eq. (23) from the fit, beside 2 (V_OH - V_IL) and -2 (V_IH - V_OL) of the stage's own curve, in mV. A stage works for threshold offsets between g and f.
+The table below gives a_f, a_g, b and c of each stage, with eqs. (24), (26) and (27) read as they follow from eqs. (9) to (13), and the margins f = a_f V_DD + b - c and g = -a_g V_DD + b + c of eq. (23) from the fit, beside 2 (V_OH - V_IL) and -2 (V_IH - V_OL) of the stage's own curve, in mV. A stage works for threshold offsets between g and f.
 
 | Arc state | Stage | V_DD (V) | a_f | a_g | b (mV) | c (mV) | f fit / curve | g fit / curve |
 |---|---|---|---|---|---|---|---|---|
