@@ -57,8 +57,8 @@ The figures below come from the runs named in the last column, on this project's
 | fit by hand at two grid points, inv_1 at 0.20 V | n 1.428 and 1.500 against the fitted 1.447 and 1.509, eta of the pull-down 0.088 against 0.085, all within 5 %; eta of the pull-up 0.047 against 0.054 (13 %), a listed miss | tests fit-hand-n-* and fit-hand-eta-*, `tests/misses` |
 | V_IL and V_IH of inv_1 at 0.10 V, 400 against 4000 steps | 57.56 and 91.44 mV, within 0.007 mV of the finer run | test curve-second-simulation |
 | inv_1 at 0.06 V | V_IL 45.3 mV, V_IH 65.0 mV above the rail, flagged | test curve-inv-60mv |
-| wall time of tests, flow and sign-off on 8 cores, HOME empty | 32 s, 30 s and 1 s (66 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone |
-| the same on 2 cores | 24 s, 63 s and 1 s (91 s in all); the anchor stage took 27.5 s and 82.8 s of ngspice CPU there | `taskset -c 0,1 bash .ci/run` on a clean clone, HOME empty |
+| wall time of tests, flow and sign-off on 8 cores, HOME empty | 33 s, 61 s and 2 s (98 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone at f752418 |
+| the same on 2 cores | 26 s, 150 s and 2 s (180 s in all); the extract stage took 89 s of it and 158 s of ngspice CPU, the anchor stage 59 s and 107 s | `taskset -c 0,1 bash .ci/run` on a clean clone at ba40fe5, HOME empty |
 
 ## 4 Operation
 
