@@ -44,6 +44,21 @@ dict set config extract curve_steps  400
 dict set config extract curve_low    -0.5
 dict set config extract curve_high   1.5
 
+# ---- V_DDmin predictor -------------------------------------------------------
+# Chains are predicted at the yield of a median; the design point is a block
+# of design_gates gates at design_yield. The near-threshold supply is the
+# lowest multiple of vnt_step at least vnt_factor times the largest
+# prediction at the design point. Mixed kinds name an order and two cells.
+dict set config vddmin yield        0.5
+dict set config vddmin design_gates 1000000
+dict set config vddmin design_yield 0.999
+dict set config vddmin vnt_factor   2.0
+dict set config vddmin vnt_step     0.05
+dict set config vddmin mixes {
+    inv_nand3_alternating alternating {sg13g2_inv_1 sg13g2_nand3_1}
+    inv_nand3_block       block       {sg13g2_inv_1 sg13g2_nand3_1}
+}
+
 # ---- anchor grid -------------------------------------------------------------
 # Slews are 20 % to 80 % times in ns, loads in pF, both geometric. The largest
 # time step of a point is the transition measured at the load below over

@@ -7,7 +7,8 @@ for every finding of the design review (R1 to R15), with the failing case, its
 severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
 the extraction of all six cells (stage split, fits of eq. (1) and transfer
-curves over the supply ladder), the anchor library of sg13g2_inv_1 and
+curves over the supply ladder), the V_DDmin predictor with its planted
+faults, the anchor library of sg13g2_inv_1 and
 sg13g2_nor2_1 at 1.20 V, the Liberty writer and reader, the Yosys and OpenSTA
 design check and CI. A finding whose test belongs to a later stage is marked
 open, and the stage that will build the test is named.
@@ -42,8 +43,10 @@ of them comes from a run of this release.
      - Partly built. The extract stage fits every stage on the whole ladder
        with the exact factor and the filter (tests fit-synthetic and
        fit-filter-edge), and look-ups at 0.03 V and 0.60 V fail (tests
-       lookup-below and lookup-above). The predictor's answers between
-       fitted supplies are open and built with the predictor.
+       lookup-below, lookup-above, range-lookup-low and range-lookup-high).
+       The predictor answers inv_1 and buf_8 at N = 3 between fitted
+       supplies (tests range-sg13g2_inv_1 and range-sg13g2_buf_8), and the
+       near-threshold supply of 0.40 V lies inside the ladder.
    * - R2
      - Because f - g = 2(aV - c), eq. (28) is negative below V = c/a (about
        20 mV), for example -0.87 at 0 V for b = 0. Bisection from 0 V then
@@ -54,7 +57,11 @@ of them comes from a run of this release.
        max(c/a, lowest fitted supply) to the highest fitted supply, and both
        ends are checked before the first step (the architecture,
        Section 9.2).
-     - Open. Built with the predictor.
+     - Built. Tests pinv-zero, pinv-below-opening, pinv-above-opening and
+       pinv-log-below; bisection-two, bisection-three and bisection-mixed
+       end above c/a. The lower end of the bracket takes c/a with the
+       parameters at the supply itself, because with the parameters of the
+       lowest supply it lay above the answer for a21oi_1 and xnor2_1.
    * - R3
      - The sigma_p + sigma_n patch scales the slope term by 1.326. At N = 81
        and Y = 0.5 this adds about 10 mV to nand3_1 (\|b\| about 60 mV,
@@ -66,7 +73,12 @@ of them comes from a run of this release.
        predictor's test suite, whose hand calculations fail
        deterministically and whose V_IL and V_IH spread check sees a 33 %
        shift.
-     - Open. Built with the predictor.
+     - Partly met. The three patches are planted by signoff's faults check
+       and each fails the predictor's tests. tests/faults.test measures the
+       moves on nand3_1, the cell of largest \|b\|, at the design point:
+       b sign -34.4 %, Celsius -56.8 %, but sigma_p + sigma_n only +9.2 %,
+       because the fitted parameters fall as the answer rises. The sigma
+       patch stands on signoff/pending with that move.
    * - R4
      - For nor2_1 with \|b\| of 0 to 10 mV at N = 3, eq. (40) and eq. (41)
        keep one tail of P_INV and lie 15.9 % below the exact eq. (29) at
@@ -76,7 +88,9 @@ of them comes from a run of this release.
      - The closed form is the larger of eq. (37) and the branch chosen by
        the sign of b. All three and the exact value are reported, with the
        closed form's error against the exact value.
-     - Open. Built with the predictor.
+     - Built. Tests r4-one-tail-* give -15.9 %, -10.3 % and -6.2 % at N = 3,
+       and r4-max-* hold the larger form within 2 % in 14 of 15 cases; at
+       b = 0 and N = 9 it lies 2.07 % above, a listed miss.
    * - R5
      - A block chain of N/2 inv_1 then N/2 nand3_1 built to 81 stages has
        its taps at 3, 9 and 27 among inverters only, and N/2 is not a whole
@@ -262,8 +276,11 @@ for the plan and is handled by the Liberty writer for the nominal library.
      - A cell's V_DDmin is the worst over its arc states, and that value is
        used for V_NT and for block counts. The reference Monte Carlo gains
        an xnor2_1 chain with B = 1.
-     - Not built yet. Listed in signoff/pending. The 0.06 V point is a
-       listed miss of tests/review.test.
+     - Partly built. The predictor takes a cell's V_DDmin as the worst
+       over its arc states (tests worst-state-orders and
+       worst-state-exact). The xnor2_1 chain with B = 1 is built with the
+       reference Monte Carlo and listed in signoff/pending. The 0.06 V
+       point is a listed miss of tests/review.test.
    * - C3
      - Liberty writer and near-threshold tables
      - The timing group without ``when`` holds, point by point, the slowest

@@ -27,6 +27,9 @@ foreach ::gf::part {
     extract/fit.tcl
     extract/curve.tcl
     extract/extract.tcl
+    variation/sigma.tcl
+    vddmin/normal.tcl
+    vddmin/predict.tcl
     timing/table.tcl
     timing/anchor.tcl
     liberty/writer.tcl
@@ -34,6 +37,7 @@ foreach ::gf::part {
     design/design.tcl
     report/results.tcl
     report/extraction.tcl
+    report/vddmin.tcl
 } {
     source [file join $::gf::root lib $::gf::part]
 }

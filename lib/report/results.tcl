@@ -260,5 +260,6 @@ proc ::gf::report::results {build} {
         }
     }
     lappend lines "" {*}[extraction $build 5]
+    lappend lines {*}[vddmin $build 6]
     return [join $lines \n]\n
 }

@@ -1,0 +1,133 @@
+# =============================================================================
+# vddmin.tcl
+# V_DDmin section of the results report
+# =============================================================================
+
+namespace eval ::gf::report {}
+
+proc ::gf::report::mv {value {digits 1}} {
+    if {$value eq ""} {
+        return "n/a"
+    }
+    format "%.${digits}f" [expr {1e3 * $value}]
+}
+
+# Relative errors of the Williams forms against the exact CDF at x <= 0.
+proc ::gf::report::williams_rows {points} {
+    set rows {}
+    foreach x $points {
+        set exact [::gf::normal::cdf [expr {-$x}]]
+        set full [::gf::normal::williams [expr {-$x}]]
+        set tail [::gf::normal::williams_tail [expr {-$x}]]
+        lappend rows [list $x $exact [expr {100.0 * ($full / $exact - 1.0)}] [expr {100.0 * ($tail / $exact - 1.0)}]]
+    }
+    return $rows
+}
+
+proc ::gf::report::closed_row {label count chain} {
+    set worst [dict get $chain worst]
+    set exact [dict get $chain exact]
+    if {$worst eq ""} {
+        return [format "| %s | %s | | n/a | n/a | n/a | %s | | |" $label $count [mv [dict get $exact value]]]
+    }
+    set closed [dict get $chain states $worst closed]
+    set forms [dict get $closed forms]
+    set error ""
+    if {[dict get $closed value] ne "" && [dict get $exact value] ne ""} {
+        set error [format "%+.1f %%" [expr {100.0 * ([dict get $closed value] / [dict get $exact value] - 1.0)}]]
+    }
+    set status [dict get $closed status]
+    set note [expr {$status eq "ok" ? "" : " ($status)"}]
+    set exact_note [expr {[dict get $exact status] eq "ok" ? "" : " ([dict get $exact status])"}]
+    return [format "| %s | %s | %s | %s | %s (%s) | %s%s | %s%s | %s | a %.3f, b %s, c %s, sigma_pn %s |" \
+        $label $count $worst [mv [dict get $forms eq37]] [mv [dict get $forms branch]] [dict get $forms equation] \
+        [mv [dict get $closed value]] $note [mv [dict get $exact value]] $exact_note $error \
+        [dict get $forms a] [mv [dict get $forms b]] [mv [dict get $forms c]] [mv [dict get $forms sigma_pn] 2]]
+}
+
+proc ::gf::report::vddmin {build number} {
+    set result [::gf::data::read [file join $build vddmin predict.tcl]]
+    set lines {}
+    lappend lines "## $number V_DDmin predictions" ""
+    lappend lines "The figures of this section come from the predict stage of the build that wrote\
+        this file (\`make predict\`), which reads the extraction files only. P_INV follows\
+        eq. (28) as max(0, Phi(f/sigma_pn) - Phi(g/sigma_pn)) with the exact normal CDF and\
+        the parameters of each stage interpolated to the supply, and a cell of several\
+        stages multiplies their P_INV as in eq. (42). U_T is [mv [dict get $result ut] 3] mV." ""
+
+    # spreads
+    set source [dict get $result sigma_source]
+    lappend lines "### $number.1 Threshold spread" ""
+    lappend lines "The table below gives sigma_n, sigma_p and sigma_pn by eq. (20) of each stage in\
+        the paper's reading, from the devices gated by the stage input. sigma_VT is\
+        delvto_mm / sqrt(m W L) with W and L in um, and several devices of one network\
+        act as one of their summed area. delvto_mm is [dict get $source nmos] and\
+        [dict get $source pmos] of \`[file tail [dict get $source path]]\` in the kit." ""
+    lappend lines "| Arc state | Stage | Devices (n; p) | sigma_n (mV) | sigma_p (mV) | sigma_pn (mV) |"
+    lappend lines "|---|---|---|---|---|---|"
+    dict for {key stages} [dict get $result sigmas] {
+        set index 0
+        foreach sigma $stages {
+            lappend lines [format "| %s | %d | %s; %s | %s | %s | %s |" $key $index \
+                [join [dict get $sigma devices_n] {, }] [join [dict get $sigma devices_p] {, }] \
+                [mv [dict get $sigma sigma_n] 2] [mv [dict get $sigma sigma_p] 2] [mv [dict get $sigma sigma_pn] 2]]
+            incr index
+        }
+    }
+    lappend lines ""
+
+    # chains
+    lappend lines "### $number.2 Chains of one cell kind" ""
+    lappend lines "The table below gives, for each cell and chain length at a yield of\
+        [dict get $result yield], and at the design point of [dict get $result design_gates]\
+        gates and a yield of [dict get $result design_yield], the closed forms of the worst\
+        arc state and the exact solution of eq. (29), in mV. Eq. (40) applies when b < 0\
+        and eq. (41) when b > 0. The closed form is the larger of eq. (37) and that branch,\
+        with the parameters taken at its own answer by fixed-point iteration, and its error\
+        is given against the exact value. The exact value is the worst over the arc states." ""
+    lappend lines "| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Parameters at the closed form |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    dict for {cell lengths} [dict get $result chains] {
+        dict for {count chain} $lengths {
+            lappend lines [closed_row $cell $count $chain]
+        }
+        lappend lines [closed_row $cell "[dict get $result design_gates] at [dict get $result design_yield]" \
+            [dict get $result design $cell]]
+    }
+    lappend lines ""
+
+    # mixes
+    lappend lines "### $number.3 Mixed chains" ""
+    lappend lines "The table below gives the exact solution of eq. (42) for the mixed kinds, whose\
+        answer depends on the counts of each cell only." ""
+    lappend lines "| Kind | N | Counts | Exact (mV) |" "|---|---|---|---|"
+    dict for {name lengths} [dict get $result mixes] {
+        dict for {count mixed} $lengths {
+            lappend lines [format "| %s | %s | %s | %s |" $name $count [join [dict get $mixed pairs] { }] \
+                [mv [dict get $mixed exact value]]]
+        }
+    }
+    lappend lines ""
+
+    # near-threshold supply
+    set rule [dict get $result near_threshold]
+    lappend lines "### $number.4 Near-threshold supply" ""
+    lappend lines [format "The largest prediction at the design point is %s mV, the %s value of %s,\
+        so the near-threshold supply by rule is %s V, the lowest multiple of 50 mV that is\
+        at least twice it. The model Monte Carlo and the network reading of the threshold\
+        spread do not enter the rule yet, because they are not built." \
+        [mv [dict get $rule largest]] [dict get $rule kind] [dict get $rule state] [dict get $rule supply]] ""
+
+    # normal distribution
+    lappend lines "### $number.5 Normal distribution" ""
+    lappend lines "The table below gives the Williams approximation of Phi(-x), eq. (31), and its\
+        tail form, eq. (33), against the exact CDF that the predictor uses. The exact CDF\
+        is held to 1e-15 relative by the test normal-reference." ""
+    lappend lines "| x | Phi(-x) | Eq. (31) error | Eq. (33) error |" "|---|---|---|---|"
+    foreach row [williams_rows {0.5 1 2 3 4 5 6}] {
+        lassign $row x exact full tail
+        lappend lines [format "| %s | %.6e | %+.2f %% | %+.2f %% |" $x $exact $full $tail]
+    }
+    lappend lines ""
+    return $lines
+}

@@ -1,0 +1,462 @@
+# =============================================================================
+# predict.tcl
+# V_DDmin by eqs. (28), (29), (37), (40), (41) and (42)
+# =============================================================================
+
+namespace eval ::gf::predict {
+    variable iterations 20
+    variable converged  1e-4
+    variable resolution 1e-5
+}
+
+# ---- arithmetic --------------------------------------------------------------
+
+# log(1 + x) without the loss of digits of log() near one.
+proc ::gf::predict::log1p {x} {
+    if {$x <= -1.0} {
+        ::gf::fail "log1p of $x, which is not above -1"
+    }
+    set sum [expr {1.0 + $x}]
+    if {$sum == 1.0} {
+        return [expr {double($x)}]
+    }
+    return [expr {log($sum) * $x / ($sum - 1.0)}]
+}
+
+# ---- stage models ------------------------------------------------------------
+
+# The stages of every arc state of one cell, each with its ladder of fitted
+# parameters, its threshold spread and the lowest supply from which its own
+# transfer curve has gain at every ladder supply above.
+proc ::gf::predict::cell_model {extraction description} {
+    set states [dict create]
+    dict for {key arc} [dict get $extraction arcs] {
+        set stages {}
+        set index 0
+        foreach entry [dict get $arc chain] {
+            if {![dict exists $arc stages $index]} {
+                ::gf::fail "$key: stage $index has no fit at any supply"
+            }
+            set ladder [dict create]
+            set gain {}
+            dict for {supply result} [dict get $arc stages $index] {
+                set values [dict create]
+                foreach side {pull_down pull_up} suffix {n p} {
+                    foreach name {n eta ln_beta} {
+                        dict set values ${name}_$suffix [dict get $result $side $name]
+                    }
+                }
+                dict set ladder $supply $values
+                lappend gain [list $supply [expr {[dict get $result curve gain] eq "yes"}]]
+            }
+            set gain_from ""
+            foreach pair [lsort -real -decreasing -index 0 $gain] {
+                lassign $pair supply working
+                if {!$working} break
+                set gain_from $supply
+            }
+            lappend stages [dict create key $key index $index ladder $ladder \
+                sigma [::gf::sigma::stage $description $entry] gain_from $gain_from \
+                label "[dict get $entry input] to [dict get $entry output]"]
+            incr index
+        }
+        dict set states $key $stages
+    }
+    return [dict create cell [dict get $extraction cell] states $states]
+}
+
+# Supplies fitted for every stage of a set of stages.
+proc ::gf::predict::common_range {stages} {
+    set lowest -Inf
+    set highest Inf
+    foreach stage $stages {
+        set supplies [lsort -real [dict keys [dict get $stage ladder]]]
+        set lowest [expr {max($lowest, [lindex $supplies 0])}]
+        set highest [expr {min($highest, [lindex $supplies end])}]
+    }
+    return [list $lowest $highest]
+}
+
+# Parameters of a stage at a supply: a_f, a_g, b and c, with n, the ratio
+# and sigma_pn.
+proc ::gf::predict::parameters {stage supply ut} {
+    set values [::gf::fit::lookup [dict get $stage ladder] $supply \
+        "[dict get $stage key] stage [dict get $stage index]"]
+    set pull_down [dict create n [dict get $values n_n] eta [dict get $values eta_n] ln_beta [dict get $values ln_beta_n]]
+    set pull_up   [dict create n [dict get $values n_p] eta [dict get $values eta_p] ln_beta [dict get $values ln_beta_p]]
+    set result [::gf::fit::equivalent $pull_down $pull_up $ut]
+    dict set result sigma_pn [dict get $stage sigma sigma_pn]
+    return $result
+}
+
+# ---- failure probability, eq. (28) -------------------------------------------
+
+# The probability that a stage fails, Q = Phi(-f/sigma) + Phi(g/sigma), so
+# that P_INV = max(0, 1 - Q) keeps the digits of a small Q.
+proc ::gf::predict::failure {parameters supply} {
+    dict with parameters {
+        set f [expr {$a_f * $supply + $b - $c}]
+        set g [expr {-$a_g * $supply + $b + $c}]
+        return [expr {[::gf::normal::cdf [expr {-$f / $sigma_pn}]] + [::gf::normal::cdf [expr {$g / $sigma_pn}]]}]
+    }
+}
+
+proc ::gf::predict::pass {parameters supply} {
+    return [expr {max(0.0, 1.0 - [failure $parameters $supply])}]
+}
+
+# ln P of one copy of a state's stages, -Inf where a stage cannot work.
+proc ::gf::predict::log_pass {stages supply ut} {
+    set sum 0.0
+    foreach stage $stages {
+        set q [failure [parameters $stage $supply $ut] $supply]
+        if {$q >= 1.0} {
+            return -Inf
+        }
+        set sum [expr {$sum + [log1p [expr {-$q}]]}]
+    }
+    return $sum
+}
+
+# ---- closed forms, eqs. (37), (40) and (41) ----------------------------------
+
+# The three closed forms of one stage at its parameters. The side that binds
+# follows the sign of b: f when b < 0 (beta_p > beta_n, eq. 40), g when b > 0
+# (eq. 41), and the smaller slope when b is zero.
+proc ::gf::predict::closed_forms {parameters count yield} {
+    dict with parameters {}
+    set pi [expr {acos(-1.0)}]
+    if {$b < 0} {
+        set side f
+        set a $a_f
+        set equation 40
+    } elseif {$b > 0} {
+        set side g
+        set a $a_g
+        set equation 41
+    } else {
+        set side [expr {$a_f <= $a_g ? "f" : "g"}]
+        set a [expr {min($a_f, $a_g)}]
+        set equation 40
+    }
+    set both [expr {$count / (2.0 * (1.0 - $yield))}]
+    set one  [expr {$count / (4.0 * (1.0 - $yield))}]
+    set result [dict create side $side a $a b $b c $c sigma_pn $sigma_pn equation $equation \
+        eq37 {} branch {} closed {}]
+    if {$both > 1.0} {
+        dict set result eq37 [expr {$sigma_pn / $a * sqrt($pi / 2.0 * log($both)) + $c / $a}]
+    }
+    if {$one > 1.0} {
+        if {$equation == 40} {
+            dict set result branch [expr {$sigma_pn / $a * sqrt($pi / 2.0 * log($one)) + ($c - $b) / $a}]
+        } else {
+            dict set result branch [expr {$sigma_pn / $a * sqrt($pi / 2.0 * log($one)) + ($c + $b) / $a}]
+        }
+        dict set result closed [expr {max([dict get $result eq37], [dict get $result branch])}]
+    }
+    return $result
+}
+
+# The closed form of a chain of count copies of a state, with the parameters
+# taken at the supply of the answer by fixed-point iteration. A state of
+# several stages is taken as count copies of each stage, and the stage with
+# the largest answer is reported.
+proc ::gf::predict::closed {stages count yield ut} {
+    variable iterations
+    variable converged
+    lassign [common_range $stages] lowest highest
+    set total [expr {$count * [llength $stages]}]
+    set supply [start $stages $lowest]
+    for {set step 1} {$step <= $iterations} {incr step} {
+        set best {}
+        foreach stage $stages {
+            set forms [closed_forms [parameters $stage $supply $ut] $total $yield]
+            if {[dict get $forms closed] eq ""} {
+                return [dict create status "not applicable" value {} forms $forms]
+            }
+            if {$best eq "" || [dict get $forms closed] > [dict get $best closed]} {
+                set best $forms
+                dict set best stage [dict get $stage index]
+            }
+        }
+        set next [dict get $best closed]
+        if {$next < $lowest || $next > $highest} {
+            set status [expr {$next < $lowest ? "below the fitted supplies" : "above the fitted supplies"}]
+            return [dict create status $status value $next forms $best supply $supply]
+        }
+        if {abs($next - $supply) < $converged} {
+            set status [gain_status $stages $next]
+            return [dict create status $status value $next forms [dict merge $best \
+                [closed_forms [parameters [lindex $stages [dict get $best stage]] $next $ut] $total $yield]] \
+                supply $next steps $step]
+        }
+        set supply $next
+    }
+    ::gf::fail "closed form of [dict get [lindex $stages 0] key] at N = $count did not converge in $iterations steps"
+}
+
+# The fixed point starts at the lowest supply where every stage has gain.
+proc ::gf::predict::start {stages lowest} {
+    set supply $lowest
+    foreach stage $stages {
+        if {[dict get $stage gain_from] ne ""} {
+            set supply [expr {max($supply, [dict get $stage gain_from])}]
+        }
+    }
+    return $supply
+}
+
+# ok, or the reason why an answer lies outside the range of the model.
+proc ::gf::predict::gain_status {stages supply} {
+    foreach stage $stages {
+        set from [dict get $stage gain_from]
+        if {$from eq "" || $supply < $from - 1e-12} {
+            return "no gain"
+        }
+    }
+    return ok
+}
+
+# ---- exact solution, eqs. (29) and (42) --------------------------------------
+
+# The supply where sum over groups of count ln P = ln Y, by bisection. A group
+# is a list of arc states (each a list of stages) and a count; each copy takes
+# the state with the least P at each supply, so that one cell's answer is the
+# worst of its states. The bracket starts at the larger of the lowest fitted
+# supply and the supply where f = g, and both ends are checked before the
+# first step.
+proc ::gf::predict::exact {groups yield ut} {
+    variable resolution
+    check_yield $yield
+    set everything {}
+    foreach group $groups {
+        lassign $group states count
+        if {![string is double -strict $count] || $count < 1} {
+            ::gf::fail "a count of '$count' gates is below one"
+        }
+        foreach state $states {
+            lappend everything {*}$state
+        }
+    }
+    lassign [common_range $everything] lowest highest
+    set low $lowest
+    foreach stage $everything {
+        set low [expr {max($low, [opening $stage $lowest $highest $ut])}]
+    }
+    set high $highest
+    if {$low >= $high} {
+        return [dict create status "above the fitted supplies" value {} low $low high $high]
+    }
+    set target [expr {log($yield)}]
+    if {[balance $groups $low $ut] - $target >= 0} {
+        return [dict create status "below the fitted supplies" value {} low $low high $high]
+    }
+    if {[balance $groups $high $ut] - $target < 0} {
+        return [dict create status "above the fitted supplies" value {} low $low high $high]
+    }
+    while {$high - $low > $resolution} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[balance $groups $middle $ut] - $target < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set value [expr {0.5 * ($low + $high)}]
+    set status ok
+    foreach stage $everything {
+        if {[gain_status [list $stage] $value] ne "ok"} {
+            set status "no gain"
+        }
+    }
+    return [dict create status $status value $value]
+}
+
+# The lowest supply at which f = g for a stage, that is V = 2c/(a_f + a_g)
+# with the parameters taken at V itself; below it eq. (28) is negative. It is
+# the lowest supply when f > g there already, and the highest when f < g
+# there still.
+proc ::gf::predict::opening {stage lowest highest ut} {
+    variable resolution
+    set low $lowest
+    set high $highest
+    if {[separation $stage $low $ut] >= 0} {
+        return $low
+    }
+    if {[separation $stage $high $ut] < 0} {
+        return $high
+    }
+    while {$high - $low > $resolution} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[separation $stage $middle $ut] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# f - g = (a_f + a_g) V - 2c at a supply.
+proc ::gf::predict::separation {stage supply ut} {
+    set parameters [parameters $stage $supply $ut]
+    return [expr {([dict get $parameters a_f] + [dict get $parameters a_g]) * $supply - 2.0 * [dict get $parameters c]}]
+}
+
+# sum of count ln P over the groups at a supply.
+proc ::gf::predict::balance {groups supply ut} {
+    set total 0.0
+    foreach group $groups {
+        lassign $group states count
+        set worst Inf
+        foreach state $states {
+            set worst [expr {min($worst, [log_pass $state $supply $ut])}]
+        }
+        if {$worst == -Inf} {
+            return -Inf
+        }
+        set total [expr {$total + $count * $worst}]
+    }
+    return $total
+}
+
+proc ::gf::predict::check_yield {yield} {
+    if {![string is double -strict $yield] || $yield <= 0 || $yield >= 1} {
+        ::gf::fail "a yield of '$yield' is not between 0 and 1"
+    }
+}
+
+# ---- cells -------------------------------------------------------------------
+
+# Closed forms and the exact value of a chain of count copies of one cell.
+# Its closed form is the largest over its arc states.
+proc ::gf::predict::chain {model count yield ut} {
+    check_yield $yield
+    if {![string is double -strict $count] || $count < 1} {
+        ::gf::fail "a count of '$count' gates is below one"
+    }
+    set states [dict create]
+    set worst {}
+    dict for {key stages} [dict get $model states] {
+        set closed [closed $stages $count $yield $ut]
+        set exact [exact [list [list [list $stages] $count]] $yield $ut]
+        dict set states $key [dict create closed $closed exact $exact]
+        if {[dict get $closed value] ne "" && ($worst eq "" || [dict get $closed value] > [dict get $states $worst closed value])} {
+            set worst $key
+        }
+    }
+    set exact [exact [list [list [dict values [dict get $model states]] $count]] $yield $ut]
+    return [dict create states $states worst $worst exact $exact]
+}
+
+# Exact value of a block given as cell and count pairs, by eq. (42).
+proc ::gf::predict::mix {models pairs yield ut} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        ::gf::fail "a mix needs cell and count pairs, not '$pairs'"
+    }
+    set groups {}
+    foreach {cell count} $pairs {
+        if {![dict exists $models $cell]} {
+            ::gf::fail "unknown cell '$cell'; cells with fits: [join [dict keys $models] {, }]"
+        }
+        if {![string is double -strict $count] || $count < 1} {
+            ::gf::fail "a count of '$count' gates of $cell is below one"
+        }
+        lappend groups [list [dict values [dict get $models $cell states]] $count]
+    }
+    return [exact $groups $yield $ut]
+}
+
+# ---- near-threshold supply ---------------------------------------------------
+
+# The lowest multiple of the step that is at least the factor times the
+# largest prediction at the design point, over every cell and arc state.
+proc ::gf::predict::near_threshold {design factor step highest} {
+    set largest {}
+    set where {}
+    dict for {cell result} $design {
+        dict for {key state} [dict get $result states] {
+            foreach {kind value status} [list \
+                    closed [dict get $state closed value] [dict get $state closed status] \
+                    exact  [dict get $state exact value]  [dict get $state exact status]] {
+                if {$status ne "ok"} {
+                    ::gf::fail "the near-threshold rule needs the $kind V_DDmin of $key at the design point, which is $status"
+                }
+                if {$largest eq "" || $value > $largest} {
+                    set largest $value
+                    set where [list $key $kind]
+                }
+            }
+        }
+    }
+    if {$largest eq ""} {
+        ::gf::fail "the near-threshold rule has no prediction"
+    }
+    set count [expr {int(ceil($factor * $largest / $step - 1e-9))}]
+    set supply [expr {$count * $step}]
+    if {$supply > $highest + 1e-12} {
+        ::gf::fail [format "the near-threshold supply %.2f V lies above the fitted supplies" $supply]
+    }
+    return [dict create supply [format %.2f $supply] largest $largest state [lindex $where 0] kind [lindex $where 1]]
+}
+
+# ---- flow stage --------------------------------------------------------------
+
+# Counts of the two cells of a mixed kind of length N.
+proc ::gf::predict::mixed_counts {order count} {
+    set high [expr {($count + 1) / 2}]
+    set low [expr {$count / 2}]
+    switch -- $order {
+        alternating { return [list $high $low] }
+        block       { return [list $low $high] }
+    }
+    ::gf::fail "unknown order '$order' of a mixed kind"
+}
+
+proc ::gf::predict::run {build} {
+    set ut [::gf::fit::thermal_voltage [::gf::config::get temperature]]
+    set settings [::gf::config::get vddmin]
+    set models [dict create]
+    foreach cell [::gf::config::get cells] {
+        dict set models $cell [cell_model [::gf::data::read [file join $build extract $cell.tcl]] \
+            [::gf::kit::describe $cell]]
+    }
+
+    set chains [dict create]
+    set yield [dict get $settings yield]
+    dict for {cell model} $models {
+        foreach count [::gf::config::get chain_lengths_ci] {
+            dict set chains $cell $count [chain $model $count $yield $ut]
+        }
+    }
+    set design [dict create]
+    set gates [dict get $settings design_gates]
+    set design_yield [dict get $settings design_yield]
+    dict for {cell model} $models {
+        dict set design $cell [chain $model $gates $design_yield $ut]
+    }
+    set mixes [dict create]
+    foreach {name order cells} [dict get $settings mixes] {
+        foreach count [::gf::config::get chain_lengths_ci] {
+            set pairs {}
+            foreach cell $cells part [mixed_counts $order $count] {
+                if {$part > 0} {
+                    lappend pairs $cell $part
+                }
+            }
+            dict set mixes $name $count [dict create pairs $pairs exact [mix $models $pairs $yield $ut]]
+        }
+    }
+    set supplies [::gf::config::get vfit]
+    set rule [near_threshold $design [dict get $settings vnt_factor] [dict get $settings vnt_step] \
+        [lindex [lsort -real $supplies] end]]
+    set sigmas [dict create]
+    dict for {cell model} $models {
+        dict for {key stages} [dict get $model states] {
+            dict set sigmas $key [lmap stage $stages {dict get $stage sigma}]
+        }
+    }
+    return [dict create ut $ut yield $yield design_gates $gates design_yield $design_yield \
+        chains $chains design $design mixes $mixes near_threshold $rule sigmas $sigmas \
+        sigma_source [::gf::sigma::source]]
+}

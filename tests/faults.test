@@ -1,0 +1,76 @@
+# =============================================================================
+# faults.test
+# Planted faults of the predictor and the V_DDmin move each one makes
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch faults]
+set build [file join $root build]
+set ut [::gf::fit::thermal_voltage 25]
+set faults {sigma_sum b_sign celsius}
+set lengths [::gf::config::get chain_lengths_ci]
+set gates [::gf::config::get vddmin design_gates]
+set design_yield [::gf::config::get vddmin design_yield]
+
+# The cell whose worst arc state has the largest |b| at the design point.
+proc largest_b {} {
+    set best {}
+    set largest -1.0
+    foreach cell [::gf::config::get cells] {
+        set model [::gf::predict::cell_model [::gf::data::read [file join $::build extract $cell.tcl]] \
+            [::gf::kit::describe $cell]]
+        set chain [::gf::predict::chain $model $::gates $::design_yield $::ut]
+        set b [dict get $chain states [dict get $chain worst] closed forms b]
+        if {abs($b) > $largest} {
+            set largest [expr {abs($b)}]
+            set best $cell
+        }
+    }
+    return $best
+}
+
+# The closed form that gist-floor vddmin of a tree prints, in volts.
+proc closed_form {tree cell count yield} {
+    set output [exec [info nameofexecutable] [file join $tree bin gist-floor] vddmin \
+        -cells $cell -gates $count -yield $yield -build $::build 2>@1]
+    if {![regexp {closed form +([0-9.eE+-]+) mV} $output -> value]} {
+        error "no closed form in: $output"
+    }
+    return [expr {$value * 1e-3}]
+}
+
+proc planted_copy {fault} {
+    set tree [file join $::work $fault]
+    file delete -force $tree
+    file mkdir $tree
+    foreach folder {bin lib config} {
+        file copy [file join $::root $folder] [file join $tree $folder]
+    }
+    exec patch -p1 -s -d $tree -i [file join $::root tests faults $fault.patch]
+    return $tree
+}
+
+set cell [largest_b]
+
+foreach fault $faults {
+    test fault-$fault-marked "the $fault patch says in its first line that it is a deliberate test bug" -body {
+        string match "Deliberate test bug:*" [lindex [split [::gf::read_text [file join $root tests faults $fault.patch]] \n] 0]
+    } -result 1
+
+    test fault-$fault-move "the $fault patch moves the closed form of $cell by more than 10 % at the design point" -body {
+        set tree [planted_copy $fault]
+        set moves {}
+        foreach count [concat $lengths $gates] {
+            set yield [expr {$count == $gates ? $design_yield : [::gf::config::get vddmin yield]}]
+            set clean [closed_form $root $cell $count $yield]
+            set planted [closed_form $tree $cell $count $yield]
+            lappend moves $count [expr {100.0 * ($planted / $clean - 1.0)}]
+        }
+        puts "fault $fault on $cell: closed-form move [join [lmap {count move} $moves {format "N=%s %+.1f %%" $count $move}] {, }]"
+        expr {abs([lindex $moves end]) > 10.0}
+    } -result 1
+}
+
+file delete -force $work
+cleanupTests

@@ -32,10 +32,10 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 36.3 | 36.3 | 20.3 | 606.0 |
-| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 90.9 | 45.4 | 31.2 | 647.4 |
+| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 34.9 | 34.9 | 20.5 | 606.0 |
+| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 113.4 | 56.7 | 31.2 | 647.4 |
 
-At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 678 CPU seconds of ngspice (11.3 minutes), or about 5.7 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
+At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 791 CPU seconds of ngspice (13.2 minutes), or about 6.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
 
 ## 4 Against the build at 1363c0d
 
@@ -46,8 +46,8 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | workers | 8 | 8 | 1.000 |
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
-| ngspice CPU (s) | 214.5 | 36.3 | 0.169 |
-| peak memory of the stage (MB) | 2949.7 | 20.3 | 0.007 |
+| ngspice CPU (s) | 214.5 | 34.9 | 0.163 |
+| peak memory of the stage (MB) | 2949.7 | 20.5 | 0.007 |
 | cache per arc state (kB) | 351087.8 | 606.0 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
@@ -272,11 +272,111 @@ The table below gives the decks and ngspice CPU seconds of the extract stage of 
 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 32 | 5.2 | 12.0 |
-| sg13g2_nor2_1 | 2 | 64 | 13.6 | 13.1 |
-| sg13g2_nand3_1 | 3 | 96 | 26.0 | 14.3 |
-| sg13g2_a21oi_1 | 5 | 160 | 41.6 | 17.0 |
-| sg13g2_xnor2_1 | 4 | 160 | 48.5 | 17.7 |
-| sg13g2_buf_8 | 1 | 48 | 10.6 | 12.8 |
-| all | | 560 | 145.5 | |
+| sg13g2_inv_1 | 1 | 32 | 7.1 | 12.1 |
+| sg13g2_nor2_1 | 2 | 64 | 18.1 | 13.2 |
+| sg13g2_nand3_1 | 3 | 96 | 31.0 | 14.5 |
+| sg13g2_a21oi_1 | 5 | 160 | 46.2 | 17.0 |
+| sg13g2_xnor2_1 | 4 | 160 | 50.2 | 17.9 |
+| sg13g2_buf_8 | 1 | 48 | 10.1 | 12.9 |
+| all | | 560 | 162.7 | |
+
+## 6 V_DDmin predictions
+
+The figures of this section come from the predict stage of the build that wrote this file (`make predict`), which reads the extraction files only. P_INV follows eq. (28) as max(0, Phi(f/sigma_pn) - Phi(g/sigma_pn)) with the exact normal CDF and the parameters of each stage interpolated to the supply, and a cell of several stages multiplies their P_INV as in eq. (42). U_T is 25.693 mV.
+
+### 6.1 Threshold spread
+
+The table below gives sigma_n, sigma_p and sigma_pn by eq. (20) of each stage in the paper's reading, from the devices gated by the stage input. sigma_VT is delvto_mm / sqrt(m W L) with W and L in um, and several devices of one network act as one of their summed area. delvto_mm is sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm of `sg13g2_moslv_mismatch.lib` in the kit.
+
+| Arc state | Stage | Devices (n; p) | sigma_n (mV) | sigma_p (mV) | sigma_pn (mV) |
+|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | 0 | XN0; XP0 | 12.57 | 5.77 | 13.83 |
+| sg13g2_nor2_1/A/B0 | 0 | XN0; XP0 | 12.57 | 5.77 | 13.83 |
+| sg13g2_nor2_1/B/A0 | 0 | XN1; XP1 | 12.57 | 5.77 | 13.83 |
+| sg13g2_nand3_1/A/B1C1 | 0 | XN0; XP0 | 12.57 | 5.77 | 13.83 |
+| sg13g2_nand3_1/B/A1C1 | 0 | XN1; XP1 | 12.57 | 5.77 | 13.83 |
+| sg13g2_nand3_1/C/A1B1 | 0 | XN2; XP2 | 12.57 | 5.77 | 13.83 |
+| sg13g2_a21oi_1/A1/A21B10 | 0 | XN1; XP0 | 12.57 | 5.77 | 13.83 |
+| sg13g2_a21oi_1/A2/A11B10 | 0 | XN2; XP1 | 12.57 | 5.77 | 13.83 |
+| sg13g2_a21oi_1/B1/A10A20 | 0 | XN0; XP2 | 12.57 | 5.77 | 13.83 |
+| sg13g2_a21oi_1/B1/A10A21 | 0 | XN0; XP2 | 12.57 | 5.77 | 13.83 |
+| sg13g2_a21oi_1/B1/A11A20 | 0 | XN0; XP2 | 12.57 | 5.77 | 13.83 |
+| sg13g2_xnor2_1/A/B0 | 0 | XN2; XP2 | 12.57 | 5.77 | 13.83 |
+| sg13g2_xnor2_1/A/B1 | 0 | XN1; XP0 | 13.52 | 6.66 | 15.07 |
+| sg13g2_xnor2_1/A/B1 | 1 | XN3; XP4 | 12.57 | 5.77 | 13.83 |
+| sg13g2_xnor2_1/B/A0 | 0 | XN4; XP3 | 12.57 | 5.77 | 13.83 |
+| sg13g2_xnor2_1/B/A1 | 0 | XN0; XP1 | 13.52 | 6.66 | 15.07 |
+| sg13g2_xnor2_1/B/A1 | 1 | XN3; XP4 | 12.57 | 5.77 | 13.83 |
+| sg13g2_buf_8/A/none | 0 | XN0; XP0 | 7.26 | 3.33 | 7.99 |
+| sg13g2_buf_8/A/none | 1 | XN1; XP1 | 4.45 | 2.04 | 4.89 |
+
+### 6.2 Chains of one cell kind
+
+The table below gives, for each cell and chain length at a yield of 0.5, and at the design point of 1000000 gates and a yield of 0.999, the closed forms of the worst arc state and the exact solution of eq. (29), in mV. Eq. (40) applies when b < 0 and eq. (41) when b > 0. The closed form is the larger of eq. (37) and that branch, with the parameters taken at its own answer by fixed-point iteration, and its error is given against the exact value. The exact value is the worst over the arc states.
+
+| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Parameters at the closed form |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 3 | sg13g2_inv_1/A/none | 40.9 | 81.0 (40) | 81.0 | 81.3 | -0.3 % | a 1.106, b -51.5, c 27.1, sigma_pn 13.83 |
+| sg13g2_inv_1 | 9 | sg13g2_inv_1/A/none | 47.7 | 90.3 (40) | 90.3 | 89.1 | +1.3 % | a 1.106, b -51.6, c 27.0, sigma_pn 13.83 |
+| sg13g2_inv_1 | 27 | sg13g2_inv_1/A/none | 52.9 | 96.4 (40) | 96.4 | 95.5 | +0.9 % | a 1.106, b -51.6, c 27.0, sigma_pn 13.83 |
+| sg13g2_inv_1 | 81 | sg13g2_inv_1/A/none | 57.2 | 101.3 (40) | 101.3 | 100.9 | +0.3 % | a 1.106, b -51.7, c 27.0, sigma_pn 13.83 |
+| sg13g2_inv_1 | 1000000 at 0.999 | sg13g2_inv_1/A/none | 94.3 | 140.0 (40) | 140.0 | 146.1 | -4.2 % | a 1.106, b -51.9, c 26.8, sigma_pn 13.83 |
+| sg13g2_nor2_1 | 3 | sg13g2_nor2_1/B/A0 | 61.1 | 87.0 (40) | 87.0 | 87.3 | -0.3 % | a 1.141, b -36.7, c 51.6, sigma_pn 13.83 |
+| sg13g2_nor2_1 | 9 | sg13g2_nor2_1/B/A0 | 65.8 | 95.4 (40) | 95.4 | 94.3 | +1.1 % | a 1.138, b -38.0, c 49.2, sigma_pn 13.83 |
+| sg13g2_nor2_1 | 27 | sg13g2_nor2_1/B/A0 | 69.8 | 100.9 (40) | 100.9 | 100.1 | +0.8 % | a 1.136, b -38.8, c 47.8, sigma_pn 13.83 |
+| sg13g2_nor2_1 | 81 | sg13g2_nor2_1/B/A0 | 73.3 | 105.4 (40) | 105.4 | 105.1 | +0.3 % | a 1.135, b -39.4, c 46.9, sigma_pn 13.83 |
+| sg13g2_nor2_1 | 1000000 at 0.999 | sg13g2_nor2_1/A/B0 | 104.7 | 141.6 (40) | 141.6 | 147.3 | -3.9 % | a 1.127, b -43.0, c 40.3, sigma_pn 13.83 |
+| sg13g2_nand3_1 | 3 | sg13g2_nand3_1/C/A1B1 | 63.2 | 151.9 (40) | 151.9 | 152.1 | -0.1 % | a 1.085, b -103.4, c 50.4, sigma_pn 13.83 |
+| sg13g2_nand3_1 | 9 | sg13g2_nand3_1/C/A1B1 | 69.3 | 158.4 (40) | 158.4 | 157.6 | +0.5 % | a 1.083, b -101.0, c 49.3, sigma_pn 13.83 |
+| sg13g2_nand3_1 | 27 | sg13g2_nand3_1/C/A1B1 | 74.0 | 162.7 (40) | 162.7 | 162.1 | +0.4 % | a 1.081, b -99.4, c 48.5, sigma_pn 13.83 |
+| sg13g2_nand3_1 | 81 | sg13g2_nand3_1/C/A1B1 | 78.0 | 166.2 (40) | 166.1 | 165.9 | +0.1 % | a 1.080, b -98.1, c 47.9, sigma_pn 13.83 |
+| sg13g2_nand3_1 | 1000000 at 0.999 | sg13g2_nand3_1/C/A1B1 | 112.8 | 194.1 (40) | 194.1 | 198.6 | -2.2 % | a 1.069, b -88.2, c 43.0, sigma_pn 13.83 |
+| sg13g2_a21oi_1 | 3 | sg13g2_a21oi_1/A2/A11B10 | 75.2 | 136.2 (40) | 136.2 | 136.4 | -0.1 % | a 1.116, b -75.3, c 65.7, sigma_pn 13.83 |
+| sg13g2_a21oi_1 | 9 | sg13g2_a21oi_1/A2/A11B10 | 79.7 | 142.2 (40) | 142.2 | 141.5 | +0.5 % | a 1.111, b -73.9, c 62.8, sigma_pn 13.83 |
+| sg13g2_a21oi_1 | 27 | sg13g2_a21oi_1/A2/A11B10 | 83.4 | 146.1 (40) | 146.1 | 145.6 | +0.4 % | a 1.108, b -73.0, c 60.9, sigma_pn 13.83 |
+| sg13g2_a21oi_1 | 81 | sg13g2_a21oi_1/A2/A11B10 | 86.6 | 149.3 (40) | 149.3 | 149.1 | +0.2 % | a 1.105, b -72.3, c 59.4, sigma_pn 13.83 |
+| sg13g2_a21oi_1 | 1000000 at 0.999 | sg13g2_a21oi_1/A2/A11B10 | 118.3 | 179.2 (40) | 179.2 | 184.0 | -2.6 % | a 1.091, b -67.8, c 51.5, sigma_pn 13.83 |
+| sg13g2_xnor2_1 | 3 | sg13g2_xnor2_1/A/B0 | 74.1 | 139.5 (40) | 139.5 | 139.7 | -0.1 % | a 1.106, b -79.4, c 63.8, sigma_pn 13.83 |
+| sg13g2_xnor2_1 | 9 | sg13g2_xnor2_1/A/B0 | 78.8 | 145.0 (40) | 145.1 | 144.3 | +0.5 % | a 1.102, b -77.4, c 61.2, sigma_pn 13.83 |
+| sg13g2_xnor2_1 | 27 | sg13g2_xnor2_1/A/B0 | 82.7 | 148.7 (40) | 148.6 | 148.2 | +0.3 % | a 1.099, b -76.0, c 59.5, sigma_pn 13.83 |
+| sg13g2_xnor2_1 | 81 | sg13g2_xnor2_1/A/B0 | 86.2 | 152.0 (40) | 152.0 | 151.7 | +0.1 % | a 1.098, b -75.1, c 58.3, sigma_pn 13.83 |
+| sg13g2_xnor2_1 | 1000000 at 0.999 | sg13g2_xnor2_1/A/B0 | 118.3 | 181.0 (40) | 180.9 | 185.6 | -2.5 % | a 1.086, b -69.4, c 50.9, sigma_pn 13.83 |
+| sg13g2_buf_8 | 3 | sg13g2_buf_8/A/none | 36.6 | 80.5 (40) | 80.5 | 78.1 | +3.0 % | a 1.107, b -51.5, c 27.1, sigma_pn 7.99 |
+| sg13g2_buf_8 | 9 | sg13g2_buf_8/A/none | 39.8 | 84.4 (40) | 84.4 | 81.8 | +3.2 % | a 1.106, b -51.5, c 27.0, sigma_pn 7.99 |
+| sg13g2_buf_8 | 27 | sg13g2_buf_8/A/none | 42.5 | 87.5 (40) | 87.5 | 85.2 | +2.6 % | a 1.106, b -51.6, c 27.0, sigma_pn 7.99 |
+| sg13g2_buf_8 | 81 | sg13g2_buf_8/A/none | 44.8 | 90.0 (40) | 90.0 | 88.3 | +2.0 % | a 1.106, b -51.6, c 27.0, sigma_pn 7.99 |
+| sg13g2_buf_8 | 1000000 at 0.999 | sg13g2_buf_8/A/none | 65.5 | 111.6 (40) | 111.6 | 114.4 | -2.5 % | a 1.106, b -51.7, c 26.9, sigma_pn 7.99 |
+
+### 6.3 Mixed chains
+
+The table below gives the exact solution of eq. (42) for the mixed kinds, whose answer depends on the counts of each cell only.
+
+| Kind | N | Counts | Exact (mV) |
+|---|---|---|---|
+| inv_nand3_alternating | 3 | sg13g2_inv_1 2 sg13g2_nand3_1 1 | 145.7 |
+| inv_nand3_alternating | 9 | sg13g2_inv_1 5 sg13g2_nand3_1 4 | 153.7 |
+| inv_nand3_alternating | 27 | sg13g2_inv_1 14 sg13g2_nand3_1 13 | 159.2 |
+| inv_nand3_alternating | 81 | sg13g2_inv_1 41 sg13g2_nand3_1 40 | 163.5 |
+| inv_nand3_block | 3 | sg13g2_inv_1 1 sg13g2_nand3_1 2 | 149.8 |
+| inv_nand3_block | 9 | sg13g2_inv_1 4 sg13g2_nand3_1 5 | 154.8 |
+| inv_nand3_block | 27 | sg13g2_inv_1 13 sg13g2_nand3_1 14 | 159.5 |
+| inv_nand3_block | 81 | sg13g2_inv_1 40 sg13g2_nand3_1 41 | 163.6 |
+
+### 6.4 Near-threshold supply
+
+The largest prediction at the design point is 198.6 mV, the exact value of sg13g2_nand3_1/C/A1B1, so the near-threshold supply by rule is 0.40 V, the lowest multiple of 50 mV that is at least twice it. The model Monte Carlo and the network reading of the threshold spread do not enter the rule yet, because they are not built.
+
+### 6.5 Normal distribution
+
+The table below gives the Williams approximation of Phi(-x), eq. (31), and its tail form, eq. (33), against the exact CDF that the predictor uses. The exact CDF is held to 1e-15 relative by the test normal-reference.
+
+| x | Phi(-x) | Eq. (31) error | Eq. (33) error |
+|---|---|---|---|
+| 0.5 | 3.085375e-01 | -0.11 % | -30.89 % |
+| 1 | 1.586553e-01 | -1.12 % | -16.63 % |
+| 2 | 2.275013e-02 | -12.14 % | -13.89 % |
+| 3 | 1.349898e-03 | -39.79 % | -39.84 % |
+| 4 | 3.167124e-05 | -70.24 % | -70.24 % |
+| 5 | 2.866516e-07 | -89.32 % | -89.32 % |
+| 6 | 9.865876e-10 | -97.18 % | -97.18 % |
 
