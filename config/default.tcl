@@ -49,6 +49,10 @@ dict set config extract curve_high   1.5
 # of design_gates gates at design_yield. The near-threshold supply is the
 # lowest multiple of vnt_step at least vnt_factor times the largest
 # prediction at the design point. Mixed kinds name an order and two cells.
+# The reading of the threshold spread that the results carry: network, or
+# paper while the network reading's one-point check misses, as it does now
+# (test network-check, listed in tests/misses and signoff/pending).
+dict set config vddmin reading      paper
 dict set config vddmin yield        0.5
 dict set config vddmin design_gates 1000000
 dict set config vddmin design_yield 0.999
@@ -87,6 +91,18 @@ dict set config anchor rail_tolerance  0.01
 dict set config function low_fraction  0.10
 dict set config function high_fraction 0.90
 
+# ---- network reading check ---------------------------------------------------
+# A lone nand3_1 (A switching) at the lowest ladder supply where its curve has
+# a peak gain of at least peak_gain, with draws fixed-seed draws of every gate
+# source; the spreads of V_IL and V_IH must lie within limit_pct of
+# sigma_pn/2 of the network reading.
+dict set config network check_cell  sg13g2_nand3_1
+dict set config network check_arc   sg13g2_nand3_1/A/B1C1
+dict set config network peak_gain   2.0
+dict set config network draws       200
+dict set config network seed        1901
+dict set config network limit_pct   10.0
+
 # ---- Monte Carlo -------------------------------------------------------------
 dict set config seeds_ci       100
 dict set config seed_base      1001
@@ -114,6 +130,8 @@ dict set config report previous_checked {
 dict set config report ci_workers       2
 # Supplies of the extraction tables; the build files hold the whole ladder.
 dict set config report extract_supplies {0.10 0.30}
+# Supplies of the weights of the network reading, besides the lowest with gain.
+dict set config report weight_supplies {0.15 0.30}
 
 # ---- design check ------------------------------------------------------------
 dict set config design verilog       designs/inv_chain.v

@@ -1,7 +1,7 @@
 * gist-floor stage deck: @CELL@ stage @STAGE@ driven by @INPUT@ (@SIDE@) at @VFIT@ V
 * =============================================================================
 * stage.sp.tpl
-* Network currents for the fit of eq. (1) and the stage's own transfer curve
+* Fit of eq. (1), the stage's own transfer curve and its threshold steps
 * =============================================================================
 .options num_threads=1
 .lib cornerMOSlv.lib @SECTION@
@@ -29,9 +29,11 @@ bfinb finb 0 v = @VFIT@ - v(fin)
 xforced fin fout fdd fss supply 0 supply 0 finb stage
 
 * ---- free stage ---------------------------------------------------------------
+* The free stage is written out at the top level, with every gate behind a
+* zero-volt source of its own, so that a threshold step is an alter.
 vcin cin 0 0
 bcinb cinb 0 v = @VFIT@ - v(cin)
-xfree cin cout supply 0 supply 0 supply 0 cinb stage
+@FREE_STAGE@
 
 .control
 set numdgt=15
@@ -53,5 +55,9 @@ destroy all
 * ---- transfer curve -----------------------------------------------------------
 dc vcin @CURVE_START@ @CURVE_STOP@ @CURVE_STEP@
 @CURVE@
+destroy all
+
+* ---- threshold steps, one device at a time --------------------------------------
+@PERTURBATIONS@
 .endc
 .end

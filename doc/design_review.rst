@@ -3,7 +3,7 @@ Design review findings and coverage
 =====================================
 
 This document is the project's record of the design review. It holds one row
-for every finding of the design review (R1 to R15), with the failing case, its
+for every finding of the design review (R1 to R19), with the failing case, its
 severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
 the extraction of all six cells (stage split, fits of eq. (1) and transfer
@@ -21,7 +21,7 @@ The findings are listed in the table below. The figures in the failing cases
 are the design review's own, from hand calculation and planning runs, and none
 of them comes from a run of this release.
 
-.. list-table:: Findings R1 to R15
+.. list-table:: Findings R1 to R19
    :header-rows: 1
    :widths: 5 38 8 33 16
 
@@ -216,9 +216,67 @@ of them comes from a run of this release.
        longest tap stays below 0.5 mV. Only a sample that fails both ways
        fails the study.
      - Open. Built with the reference Monte Carlo.
+   * - R16
+     - In 200-stage nand3_1 chains with offsets in series with every gate,
+       offsets on all six transistors raised the median V_DDmin over
+       offsets on the two A transistors by 3.0, 3.5 and 5.5 mV at 5, 45 and
+       200 stages. The paper's reading, which counts the switching
+       transistors only, would put nand3_1 about 4 % low at 200 stages.
+     - High
+     - A network reading counts every transistor of a stage with a weight,
+       and is reported beside the paper's reading.
+     - Partly built. Every stage deck steps each device in turn and the
+       extraction keeps the weights; at 81 stages the network reading
+       raises the exact nand3_1 answer by 2.96 mV and leaves inv_1 alone
+       (test reading-network-nand3). The predictors carry the paper's
+       reading while the check of R19 misses. The paired model Monte Carlo
+       is built with the model Monte Carlo.
+   * - R17
+     - For nand3_1 at 0.14 V the current-ratio weight of the held-on NMOS
+       is 0.49, against a V_IL shift ratio of 0.70 and a V_IH ratio of
+       0.61, because a series device changes the curve's gain as well as
+       its position.
+     - High
+     - Weights are the V_IL and V_IH shift ratios of the stage's own
+       transfer curve, one gate source at a time, with separate spreads for
+       the f and g terms of eq. (28).
+     - Built. The weights are shift ratios per volt of threshold (tests
+       weights-hand, weights-orientation, weights-floor), and P_INV takes
+       sigma_pn,IL and sigma_pn,IH on their own sides (test
+       reading-sides). The held-on NMOS of nand3_1 A at 0.15 V weighs 0.568
+       and 0.594 from a +sigma_VT step and 0.416 and 0.449 from a -sigma_VT
+       step, so test weight-second-simulation is a listed miss.
+   * - R18
+     - The model Monte Carlo drew the pull-up and pull-down offsets apart
+       and never called eq. (20), so the sigma_p + sigma_n patch could not
+       move the V_DDmin that the results carry.
+     - High
+     - The model Monte Carlo draws X_n - X_p with the spread that the
+       eq. (20) routine returns and an independent common part.
+     - Open. Built with the model Monte Carlo. The carried value is the
+       closed form for now, which the sigma patch moves by +9.2 % on
+       nand3_1 at the design point (listed in signoff/pending).
+   * - R19
+     - Lone copies on a fixed 0.10 V supply had no gain for nand3_1, and
+       the network spread had no one-point check, so a bug that doubled the
+       held-on weights would move the closed form at 81 stages by about
+       9 %, inside the 10 % gate.
+     - High
+     - Each lone copy sits on the lowest ladder supply where its nominal
+       curve has a peak gain of at least 2. The network spread is compared
+       with the V_IL and V_IH spreads of 200 fixed-seed draws of a lone
+       nand3_1 within 10 %.
+     - Built and missed. The check sits at 0.15 V and every sample gives
+       V_IL and V_IH (test network-check-supply), but the spreads lie
+       10.9 % and 11.9 % above sigma_pn/2 (test network-check, a listed
+       miss, and a row of signoff/pending). The patch that doubles the
+       held-on weights puts them 23.8 % and 24.7 % below (test
+       network-check-planted). The lone copies are built with the reference
+       Monte Carlo.
 
 R15 was found by a planning run after the review rounds, not by the review
-itself.
+itself. R16 was found by a probe after the foundation landed, and R17 to R19
+by the review of its fix.
 
 The design review also notes that V_NT can flip between 0.30 V and 0.35 V on a
 difference of a few per cent between the closed form and the exact solution.

@@ -28,6 +28,7 @@ foreach ::gf::part {
     extract/curve.tcl
     extract/extract.tcl
     variation/sigma.tcl
+    variation/draw.tcl
     vddmin/normal.tcl
     vddmin/predict.tcl
     timing/table.tcl

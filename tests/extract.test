@@ -136,6 +136,19 @@ test stage-lines-xnor2 {xnor2_1 A with B=1: the output stage's A gate takes the 
     lmap line [split [::gf::extract::stage_lines $description [lindex $chain 1]] \n] {lrange $line 0 4}
 } -result {{XP2 internal_net4 inb dd bp} {XP3 out hi internal_net4 bp} {XP4 out in dd bp} {XN2 internal_net3 inb ss bn} {XN3 out in internal_net3 bn} {XN4 internal_net3 hi ss bn}}
 
+test free-stage-lines {the free stage sits at the top level with a source in every gate} -body {
+    set description [::gf::kit::describe sg13g2_inv_1]
+    set stages [::gf::stages::split $description]
+    set entry [lindex [::gf::stages::chain $description $stages {pin A side {} sense negative_unate}] 0]
+    set lines [split [::gf::extract::stage_lines $description $entry $::gf::extract::free_nets 1] \n]
+    lmap line $lines {lrange $line 0 4}
+} -result {{vg_XP0 g_XP0 cin 0} {XP0 cout g_XP0 supply supply} {vg_XN0 g_XN0 cin 0} {XN0 cout g_XN0 0 0}}
+
+test perturbation-lines {each device is stepped, swept and set back in turn} -body {
+    set lines [split [::gf::extract::perturbation_lines {XN0 -0.0125 XP0 0.0058} -0.1 0.3 0.001] \n]
+    list [lsearch -all -inline -glob $lines alter*] [llength [lsearch -all -glob $lines "dc vcin -0.1 0.3 0.001"]]
+} -result {{{alter vg_XN0 = -0.0125} {alter vg_XN0 = 0} {alter vg_XP0 = 0.0058} {alter vg_XP0 = 0}} 2}
+
 test cell-lines-gate-sources {every gate of the cell sits behind a source of its own} -body {
     set lines [split [::gf::extract::cell_lines [::gf::kit::describe sg13g2_nor2_1]] \n]
     list [llength [lsearch -all $lines vg_*]] [lindex $lines 0] [lrange [lindex $lines 1] 0 4]
@@ -562,7 +575,8 @@ set inv_entry [lindex [::gf::stages::chain $inv $inv_stages $inv_arc] 0]
 proc stage_run {vfit} {
     set job [::gf::extract::stage_job $::inv $::inv_arc $::inv_entry $vfit]
     set outcome [lindex [run_decks [list $job]] 0]
-    ::gf::extract::stage_result [dict get $outcome measures] $vfit "inv_1 at $vfit V"
+    ::gf::extract::stage_result [dict get $outcome measures] $vfit "inv_1 at $vfit V" \
+        $::inv $::inv_entry [dict get $job steps]
 }
 
 proc path_run {vdd {steps ""}} {
@@ -625,7 +639,7 @@ test stage-result-garbled {a stage deck's measures without a sum fail} -body {
     set job [::gf::extract::stage_job $inv $inv_arc $inv_entry 0.20]
     set measures [dict get [lindex [run_decks [list $job]] 0] measures]
     dict unset measures fit_p_s12
-    error_of {::gf::extract::stage_result $measures 0.20 broken}
+    error_of {::gf::extract::stage_result $measures 0.20 broken $inv $inv_entry [dict get $job steps]}
 } -result {broken, pull_up network: sum s12 is missing or not a number}
 
 file delete -force $work

@@ -154,13 +154,13 @@ test ratio-hand {a ratio by hand} -body {
 # ---- extraction section ------------------------------------------------------
 
 test lowest-gain-orders {the lowest supply with a peak gain of two, supplies in either order} -body {
-    list [::gf::report::lowest_with_gain {path {0.10 {peak 2.5} 0.08 {peak 1.99} 0.09 {peak 2.0}}} 2.0] \
-         [::gf::report::lowest_with_gain {path {0.08 {peak 1.99} 0.09 {peak 2.0} 0.10 {peak 2.5}}} 2.0]
+    list [::gf::extract::lowest_peak {path {0.10 {peak 2.5} 0.08 {peak 1.99} 0.09 {peak 2.0}}} 2.0] \
+         [::gf::extract::lowest_peak {path {0.08 {peak 1.99} 0.09 {peak 2.0} 0.10 {peak 2.5}}} 2.0]
 } -result {0.09 0.09}
 
 test lowest-gain-none {no supply with a peak gain of two gives none} -body {
-    ::gf::report::lowest_with_gain {path {0.08 {peak 1.2} 0.09 {peak 1.999}}} 2.0
-} -result none
+    ::gf::extract::lowest_peak {path {0.08 {peak 1.2} 0.09 {peak 1.999}}} 2.0
+} -result {}
 
 test level-outside {a level outside the rails is marked} -body {
     list [::gf::report::level {vil 0.045 vih 0.065 outside vih} vih] \

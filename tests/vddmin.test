@@ -15,13 +15,24 @@ proc synthetic {b {sigma 0.01383} {n 1.4} {eta 0.07} {gain_from 0.001}} {
     set ln_ratio [expr {$b / ($n * $::ut)}]
     set values [dict create n_n $n eta_n $eta ln_beta_n [expr {-26.0 + $ln_ratio}] \
         n_p $n eta_p $eta ln_beta_p -26.0]
+    set spread [dict create sigma_il $sigma sigma_ih $sigma]
     dict create key nokit_cell/A/none index 0 ladder [dict create 0.001 $values 0.50 $values] \
+        spreads [dict create 0.001 $spread 0.50 $spread] reading paper \
         sigma [dict create sigma_pn $sigma] gain_from $gain_from label "A to Y"
 }
 
-proc model_of {cell} {
+# The same stage fitted between two supplies only.
+proc narrowed {stage low high} {
+    set values [dict get $stage ladder 0.50]
+    set spread [dict get $stage spreads 0.50]
+    dict set stage ladder [dict create $low $values $high $values]
+    dict set stage spreads [dict create $low $spread $high $spread]
+    return $stage
+}
+
+proc model_of {cell {reading paper}} {
     ::gf::predict::cell_model [::gf::data::read [file join $::build extract $cell.tcl]] \
-        [::gf::kit::describe $cell]
+        [::gf::kit::describe $cell] $reading
 }
 
 # ---- normal CDF ------------------------------------------------------------------
@@ -206,14 +217,12 @@ foreach {name groups} [list \
 }
 
 test bisection-ends-below {an answer below the fitted supplies is reported, not moved} -body {
-    set stage [synthetic -0.05]
-    dict set stage ladder [dict create 0.30 [dict get $stage ladder 0.50] 0.50 [dict get $stage ladder 0.50]]
+    set stage [narrowed [synthetic -0.05] 0.30 0.50]
     dict get [::gf::predict::exact [list [list [list [list $stage]] 3]] 0.5 $ut] status
 } -result {below the fitted supplies}
 
 test bisection-ends-above {an answer above the fitted supplies is reported, not moved} -body {
-    set stage [synthetic -0.05]
-    dict set stage ladder [dict create 0.001 [dict get $stage ladder 0.50] 0.05 [dict get $stage ladder 0.50]]
+    set stage [narrowed [synthetic -0.05] 0.001 0.05]
     dict get [::gf::predict::exact [list [list [list [list $stage]] 3]] 0.5 $ut] status
 } -result {above the fitted supplies}
 
@@ -330,11 +339,56 @@ test range-no-gain {an answer below a stage's working range is reported as havin
 } -result {{no gain} {no gain}}
 
 test closed-below-ladder {a closed form below the fitted supplies is reported, not moved} -body {
-    set stage [synthetic -0.02]
-    dict set stage ladder [dict create 0.30 [dict get $stage ladder 0.50] 0.50 [dict get $stage ladder 0.50]]
+    set stage [narrowed [synthetic -0.02] 0.30 0.50]
     set model [dict create cell nokit_cell states [dict create nokit_cell/A/none [list $stage]]]
     dict get [::gf::predict::chain $model 3 0.5 $ut] states nokit_cell/A/none closed status
 } -result {below the fitted supplies}
+
+# ---- network reading in the predictor ---------------------------------------------------
+
+test reading-sides {the spreads of V_IL and V_IH enter the f and g terms on their own} -body {
+    set stage [synthetic -0.03]
+    set parameters [::gf::predict::parameters $stage 0.1 $ut]
+    dict set parameters sigma_il 0.02
+    dict set parameters sigma_ih 0.01
+    set f [expr {[dict get $parameters a_f] * 0.1 + [dict get $parameters b] - [dict get $parameters c]}]
+    set g [expr {-[dict get $parameters a_g] * 0.1 + [dict get $parameters b] + [dict get $parameters c]}]
+    set expected [expr {[::gf::normal::cdf [expr {-$f / 0.02}]] + [::gf::normal::cdf [expr {$g / 0.01}]]}]
+    expr {[::gf::predict::failure $parameters 0.1] == $expected}
+} -result 1
+
+test reading-branch-side {the branch takes the spread of its binding side} -body {
+    set parameters [::gf::predict::parameters [synthetic -0.03] 0.1 $ut]
+    dict set parameters sigma_il 0.02
+    dict set parameters sigma_ih 0.01
+    set negative [::gf::predict::closed_forms $parameters 81 0.5]
+    dict set parameters b 0.03
+    set positive [::gf::predict::closed_forms $parameters 81 0.5]
+    list [dict get $negative sigma_side] [dict get $positive sigma_side]
+} -result {0.02 0.01}
+
+test reading-no-gain {with the network reading, an answer below the stage's spreads has no gain} -body {
+    set stage [synthetic -0.02]
+    dict set stage reading network
+    dict set stage spreads [dict create 0.30 [dict get $stage spreads 0.50] 0.50 [dict get $stage spreads 0.50]]
+    set model [dict create cell nokit_cell states [dict create nokit_cell/A/none [list $stage]]]
+    set chain [::gf::predict::chain $model 3 0.5 $ut]
+    list [dict get $chain states nokit_cell/A/none closed status] [dict get $chain exact status]
+} -result {{no gain} {no gain}}
+
+test reading-unknown {an unknown reading fails} -body {
+    error_of {::gf::predict::cell_model {} {} nokit}
+} -result {unknown reading 'nokit' of the threshold spread}
+
+test reading-network-nand3 {the network reading raises nand3_1 at 81 stages, and leaves inv_1 alone} -body {
+    set paper [dict get [::gf::predict::chain $nand3 81 0.5 $ut] exact value]
+    set network [dict get [::gf::predict::chain [model_of sg13g2_nand3_1 network] 81 0.5 $ut] exact value]
+    set inv_paper [dict get [::gf::predict::chain $inv 81 0.5 $ut] exact value]
+    set inv_network [dict get [::gf::predict::chain [model_of sg13g2_inv_1 network] 81 0.5 $ut] exact value]
+    puts [format "network reading at 81 stages: nand3_1 %+.2f mV, inv_1 %+.3f mV against the paper's reading" \
+        [expr {1e3 * ($network - $paper)}] [expr {1e3 * ($inv_network - $inv_paper)}]]
+    list [expr {$network > $paper}] [expr {abs($inv_network - $inv_paper) < 1e-4}]
+} -result {1 1}
 
 # ---- mixes, eq. (42) ------------------------------------------------------------------
 
@@ -408,7 +462,7 @@ proc vddmin_command {args} {
 test command-chain {a chain prints the closed form, the exact value and the parameters} -body {
     set output [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5]
     list [regexp {closed form +[0-9.]+ mV \(ok\), eq\. \(40\)} $output] [regexp {exact +[0-9.]+ mV \(ok\)} $output] \
-         [regexp {sigma_pn 13.83 mV} $output]
+         [regexp {sigma_pn,IL 13.83 mV sigma_pn,IH 13.83 mV} $output]
 } -result {1 1 1}
 
 test command-mix {a block given as pairs in braces prints the exact value} -body {

@@ -3,7 +3,16 @@
 # Fits of eq. (1) and transfer curves per arc state and supply
 # =============================================================================
 
-namespace eval ::gf::extract {}
+namespace eval ::gf::extract {
+    # Ports of the stage subcircuit, and the nets of the free stage, which is
+    # written at the top level so that its gate sources can be altered.
+    variable subcircuit_ports {
+        out out in in dd dd ss ss bp bp bn bn hi hi lo lo inb inb internal internal_
+    }
+    variable free_nets {
+        out cout in cin dd supply ss 0 bp supply bn 0 hi supply lo 0 inb cinb internal free_
+    }
+}
 
 # ---- names -------------------------------------------------------------------
 
@@ -26,9 +35,12 @@ proc ::gf::extract::line_of {description device} {
     ::gf::fail "[dict get $description name]: no netlist line for $device"
 }
 
-# Lines of one stage inside the stage subcircuit, with its nets renamed onto
-# the subcircuit's ports.
-proc ::gf::extract::stage_lines {description entry} {
+# Lines of one stage with its nets renamed by a map of the ports above. With
+# gate sources, every gate is reached through a zero-volt source vg_DEVICE.
+proc ::gf::extract::stage_lines {description entry {nets ""} {gate_sources 0}} {
+    if {$nets eq ""} {
+        set nets $::gf::extract::subcircuit_ports
+    }
     set cell [dict get $description name]
     set lines {}
     foreach device [concat [dict get $entry pull_up] [dict get $entry pull_down]] {
@@ -37,13 +49,13 @@ proc ::gf::extract::stage_lines {description entry} {
         set renamed {}
         foreach net [list $drain $source] {
             if {$net eq [dict get $entry output]} {
-                lappend renamed out
+                lappend renamed [dict get $nets out]
             } elseif {$net eq "VDD"} {
-                lappend renamed dd
+                lappend renamed [dict get $nets dd]
             } elseif {$net eq "VSS"} {
-                lappend renamed ss
+                lappend renamed [dict get $nets ss]
             } elseif {$net in [dict get $entry internal]} {
-                lappend renamed internal_$net
+                lappend renamed [dict get $nets internal]$net
             } else {
                 ::gf::fail "$cell: $device joins net $net, which is not in stage [dict get $entry stage]"
             }
@@ -55,9 +67,42 @@ proc ::gf::extract::stage_lines {description entry} {
         } else {
             ::gf::fail "$cell: gate $gate of $device has no level in stage [dict get $entry stage]"
         }
-        set body_port [dict get {VDD bp VSS bn} $body]
-        lappend lines [join [list [lindex $words 0] [lindex $renamed 0] $gate_port \
-            [lindex $renamed 1] $body_port {*}[lrange $words 5 end]]]
+        set gate_net [dict get $nets $gate_port]
+        if {$gate_sources} {
+            lappend lines "vg_$device g_$device $gate_net 0"
+            set gate_net g_$device
+        }
+        set body_net [dict get $nets [dict get {VDD bp VSS bn} $body]]
+        lappend lines [join [list [lindex $words 0] [lindex $renamed 0] $gate_net \
+            [lindex $renamed 1] $body_net {*}[lrange $words 5 end]]]
+    }
+    return [join $lines \n]
+}
+
+# Threshold steps of the devices of a stage, as values of their gate sources:
+# +sigma_VT of threshold is a gate lowered by sigma_VT for an NMOS and raised
+# by it for a PMOS. The sign turns every step into its opposite.
+proc ::gf::extract::threshold_steps {description entry {sign 1}} {
+    set steps [dict create]
+    foreach device [dict get $description transistors] {
+        set name [dict get $device name]
+        if {$name ni [concat [dict get $entry pull_up] [dict get $entry pull_down]]} continue
+        set sigma [dict get $device sigma_vt]
+        dict set steps $name [expr {$sign * ([dict get $device kind] eq "nmos" ? -$sigma : $sigma)}]
+    }
+    return $steps
+}
+
+# Control lines that sweep the free stage again with one gate source at its
+# step at a time, each curve measured under the name shift_DEVICE.
+proc ::gf::extract::perturbation_lines {steps start stop step} {
+    set lines {}
+    dict for {device value} $steps {
+        set name shift_[string tolower $device]
+        lappend lines "alter vg_$device = [format %.9g $value]" \
+            "dc vcin $start $stop $step" \
+            [::gf::curve::lines $name v(cout) -1 {}] \
+            "alter vg_$device = 0" "destroy all"
     }
     return [join $lines \n]
 }
@@ -76,7 +121,7 @@ proc ::gf::extract::cell_lines {description} {
 
 # ---- jobs --------------------------------------------------------------------
 
-proc ::gf::extract::stage_job {description arc entry vfit} {
+proc ::gf::extract::stage_job {description arc entry vfit {sign 1}} {
     set cell [dict get $description name]
     set settings [::gf::config::get extract]
     set steps [dict get $settings fit_steps]
@@ -101,6 +146,7 @@ proc ::gf::extract::stage_job {description arc entry vfit} {
     lappend moments "print [join [lmap name {full half_gate half_drain} {string cat spot_n_$name { } spot_p_$name}] { }]"
 
     lassign [curve_range $vfit] start stop step
+    set thresholds [threshold_steps $description $entry $sign]
     set deck [::gf::spice::deck stage [dict create \
         CELL        $cell \
         STAGE       [dict get $entry stage] \
@@ -110,6 +156,7 @@ proc ::gf::extract::stage_job {description arc entry vfit} {
         SECTION     [::gf::config::get model_section] \
         TEMP        [::gf::config::get temperature] \
         TRANSISTORS [stage_lines $description $entry] \
+        FREE_STAGE  [stage_lines $description $entry $::gf::extract::free_nets 1] \
         FIT_STEPS   $steps \
         FIT_STEP    [expr {$vfit / $steps}] \
         UT          $ut \
@@ -117,9 +164,15 @@ proc ::gf::extract::stage_job {description arc entry vfit} {
         CURVE_START $start \
         CURVE_STOP  $stop \
         CURVE_STEP  $step \
-        CURVE       [::gf::curve::lines stage v(cout) -1 {}]]]
+        CURVE       [::gf::curve::lines stage v(cout) -1 {}] \
+        PERTURBATIONS [perturbation_lines $thresholds $start $stop $step]]]
     lassign [::gf::curve::names stage {}] always optional
     set expect $always
+    dict for {device value} $thresholds {
+        lassign [::gf::curve::names shift_[string tolower $device] {}] more maybe
+        lappend expect {*}$more
+        lappend optional {*}$maybe
+    }
     foreach network {n p} {
         foreach name $::gf::fit::sums {
             lappend expect fit_${network}_$name
@@ -128,9 +181,10 @@ proc ::gf::extract::stage_job {description arc entry vfit} {
             lappend expect spot_${network}_$name
         }
     }
-    return [dict create deck $deck expect $expect optional $optional \
-        name [format "extract-stage-%s-%s-%s-%s-%s" $cell [dict get $arc pin] $side \
-            [dict get $entry stage] [supply_label $vfit]]]
+    set suffix [expr {$sign == 1 ? "" : "-reversed"}]
+    return [dict create deck $deck expect $expect optional $optional steps $thresholds \
+        name [format "extract-stage-%s-%s-%s-%s-%s%s" $cell [dict get $arc pin] $side \
+            [dict get $entry stage] [supply_label $vfit] $suffix]]
 }
 
 proc ::gf::extract::curve_range {vdd} {
@@ -192,7 +246,7 @@ proc ::gf::extract::path_job {description stages arc vdd {steps ""}} {
 
 # ---- results -----------------------------------------------------------------
 
-proc ::gf::extract::stage_result {measures vfit label} {
+proc ::gf::extract::stage_result {measures vfit label description entry steps} {
     set ut [::gf::fit::thermal_voltage [::gf::config::get temperature]]
     set fits [dict create]
     foreach network {n p} side {pull_down pull_up} {
@@ -224,6 +278,28 @@ proc ::gf::extract::stage_result {measures vfit label} {
             dict set errors $field [expr {[dict get $model $field] - [dict get $curve $field]}]
         }
         dict set result error $errors
+        # A stepped curve that loses its gain leaves the network reading
+        # undefined at this supply, which is kept as such; one with one or
+        # three unity-gain points, or with a point missing, is an error.
+        set shifts [dict create]
+        set lost {}
+        dict for {device value} $steps {
+            set name shift_[string tolower $device]
+            set shifted [::gf::curve::read $measures $name -1 $vfit {} "$label, $device stepped"]
+            if {[dict get $shifted gain] ne "yes"} {
+                lappend lost $device
+                continue
+            }
+            dict set shifts $device [list [dict get $shifted vil] [dict get $shifted vih]]
+        }
+        dict set result steps $steps
+        dict set result shifts $shifts
+        if {[llength $lost]} {
+            dict set result network_lost "the curve has no gain with [join $lost {, }] stepped"
+        } else {
+            dict set result network [::gf::sigma::network_reading $description $entry \
+                [list [dict get $curve vil] [dict get $curve vih]] $steps $shifts $label]
+        }
         dict set result margin [dict create \
             f_model [expr {[dict get $equivalent a_f] * $vfit + [dict get $equivalent b] - [dict get $equivalent c]}] \
             g_model [expr {-[dict get $equivalent a_g] * $vfit + [dict get $equivalent b] + [dict get $equivalent c]}] \
@@ -269,7 +345,8 @@ proc ::gf::extract::characterise {cell function} {
         set measures [dict get $outcome measures]
         set supply [format %.2f $vdd]
         if {$kind eq "stage"} {
-            set failed [catch {stage_result $measures $vdd $label} result]
+            set entry [lindex [dict get $arcs $key chain] $index]
+            set failed [catch {stage_result $measures $vdd $label $description $entry [dict get $job steps]} result]
             set target [list stages $index $supply]
         } else {
             set sense [expr {[dict get $arcs $key sense] eq "negative_unate" ? -1 : 1}]
@@ -336,6 +413,17 @@ proc ::gf::extract::supplies_with_gain {arc} {
         }
     }
     return [lsort -real $result]
+}
+
+# Lowest ladder supply at which the arc state's whole-cell curve has a peak
+# gain of at least the limit, or empty.
+proc ::gf::extract::lowest_peak {arc limit} {
+    foreach supply [lsort -real [dict keys [dict get $arc path]]] {
+        if {[dict get $arc path $supply peak] >= $limit} {
+            return $supply
+        }
+    }
+    return {}
 }
 
 # Largest RMS residual of ln I over the stages, networks and supplies.

@@ -33,23 +33,14 @@ proc ::gf::report::side_levels {entry} {
     return [join $text {, }]
 }
 
-# Lowest supply at which a path curve has a peak gain of at least the limit.
-proc ::gf::report::lowest_with_gain {arc limit} {
-    foreach supply [lsort -real [dict keys [dict get $arc path]]] {
-        if {[dict get $arc path $supply peak] >= $limit} {
-            return $supply
-        }
-    }
-    return none
-}
 
-# Every stage of every arc state as {key entry ladder}, in cell order.
+# Every stage of every arc state as {key entry ladder cell}, in cell order.
 proc ::gf::report::stage_ladders {extractions} {
     set result {}
     dict for {cell extraction} $extractions {
         dict for {key arc} [dict get $extraction arcs] {
             dict for {index ladder} [dict get $arc stages] {
-                lappend result [list $key [lindex [dict get $arc chain] $index] $ladder]
+                lappend result [list $key [lindex [dict get $arc chain] $index] $ladder $cell]
             }
         }
     }
@@ -107,10 +98,14 @@ proc ::gf::report::extraction {build number} {
             if {[llength $gain]} {
                 set lowest [lindex $gain 0]
             }
+            set working [::gf::extract::lowest_peak $arc 2.0]
+            if {$working eq ""} {
+                set working none
+            }
             lappend lines [format "| %s | %s | %s | %s | %s | %d |" $key \
                 [join [lmap entry [dict get $arc chain] {stage_label $entry}] {, }] \
                 [join [lmap entry [dict get $arc chain] {side_levels $entry}] {; }] \
-                $lowest [lowest_with_gain $arc 2.0] [llength [dict get $arc failures]]]
+                $lowest $working [llength [dict get $arc failures]]]
             foreach failure [dict get $arc failures] {
                 lappend failures [list $key {*}$failure]
             }
@@ -231,8 +226,71 @@ proc ::gf::report::extraction {build number} {
     }
     lappend lines ""
 
+    # network reading
+    lappend lines "### $number.5 Network reading of the threshold spread" ""
+    lappend lines "The free stage of every stage deck is swept again with one device at a time\
+        stepped by +sigma_VT of threshold, through a zero-volt source in its gate. A\
+        device's weight on V_IL (V_IH) is its shift of V_IL (V_IH) per volt of threshold\
+        over that of its network's switching device, and a network's spread is the\
+        root-sum-square of weight times sigma_VT. A supply where a stepped curve loses its\
+        gain has no network reading. The table below gives the weights of every device at\
+        the lowest supply with a network reading and at the supplies named in the header,\
+        as w_IL / w_IH." ""
+    set fixed [::gf::config::get report weight_supplies]
+    lappend lines "| Arc state | Stage | Device | Network | sigma_VT (mV) | Lowest with weights | [join [lmap supply $fixed {format "%s V" $supply}] { | }] |"
+    lappend lines "|---|---|---|---|---|---|[string repeat ---| [llength $fixed]]"
+    set spread_rows {}
+    foreach stage [stage_ladders $extractions] {
+        lassign $stage key entry ladder cell
+        set paper [dict get [::gf::sigma::stage [::gf::kit::describe $cell] $entry] sigma_pn]
+        set lowest {}
+        foreach supply [lsort -real [dict keys $ladder]] {
+            if {[dict exists $ladder $supply network]} {
+                set lowest $supply
+                break
+            }
+        }
+        set columns [concat [list $lowest] [lmap supply $fixed {format %.2f $supply}]]
+        set devices {}
+        if {$lowest ne ""} {
+            set devices [dict keys [dict get $ladder $lowest network devices]]
+        }
+        foreach device $devices {
+            set info [dict get $ladder $lowest network devices $device]
+            set cells_text {}
+            foreach supply $columns {
+                if {$supply ne "" && [dict exists $ladder $supply network devices $device]} {
+                    set weights [dict get $ladder $supply network devices $device]
+                    lappend cells_text [format "%.3f / %.3f" [dict get $weights w_il] [dict get $weights w_ih]]
+                } else {
+                    lappend cells_text "no gain"
+                }
+            }
+            lappend lines [format "| %s | %s | %s | %s | %s | %s V: %s |" $key [stage_label $entry] $device \
+                [dict get $info network] [millivolts [dict get $info sigma_vt]] $lowest [join $cells_text { | }]]
+        }
+        foreach supply $columns {
+            if {$supply eq "" || ![dict exists $ladder $supply network]} continue
+            set network [dict get $ladder $supply network]
+            lappend spread_rows [list $key [stage_label $entry] $supply $paper \
+                [dict get $network sigma_pn_il] [dict get $network sigma_pn_ih]]
+        }
+    }
+    lappend lines ""
+    lappend lines "The table below gives sigma_pn of each stage in both readings at the same\
+        supplies, in mV. The paper's reading counts the devices on the stage input only and\
+        does not change with the supply." ""
+    lappend lines "| Arc state | Stage | V_DD (V) | Paper's reading | Network reading, V_IL | Network reading, V_IH |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach row $spread_rows {
+        lassign $row key label supply paper il ih
+        lappend lines [format "| %s | %s | %s | %.2f | %.2f | %.2f |" $key $label $supply \
+            [expr {1e3 * $paper}] [expr {1e3 * $il}] [expr {1e3 * $ih}]]
+    }
+    lappend lines ""
+
     # whole-cell curves
-    lappend lines "### $number.5 Transfer curves of the arc states" ""
+    lappend lines "### $number.6 Transfer curves of the arc states" ""
     lappend lines "The table below gives the unity-gain points of each arc state's whole-cell\
         transfer curve, with the output levels there and the peak gain, in mV. For the\
         arc states of two stages the inner stage net is given at V_IL and V_IH." ""
@@ -262,7 +320,7 @@ proc ::gf::report::extraction {build number} {
     lappend lines ""
 
     # cost
-    lappend lines "### $number.6 Cost of the extract stage" ""
+    lappend lines "### $number.7 Cost of the extract stage" ""
     lappend lines "The table below gives the decks and ngspice CPU seconds of the extract stage of\
         each cell in the build that wrote this file, with the stage's peak memory. The CPU\
         seconds are those recorded with each deck's result when it ran, so they are the\

@@ -24,11 +24,14 @@ proc ::gf::report::williams_rows {points} {
     return $rows
 }
 
-proc ::gf::report::closed_row {label count chain} {
+proc ::gf::report::closed_row {label count chain other} {
     set worst [dict get $chain worst]
     set exact [dict get $chain exact]
+    set exact_note [expr {[dict get $exact status] eq "ok" ? "" : " ([dict get $exact status])"}]
+    set other_text "[mv [dict get $other exact value]][expr {[dict get $other exact status] eq "ok" ? "" : " ([dict get $other exact status])"}]"
     if {$worst eq ""} {
-        return [format "| %s | %s | | n/a | n/a | n/a | %s | | |" $label $count [mv [dict get $exact value]]]
+        return [format "| %s | %s | | n/a | n/a | n/a | %s%s | | %s | |" $label $count \
+            [mv [dict get $exact value]] $exact_note $other_text]
     }
     set closed [dict get $chain states $worst closed]
     set forms [dict get $closed forms]
@@ -38,11 +41,14 @@ proc ::gf::report::closed_row {label count chain} {
     }
     set status [dict get $closed status]
     set note [expr {$status eq "ok" ? "" : " ($status)"}]
-    set exact_note [expr {[dict get $exact status] eq "ok" ? "" : " ([dict get $exact status])"}]
-    return [format "| %s | %s | %s | %s | %s (%s) | %s%s | %s%s | %s | a %.3f, b %s, c %s, sigma_pn %s |" \
+    return [format "| %s | %s | %s | %s | %s (%s) | %s%s | %s%s | %s | %s | a %.3f, b %s, c %s, sigma %s |" \
         $label $count $worst [mv [dict get $forms eq37]] [mv [dict get $forms branch]] [dict get $forms equation] \
-        [mv [dict get $closed value]] $note [mv [dict get $exact value]] $exact_note $error \
-        [dict get $forms a] [mv [dict get $forms b]] [mv [dict get $forms c]] [mv [dict get $forms sigma_pn] 2]]
+        [mv [dict get $closed value]] $note [mv [dict get $exact value]] $exact_note $error $other_text \
+        [dict get $forms a] [mv [dict get $forms b]] [mv [dict get $forms c]] [mv [dict get $forms sigma_side] 2]]
+}
+
+proc ::gf::report::reading_name {reading} {
+    expr {$reading eq "paper" ? "the paper's reading" : "the network reading"}
 }
 
 proc ::gf::report::vddmin {build number} {
@@ -51,7 +57,7 @@ proc ::gf::report::vddmin {build number} {
     lappend lines "## $number V_DDmin predictions" ""
     lappend lines "The figures of this section come from the predict stage of the build that wrote\
         this file (\`make predict\`), which reads the extraction files only. P_INV follows\
-        eq. (28) as max(0, Phi(f/sigma_pn) - Phi(g/sigma_pn)) with the exact normal CDF and\
+        eq. (28) as max(0, Phi(f/sigma_pn,IL) - Phi(g/sigma_pn,IH)) with the exact normal CDF and\
         the parameters of each stage interpolated to the supply, and a cell of several\
         stages multiplies their P_INV as in eq. (42). U_T is [mv [dict get $result ut] 3] mV." ""
 
@@ -59,7 +65,8 @@ proc ::gf::report::vddmin {build number} {
     set source [dict get $result sigma_source]
     lappend lines "### $number.1 Threshold spread" ""
     lappend lines "The table below gives sigma_n, sigma_p and sigma_pn by eq. (20) of each stage in\
-        the paper's reading, from the devices gated by the stage input. sigma_VT is\
+        the paper's reading, from the devices gated by the stage input. The network reading\
+        is given with the extraction, because its weights change with the supply. sigma_VT is\
         delvto_mm / sqrt(m W L) with W and L in um, and several devices of one network\
         act as one of their summed area. delvto_mm is [dict get $source nmos] and\
         [dict get $source pmos] of \`[file tail [dict get $source path]]\` in the kit." ""
@@ -77,22 +84,29 @@ proc ::gf::report::vddmin {build number} {
     lappend lines ""
 
     # chains
+    set carried [dict get $result carried]
+    set other [expr {$carried eq "network" ? "paper" : "network"}]
+    set shown [dict get $result readings $carried]
+    set beside [dict get $result readings $other]
     lappend lines "### $number.2 Chains of one cell kind" ""
     lappend lines "The table below gives, for each cell and chain length at a yield of\
         [dict get $result yield], and at the design point of [dict get $result design_gates]\
         gates and a yield of [dict get $result design_yield], the closed forms of the worst\
-        arc state and the exact solution of eq. (29), in mV. Eq. (40) applies when b < 0\
-        and eq. (41) when b > 0. The closed form is the larger of eq. (37) and that branch,\
-        with the parameters taken at its own answer by fixed-point iteration, and its error\
-        is given against the exact value. The exact value is the worst over the arc states." ""
-    lappend lines "| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Parameters at the closed form |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
-    dict for {cell lengths} [dict get $result chains] {
+        arc state and the exact solution of eq. (29) in [reading_name $carried] of the threshold\
+        spread, which the results carry, and the exact solution in [reading_name $other]\
+        beside them, in mV. Eq. (40) applies when b < 0 and eq. (41) when b > 0. The closed form is\
+        the larger of eq. (37) and that branch, with the parameters taken at its own answer\
+        by fixed-point iteration, and its error is given against the exact value. The\
+        branch takes the spread of its side (sigma_pn,IL for f, sigma_pn,IH for g), and the\
+        exact value is the worst over the arc states." ""
+    lappend lines "| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Exact, [string range [reading_name $other] 4 end] | Parameters at the closed form |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    dict for {cell lengths} [dict get $shown chains] {
         dict for {count chain} $lengths {
-            lappend lines [closed_row $cell $count $chain]
+            lappend lines [closed_row $cell $count $chain [dict get $beside chains $cell $count]]
         }
         lappend lines [closed_row $cell "[dict get $result design_gates] at [dict get $result design_yield]" \
-            [dict get $result design $cell]]
+            [dict get $shown design $cell] [dict get $beside design $cell]]
     }
     lappend lines ""
 
@@ -100,11 +114,11 @@ proc ::gf::report::vddmin {build number} {
     lappend lines "### $number.3 Mixed chains" ""
     lappend lines "The table below gives the exact solution of eq. (42) for the mixed kinds, whose\
         answer depends on the counts of each cell only." ""
-    lappend lines "| Kind | N | Counts | Exact (mV) |" "|---|---|---|---|"
-    dict for {name lengths} [dict get $result mixes] {
+    lappend lines "| Kind | N | Counts | Exact, [string range [reading_name $carried] 4 end] (mV) | Exact, [string range [reading_name $other] 4 end] (mV) |" "|---|---|---|---|---|"
+    dict for {name lengths} [dict get $shown mixes] {
         dict for {count mixed} $lengths {
-            lappend lines [format "| %s | %s | %s | %s |" $name $count [join [dict get $mixed pairs] { }] \
-                [mv [dict get $mixed exact value]]]
+            lappend lines [format "| %s | %s | %s | %s | %s |" $name $count [join [dict get $mixed pairs] { }] \
+                [mv [dict get $mixed exact value]] [mv [dict get $beside mixes $name $count exact value]]]
         }
     }
     lappend lines ""
@@ -112,11 +126,12 @@ proc ::gf::report::vddmin {build number} {
     # near-threshold supply
     set rule [dict get $result near_threshold]
     lappend lines "### $number.4 Near-threshold supply" ""
-    lappend lines [format "The largest prediction at the design point is %s mV, the %s value of %s,\
-        so the near-threshold supply by rule is %s V, the lowest multiple of 50 mV that is\
-        at least twice it. The model Monte Carlo and the network reading of the threshold\
-        spread do not enter the rule yet, because they are not built." \
-        [mv [dict get $rule largest]] [dict get $rule kind] [dict get $rule state] [dict get $rule supply]] ""
+    lappend lines [format "The largest prediction at the design point in %s is %s mV, the %s value\
+        of %s, so the near-threshold supply by rule is %s V, the lowest multiple of 50 mV that\
+        is at least twice it. The rule asks for the network reading, which the results carry\
+        only once its one-point check passes, and for the model Monte Carlo, which is not\
+        built yet." \
+        [reading_name $carried] [mv [dict get $rule largest]] [dict get $rule kind] [dict get $rule state] [dict get $rule supply]] ""
 
     # normal distribution
     lappend lines "### $number.5 Normal distribution" ""

@@ -3,7 +3,15 @@
 # Threshold spread of a stage's networks, and eq. (20)
 # =============================================================================
 
-namespace eval ::gf::sigma {}
+namespace eval ::gf::sigma {
+    # A step of the wrong orientation turns a weight into its opposite, and
+    # the switching and held-on devices weigh 0.3 to 1.5. Devices on an off
+    # branch weigh under 0.1, and their effect, through the branch's inner
+    # net, can take either sign: the first build measured -0.031 at 0.06 V
+    # (a21oi_1, B1 with A1 = 0 and A2 = 1). A weight below this floor is an
+    # error, and one between it and zero is kept as measured.
+    variable weight_floor -0.1
+}
 
 # sigma_pn of two networks by eq. (20).
 proc ::gf::sigma::combine {sigma_p sigma_n} {
@@ -46,4 +54,172 @@ proc ::gf::sigma::source {} {
     set statistics [::gf::kit::mismatch]
     return [dict create path [dict get $statistics path] \
         nmos [dict get $statistics nmos_parameter] pmos [dict get $statistics pmos_parameter]]
+}
+
+# ---- network reading ---------------------------------------------------------
+
+# The network reading of one stage at one supply. Every device of the stage
+# was stepped by +sigma_VT of threshold, one at a time, and the shifts of
+# V_IL and V_IH were measured. A device's weight on each side is its shift
+# per volt of threshold over that of its network's switching device, and a
+# network's spread is the root-sum-square of weight times sigma_VT, in volts
+# of the switching device's threshold. Eq. (20) then combines the networks
+# into sigma_pn,IL and sigma_pn,IH.
+proc ::gf::sigma::network_reading {description entry nominal steps shifts label} {
+    lassign $nominal vil vih
+    set sigmas [dict create]
+    foreach device [dict get $description transistors] {
+        dict set sigmas [dict get $device name] [dict get $device sigma_vt]
+    }
+    set result [dict create devices {}]
+    foreach network {pull_down pull_up} short {n p} {
+        set switching [::gf::stages::switching_devices $description $entry $network]
+        if {[llength $switching] != 1} {
+            ::gf::fail "$label: the $network network has [llength $switching] devices on the stage input, and the weights need one"
+        }
+        set reference [lindex $switching 0]
+        foreach side {il ih} position {0 1} level [list $vil $vih] {
+            set per_volt {}
+            foreach device [concat $reference [dict get $entry $network]] {
+                if {![dict exists $shifts $device] || ![dict exists $steps $device]} {
+                    ::gf::fail "$label: $device has no stepped curve"
+                }
+                set shift [expr {[lindex [dict get $shifts $device] $position] - $level}]
+                dict set per_volt $device [expr {$shift / abs([dict get $steps $device])}]
+            }
+            set base [dict get $per_volt $reference]
+            if {abs($base * [dict get $steps $reference]) < 1e-6} {
+                ::gf::fail "$label: the step of $reference shifts V_[string toupper $side] by less than 1 uV"
+            }
+            set sum 0.0
+            foreach device [dict get $entry $network] {
+                set weight [expr {[dict get $per_volt $device] / $base}]
+                if {$weight < $::gf::sigma::weight_floor} {
+                    ::gf::fail [format "%s: %s has a weight of %.4g on V_%s, against its network's switching device" \
+                        $label $device $weight [string toupper $side]]
+                }
+                dict set result devices $device w_$side $weight
+                dict set result devices $device network $network
+                dict set result devices $device sigma_vt [dict get $sigmas $device]
+                set sum [expr {$sum + ($weight * [dict get $sigmas $device]) ** 2}]
+            }
+            dict set result sigma_${side}_$short [expr {sqrt($sum)}]
+        }
+    }
+    dict set result sigma_pn_il [combine [dict get $result sigma_il_p] [dict get $result sigma_il_n]]
+    dict set result sigma_pn_ih [combine [dict get $result sigma_ih_p] [dict get $result sigma_ih_n]]
+    return $result
+}
+
+# ---- one-point check of the network reading ----------------------------------
+
+# The spreads of V_IL and V_IH of a lone cell over count fixed-seed draws of
+# every gate source from N(0, sigma_VT^2), beside sigma_pn,IL/2 and
+# sigma_pn,IH/2 of the network reading, recomputed from the stored shifts of
+# the arc state's stage at that supply. Returns both, their errors in per
+# cent, the samples without two unity-gain points, and the first-order
+# spread that the shifts give with their own sensitivities in place of 1/2.
+proc ::gf::sigma::draw_check {description extraction key supply count seed} {
+    set cell [dict get $description name]
+    if {![dict exists $extraction arcs $key]} {
+        ::gf::fail "$cell: no extraction of $key"
+    }
+    set arc [dict get $extraction arcs $key]
+    if {[llength [dict get $arc chain]] != 1} {
+        ::gf::fail "$key: the check takes an arc state of one stage"
+    }
+    set supply [format %.2f $supply]
+    if {![dict exists $arc stages 0 $supply shifts] || ![dict exists $arc stages 0 $supply network]} {
+        ::gf::fail "$key: no network reading at $supply V"
+    }
+    set result [dict get $arc stages 0 $supply]
+    set network [network_reading $description [lindex [dict get $arc chain] 0] \
+        [list [dict get $result curve vil] [dict get $result curve vih]] \
+        [dict get $result steps] [dict get $result shifts] "$key at $supply V"]
+
+    # draws, one vector of offsets per device
+    set draws {}
+    set alters {}
+    set index 0
+    foreach device [dict get $description transistors] {
+        set name [dict get $device name]
+        set values [::gf::draw::normals [expr {$seed + $index}] $count]
+        set scaled [lmap value $values {format (%.9g) [expr {$value * [dict get $device sigma_vt]}]}]
+        lappend draws "compose d_[string tolower $name] values [join $scaled { }]"
+        lappend alters "  let offset = d_[string tolower $name]\[sample\]" "  alter vg_$name = \$&offset"
+        incr index
+    }
+    set sources {}
+    dict for {other level} [dict get $arc side] {
+        lappend sources "vside_$other $other 0 [expr {$level ? $supply : 0}]"
+    }
+    lassign [::gf::extract::curve_range $supply] start stop step
+    set output [lindex [dict get $description outputs] 0]
+    set deck [::gf::spice::deck draws [dict create \
+        CELL         $cell \
+        PIN          [dict get $arc pin] \
+        SIDE         [::gf::anchor::side_label [dict get $arc side]] \
+        VDD          $supply \
+        COUNT        $count \
+        SECTION      [::gf::config::get model_section] \
+        TEMP         [::gf::config::get temperature] \
+        TRANSISTORS  [::gf::extract::cell_lines $description] \
+        SIDE_SOURCES [join $sources \n] \
+        DRAWS        [join $draws \n] \
+        ALTERS       [join $alters \n] \
+        START $start STOP $stop STEP $step \
+        SENSE        [expr {[dict get $arc sense] eq "negative_unate" ? -1 : 1}] \
+        OUTPUT       $output]]
+    set optional {}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        lappend optional draw_vil_$sample draw_vih_$sample
+    }
+    set outcome [lindex [::gf::spice::run [list [dict create deck $deck expect {} optional $optional \
+        name [format "draws-%s-%s-%s-%s-s%d" $cell [dict get $arc pin] \
+            [::gf::anchor::side_label [dict get $arc side]] [::gf::extract::supply_label $supply] $seed]]]] 0]
+    set measures [dict get $outcome measures]
+
+    set missing {}
+    set levels {il {} ih {}}
+    for {set sample 0} {$sample < $count} {incr sample} {
+        if {![dict exists $measures draw_vil_$sample] || ![dict exists $measures draw_vih_$sample]} {
+            lappend missing $sample
+            continue
+        }
+        dict lappend levels il [dict get $measures draw_vil_$sample]
+        dict lappend levels ih [dict get $measures draw_vih_$sample]
+    }
+    set report [dict create supply $supply count $count seed $seed missing $missing \
+        folder [dict get $outcome folder]]
+
+    # first-order spread from the measured shifts, without the factor 1/2
+    foreach side {il ih} position {0 1} level [list [dict get $result curve vil] [dict get $result curve vih]] {
+        set sum 0.0
+        dict for {device pair} [dict get $result shifts] {
+            set sum [expr {$sum + ([lindex $pair $position] - $level) ** 2}]
+        }
+        dict set report linear_$side [expr {sqrt($sum)}]
+    }
+    foreach side {il ih} {
+        set model [expr {[dict get $network sigma_pn_$side] / 2.0}]
+        set spread [deviation [dict get $levels $side]]
+        dict set report model_$side $model
+        dict set report spread_$side $spread
+        dict set report error_$side [expr {100.0 * ($spread / $model - 1.0)}]
+    }
+    return $report
+}
+
+# Sample standard deviation; fewer than two values is an error.
+proc ::gf::sigma::deviation {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        ::gf::fail "a spread of $count values"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
 }

@@ -26,9 +26,14 @@ proc ::gf::predict::log1p {x} {
 # ---- stage models ------------------------------------------------------------
 
 # The stages of every arc state of one cell, each with its ladder of fitted
-# parameters, its threshold spread and the lowest supply from which its own
-# transfer curve has gain at every ladder supply above.
-proc ::gf::predict::cell_model {extraction description} {
+# parameters, its ladder of threshold spreads in the reading asked for, and
+# the lowest supply from which its own transfer curve has gain at every
+# ladder supply above. The paper's reading holds at every fitted supply, and
+# the network reading where the stage's curve has gain.
+proc ::gf::predict::cell_model {extraction description {reading paper}} {
+    if {$reading ni {paper network}} {
+        ::gf::fail "unknown reading '$reading' of the threshold spread"
+    }
     set states [dict create]
     dict for {key arc} [dict get $extraction arcs] {
         set stages {}
@@ -38,7 +43,9 @@ proc ::gf::predict::cell_model {extraction description} {
                 ::gf::fail "$key: stage $index has no fit at any supply"
             }
             set ladder [dict create]
+            set spreads [dict create]
             set gain {}
+            set paper [::gf::sigma::stage $description $entry]
             dict for {supply result} [dict get $arc stages $index] {
                 set values [dict create]
                 foreach side {pull_down pull_up} suffix {n p} {
@@ -48,6 +55,16 @@ proc ::gf::predict::cell_model {extraction description} {
                 }
                 dict set ladder $supply $values
                 lappend gain [list $supply [expr {[dict get $result curve gain] eq "yes"}]]
+                if {$reading eq "paper"} {
+                    dict set spreads $supply [dict create sigma_il [dict get $paper sigma_pn] \
+                        sigma_ih [dict get $paper sigma_pn]]
+                } elseif {[dict exists $result network]} {
+                    dict set spreads $supply [dict create sigma_il [dict get $result network sigma_pn_il] \
+                        sigma_ih [dict get $result network sigma_pn_ih]]
+                }
+            }
+            if {![dict size $spreads]} {
+                ::gf::fail "$key: stage $index has no threshold spread in the $reading reading at any supply"
             }
             set gain_from ""
             foreach pair [lsort -real -decreasing -index 0 $gain] {
@@ -55,26 +72,38 @@ proc ::gf::predict::cell_model {extraction description} {
                 if {!$working} break
                 set gain_from $supply
             }
-            lappend stages [dict create key $key index $index ladder $ladder \
-                sigma [::gf::sigma::stage $description $entry] gain_from $gain_from \
+            lappend stages [dict create key $key index $index ladder $ladder spreads $spreads \
+                sigma $paper gain_from $gain_from reading $reading \
                 label "[dict get $entry input] to [dict get $entry output]"]
             incr index
         }
         dict set states $key $stages
     }
-    return [dict create cell [dict get $extraction cell] states $states]
+    return [dict create cell [dict get $extraction cell] reading $reading states $states]
 }
 
-# Supplies fitted for every stage of a set of stages.
+# Supplies at which every stage of a set has fitted parameters and a spread,
+# and the lowest fitted supply alone.
 proc ::gf::predict::common_range {stages} {
     set lowest -Inf
     set highest Inf
+    set fitted -Inf
     foreach stage $stages {
-        set supplies [lsort -real [dict keys [dict get $stage ladder]]]
-        set lowest [expr {max($lowest, [lindex $supplies 0])}]
-        set highest [expr {min($highest, [lindex $supplies end])}]
+        foreach part {ladder spreads} {
+            set supplies [lsort -real [dict keys [dict get $stage $part]]]
+            set lowest [expr {max($lowest, [lindex $supplies 0])}]
+            set highest [expr {min($highest, [lindex $supplies end])}]
+        }
+        set fitted [expr {max($fitted, [lindex [lsort -real [dict keys [dict get $stage ladder]]] 0])}]
     }
-    return [list $lowest $highest]
+    return [list $lowest $highest $fitted]
+}
+
+# Why an answer below the common range lies outside the model: below the
+# fitted supplies, or where a stage has no spread of the network reading
+# because its curve has no gain.
+proc ::gf::predict::below_status {lowest fitted} {
+    expr {$lowest > $fitted + 1e-12 ? "no gain" : "below the fitted supplies"}
 }
 
 # Parameters of a stage at a supply: a_f, a_g, b and c, with n, the ratio
@@ -85,19 +114,24 @@ proc ::gf::predict::parameters {stage supply ut} {
     set pull_down [dict create n [dict get $values n_n] eta [dict get $values eta_n] ln_beta [dict get $values ln_beta_n]]
     set pull_up   [dict create n [dict get $values n_p] eta [dict get $values eta_p] ln_beta [dict get $values ln_beta_p]]
     set result [::gf::fit::equivalent $pull_down $pull_up $ut]
-    dict set result sigma_pn [dict get $stage sigma sigma_pn]
+    set spread [::gf::fit::lookup [dict get $stage spreads] $supply \
+        "[dict get $stage key] stage [dict get $stage index], spread of the [dict get $stage reading] reading"]
+    dict set result sigma_il [dict get $spread sigma_il]
+    dict set result sigma_ih [dict get $spread sigma_ih]
+    dict set result sigma_pn [expr {0.5 * ([dict get $spread sigma_il] + [dict get $spread sigma_ih])}]
     return $result
 }
 
 # ---- failure probability, eq. (28) -------------------------------------------
 
-# The probability that a stage fails, Q = Phi(-f/sigma) + Phi(g/sigma), so
-# that P_INV = max(0, 1 - Q) keeps the digits of a small Q.
+# The probability that a stage fails, Q = Phi(-f/sigma_IL) + Phi(g/sigma_IH),
+# so that P_INV = max(0, 1 - Q) keeps the digits of a small Q. In the
+# paper's reading both spreads are sigma_pn.
 proc ::gf::predict::failure {parameters supply} {
     dict with parameters {
         set f [expr {$a_f * $supply + $b - $c}]
         set g [expr {-$a_g * $supply + $b + $c}]
-        return [expr {[::gf::normal::cdf [expr {-$f / $sigma_pn}]] + [::gf::normal::cdf [expr {$g / $sigma_pn}]]}]
+        return [expr {[::gf::normal::cdf [expr {-$f / $sigma_il}]] + [::gf::normal::cdf [expr {$g / $sigma_ih}]]}]
     }
 }
 
@@ -122,7 +156,8 @@ proc ::gf::predict::log_pass {stages supply ut} {
 
 # The three closed forms of one stage at its parameters. The side that binds
 # follows the sign of b: f when b < 0 (beta_p > beta_n, eq. 40), g when b > 0
-# (eq. 41), and the smaller slope when b is zero.
+# (eq. 41), and the smaller slope when b is zero. The branch takes the spread
+# of its side and eq. (37) the mean of the two.
 proc ::gf::predict::closed_forms {parameters count yield} {
     dict with parameters {}
     set pi [expr {acos(-1.0)}]
@@ -139,18 +174,19 @@ proc ::gf::predict::closed_forms {parameters count yield} {
         set a [expr {min($a_f, $a_g)}]
         set equation 40
     }
+    set sigma_side [expr {$side eq "f" ? $sigma_il : $sigma_ih}]
     set both [expr {$count / (2.0 * (1.0 - $yield))}]
     set one  [expr {$count / (4.0 * (1.0 - $yield))}]
-    set result [dict create side $side a $a b $b c $c sigma_pn $sigma_pn equation $equation \
-        eq37 {} branch {} closed {}]
+    set result [dict create side $side a $a b $b c $c sigma_pn $sigma_pn sigma_side $sigma_side \
+        equation $equation eq37 {} branch {} closed {}]
     if {$both > 1.0} {
         dict set result eq37 [expr {$sigma_pn / $a * sqrt($pi / 2.0 * log($both)) + $c / $a}]
     }
     if {$one > 1.0} {
         if {$equation == 40} {
-            dict set result branch [expr {$sigma_pn / $a * sqrt($pi / 2.0 * log($one)) + ($c - $b) / $a}]
+            dict set result branch [expr {$sigma_side / $a * sqrt($pi / 2.0 * log($one)) + ($c - $b) / $a}]
         } else {
-            dict set result branch [expr {$sigma_pn / $a * sqrt($pi / 2.0 * log($one)) + ($c + $b) / $a}]
+            dict set result branch [expr {$sigma_side / $a * sqrt($pi / 2.0 * log($one)) + ($c + $b) / $a}]
         }
         dict set result closed [expr {max([dict get $result eq37], [dict get $result branch])}]
     }
@@ -158,13 +194,13 @@ proc ::gf::predict::closed_forms {parameters count yield} {
 }
 
 # The closed form of a chain of count copies of a state, with the parameters
-# taken at the supply of the answer by fixed-point iteration. A state of
+# taken at the supply of the answer by fixed-point iteration (Wegstein's). A state of
 # several stages is taken as count copies of each stage, and the stage with
 # the largest answer is reported.
 proc ::gf::predict::closed {stages count yield ut} {
     variable iterations
     variable converged
-    lassign [common_range $stages] lowest highest
+    lassign [common_range $stages] lowest highest fitted
     set total [expr {$count * [llength $stages]}]
     set supply [start $stages $lowest]
     for {set step 1} {$step <= $iterations} {incr step} {
@@ -181,7 +217,7 @@ proc ::gf::predict::closed {stages count yield ut} {
         }
         set next [dict get $best closed]
         if {$next < $lowest || $next > $highest} {
-            set status [expr {$next < $lowest ? "below the fitted supplies" : "above the fitted supplies"}]
+            set status [expr {$next < $lowest ? [below_status $lowest $fitted] : "above the fitted supplies"}]
             return [dict create status $status value $next forms $best supply $supply]
         }
         if {abs($next - $supply) < $converged} {
@@ -190,7 +226,21 @@ proc ::gf::predict::closed {stages count yield ut} {
                 [closed_forms [parameters [lindex $stages [dict get $best stage]] $next $ut] $total $yield]] \
                 supply $next steps $step]
         }
-        set supply $next
+
+        # Wegstein's step, because the spreads of the network reading can make
+        # the map fall steeply with the supply, where the plain step swings
+        # about the answer and closes on it slowly.
+        set following $next
+        if {$step > 1 && $supply != $previous} {
+            set slope [expr {($next - $previous_next) / ($supply - $previous)}]
+            if {$slope != 1.0} {
+                set weight [expr {min(0.9, max(-5.0, $slope / ($slope - 1.0)))}]
+                set following [expr {$weight * $supply + (1.0 - $weight) * $next}]
+            }
+        }
+        set previous $supply
+        set previous_next $next
+        set supply [expr {min($highest, max($lowest, $following))}]
     }
     ::gf::fail "closed form of [dict get [lindex $stages 0] key] at N = $count did not converge in $iterations steps"
 }
@@ -238,7 +288,7 @@ proc ::gf::predict::exact {groups yield ut} {
             lappend everything {*}$state
         }
     }
-    lassign [common_range $everything] lowest highest
+    lassign [common_range $everything] lowest highest fitted
     set low $lowest
     foreach stage $everything {
         set low [expr {max($low, [opening $stage $lowest $highest $ut])}]
@@ -249,7 +299,7 @@ proc ::gf::predict::exact {groups yield ut} {
     }
     set target [expr {log($yield)}]
     if {[balance $groups $low $ut] - $target >= 0} {
-        return [dict create status "below the fitted supplies" value {} low $low high $high]
+        return [dict create status [below_status $lowest $fitted] value {} low $low high $high]
     }
     if {[balance $groups $high $ut] - $target < 0} {
         return [dict create status "above the fitted supplies" value {} low $low high $high]
@@ -413,50 +463,60 @@ proc ::gf::predict::mixed_counts {order count} {
     ::gf::fail "unknown order '$order' of a mixed kind"
 }
 
+# Predictions of both readings of the threshold spread; the configuration
+# names the reading that the results carry and the near-threshold rule uses.
 proc ::gf::predict::run {build} {
     set ut [::gf::fit::thermal_voltage [::gf::config::get temperature]]
     set settings [::gf::config::get vddmin]
-    set models [dict create]
-    foreach cell [::gf::config::get cells] {
-        dict set models $cell [cell_model [::gf::data::read [file join $build extract $cell.tcl]] \
-            [::gf::kit::describe $cell]]
-    }
-
-    set chains [dict create]
+    set carried [dict get $settings reading]
     set yield [dict get $settings yield]
-    dict for {cell model} $models {
-        foreach count [::gf::config::get chain_lengths_ci] {
-            dict set chains $cell $count [chain $model $count $yield $ut]
-        }
-    }
-    set design [dict create]
     set gates [dict get $settings design_gates]
     set design_yield [dict get $settings design_yield]
-    dict for {cell model} $models {
-        dict set design $cell [chain $model $gates $design_yield $ut]
+    set extractions [dict create]
+    foreach cell [::gf::config::get cells] {
+        dict set extractions $cell [::gf::data::read [file join $build extract $cell.tcl]]
     }
-    set mixes [dict create]
-    foreach {name order cells} [dict get $settings mixes] {
-        foreach count [::gf::config::get chain_lengths_ci] {
-            set pairs {}
-            foreach cell $cells part [mixed_counts $order $count] {
-                if {$part > 0} {
-                    lappend pairs $cell $part
-                }
-            }
-            dict set mixes $name $count [dict create pairs $pairs exact [mix $models $pairs $yield $ut]]
+
+    set readings [dict create]
+    foreach reading {paper network} {
+        set models [dict create]
+        dict for {cell extraction} $extractions {
+            dict set models $cell [cell_model $extraction [::gf::kit::describe $cell] $reading]
         }
+        set chains [dict create]
+        set design [dict create]
+        dict for {cell model} $models {
+            foreach count [::gf::config::get chain_lengths_ci] {
+                dict set chains $cell $count [chain $model $count $yield $ut]
+            }
+            dict set design $cell [chain $model $gates $design_yield $ut]
+        }
+        set mixes [dict create]
+        foreach {name order cells} [dict get $settings mixes] {
+            foreach count [::gf::config::get chain_lengths_ci] {
+                set pairs {}
+                foreach cell $cells part [mixed_counts $order $count] {
+                    if {$part > 0} {
+                        lappend pairs $cell $part
+                    }
+                }
+                dict set mixes $name $count [dict create pairs $pairs exact [mix $models $pairs $yield $ut]]
+            }
+        }
+        dict set readings $reading [dict create chains $chains design $design mixes $mixes]
     }
+
     set supplies [::gf::config::get vfit]
-    set rule [near_threshold $design [dict get $settings vnt_factor] [dict get $settings vnt_step] \
-        [lindex [lsort -real $supplies] end]]
+    set rule [near_threshold [dict get $readings $carried design] [dict get $settings vnt_factor] \
+        [dict get $settings vnt_step] [lindex [lsort -real $supplies] end]]
     set sigmas [dict create]
-    dict for {cell model} $models {
-        dict for {key stages} [dict get $model states] {
-            dict set sigmas $key [lmap stage $stages {dict get $stage sigma}]
+    dict for {cell extraction} $extractions {
+        set description [::gf::kit::describe $cell]
+        dict for {key arc} [dict get $extraction arcs] {
+            dict set sigmas $key [lmap entry [dict get $arc chain] {::gf::sigma::stage $description $entry}]
         }
     }
     return [dict create ut $ut yield $yield design_gates $gates design_yield $design_yield \
-        chains $chains design $design mixes $mixes near_threshold $rule sigmas $sigmas \
+        carried $carried readings $readings near_threshold $rule sigmas $sigmas \
         sigma_source [::gf::sigma::source]]
 }

@@ -24,7 +24,7 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Anchor library | NLDM tables of sg13g2_inv_1 and sg13g2_nor2_1 at 1.20 V and 25 C, measured by ngspice's own measure statements |
 | Liberty writer and reader | one cell group per file, merged into one library per supply; tables read back for comparison with an earlier build |
 | Design check | Yosys and OpenSTA read the written Liberty and use it on the design in `designs/` |
-| V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading, the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin` |
+| V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH, the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin` |
 | Planted faults | three patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
@@ -33,9 +33,11 @@ The anchor deck runs one arc state, output edge and slew, and loops over the loa
 
 The extraction splits each cell into channel-connected stages and finds, by a switch-level run of the netlist, the stages that switch with each arc state, with the level of every other gate. Each stage gets one deck per ladder supply, built from the cell's own transistor lines. It forces the stage's input and output over a 41 by 41 grid, takes the pull-down and pull-up currents from sources of their own, and forms inside ngspice the sums of the linear form of eq. (1) over the points with V_DS of at least 0.1 V_fit. The tool solves them for ln beta, n and eta of each network, with the exact (1 - exp(-V_DS/U_T)) factor kept. The same deck sweeps the stage with its output free. One more deck per arc state and supply sweeps the whole cell from -0.5 to 1.5 times the supply, with every gate behind a zero-volt source of its own and the inner stage nets probed. V_IL and V_IH are found in ngspice as the points of unity gain, by central differences and linear interpolation between sweep points. A curve with no unity-gain point is recorded as having no gain, and one with one or three or more is an error of its arc state.
 
-The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Phi(-f/sigma_pn) - Phi(g/sigma_pn)), with the parameters interpolated to the supply, and a cell of several stages multiplies the P_INV of its stages. The closed form is the larger of eq. (37) and the branch that the sign of b selects, with its parameters taken at its own answer by fixed-point iteration. The exact solution is found by bisection, between the supply where f = g and the top of the ladder, and both ends are checked first. An answer outside the fitted supplies, or below the lowest supply at which a stage has gain, is reported as out of range and never moved.
+The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Phi(-f/sigma_pn,IL) - Phi(g/sigma_pn,IH)), with the parameters and spreads interpolated to the supply, and a cell of several stages multiplies the P_INV of its stages. The closed form is the larger of eq. (37) and the branch that the sign of b selects, with its parameters taken at its own answer by fixed-point iteration. The exact solution is found by bisection, between the supply where f = g and the top of the ladder, and both ends are checked first. An answer outside the fitted supplies, or below the lowest supply at which a stage has gain, is reported as out of range and never moved.
 
-The anchor tables of the other four cells and the near-threshold stages (network reading of sigma_pn, reference Monte Carlo, model Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+For the network reading, every stage deck sweeps its free stage again with one device at a time stepped by +sigma_VT of threshold, through a zero-volt source in its gate. A device's weight is its shift of V_IL (or V_IH) per volt of threshold over that of its network's switching device, and the networks' spreads combine by eq. (20). The network reading misses its one-point check, 200 fixed-seed draws of every gate source of a lone nand3_1 at 0.15 V, by 10.9 % and 11.9 % against the 10 % asked. The results therefore carry the paper's reading and give the network reading beside it.
+
+The anchor tables of the other four cells and the near-threshold stages (reference Monte Carlo, model Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -54,7 +56,7 @@ The figures below come from the runs named in the last column, on this project's
 | inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
 | finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
 | projected anchor cost of all 16 arc states | 791 CPU seconds (13.2 minutes) at the 8-worker cost per arc state, about 6.6 minutes of wall time on two workers | `doc/results.md`, section 3 |
-| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies), 162.7 s of ngspice CPU, 31 s of wall time on 8 workers, at most 18.9 MB per stage; no fit or curve failed | `make` from an empty build, stage prints and `doc/results.md` section 5.6 |
+| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies, each stage deck with one more sweep per device for the network reading), 271.8 s of ngspice CPU, 51 s of wall time on 8 workers, at most 23.2 MB per stage; no fit or curve failed | `make` from an empty build, stage prints and `doc/results.md` section 5.7 |
 | inv_1 fit at 0.10 V | n_n 1.460, eta_n 0.085, n_p 1.519, eta_p 0.071, beta_p/beta_n 3.86, b -51.7 mV, RMS of ln I 0.0022 and 0.0055 | `doc/results.md` sections 5.2 and 5.4 |
 | lowest ladder supply with gain | inv_1 and nor2_1 0.06 V, buf_8 0.07 V, a21oi_1 0.09 V (A1, A2) and 0.06 V (B1), xnor2_1 0.09 V (one stage) and 0.10 V (two stages), nand3_1 0.12 V | `doc/results.md` section 5.1 |
 | eqs. (9), (10), (12), (13) against the stage curves | worst error over the ladder from -10.0 mV (inv_1, V_IH at 0.50 V) to -33.8 mV (nand3_1, V_OL at 0.12 V) | `doc/results.md` section 5.3 |
@@ -65,6 +67,8 @@ The figures below come from the runs named in the last column, on this project's
 | closed form against exact | within -0.3 % to +3.2 % at 3 to 81 stages, -2.2 % to -4.2 % at the design point (10^6 gates, 99.9 %) | the same |
 | near-threshold supply by rule | 0.40 V, twice the exact 198.6 mV of nand3_1 (C switching) at the design point | the same, section 6.4 |
 | normal CDF against 25-digit values from -37.5 to 9 | worst relative error 4.4e-16 | test normal-reference |
+| network reading | nand3_1 A at 0.15 V: held-on NMOS weights 0.568 and 0.594 on V_IL and V_IH, sigma_pn,IL 17.5 mV against 13.83 mV; at 81 stages the exact nand3_1 answer rises by 2.96 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests reading-network-nand3 and readings-agree-* |
+| one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.73 and 8.94 mV (+10.9 %, +11.9 %), a listed miss; with doubled held-on weights -23.8 % and -24.7 % | tests network-check and network-check-planted |
 | planted faults | all three fail the predictor's tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed) | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 8 cores, HOME empty | 33 s, 61 s and 2 s (98 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone at f752418 |
 | the same on 2 cores | 26 s, 150 s and 2 s (180 s in all); the extract stage took 89 s of it and 158 s of ngspice CPU, the anchor stage 59 s and 107 s | `taskset -c 0,1 bash .ci/run` on a clean clone at ba40fe5, HOME empty |
@@ -120,7 +124,7 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/spice` | deck writer, runner, measure parser, result cache |
 | `lib/kit` | PDK paths, corner libraries, cell netlist reader, mismatch statistics |
 | `lib/extract` | function recognition, stage split, fits of eq. (1), unity-gain points of transfer curves |
-| `lib/variation` | threshold spread of each stage's networks, eq. (20) |
+| `lib/variation` | threshold spread of each stage's networks in both readings, eq. (20), fixed-seed normal draws |
 | `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule |
 | `lib/timing` | anchor tables, table lookup and refinement |
 | `lib/liberty` | Liberty writer and merge, table reader |

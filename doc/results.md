@@ -32,10 +32,10 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 34.9 | 34.9 | 20.5 | 606.0 |
-| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 113.4 | 56.7 | 31.2 | 647.4 |
+| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 41.0 | 41.0 | 20.4 | 606.0 |
+| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 31.3 | 647.4 |
 
-At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 791 CPU seconds of ngspice (13.2 minutes), or about 6.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
+At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 907 CPU seconds of ngspice (15.1 minutes), or about 7.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
 
 ## 4 Against the build at 1363c0d
 
@@ -46,8 +46,8 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | workers | 8 | 8 | 1.000 |
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
-| ngspice CPU (s) | 214.5 | 34.9 | 0.163 |
-| peak memory of the stage (MB) | 2949.7 | 20.5 | 0.007 |
+| ngspice CPU (s) | 214.5 | 41.0 | 0.191 |
+| peak memory of the stage (MB) | 2949.7 | 20.4 | 0.007 |
 | cache per arc state (kB) | 351087.8 | 606.0 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
@@ -227,7 +227,170 @@ The table below gives a_f, a_g, b and c of each stage, with eqs. (24), (26) and 
 | sg13g2_buf_8/A/none | net1 to X | 0.10 | 1.105 | 1.050 | -51.6 | 27.0 | 32.0 / 53.1 | -129.7 / -151.6 |
 | sg13g2_buf_8/A/none | net1 to X | 0.30 | 1.108 | 1.023 | -53.3 | 26.1 | 253.1 / 278.3 | -334.2 / -359.6 |
 
-### 5.5 Transfer curves of the arc states
+### 5.5 Network reading of the threshold spread
+
+The free stage of every stage deck is swept again with one device at a time stepped by +sigma_VT of threshold, through a zero-volt source in its gate. A device's weight on V_IL (V_IH) is its shift of V_IL (V_IH) per volt of threshold over that of its network's switching device, and a network's spread is the root-sum-square of weight times sigma_VT. A supply where a stepped curve loses its gain has no network reading. The table below gives the weights of every device at the lowest supply with a network reading and at the supplies named in the header, as w_IL / w_IH.
+
+| Arc state | Stage | Device | Network | sigma_VT (mV) | Lowest with weights | 0.15 V | 0.30 V |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | A to Y | XN0 | pull_down | 12.6 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_inv_1/A/none | A to Y | XP0 | pull_up | 5.8 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nor2_1/A/B0 | A to Y | XN0 | pull_down | 12.6 | 0.07 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nor2_1/A/B0 | A to Y | XN1 | pull_down | 12.6 | 0.07 V: 0.114 / 0.253 | 0.072 / 0.052 | 0.011 / 0.007 |
+| sg13g2_nor2_1/A/B0 | A to Y | XP0 | pull_up | 5.8 | 0.07 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nor2_1/A/B0 | A to Y | XP1 | pull_up | 5.8 | 0.07 V: 0.142 / 0.332 | 0.098 / 0.087 | 0.017 / 0.039 |
+| sg13g2_nor2_1/B/A0 | B to Y | XN0 | pull_down | 12.6 | 0.07 V: 0.115 / 0.253 | 0.072 / 0.052 | 0.011 / 0.006 |
+| sg13g2_nor2_1/B/A0 | B to Y | XN1 | pull_down | 12.6 | 0.07 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nor2_1/B/A0 | B to Y | XP0 | pull_up | 5.8 | 0.07 V: 0.145 / 0.334 | 0.100 / 0.080 | 0.017 / 0.011 |
+| sg13g2_nor2_1/B/A0 | B to Y | XP1 | pull_up | 5.8 | 0.07 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | XN0 | pull_down | 12.6 | 0.15 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | XN1 | pull_down | 12.6 | 0.15 V: 0.568 / 0.594 | 0.568 / 0.594 | 0.043 / 0.051 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | XN2 | pull_down | 12.6 | 0.15 V: 0.567 / 0.593 | 0.567 / 0.593 | 0.043 / 0.051 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | XP0 | pull_up | 5.8 | 0.15 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | XP1 | pull_up | 5.8 | 0.15 V: 0.423 / 0.504 | 0.423 / 0.504 | 0.025 / 0.042 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | XP2 | pull_up | 5.8 | 0.15 V: 0.423 / 0.504 | 0.423 / 0.504 | 0.025 / 0.042 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | XN0 | pull_down | 12.6 | 0.15 V: 0.478 / 0.597 | 0.478 / 0.597 | 0.090 / 0.050 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | XN1 | pull_down | 12.6 | 0.15 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | XN2 | pull_down | 12.6 | 0.15 V: 0.512 / 0.594 | 0.512 / 0.594 | 0.037 / 0.051 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | XP0 | pull_up | 5.8 | 0.15 V: 0.424 / 0.504 | 0.424 / 0.504 | 0.029 / 0.042 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | XP1 | pull_up | 5.8 | 0.15 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | XP2 | pull_up | 5.8 | 0.15 V: 0.424 / 0.504 | 0.424 / 0.504 | 0.029 / 0.042 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | XN0 | pull_down | 12.6 | 0.15 V: 0.476 / 0.598 | 0.476 / 0.598 | 0.049 / 0.050 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | XN1 | pull_down | 12.6 | 0.15 V: 0.509 / 0.597 | 0.509 / 0.597 | 0.064 / 0.050 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | XN2 | pull_down | 12.6 | 0.15 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | XP0 | pull_up | 5.8 | 0.15 V: 0.423 / 0.503 | 0.423 / 0.503 | 0.027 / 0.042 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | XP1 | pull_up | 5.8 | 0.15 V: 0.423 / 0.503 | 0.423 / 0.503 | 0.027 / 0.042 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | XP2 | pull_up | 5.8 | 0.15 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | XN0 | pull_down | 12.6 | 0.10 V: 0.198 / 0.222 | 0.088 / 0.074 | 0.011 / 0.007 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | XN1 | pull_down | 12.6 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | XN2 | pull_down | 12.6 | 0.10 V: 1.023 / 0.455 | 0.335 / 0.380 | 0.040 / 0.046 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | XP0 | pull_up | 5.8 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | XP1 | pull_up | 5.8 | 0.10 V: 0.770 / 0.460 | 0.244 / 0.325 | 0.023 / 0.039 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | XP2 | pull_up | 5.8 | 0.10 V: 0.288 / 0.315 | 0.121 / 0.125 | 0.016 / 0.041 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | XN0 | pull_down | 12.6 | 0.10 V: 0.195 / 0.222 | 0.090 / 0.073 | 0.014 / 0.007 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | XN1 | pull_down | 12.6 | 0.10 V: 1.003 / 0.451 | 0.289 / 0.381 | 0.087 / 0.046 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | XN2 | pull_down | 12.6 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | XP0 | pull_up | 5.8 | 0.10 V: 0.758 / 0.458 | 0.250 / 0.325 | 0.027 / 0.039 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | XP1 | pull_up | 5.8 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | XP2 | pull_up | 5.8 | 0.10 V: 0.290 / 0.315 | 0.120 / 0.125 | 0.014 / 0.041 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | XN0 | pull_down | 12.6 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | XN1 | pull_down | 12.6 | 0.06 V: 0.019 / 0.093 | 0.018 / 0.014 | 0.002 / 0.002 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | XN2 | pull_down | 12.6 | 0.06 V: 0.018 / 0.093 | 0.019 / 0.014 | 0.003 / 0.002 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | XP0 | pull_up | 5.8 | 0.06 V: 0.018 / 0.096 | 0.023 / 0.017 | 0.004 / 0.003 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | XP1 | pull_up | 5.8 | 0.06 V: 0.018 / 0.096 | 0.023 / 0.017 | 0.004 / 0.003 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | XP2 | pull_up | 5.8 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | XN0 | pull_down | 12.6 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | XN1 | pull_down | 12.6 | 0.06 V: -0.031 / 0.331 | 0.069 / 0.050 | 0.011 / 0.006 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | XN2 | pull_down | 12.6 | 0.06 V: -0.013 / 0.088 | 0.002 / 0.001 | 0.000 / 0.000 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | XP0 | pull_up | 5.8 | 0.06 V: -0.088 / 0.420 | 0.096 / 0.076 | 0.017 / 0.011 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | XP1 | pull_up | 5.8 | 0.06 V: -0.013 / 0.078 | 0.002 / 0.001 | -0.000 / -0.000 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | XP2 | pull_up | 5.8 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | XN0 | pull_down | 12.6 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | XN1 | pull_down | 12.6 | 0.06 V: -0.013 / 0.088 | 0.004 / 0.001 | 0.001 / 0.000 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | XN2 | pull_down | 12.6 | 0.06 V: -0.031 / 0.332 | 0.067 / 0.050 | 0.010 / 0.006 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | XP0 | pull_up | 5.8 | 0.06 V: -0.014 / 0.078 | 0.002 / 0.001 | -0.000 / -0.000 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | XP1 | pull_up | 5.8 | 0.06 V: -0.089 / 0.421 | 0.096 / 0.076 | 0.017 / 0.011 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | XP2 | pull_up | 5.8 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/A/B0 | A to Y | XN2 | pull_down | 12.6 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/A/B0 | A to Y | XN3 | pull_down | 12.6 | 0.10 V: 1.531 / 0.567 | 0.341 / 0.442 | 0.089 / 0.046 |
+| sg13g2_xnor2_1/A/B0 | A to Y | XN4 | pull_down | 12.6 | 0.10 V: 0.027 / 0.069 | 0.048 / 0.037 | 0.009 / 0.007 |
+| sg13g2_xnor2_1/A/B0 | A to Y | XP2 | pull_up | 5.8 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/A/B0 | A to Y | XP3 | pull_up | 5.8 | 0.10 V: 0.039 / 0.096 | 0.067 / 0.068 | 0.014 / 0.044 |
+| sg13g2_xnor2_1/A/B0 | A to Y | XP4 | pull_up | 5.8 | 0.10 V: 1.090 / 0.644 | 0.299 / 0.391 | 0.028 / 0.052 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | XN0 | pull_down | 13.5 | 0.10 V: 1.288 / 0.586 | 0.308 / 0.417 | 0.083 / 0.044 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | XN1 | pull_down | 13.5 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | XP0 | pull_up | 6.7 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | XP1 | pull_up | 6.7 | 0.10 V: 0.905 / 0.606 | 0.267 / 0.350 | 0.028 / 0.041 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | XN2 | pull_down | 12.6 | 0.10 V: 0.051 / 0.049 | 0.015 / 0.014 | 0.000 / 0.000 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | XN3 | pull_down | 12.6 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | XN4 | pull_down | 12.6 | 0.10 V: 1.105 / 0.412 | 0.315 / 0.373 | 0.042 / 0.045 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | XP2 | pull_up | 5.8 | 0.10 V: 0.076 / 0.070 | 0.020 / 0.023 | 0.000 / 0.001 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | XP3 | pull_up | 5.8 | 0.10 V: 0.776 / 0.461 | 0.230 / 0.322 | 0.024 / 0.040 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | XP4 | pull_up | 5.8 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/B/A0 | B to Y | XN2 | pull_down | 12.6 | 0.10 V: 0.028 / 0.069 | 0.048 / 0.037 | 0.009 / 0.006 |
+| sg13g2_xnor2_1/B/A0 | B to Y | XN3 | pull_down | 12.6 | 0.10 V: 1.530 / 0.567 | 0.341 / 0.443 | 0.089 / 0.045 |
+| sg13g2_xnor2_1/B/A0 | B to Y | XN4 | pull_down | 12.6 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/B/A0 | B to Y | XP2 | pull_up | 5.8 | 0.10 V: 0.044 / 0.102 | 0.069 / 0.057 | 0.014 / 0.011 |
+| sg13g2_xnor2_1/B/A0 | B to Y | XP3 | pull_up | 5.8 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/B/A0 | B to Y | XP4 | pull_up | 5.8 | 0.10 V: 1.093 / 0.648 | 0.300 / 0.379 | 0.028 / 0.043 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | XN0 | pull_down | 13.5 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | XN1 | pull_down | 13.5 | 0.10 V: 1.308 / 0.600 | 0.361 / 0.416 | 0.040 / 0.045 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | XP0 | pull_up | 6.7 | 0.10 V: 0.919 / 0.609 | 0.261 / 0.353 | 0.025 / 0.041 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | XP1 | pull_up | 6.7 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | XN2 | pull_down | 12.6 | 0.10 V: 1.104 / 0.415 | 0.315 / 0.375 | 0.042 / 0.043 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | XN3 | pull_down | 12.6 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | XN4 | pull_down | 12.6 | 0.10 V: 0.051 / 0.049 | 0.015 / 0.013 | 0.000 / 0.000 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | XP2 | pull_up | 5.8 | 0.10 V: 0.778 / 0.469 | 0.230 / 0.307 | 0.024 / 0.035 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | XP3 | pull_up | 5.8 | 0.10 V: 0.073 / 0.065 | 0.019 / 0.024 | 0.000 / 0.002 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | XP4 | pull_up | 5.8 | 0.10 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_buf_8/A/none | A to net1 | XN0 | pull_down | 7.3 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_buf_8/A/none | A to net1 | XP0 | pull_up | 3.3 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_buf_8/A/none | net1 to X | XN1 | pull_down | 4.4 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+| sg13g2_buf_8/A/none | net1 to X | XP1 | pull_up | 2.0 | 0.06 V: 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 |
+
+The table below gives sigma_pn of each stage in both readings at the same supplies, in mV. The paper's reading counts the devices on the stage input only and does not change with the supply.
+
+| Arc state | Stage | V_DD (V) | Paper's reading | Network reading, V_IL | Network reading, V_IH |
+|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | A to Y | 0.06 | 13.83 | 13.83 | 13.83 |
+| sg13g2_inv_1/A/none | A to Y | 0.15 | 13.83 | 13.83 | 13.83 |
+| sg13g2_inv_1/A/none | A to Y | 0.30 | 13.83 | 13.83 | 13.83 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.07 | 13.83 | 13.93 | 14.32 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.15 | 13.83 | 13.87 | 13.86 |
+| sg13g2_nor2_1/A/B0 | A to Y | 0.30 | 13.83 | 13.83 | 13.84 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.07 | 13.83 | 13.93 | 14.33 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.15 | 13.83 | 13.87 | 13.86 |
+| sg13g2_nor2_1/B/A0 | B to Y | 0.30 | 13.83 | 13.83 | 13.83 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.15 | 13.83 | 17.47 | 17.88 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.15 | 13.83 | 17.47 | 17.88 |
+| sg13g2_nand3_1/A/B1C1 | A to Y | 0.30 | 13.83 | 13.86 | 13.87 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.15 | 13.83 | 16.76 | 17.90 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.15 | 13.83 | 16.76 | 17.90 |
+| sg13g2_nand3_1/B/A1C1 | B to Y | 0.30 | 13.83 | 13.89 | 13.87 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.15 | 13.83 | 16.73 | 17.92 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.15 | 13.83 | 16.73 | 17.92 |
+| sg13g2_nand3_1/C/A1B1 | C to Y | 0.30 | 13.83 | 13.87 | 13.87 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.10 | 13.83 | 19.63 | 15.56 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.15 | 13.83 | 14.59 | 14.80 |
+| sg13g2_a21oi_1/A1/A21B10 | A1 to Y | 0.30 | 13.83 | 13.84 | 13.85 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.10 | 13.83 | 19.45 | 15.54 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.15 | 13.83 | 14.44 | 14.81 |
+| sg13g2_a21oi_1/A2/A11B10 | A2 to Y | 0.30 | 13.83 | 13.88 | 13.85 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.06 | 13.83 | 13.84 | 13.95 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.15 | 13.83 | 13.84 | 13.84 |
+| sg13g2_a21oi_1/B1/A10A20 | B1 to Y | 0.30 | 13.83 | 13.83 | 13.83 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.06 | 13.83 | 13.85 | 14.70 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.15 | 13.83 | 13.87 | 13.85 |
+| sg13g2_a21oi_1/B1/A10A21 | B1 to Y | 0.30 | 13.83 | 13.83 | 13.83 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.06 | 13.83 | 13.85 | 14.70 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.15 | 13.83 | 13.87 | 13.85 |
+| sg13g2_a21oi_1/B1/A11A20 | B1 to Y | 0.30 | 13.83 | 13.83 | 13.83 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.10 | 13.83 | 24.53 | 16.03 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.15 | 13.83 | 14.60 | 15.09 |
+| sg13g2_xnor2_1/A/B0 | A to Y | 0.30 | 13.83 | 13.88 | 13.85 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.10 | 15.07 | 23.81 | 17.50 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.15 | 15.07 | 15.74 | 16.26 |
+| sg13g2_xnor2_1/A/B1 | A to net1 | 0.30 | 15.07 | 15.11 | 15.09 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.10 | 13.83 | 20.12 | 15.03 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.15 | 13.83 | 14.45 | 14.73 |
+| sg13g2_xnor2_1/A/B1 | net1 to Y | 0.30 | 13.83 | 13.84 | 13.85 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.10 | 13.83 | 24.53 | 16.04 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.15 | 13.83 | 14.60 | 15.08 |
+| sg13g2_xnor2_1/B/A0 | B to Y | 0.30 | 13.83 | 13.88 | 13.85 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.10 | 15.07 | 24.03 | 17.59 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.15 | 15.07 | 15.94 | 16.26 |
+| sg13g2_xnor2_1/B/A1 | B to net1 | 0.30 | 15.07 | 15.08 | 15.09 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.10 | 13.83 | 20.12 | 15.05 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.15 | 13.83 | 14.45 | 14.72 |
+| sg13g2_xnor2_1/B/A1 | net1 to Y | 0.30 | 13.83 | 13.84 | 13.84 |
+| sg13g2_buf_8/A/none | A to net1 | 0.06 | 7.99 | 7.99 | 7.99 |
+| sg13g2_buf_8/A/none | A to net1 | 0.15 | 7.99 | 7.99 | 7.99 |
+| sg13g2_buf_8/A/none | A to net1 | 0.30 | 7.99 | 7.99 | 7.99 |
+| sg13g2_buf_8/A/none | net1 to X | 0.06 | 4.89 | 4.89 | 4.89 |
+| sg13g2_buf_8/A/none | net1 to X | 0.15 | 4.89 | 4.89 | 4.89 |
+| sg13g2_buf_8/A/none | net1 to X | 0.30 | 4.89 | 4.89 | 4.89 |
+
+### 5.6 Transfer curves of the arc states
 
 The table below gives the unity-gain points of each arc state's whole-cell transfer curve, with the output levels there and the peak gain, in mV. For the arc states of two stages the inner stage net is given at V_IL and V_IH.
 
@@ -266,27 +429,27 @@ The table below gives the unity-gain points of each arc state's whole-cell trans
 | sg13g2_buf_8/A/none | 0.10 | 5.63 | 53.4 | 77.4 | 93.8 | 20.1 | net1 87.6 / 41.6 |
 | sg13g2_buf_8/A/none | 0.30 | 83.43 | 163.6 | 174.1 | 298.9 | 1.9 | net1 230.6 / 101.0 |
 
-### 5.6 Cost of the extract stage
+### 5.7 Cost of the extract stage
 
 The table below gives the decks and ngspice CPU seconds of the extract stage of each cell in the build that wrote this file, with the stage's peak memory. The CPU seconds are those recorded with each deck's result when it ran, so they are the cost of a build from an empty cache.
 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 32 | 7.1 | 12.1 |
-| sg13g2_nor2_1 | 2 | 64 | 18.1 | 13.2 |
-| sg13g2_nand3_1 | 3 | 96 | 31.0 | 14.5 |
-| sg13g2_a21oi_1 | 5 | 160 | 46.2 | 17.0 |
-| sg13g2_xnor2_1 | 4 | 160 | 50.2 | 17.9 |
-| sg13g2_buf_8 | 1 | 48 | 10.1 | 12.9 |
-| all | | 560 | 162.7 | |
+| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.2 |
+| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.4 |
+| sg13g2_nand3_1 | 3 | 96 | 50.7 | 16.6 |
+| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 20.9 |
+| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 21.6 |
+| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.4 |
+| all | | 560 | 271.8 | |
 
 ## 6 V_DDmin predictions
 
-The figures of this section come from the predict stage of the build that wrote this file (`make predict`), which reads the extraction files only. P_INV follows eq. (28) as max(0, Phi(f/sigma_pn) - Phi(g/sigma_pn)) with the exact normal CDF and the parameters of each stage interpolated to the supply, and a cell of several stages multiplies their P_INV as in eq. (42). U_T is 25.693 mV.
+The figures of this section come from the predict stage of the build that wrote this file (`make predict`), which reads the extraction files only. P_INV follows eq. (28) as max(0, Phi(f/sigma_pn,IL) - Phi(g/sigma_pn,IH)) with the exact normal CDF and the parameters of each stage interpolated to the supply, and a cell of several stages multiplies their P_INV as in eq. (42). U_T is 25.693 mV.
 
 ### 6.1 Threshold spread
 
-The table below gives sigma_n, sigma_p and sigma_pn by eq. (20) of each stage in the paper's reading, from the devices gated by the stage input. sigma_VT is delvto_mm / sqrt(m W L) with W and L in um, and several devices of one network act as one of their summed area. delvto_mm is sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm of `sg13g2_moslv_mismatch.lib` in the kit.
+The table below gives sigma_n, sigma_p and sigma_pn by eq. (20) of each stage in the paper's reading, from the devices gated by the stage input. The network reading is given with the extraction, because its weights change with the supply. sigma_VT is delvto_mm / sqrt(m W L) with W and L in um, and several devices of one network act as one of their summed area. delvto_mm is sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm of `sg13g2_moslv_mismatch.lib` in the kit.
 
 | Arc state | Stage | Devices (n; p) | sigma_n (mV) | sigma_p (mV) | sigma_pn (mV) |
 |---|---|---|---|---|---|
@@ -312,59 +475,59 @@ The table below gives sigma_n, sigma_p and sigma_pn by eq. (20) of each stage in
 
 ### 6.2 Chains of one cell kind
 
-The table below gives, for each cell and chain length at a yield of 0.5, and at the design point of 1000000 gates and a yield of 0.999, the closed forms of the worst arc state and the exact solution of eq. (29), in mV. Eq. (40) applies when b < 0 and eq. (41) when b > 0. The closed form is the larger of eq. (37) and that branch, with the parameters taken at its own answer by fixed-point iteration, and its error is given against the exact value. The exact value is the worst over the arc states.
+The table below gives, for each cell and chain length at a yield of 0.5, and at the design point of 1000000 gates and a yield of 0.999, the closed forms of the worst arc state and the exact solution of eq. (29) in the paper's reading of the threshold spread, which the results carry, and the exact solution in the network reading beside them, in mV. Eq. (40) applies when b < 0 and eq. (41) when b > 0. The closed form is the larger of eq. (37) and that branch, with the parameters taken at its own answer by fixed-point iteration, and its error is given against the exact value. The branch takes the spread of its side (sigma_pn,IL for f, sigma_pn,IH for g), and the exact value is the worst over the arc states.
 
-| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Parameters at the closed form |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 3 | sg13g2_inv_1/A/none | 40.9 | 81.0 (40) | 81.0 | 81.3 | -0.3 % | a 1.106, b -51.5, c 27.1, sigma_pn 13.83 |
-| sg13g2_inv_1 | 9 | sg13g2_inv_1/A/none | 47.7 | 90.3 (40) | 90.3 | 89.1 | +1.3 % | a 1.106, b -51.6, c 27.0, sigma_pn 13.83 |
-| sg13g2_inv_1 | 27 | sg13g2_inv_1/A/none | 52.9 | 96.4 (40) | 96.4 | 95.5 | +0.9 % | a 1.106, b -51.6, c 27.0, sigma_pn 13.83 |
-| sg13g2_inv_1 | 81 | sg13g2_inv_1/A/none | 57.2 | 101.3 (40) | 101.3 | 100.9 | +0.3 % | a 1.106, b -51.7, c 27.0, sigma_pn 13.83 |
-| sg13g2_inv_1 | 1000000 at 0.999 | sg13g2_inv_1/A/none | 94.3 | 140.0 (40) | 140.0 | 146.1 | -4.2 % | a 1.106, b -51.9, c 26.8, sigma_pn 13.83 |
-| sg13g2_nor2_1 | 3 | sg13g2_nor2_1/B/A0 | 61.1 | 87.0 (40) | 87.0 | 87.3 | -0.3 % | a 1.141, b -36.7, c 51.6, sigma_pn 13.83 |
-| sg13g2_nor2_1 | 9 | sg13g2_nor2_1/B/A0 | 65.8 | 95.4 (40) | 95.4 | 94.3 | +1.1 % | a 1.138, b -38.0, c 49.2, sigma_pn 13.83 |
-| sg13g2_nor2_1 | 27 | sg13g2_nor2_1/B/A0 | 69.8 | 100.9 (40) | 100.9 | 100.1 | +0.8 % | a 1.136, b -38.8, c 47.8, sigma_pn 13.83 |
-| sg13g2_nor2_1 | 81 | sg13g2_nor2_1/B/A0 | 73.3 | 105.4 (40) | 105.4 | 105.1 | +0.3 % | a 1.135, b -39.4, c 46.9, sigma_pn 13.83 |
-| sg13g2_nor2_1 | 1000000 at 0.999 | sg13g2_nor2_1/A/B0 | 104.7 | 141.6 (40) | 141.6 | 147.3 | -3.9 % | a 1.127, b -43.0, c 40.3, sigma_pn 13.83 |
-| sg13g2_nand3_1 | 3 | sg13g2_nand3_1/C/A1B1 | 63.2 | 151.9 (40) | 151.9 | 152.1 | -0.1 % | a 1.085, b -103.4, c 50.4, sigma_pn 13.83 |
-| sg13g2_nand3_1 | 9 | sg13g2_nand3_1/C/A1B1 | 69.3 | 158.4 (40) | 158.4 | 157.6 | +0.5 % | a 1.083, b -101.0, c 49.3, sigma_pn 13.83 |
-| sg13g2_nand3_1 | 27 | sg13g2_nand3_1/C/A1B1 | 74.0 | 162.7 (40) | 162.7 | 162.1 | +0.4 % | a 1.081, b -99.4, c 48.5, sigma_pn 13.83 |
-| sg13g2_nand3_1 | 81 | sg13g2_nand3_1/C/A1B1 | 78.0 | 166.2 (40) | 166.1 | 165.9 | +0.1 % | a 1.080, b -98.1, c 47.9, sigma_pn 13.83 |
-| sg13g2_nand3_1 | 1000000 at 0.999 | sg13g2_nand3_1/C/A1B1 | 112.8 | 194.1 (40) | 194.1 | 198.6 | -2.2 % | a 1.069, b -88.2, c 43.0, sigma_pn 13.83 |
-| sg13g2_a21oi_1 | 3 | sg13g2_a21oi_1/A2/A11B10 | 75.2 | 136.2 (40) | 136.2 | 136.4 | -0.1 % | a 1.116, b -75.3, c 65.7, sigma_pn 13.83 |
-| sg13g2_a21oi_1 | 9 | sg13g2_a21oi_1/A2/A11B10 | 79.7 | 142.2 (40) | 142.2 | 141.5 | +0.5 % | a 1.111, b -73.9, c 62.8, sigma_pn 13.83 |
-| sg13g2_a21oi_1 | 27 | sg13g2_a21oi_1/A2/A11B10 | 83.4 | 146.1 (40) | 146.1 | 145.6 | +0.4 % | a 1.108, b -73.0, c 60.9, sigma_pn 13.83 |
-| sg13g2_a21oi_1 | 81 | sg13g2_a21oi_1/A2/A11B10 | 86.6 | 149.3 (40) | 149.3 | 149.1 | +0.2 % | a 1.105, b -72.3, c 59.4, sigma_pn 13.83 |
-| sg13g2_a21oi_1 | 1000000 at 0.999 | sg13g2_a21oi_1/A2/A11B10 | 118.3 | 179.2 (40) | 179.2 | 184.0 | -2.6 % | a 1.091, b -67.8, c 51.5, sigma_pn 13.83 |
-| sg13g2_xnor2_1 | 3 | sg13g2_xnor2_1/A/B0 | 74.1 | 139.5 (40) | 139.5 | 139.7 | -0.1 % | a 1.106, b -79.4, c 63.8, sigma_pn 13.83 |
-| sg13g2_xnor2_1 | 9 | sg13g2_xnor2_1/A/B0 | 78.8 | 145.0 (40) | 145.1 | 144.3 | +0.5 % | a 1.102, b -77.4, c 61.2, sigma_pn 13.83 |
-| sg13g2_xnor2_1 | 27 | sg13g2_xnor2_1/A/B0 | 82.7 | 148.7 (40) | 148.6 | 148.2 | +0.3 % | a 1.099, b -76.0, c 59.5, sigma_pn 13.83 |
-| sg13g2_xnor2_1 | 81 | sg13g2_xnor2_1/A/B0 | 86.2 | 152.0 (40) | 152.0 | 151.7 | +0.1 % | a 1.098, b -75.1, c 58.3, sigma_pn 13.83 |
-| sg13g2_xnor2_1 | 1000000 at 0.999 | sg13g2_xnor2_1/A/B0 | 118.3 | 181.0 (40) | 180.9 | 185.6 | -2.5 % | a 1.086, b -69.4, c 50.9, sigma_pn 13.83 |
-| sg13g2_buf_8 | 3 | sg13g2_buf_8/A/none | 36.6 | 80.5 (40) | 80.5 | 78.1 | +3.0 % | a 1.107, b -51.5, c 27.1, sigma_pn 7.99 |
-| sg13g2_buf_8 | 9 | sg13g2_buf_8/A/none | 39.8 | 84.4 (40) | 84.4 | 81.8 | +3.2 % | a 1.106, b -51.5, c 27.0, sigma_pn 7.99 |
-| sg13g2_buf_8 | 27 | sg13g2_buf_8/A/none | 42.5 | 87.5 (40) | 87.5 | 85.2 | +2.6 % | a 1.106, b -51.6, c 27.0, sigma_pn 7.99 |
-| sg13g2_buf_8 | 81 | sg13g2_buf_8/A/none | 44.8 | 90.0 (40) | 90.0 | 88.3 | +2.0 % | a 1.106, b -51.6, c 27.0, sigma_pn 7.99 |
-| sg13g2_buf_8 | 1000000 at 0.999 | sg13g2_buf_8/A/none | 65.5 | 111.6 (40) | 111.6 | 114.4 | -2.5 % | a 1.106, b -51.7, c 26.9, sigma_pn 7.99 |
+| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Exact, network reading | Parameters at the closed form |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 3 | sg13g2_inv_1/A/none | 40.9 | 81.0 (40) | 81.0 | 81.3 | -0.3 % | 81.3 | a 1.106, b -51.5, c 27.1, sigma 13.83 |
+| sg13g2_inv_1 | 9 | sg13g2_inv_1/A/none | 47.7 | 90.3 (40) | 90.3 | 89.1 | +1.3 % | 89.1 | a 1.106, b -51.6, c 27.0, sigma 13.83 |
+| sg13g2_inv_1 | 27 | sg13g2_inv_1/A/none | 52.9 | 96.4 (40) | 96.4 | 95.5 | +0.9 % | 95.5 | a 1.106, b -51.6, c 27.0, sigma 13.83 |
+| sg13g2_inv_1 | 81 | sg13g2_inv_1/A/none | 57.2 | 101.3 (40) | 101.3 | 100.9 | +0.3 % | 100.9 | a 1.106, b -51.7, c 27.0, sigma 13.83 |
+| sg13g2_inv_1 | 1000000 at 0.999 | sg13g2_inv_1/A/none | 94.3 | 140.0 (40) | 140.0 | 146.1 | -4.2 % | 146.1 | a 1.106, b -51.9, c 26.8, sigma 13.83 |
+| sg13g2_nor2_1 | 3 | sg13g2_nor2_1/B/A0 | 61.1 | 87.0 (40) | 87.0 | 87.3 | -0.3 % | 87.4 | a 1.141, b -36.7, c 51.6, sigma 13.83 |
+| sg13g2_nor2_1 | 9 | sg13g2_nor2_1/B/A0 | 65.8 | 95.4 (40) | 95.4 | 94.3 | +1.1 % | 94.5 | a 1.138, b -38.0, c 49.2, sigma 13.83 |
+| sg13g2_nor2_1 | 27 | sg13g2_nor2_1/B/A0 | 69.8 | 100.9 (40) | 100.9 | 100.1 | +0.8 % | 100.3 | a 1.136, b -38.8, c 47.8, sigma 13.83 |
+| sg13g2_nor2_1 | 81 | sg13g2_nor2_1/B/A0 | 73.3 | 105.4 (40) | 105.4 | 105.1 | +0.3 % | 105.3 | a 1.135, b -39.4, c 46.9, sigma 13.83 |
+| sg13g2_nor2_1 | 1000000 at 0.999 | sg13g2_nor2_1/A/B0 | 104.7 | 141.6 (40) | 141.6 | 147.3 | -3.9 % | 147.6 | a 1.127, b -43.0, c 40.3, sigma 13.83 |
+| sg13g2_nand3_1 | 3 | sg13g2_nand3_1/C/A1B1 | 63.2 | 151.9 (40) | 151.9 | 152.1 | -0.1 % | 153.5 | a 1.085, b -103.4, c 50.4, sigma 13.83 |
+| sg13g2_nand3_1 | 9 | sg13g2_nand3_1/C/A1B1 | 69.3 | 158.4 (40) | 158.4 | 157.6 | +0.5 % | 159.8 | a 1.083, b -101.0, c 49.3, sigma 13.83 |
+| sg13g2_nand3_1 | 27 | sg13g2_nand3_1/C/A1B1 | 74.0 | 162.7 (40) | 162.7 | 162.1 | +0.4 % | 164.8 | a 1.081, b -99.4, c 48.5, sigma 13.83 |
+| sg13g2_nand3_1 | 81 | sg13g2_nand3_1/C/A1B1 | 78.0 | 166.1 (40) | 166.2 | 165.9 | +0.1 % | 168.9 | a 1.080, b -98.1, c 47.9, sigma 13.83 |
+| sg13g2_nand3_1 | 1000000 at 0.999 | sg13g2_nand3_1/C/A1B1 | 112.8 | 194.1 (40) | 194.1 | 198.6 | -2.3 % | 199.9 | a 1.069, b -88.2, c 43.0, sigma 13.83 |
+| sg13g2_a21oi_1 | 3 | sg13g2_a21oi_1/A2/A11B10 | 75.2 | 136.2 (40) | 136.2 | 136.4 | -0.1 % | 136.9 | a 1.116, b -75.2, c 65.7, sigma 13.83 |
+| sg13g2_a21oi_1 | 9 | sg13g2_a21oi_1/A2/A11B10 | 79.7 | 142.2 (40) | 142.2 | 141.5 | +0.5 % | 142.2 | a 1.111, b -73.9, c 62.8, sigma 13.83 |
+| sg13g2_a21oi_1 | 27 | sg13g2_a21oi_1/A2/A11B10 | 83.4 | 146.1 (40) | 146.1 | 145.6 | +0.4 % | 146.4 | a 1.108, b -73.0, c 60.9, sigma 13.83 |
+| sg13g2_a21oi_1 | 81 | sg13g2_a21oi_1/A2/A11B10 | 86.6 | 149.3 (40) | 149.3 | 149.1 | +0.1 % | 150.0 | a 1.105, b -72.3, c 59.4, sigma 13.83 |
+| sg13g2_a21oi_1 | 1000000 at 0.999 | sg13g2_a21oi_1/A2/A11B10 | 118.3 | 179.2 (40) | 179.2 | 184.0 | -2.6 % | 185.2 | a 1.091, b -67.8, c 51.5, sigma 13.83 |
+| sg13g2_xnor2_1 | 3 | sg13g2_xnor2_1/A/B0 | 74.1 | 139.5 (40) | 139.5 | 139.7 | -0.1 % | 140.3 | a 1.106, b -79.4, c 63.8, sigma 13.83 |
+| sg13g2_xnor2_1 | 9 | sg13g2_xnor2_1/A/B0 | 78.8 | 145.0 (40) | 145.0 | 144.3 | +0.5 % | 145.2 | a 1.102, b -77.4, c 61.2, sigma 13.83 |
+| sg13g2_xnor2_1 | 27 | sg13g2_xnor2_1/A/B0 | 82.7 | 148.7 (40) | 148.7 | 148.2 | +0.3 % | 149.1 | a 1.099, b -76.0, c 59.4, sigma 13.83 |
+| sg13g2_xnor2_1 | 81 | sg13g2_xnor2_1/A/B0 | 86.2 | 152.0 (40) | 152.0 | 151.7 | +0.2 % | 152.9 | a 1.098, b -75.1, c 58.3, sigma 13.83 |
+| sg13g2_xnor2_1 | 1000000 at 0.999 | sg13g2_xnor2_1/A/B0 | 118.3 | 181.0 (40) | 181.0 | 185.6 | -2.5 % | 186.9 | a 1.086, b -69.4, c 50.9, sigma 13.83 |
+| sg13g2_buf_8 | 3 | sg13g2_buf_8/A/none | 36.6 | 80.5 (40) | 80.5 | 78.1 | +3.0 % | 78.1 | a 1.107, b -51.5, c 27.1, sigma 7.99 |
+| sg13g2_buf_8 | 9 | sg13g2_buf_8/A/none | 39.8 | 84.4 (40) | 84.4 | 81.8 | +3.2 % | 81.8 | a 1.106, b -51.5, c 27.0, sigma 7.99 |
+| sg13g2_buf_8 | 27 | sg13g2_buf_8/A/none | 42.5 | 87.5 (40) | 87.5 | 85.2 | +2.6 % | 85.2 | a 1.106, b -51.6, c 27.0, sigma 7.99 |
+| sg13g2_buf_8 | 81 | sg13g2_buf_8/A/none | 44.8 | 90.0 (40) | 90.0 | 88.3 | +2.0 % | 88.3 | a 1.106, b -51.6, c 27.0, sigma 7.99 |
+| sg13g2_buf_8 | 1000000 at 0.999 | sg13g2_buf_8/A/none | 65.5 | 111.6 (40) | 111.6 | 114.4 | -2.5 % | 114.4 | a 1.106, b -51.7, c 26.9, sigma 7.99 |
 
 ### 6.3 Mixed chains
 
 The table below gives the exact solution of eq. (42) for the mixed kinds, whose answer depends on the counts of each cell only.
 
-| Kind | N | Counts | Exact (mV) |
-|---|---|---|---|
-| inv_nand3_alternating | 3 | sg13g2_inv_1 2 sg13g2_nand3_1 1 | 145.7 |
-| inv_nand3_alternating | 9 | sg13g2_inv_1 5 sg13g2_nand3_1 4 | 153.7 |
-| inv_nand3_alternating | 27 | sg13g2_inv_1 14 sg13g2_nand3_1 13 | 159.2 |
-| inv_nand3_alternating | 81 | sg13g2_inv_1 41 sg13g2_nand3_1 40 | 163.5 |
-| inv_nand3_block | 3 | sg13g2_inv_1 1 sg13g2_nand3_1 2 | 149.8 |
-| inv_nand3_block | 9 | sg13g2_inv_1 4 sg13g2_nand3_1 5 | 154.8 |
-| inv_nand3_block | 27 | sg13g2_inv_1 13 sg13g2_nand3_1 14 | 159.5 |
-| inv_nand3_block | 81 | sg13g2_inv_1 40 sg13g2_nand3_1 41 | 163.6 |
+| Kind | N | Counts | Exact, paper's reading (mV) | Exact, network reading (mV) |
+|---|---|---|---|---|
+| inv_nand3_alternating | 3 | sg13g2_inv_1 2 sg13g2_nand3_1 1 | 145.7 | n/a |
+| inv_nand3_alternating | 9 | sg13g2_inv_1 5 sg13g2_nand3_1 4 | 153.7 | 155.3 |
+| inv_nand3_alternating | 27 | sg13g2_inv_1 14 sg13g2_nand3_1 13 | 159.2 | 161.6 |
+| inv_nand3_alternating | 81 | sg13g2_inv_1 41 sg13g2_nand3_1 40 | 163.5 | 166.3 |
+| inv_nand3_block | 3 | sg13g2_inv_1 1 sg13g2_nand3_1 2 | 149.8 | 150.7 |
+| inv_nand3_block | 9 | sg13g2_inv_1 4 sg13g2_nand3_1 5 | 154.8 | 156.7 |
+| inv_nand3_block | 27 | sg13g2_inv_1 13 sg13g2_nand3_1 14 | 159.5 | 161.9 |
+| inv_nand3_block | 81 | sg13g2_inv_1 40 sg13g2_nand3_1 41 | 163.6 | 166.4 |
 
 ### 6.4 Near-threshold supply
 
-The largest prediction at the design point is 198.6 mV, the exact value of sg13g2_nand3_1/C/A1B1, so the near-threshold supply by rule is 0.40 V, the lowest multiple of 50 mV that is at least twice it. The model Monte Carlo and the network reading of the threshold spread do not enter the rule yet, because they are not built.
+The largest prediction at the design point in the paper's reading is 198.6 mV, the exact value of sg13g2_nand3_1/C/A1B1, so the near-threshold supply by rule is 0.40 V, the lowest multiple of 50 mV that is at least twice it. The rule asks for the network reading, which the results carry only once its one-point check passes, and for the model Monte Carlo, which is not built yet.
 
 ### 6.5 Normal distribution
 
