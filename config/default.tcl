@@ -54,6 +54,11 @@ dict set config extract curve_high   1.5
 # (test network-check, listed in tests/misses and signoff/pending).
 dict set config vddmin reading      paper
 dict set config vddmin yield        0.5
+# Bound of the V_DDmin gate against the Monte Carlo median, the
+# specification's 10 %, whose stated reason is the bootstrap spread of a
+# 100-sample median; the paper's 11 % is printed beside it only.
+dict set config vddmin gate_pct     10.0
+dict set config vddmin paper_pct    11.0
 dict set config vddmin design_gates 1000000
 dict set config vddmin design_yield 0.999
 dict set config vddmin vnt_factor   2.0
@@ -104,8 +109,50 @@ dict set config network seed        1901
 dict set config network limit_pct   10.0
 
 # ---- Monte Carlo -------------------------------------------------------------
+# Sample i of the reference takes seed seed_base + i. Each chain kind switches
+# one arc state per cell (pin/side); a block kind is one chain per length.
 dict set config seeds_ci       100
 dict set config seed_base      1001
+dict set config chain_kinds {
+    inv_1                 {cells sg13g2_inv_1   arcs A/none     order single}
+    nor2_1                {cells sg13g2_nor2_1  arcs A/B0       order single}
+    nand3_1               {cells sg13g2_nand3_1 arcs A/B1C1     order single}
+    a21oi_1               {cells sg13g2_a21oi_1 arcs A1/A21B10  order single}
+    xnor2_1               {cells sg13g2_xnor2_1 arcs A/B0       order single}
+    xnor2_1_b1            {cells sg13g2_xnor2_1 arcs A/B1       order single}
+    buf_8                 {cells sg13g2_buf_8   arcs A/none     order single}
+    inv_nand3_alternating {cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order alternating}
+    inv_nand3_block       {cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order block}
+}
+# CI runs the kinds below, about 20 to 80 s of ngspice CPU a sample with
+# eight runs at once. With the xnor2_1 kinds and a21oi_1 a sample took 280 to
+# 770 s, so they run in make full, and so does the alternating mixed kind,
+# which the two-core budget has no room for; the block kind holds eq. (42)
+# to the chains in CI.
+dict set config chains kinds_ci   {inv_1 nor2_1 nand3_1 buf_8 inv_nand3_block}
+dict set config chains kinds_full {inv_1 nor2_1 nand3_1 a21oi_1 xnor2_1 xnor2_1_b1 buf_8
+                                   inv_nand3_alternating inv_nand3_block}
+dict set config chains start       0.040
+dict set config chains top_floor   0.160
+# The sweep's top is the larger of top_floor and top_factor times the
+# largest prediction at the longest length. At 1.25 times (207 mV) a nand3_1
+# chain of the first study (seed 1002) had no crossing at 81 cells, and its
+# 3-cell tap crossed at 206 mV.
+dict set config chains top_factor  1.5
+dict set config chains step        0.001
+# A sample whose sweep fails is run as a ramp of the chain supply over ramp_s
+# in ramp_points steps, and once more in four times as many when the ramp
+# stops on a time step too small. On a converging sample (seed 1004) a ramp
+# of 0.32 s to 207 mV lay within 0.43 mV of the sweep at 400 points, but
+# 1.23 mV behind it at the 81-cell nor2_1 tap once the sweep reached 247 mV;
+# the lag grows with the rate, so the ramp lasts 1 s.
+dict set config chains ramp_s      1.0
+dict set config chains ramp_points 400
+dict set config chains lone_gain   2.0
+dict set config chains resamples   1000
+dict set config chains band_seed   77
+# Samples of the study run again at a quarter of the sweep step.
+dict set config chains finer_samples {0 1}
 dict set config chain_lengths_ci   {3 9 27 81}
 dict set config chain_lengths_full {3 9 27 81 243 729}
 dict set config training_lengths   {3 9}

@@ -8,7 +8,8 @@ severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
 the extraction of all six cells (stage split, fits of eq. (1) and transfer
 curves over the supply ladder), the V_DDmin predictor with its planted
-faults, the anchor library of sg13g2_inv_1 and
+faults, the Monte Carlo reference on gate chains with the V_DDmin gate, the
+anchor library of sg13g2_inv_1 and
 sg13g2_nor2_1 at 1.20 V, the Liberty writer and reader, the Yosys and OpenSTA
 design check and CI. A finding whose test belongs to a later stage is marked
 open, and the stage that will build the test is named.
@@ -99,7 +100,9 @@ of them comes from a run of this release.
      - The block kind is one chain per length, floor(N/2) inv_1 then
        ceil(N/2) nand3_1. The deck writer returns the (cell, count) pairs
        upstream of every tap, and the predictor takes its counts from them.
-     - Open. Built with the reference Monte Carlo.
+     - Built. The block kind is one chain per length, and test
+       pairs-netlist finds the (cell, count) pairs of every tap of every CI
+       kind equal to the cells upstream in the written netlist.
    * - R6
      - The kit's MOSFETs run in psp103.osdi, which .spiceinit names by a path
        that does not change when the library is rebuilt. The model files
@@ -134,10 +137,12 @@ of them comes from a run of this release.
        cell. CI prints every stage's wall time, and if the machine cannot
        fit the flow, CI runs a fixed sample named in config/. R12 and R13
        changed the sweep step and the table again.
-     - In part. .ci/run prints the wall time, decks, transients, ngspice CPU
-       seconds and peak memory of each stage. Held to two cores, the whole
-       CI run of this release took 91 s (flow 63 s). The 60-minute budget of
-       the whole flow is not yet shown, because most stages are not built.
+     - In part. .ci/run prints the wall time of each block and every stage
+       prints its decks, ngspice CPU seconds and peak memory. The chain
+       study runs a fixed sample of chain kinds named in config/ (inv_1,
+       nor2_1, nand3_1, buf_8 and the block kind); the other kinds run in
+       make full. The 60-minute budget of the whole flow is not yet shown,
+       because the near-threshold stages are not built.
    * - R9
      - One deck per chain kind plus a delay deck gave nine decks per sample
        index. The lone copies saw only supply sweeps, so they could not give
@@ -148,7 +153,11 @@ of them comes from a run of this release.
        chain sweep. The delay Monte Carlo stays a separate study with one
        deck per sample, because merging it would make every transient step
        evaluate every chain transistor (about 25 more CPU minutes in CI).
-     - Open. Built with the reference Monte Carlo.
+     - Built. One deck per sample holds every chain kind and every lone
+       copy (test one-deck-per-sample), each lone copy on its own supply
+       after R19; in the CI study every lone copy gave two unity-gain
+       points except one sample of xnor2_1 A with B = 1, recorded as having
+       no gain (test read-sample-lone holds the rule).
    * - R10
      - The PMOS of inv_1 is 3.9 times stronger in subthreshold, so eq. (12)
        puts V_IH above V_DD below 67 mV and curves at 50 to 80 mV have one
@@ -158,10 +167,9 @@ of them comes from a run of this release.
      - High
      - Transfer curves are swept from -0.5 V_DD to 1.5 V_DD. A unity-gain
        point outside the rails is valid and flagged.
-     - Partly built. The test curve-inv-60mv gives inv_1 at 0.06 V a V_IL
-       near 45 mV and a V_IH above the rail, flagged and without error. The
-       100-sample check of lone copies is built with the reference Monte
-       Carlo.
+     - Built. The test curve-inv-60mv gives inv_1 at 0.06 V a V_IL near
+       45 mV and a V_IH above the rail, flagged and without error. In the
+       100-sample study no lone copy had a single unity-gain point.
    * - R11
      - The calibrated intercept was refitted per chain kind, so the mixed
        kinds were fitted on their own medians and eq. (42) went untested.
@@ -173,7 +181,12 @@ of them comes from a run of this release.
        eq. (42). The predictor reads the training rows as an explicit input.
        A device-only model Monte Carlo is added (the architecture,
        Section 9.3).
-     - Open. Built with the predictor.
+     - Partly built. The check stage refits one intercept shift per cell on
+       its single-cell kind at 3 and 9 cells, reading only those rows of
+       the study, and the block kind reuses the shifts through eq. (42);
+       test calibrated-check-rows finds the predictions unchanged with the
+       27- and 81-cell rows removed or garbled. The model Monte Carlo is
+       built with its own issue.
    * - R12
      - At 81 stages the output difference jumps from 0 to 0.52 V_DD within
        0.25 mV, so a 4 mV sweep put the crossing 3 mV late. Of 100 samples,
@@ -182,7 +195,9 @@ of them comes from a run of this release.
      - High
      - Chain sweeps use 1 mV steps from 40 mV to 160 mV in CI, and to
        220 mV in the full run.
-     - Open. Built with the reference Monte Carlo.
+     - Built. The sweep runs in 1 mV steps; test finer-step runs two
+       samples again at 0.25 mV and holds every tap's median within
+       0.5 mV.
    * - R13
      - The chain row gave 14 s per sample as minutes, the third input sweep
        alone cost about 12 CPU minutes, and the anchor runs of method D were
@@ -193,7 +208,8 @@ of them comes from a run of this release.
        sweep is run. The table reads about 70 CPU minutes, wall time is
        stated as CPU x s / workers, and the fallback names a fixed sample of
        arc states and chain kinds (the architecture, Section 17).
-     - Open. Built with the reference Monte Carlo.
+     - Built. The lone copies take their input from the chain sweep, and
+       the CI study runs the fixed sample of chain kinds of R8.
    * - R14
      - Anchoring every other index point of an 8-point axis leaves one end
        interval unanchored, where the correction is least bilinear. Also,
@@ -215,7 +231,13 @@ of them comes from a run of this release.
        supply (64 s for that sample), slow enough that the lag at the
        longest tap stays below 0.5 mV. Only a sample that fails both ways
        fails the study.
-     - Open. Built with the reference Monte Carlo.
+     - Built. The chain decks stop a failing sweep after 50 iterations a
+       point, one gmin step, no source stepping and no transient operating
+       point, and a failed sample is run once more as a ramp of the chain
+       supply over 1 s with gear integration, with one retry at a
+       quarter of the step when the ramp stops on a time step too small. Test ramp-failed-sweep completes the kept case (seed
+       1078) through the ramp, and test ramp-agrees holds the ramp of a
+       converging sample within 0.5 mV of its sweep at every tap.
    * - R16
      - In 200-stage nand3_1 chains with offsets in series with every gate,
        offsets on all six transistors raised the median V_DDmin over
@@ -271,8 +293,8 @@ of them comes from a run of this release.
        10.9 % and 11.9 % above sigma_pn/2 (test network-check, a listed
        miss, and a row of signoff/pending). The patch that doubles the
        held-on weights puts them 23.8 % and 24.7 % below (test
-       network-check-planted). The lone copies are built with the reference
-       Monte Carlo.
+       network-check-planted). The lone copies of the chain study sit on
+       their own supplies, nand3_1 on 0.15 V.
 
 R15 was found by a planning run after the review rounds, not by the review
 itself. R16 was found by a probe after the foundation landed, and R17 to R19

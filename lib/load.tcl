@@ -31,6 +31,8 @@ foreach ::gf::part {
     variation/draw.tcl
     vddmin/normal.tcl
     vddmin/predict.tcl
+    vddmin/chains.tcl
+    vddmin/check.tcl
     timing/table.tcl
     timing/anchor.tcl
     liberty/writer.tcl
@@ -39,6 +41,7 @@ foreach ::gf::part {
     report/results.tcl
     report/extraction.tcl
     report/vddmin.tcl
+    report/chains.tcl
 } {
     source [file join $::gf::root lib $::gf::part]
 }

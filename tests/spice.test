@@ -79,6 +79,13 @@ test parse-optional-other {a name neither expected nor optional still fails} -bo
     error_of {::gf::spice::parse_measures $goodLog {tpd} "parse" {out_y_4}}
 } -match glob -result {*out_y_3 is not expected*}
 
+test scan-allowed-here {a pattern allowed for one run passes its line, and only that line} -body {
+    set log "Warning: singular matrix:  check node c1_81\nWarning: Dynamic gmin stepping failed\n"
+    list [error_of {::gf::spice::scan_log "Warning: singular matrix:  check node c1_81\n" run {{^Warning: singular matrix: +check node }}}] \
+         [error_of {::gf::spice::scan_log $log run {{^Warning: singular matrix: +check node }}}] \
+         [error_of {::gf::spice::scan_log "Warning: singular matrix:  check node c1_81\n" run}]
+} -result {{no error} {run: ngspice reported 'Warning: Dynamic gmin stepping failed'} {run: ngspice reported 'Warning: singular matrix:  check node c1_81'}}
+
 test parse-garbled {a garbled log with no results fails} -body {
     error_of {::gf::spice::parse_measures "\x01\x02 tpd ==\n%%%\n" {tpd}}
 } -match glob -result {*expected result tpd is missing*}

@@ -12,14 +12,25 @@ namespace eval ::gf::curve {}
 # found by meas with linear interpolation between sweep points. They are
 # measured only when there are exactly two, so that a curve with no gain
 # prints its crossing count and peak gain alone. Probes are pairs of a name
-# and an expression read at both points.
-proc ::gf::curve::lines {name output sense probes} {
+# and an expression read at both points. A curve over another scale gives
+# its input, the analysis and the scale's change per volt of input, and
+# V_IL and V_IH are read from the input.
+proc ::gf::curve::lines {name output sense probes {input ""}} {
     if {$sense ni {-1 1}} {
         ::gf::fail "curve $name: sense '$sense' is neither -1 nor 1"
     }
+    set analysis dc
+    set at when
+    set output_level $output
+    set factor ""
+    if {$input ne ""} {
+        lassign $input input_level analysis slope
+        set at "find $input_level when"
+        set factor " * $slope"
+    }
     set lines [list \
         "* unity-gain points of $name" \
-        "let ${name}_gain = $sense * deriv($output)" \
+        "let ${name}_gain = $sense * deriv($output)$factor" \
         "let ${name}_excess = ${name}_gain - 1" \
         "let ${name}_size = length(${name}_excess)" \
         "let ${name}_above = ${name}_excess gt 0" \
@@ -28,14 +39,14 @@ proc ::gf::curve::lines {name output sense probes} {
         "let ${name}_peak = vecmax(${name}_gain)" \
         "print ${name}_crossings ${name}_peak" \
         "if ${name}_crossings = 2" \
-        "  meas dc ${name}_vil when ${name}_excess=0 cross=1" \
-        "  meas dc ${name}_vih when ${name}_excess=0 cross=2" \
-        "  meas dc ${name}_out_vil find $output when ${name}_excess=0 cross=1" \
-        "  meas dc ${name}_out_vih find $output when ${name}_excess=0 cross=2"]
+        "  meas $analysis ${name}_vil $at ${name}_excess=0 cross=1" \
+        "  meas $analysis ${name}_vih $at ${name}_excess=0 cross=2" \
+        "  meas $analysis ${name}_out_vil find $output_level when ${name}_excess=0 cross=1" \
+        "  meas $analysis ${name}_out_vih find $output_level when ${name}_excess=0 cross=2"]
     foreach {probe expression} $probes {
         lappend lines \
-            "  meas dc ${name}_${probe}_vil find $expression when ${name}_excess=0 cross=1" \
-            "  meas dc ${name}_${probe}_vih find $expression when ${name}_excess=0 cross=2"
+            "  meas $analysis ${name}_${probe}_vil find $expression when ${name}_excess=0 cross=1" \
+            "  meas $analysis ${name}_${probe}_vih find $expression when ${name}_excess=0 cross=2"
     }
     lappend lines end
     return [join $lines \n]

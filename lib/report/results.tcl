@@ -261,5 +261,6 @@ proc ::gf::report::results {build} {
     }
     lappend lines "" {*}[extraction $build 5]
     lappend lines {*}[vddmin $build 6]
+    lappend lines {*}[chains $build 7]
     return [join $lines \n]\n
 }

@@ -52,12 +52,12 @@ proc ::gf::spice::core_count {} {
 
 # ---- log scan ----------------------------------------------------------------
 
-proc ::gf::spice::scan_log {text label} {
+proc ::gf::spice::scan_log {text label {allowed_here {}}} {
     variable allowed_lines
     foreach line [split $text \n] {
         if {![regexp -nocase {\m(error|warning)} $line]} continue
         set allowed 0
-        foreach pattern $allowed_lines {
+        foreach pattern [concat $allowed_lines $allowed_here] {
             if {[regexp -- $pattern $line]} {
                 set allowed 1
                 break
@@ -87,7 +87,7 @@ proc ::gf::spice::prepare {job key} {
 
 proc ::gf::spice::collect {job folder log} {
     set label "ngspice run in $folder"
-    scan_log $log $label
+    scan_log $log $label [expr {[dict exists $job allow] ? [dict get $job allow] : {}}]
     set expected [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
     set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
     return [parse_measures $log $expected $label $optional]
@@ -145,13 +145,13 @@ proc ::gf::spice::drain {index channel} {
     # stay busy while Tcl parses it.
     set job [lindex $pool(jobs) $index]
     if {$status ne "0"} {
-        lappend pool(failures) "ngspice run in $folder exited with status $status"
+        failed $index "ngspice run in $folder exited with status $status" $seconds
         fill_pool
         return
     }
     fill_pool
     if {[catch {collect $job $folder $log} measures]} {
-        lappend pool(failures) $measures
+        failed $index $measures $seconds
     } else {
         set results [dict create measures $measures cpu_seconds $seconds]
         set pool(result,$index) $results
@@ -164,6 +164,20 @@ proc ::gf::spice::drain {index channel} {
     }
 }
 
+# A failed run stops the batch, or in a tolerant batch is kept as the job's
+# result with its message.
+proc ::gf::spice::failed {index message seconds} {
+    variable pool
+    if {$pool(tolerant)} {
+        set pool(result,$index) [dict create failed $message cpu_seconds $seconds]
+        if {$pool(active) == 0 && ![llength $pool(queue)]} {
+            set pool(done) 1
+        }
+    } else {
+        lappend pool(failures) $message
+    }
+}
+
 proc ::gf::spice::fill_pool {} {
     variable pool
     while {$pool(active) < $pool(limit) && [llength $pool(queue)] \
@@ -171,7 +185,7 @@ proc ::gf::spice::fill_pool {} {
         set index [lindex $pool(queue) 0]
         set pool(queue) [lrange $pool(queue) 1 end]
         if {[catch {launch $index} message]} {
-            lappend pool(failures) $message
+            failed $index $message 0.0
         }
     }
     if {$pool(active) == 0} {
@@ -182,16 +196,21 @@ proc ::gf::spice::fill_pool {} {
 # ---- batch -------------------------------------------------------------------
 
 # Runs a list of jobs, each a dict with name, deck, expect (result names) and
-# optional (names that may be missing), and returns for each job, in the same
+# optional (names that may be missing), optionally allow (patterns of log
+# lines that are no fault of this run), and returns for each job, in the same
 # order, its measures, the ngspice CPU seconds of the run that made them, its
-# cache key and its run folder.
+# cache key and its run folder. A failed run fails the batch; with -tolerant 1
+# the batch runs on, and a failed job's result holds failed, its message,
+# in place of measures.
 proc ::gf::spice::run {jobs args} {
     variable pool
     set limit [setting jobs]
+    set tolerant 0
     foreach {option value} $args {
         switch -- $option {
-            -jobs   { set limit $value }
-            default { ::gf::fail "unknown option $option" }
+            -jobs     { set limit $value }
+            -tolerant { set tolerant $value }
+            default   { ::gf::fail "unknown option $option" }
         }
     }
     if {![string is integer -strict $limit] || $limit < 1} {
@@ -206,6 +225,7 @@ proc ::gf::spice::run {jobs args} {
     set pool(limit)    $limit
     set pool(active)   0
     set pool(failures) {}
+    set pool(tolerant) $tolerant
     set pool(done)     0
     set pool(cpu)      0.0
 

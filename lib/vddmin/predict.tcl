@@ -114,6 +114,14 @@ proc ::gf::predict::parameters {stage supply ut} {
     set pull_down [dict create n [dict get $values n_n] eta [dict get $values eta_n] ln_beta [dict get $values ln_beta_n]]
     set pull_up   [dict create n [dict get $values n_p] eta [dict get $values eta_p] ln_beta [dict get $values ln_beta_p]]
     set result [::gf::fit::equivalent $pull_down $pull_up $ut]
+
+    # A calibrated stage moves the intercept of its binding side by its shift.
+    if {[dict exists $stage shift] && [dict get $stage shift] != 0} {
+        set b [dict get $result b]
+        set a [expr {$b < 0 ? [dict get $result a_f] : ($b > 0 ? [dict get $result a_g] \
+            : min([dict get $result a_f], [dict get $result a_g]))}]
+        dict set result c [expr {[dict get $result c] + $a * [dict get $stage shift]}]
+    }
     set spread [::gf::fit::lookup [dict get $stage spreads] $supply \
         "[dict get $stage key] stage [dict get $stage index], spread of the [dict get $stage reading] reading"]
     dict set result sigma_il [dict get $spread sigma_il]
@@ -465,7 +473,10 @@ proc ::gf::predict::mixed_counts {order count} {
 
 # Predictions of both readings of the threshold spread; the configuration
 # names the reading that the results carry and the near-threshold rule uses.
-proc ::gf::predict::run {build} {
+proc ::gf::predict::run {build {lengths {}}} {
+    if {![llength $lengths]} {
+        set lengths [::gf::config::get chain_lengths_ci]
+    }
     set ut [::gf::fit::thermal_voltage [::gf::config::get temperature]]
     set settings [::gf::config::get vddmin]
     set carried [dict get $settings reading]
@@ -486,14 +497,14 @@ proc ::gf::predict::run {build} {
         set chains [dict create]
         set design [dict create]
         dict for {cell model} $models {
-            foreach count [::gf::config::get chain_lengths_ci] {
+            foreach count $lengths {
                 dict set chains $cell $count [chain $model $count $yield $ut]
             }
             dict set design $cell [chain $model $gates $design_yield $ut]
         }
         set mixes [dict create]
         foreach {name order cells} [dict get $settings mixes] {
-            foreach count [::gf::config::get chain_lengths_ci] {
+            foreach count $lengths {
                 set pairs {}
                 foreach cell $cells part [mixed_counts $order $count] {
                     if {$part > 0} {

@@ -1,0 +1,324 @@
+# =============================================================================
+# chains.test
+# Chain kinds, taps, crossings, medians and the V_DDmin gate
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch chains]
+set build [file join $root build]
+
+proc run_decks {jobs args} {
+    with_runner $::work {
+        ::gf::spice::run $jobs {*}$args
+    }
+}
+
+# ---- kinds and counts ------------------------------------------------------------
+
+set block [dict create name nokit_block cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order block]
+set alternating [dict replace $block name nokit_alternating order alternating]
+
+test sequence-block-odd {a block of 9 is 4 of the first cell, then 5 of the second} -body {
+    set sequence [::gf::chains::sequence $block 9]
+    list [llength [lsearch -all $sequence sg13g2_inv_1]] [llength [lsearch -all $sequence sg13g2_nand3_1]] [lindex $sequence 3] [lindex $sequence 4]
+} -result {4 5 sg13g2_inv_1 sg13g2_nand3_1}
+
+test sequence-alternating {an alternating chain starts with its first cell} -body {
+    ::gf::chains::sequence $alternating 3
+} -result {sg13g2_inv_1 sg13g2_nand3_1 sg13g2_inv_1}
+
+test pairs-taps {the pairs of a tap count the cells before it} -body {
+    set sequence [::gf::chains::sequence $alternating 9]
+    list [::gf::chains::pairs $sequence 3] [::gf::chains::pairs $sequence 9]
+} -result {{sg13g2_inv_1 2 sg13g2_nand3_1 1} {sg13g2_inv_1 5 sg13g2_nand3_1 4}}
+
+test pairs-outside {a tap past the end of the chain fails} -body {
+    error_of {::gf::chains::pairs {sg13g2_inv_1 sg13g2_inv_1} 3}
+} -result {a tap after 3 cells of a chain of 2}
+
+test kinds-unknown {an unknown chain kind fails} -body {
+    error_of {::gf::chains::kinds nokit_kind}
+} -result {unknown chain kind 'nokit_kind'}
+
+test training-disjoint {training and check lengths are disjoint and both are chain lengths} -body {
+    set training [::gf::config::get training_lengths]
+    set checking [::gf::config::get check_lengths]
+    set lengths [::gf::config::get chain_lengths_ci]
+    list [llength [lmap length $training {if {$length in $checking} {set length} else continue}]] \
+         [expr {[llength [lmap length [concat $training $checking] {if {$length ni $lengths} {set length} else continue}]] == 0}]
+} -result {0 1}
+
+# The written netlist, read back: for every tap, the cells upstream of its
+# node by walking the instance lines from the tap to the chain's input.
+proc upstream {netlist node} {
+    set drivers [dict create]
+    foreach line [split $netlist \n] {
+        if {![string match x* $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set cell [lindex $words end]
+        set out [lindex $words 1]
+        set in [lsearch -inline -regexp [lrange $words 2 end-1] {^c\d+_\d+$}]
+        dict set drivers $out [list $cell $in]
+    }
+    set counts [dict create]
+    while {[dict exists $drivers $node]} {
+        lassign [dict get $drivers $node] cell node
+        dict incr counts $cell
+    }
+    return $counts
+}
+
+test pairs-netlist {the pairs of every tap of every kind equal the cells upstream in the netlist} -body {
+    set functions [dict create]
+    set descriptions [dict create]
+    foreach cell {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_buf_8} {
+        dict set functions $cell [::gf::data::read [file join $build function $cell.tcl]]
+        dict set descriptions $cell [::gf::kit::describe $cell]
+    }
+    set kinds [::gf::chains::kinds {inv_1 nor2_1 nand3_1 buf_8 inv_nand3_alternating inv_nand3_block}]
+    lassign [::gf::chains::circuit $kinds {3 9 27 81} {} $functions $descriptions 0.04 0.2] netlist taps copies
+    set wrong {}
+    dict for {tap info} $taps {
+        set found [upstream $netlist $tap]
+        if {[lsort -stride 2 $found] ne [lsort -stride 2 [dict get $info pairs]]} {
+            lappend wrong $tap
+        }
+    }
+    list [dict size $taps] $wrong
+} -result {24 {}}
+
+test instance-side-levels {a21oi_1 A1 with A2 = 1 and B1 = 0 ties A2 to the supply and B1 to ground} -body {
+    set function [::gf::data::read [file join $build function sg13g2_a21oi_1.tcl]]
+    set arc [::gf::chains::arc_of [dict create sg13g2_a21oi_1 $function] sg13g2_a21oi_1 A1/A21B10]
+    ::gf::chains::instance [::gf::kit::describe sg13g2_a21oi_1] $arc x1 in out vdd
+} -result {x1 out in vdd 0 vdd 0 sg13g2_a21oi_1}
+
+# ---- crossings -------------------------------------------------------------------
+
+# A made-up tap whose level is sel times a piecewise-linear function of the
+# chain supply, so that the difference of the two sweeps is that function.
+proc crossing_run {name points} {
+    set deck [join [list \
+        "* gist-floor test deck: crossing of a made-up tap" \
+        ".options num_threads=1" \
+        "vchain vdd 0 0.04" \
+        "vsel sel 0 0" \
+        "rload vdd 0 1k" \
+        "btap ctest 0 v = v(sel) * pwl(v(vdd), [join $points {, }])" \
+        "rtap ctest 0 1k" \
+        ".control" "set numdgt=15" \
+        "dc vchain 0.04 0.2 0.001" "alter vsel 1" "dc vchain 0.04 0.2 0.001" \
+        "setplot dc2" \
+        [::gf::chains::tap_lines {ctest {}} dc1 dc2 dc] \
+        ".endc" ".end"] \n]
+    lindex [run_decks [list [dict create name crossing-$name deck $deck expect tap_ctest]] -tolerant 1] 0
+}
+
+# The supply where |f| - V/2 last rises through zero, by linear
+# interpolation of the sampled difference on the 1 mV grid.
+proc expected_crossing {points} {
+    set previous {}
+    set found {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set supply [expr {0.04 + 0.001 * $k}]
+        set level 0.0
+        foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+            if {$x1 eq "" || $x2 eq ""} continue
+            if {$supply >= $x1 && $supply <= $x2} {
+                set level [expr {$y1 + ($y2 - $y1) * ($supply - $x1) / ($x2 - $x1)}]
+            }
+        }
+        set difference [expr {abs($level) - $supply / 2.0}]
+        if {$previous ne ""} {
+            lassign $previous before_supply before
+            if {$before <= 0 && $difference > 0} {
+                set found [expr {$before_supply + (0.0 - $before) / ($difference - $before) * 0.001}]
+            }
+        }
+        set previous [list $supply $difference]
+    }
+    return $found
+}
+
+foreach {case points} {
+    off-grid      {0.0 0.0 0.1003 0.0 0.1013 0.2 0.3 0.2}
+    last-interval {0.0 0.0 0.1995 0.0 0.1999 0.2 0.3 0.2}
+    twice         {0.0 0.0 0.0803 0.0 0.0813 0.2 0.1203 0.2 0.1204 0.0 0.1404 0.0 0.1414 0.2 0.3 0.2}
+} {
+    test crossing-$case "the last upward crossing, $case" -body {
+        set outcome [crossing_run $case $points]
+        set measured [dict get $outcome measures tap_ctest]
+        set expected [expected_crossing $points]
+        list [expr {abs($measured - $expected) < 1e-7}] [format %.5f $measured]
+    } -match glob -result {1 *}
+}
+
+test crossing-twice-last {of two upward crossings the last is taken} -body {
+    set outcome [crossing_run twice-last {0.0 0.0 0.0803 0.0 0.0813 0.2 0.1203 0.2 0.1204 0.0 0.1404 0.0 0.1414 0.2 0.3 0.2}]
+    expr {[dict get $outcome measures tap_ctest] > 0.14}
+} -result 1
+
+test crossing-never {a tap that never crosses fails its run, which names its folder} -body {
+    set outcome [crossing_run never {0.0 0.0 0.3 0.0}]
+    list [dict exists $outcome failed] [string match "ngspice run in *crossing-never-*" [dict get $outcome failed]]
+} -result {1 1}
+
+test read-sample-no-crossing {a sample without a tap's crossing fails} -body {
+    error_of {::gf::chains::read_sample {} {c1_3 {kind inv_1 length 3}} {} sample}
+} -result {sample: tap c1_3 has no crossing}
+
+test read-sample-lone {a lone copy with one unity-gain point fails, with none it has no gain} -body {
+    set copies {lone1 {key nokit_cell/A/none supply 0.08 sense -1}}
+    list [error_of {::gf::chains::read_sample {lone1_crossings 1 lone1_peak 2.0} {} $copies sample}] \
+         [dict get [::gf::chains::read_sample {lone1_crossings 0 lone1_peak 0.5} {} $copies sample] lone lone1 gain]
+} -result {{sample, lone copy of nokit_cell/A/none: curve lone1 has 1 unity-gain points, not two} none}
+
+# ---- decks -------------------------------------------------------------------------
+
+test one-deck-per-sample {the study writes exactly one deck per sample index} -body {
+    set names {}
+    foreach sample {0 1 2} {
+        lappend names [dict get [::gf::chains::deck $sample [expr {1001 + $sample}] "* empty" {} {} \
+            {start 0.04 top 0.2 step 0.001}] name]
+    }
+    list [llength [lsort -unique $names]] [lindex $names 1]
+} -result {3 chains-s001-1002}
+
+test sweep-top {the top is 1.25 times the largest prediction at the longest length, or 160 mV} -body {
+    set prediction {carried paper readings {paper {chains {sg13g2_inv_1 {81 {states {sg13g2_inv_1/A/none {closed {value 0.1013} exact {value 0.1009}}}}}}
+        mixes {}}}}
+    set kinds [::gf::chains::kinds inv_1]
+    list [::gf::chains::sweep_top $kinds $prediction 81 {top_floor 0.160 top_factor 1.25 step 0.001}] \
+         [::gf::chains::sweep_top $kinds $prediction 81 {top_floor 0.100 top_factor 1.25 step 0.001}]
+} -result {0.16 0.127}
+
+# ---- statistics ------------------------------------------------------------------
+
+test median-orders {medians of odd and even counts, values in both orders} -body {
+    list [::gf::chains::median {0.3 0.1 0.2}] [::gf::chains::median {0.1 0.2 0.3}] \
+         [::gf::chains::median {0.4 0.1 0.3 0.2}] [::gf::chains::median {0.1 0.2 0.3 0.4}]
+} -result {0.2 0.2 0.25 0.25}
+
+test band-constant {the band of equal values is that value} -body {
+    ::gf::chains::band {0.1 0.1 0.1 0.1} 200 5
+} -result {0.1 0.1}
+
+test band-repeat {the band is fixed by its seed and holds the median} -body {
+    set values {0.071 0.074 0.069 0.080 0.077 0.072 0.075 0.070 0.079 0.073 0.076}
+    set one [::gf::chains::band $values 1000 77]
+    set two [::gf::chains::band [lreverse $values] 1000 77]
+    lassign $one low high
+    list [expr {$one eq [::gf::chains::band $values 1000 77]}] [expr {$low <= 0.074 && $high >= 0.074}] \
+         [expr {$low < $high}] [expr {[lindex $two 0] <= 0.074 && [lindex $two 1] >= 0.074}]
+} -result {1 1 1 1}
+
+test band-short {a band of one value fails} -body {
+    error_of {::gf::chains::band {0.1} 100 5}
+} -result {a bootstrap band of 1 values}
+
+# ---- gate ------------------------------------------------------------------------
+
+test gate-limits {9.9 % off passes and 10.1 % off fails, in both directions} -body {
+    list [::gf::check::passes {3 9.9} 10.0] [::gf::check::passes {3 -9.9} 10.0] \
+         [::gf::check::passes {3 10.1} 10.0] [::gf::check::passes {3 -10.1} 10.0]
+} -result {1 1 0 0}
+
+test gate-every-length {one length past the bound fails the predictor} -body {
+    list [::gf::check::passes {3 2.0 9 -3.0 27 4.0 81 10.1} 10.0] [::gf::check::passes {3 2.0 9 -3.0 27 4.0 81 9.9} 10.0]
+} -result {0 1}
+
+test gate-nothing {a predictor with no scored length, or an answer out of range, fails} -body {
+    list [::gf::check::passes {} 10.0] [::gf::check::passes {3 {}} 10.0]
+} -result {0 0}
+
+test gate-error-hand {the error is prediction over median, less one} -body {
+    format %.2f [::gf::check::error_pct 0.1013 0.0905]
+} -result 11.93
+
+test gate-unlisted {a kind that misses must stand on the pending list} -body {
+    set result {kinds {inv_1 {carried {}} nor2_1 {carried {closed form}}}}
+    list [::gf::check::unlisted $result {}] [::gf::check::unlisted $result {gist-floor:vddmin-miss:inv_1}]
+} -result {inv_1 {}}
+
+# ---- rows --------------------------------------------------------------------------
+
+set rows_path [file join $work rows.csv]
+::gf::write_text $rows_path "sample,seed,kind,length,vddmin_v,method
+0,1001,inv_1,3,0.070,sweep
+0,1001,inv_1,81,0.090,sweep
+1,1002,inv_1,3,0.072,sweep
+1,1002,inv_1,81,garbled,sweep
+"
+
+test rows-training {rows at the training length are read, and a garbled check row is never read} -body {
+    ::gf::check::rows $rows_path {3}
+} -result {inv_1 {3 {0.070 0.072}}}
+
+test rows-garbled {a garbled row at a length that is read fails} -body {
+    error_of {::gf::check::rows $rows_path {81}}
+} -match glob -result {*line 5: garbled row '1,1002,inv_1,81,garbled,sweep'}
+
+test rows-missing {a missing study fails} -body {
+    error_of {::gf::check::rows [file join $work none.csv] {3}}
+} -match glob -result {missing chain study *none.csv}
+
+# ---- calibrated intercept (R11) ------------------------------------------------
+
+# Rows of a made-up study of nand3_1 chains: the training lengths hold
+# values near the device prediction less 10 mV, the check lengths other values.
+proc study_rows {check_rows} {
+    set lines [list "sample,seed,kind,length,vddmin_v,method"]
+    foreach sample {0 1 2 3 4} {
+        foreach {length value} [list 3 [expr {0.140 + 0.001 * $sample}] 9 [expr {0.146 + 0.001 * $sample}]] {
+            lappend lines "$sample,[expr {1001 + $sample}],nand3_1,$length,$value,sweep"
+        }
+        foreach {length value} $check_rows {
+            lappend lines "$sample,[expr {1001 + $sample}],nand3_1,$length,$value,sweep"
+        }
+    }
+    join $lines \n
+}
+
+proc calibrated_predictions {csv} {
+    set path [file join $::work study.csv]
+    ::gf::write_text $path $csv\n
+    set ut [::gf::fit::thermal_voltage 25]
+    set medians [dict get [::gf::check::medians [::gf::check::rows $path [::gf::config::get training_lengths]]] nand3_1]
+    set model [::gf::predict::cell_model [::gf::data::read [file join $::build extract sg13g2_nand3_1.tcl]] \
+        [::gf::kit::describe sg13g2_nand3_1]]
+    set stages [dict get $model states sg13g2_nand3_1/A/B1C1]
+    set shift [::gf::check::calibrate $stages $medians 0.5 $ut]
+    set result [list $shift]
+    foreach length {27 81} {
+        lappend result [dict get [::gf::predict::closed [::gf::check::shifted $stages $shift] $length 0.5 $ut] value]
+    }
+    return $result
+}
+
+test calibrated-check-rows {the calibrated predictions do not change when the check rows are removed or garbled} -body {
+    set full [calibrated_predictions [study_rows {27 0.150 81 0.155}]]
+    set removed [calibrated_predictions [study_rows {}]]
+    set garbled [calibrated_predictions [study_rows {27 garbled 81 -1}]]
+    puts [format "calibrated nand3_1 on made-up training rows: shift %+.1f mV, %.1f and %.1f mV at 27 and 81 cells" \
+        [expr {1e3 * [lindex $full 0]}] [expr {1e3 * [lindex $full 1]}] [expr {1e3 * [lindex $full 2]}]]
+    list [expr {$full eq $removed}] [expr {$full eq $garbled}]
+} -result {1 1}
+
+test calibrated-fit {the calibrated closed form meets the training medians in the mean} -body {
+    ::gf::write_text [file join $work fit.csv] [study_rows {}]\n
+    set ut [::gf::fit::thermal_voltage 25]
+    set medians [dict get [::gf::check::medians [::gf::check::rows [file join $work fit.csv] {3 9}]] nand3_1]
+    set model [::gf::predict::cell_model [::gf::data::read [file join $build extract sg13g2_nand3_1.tcl]] \
+        [::gf::kit::describe sg13g2_nand3_1]]
+    set stages [dict get $model states sg13g2_nand3_1/A/B1C1]
+    set shift [::gf::check::calibrate $stages $medians 0.5 $ut]
+    set residual 0.0
+    dict for {length median} $medians {
+        set residual [expr {$residual + $median - [dict get [::gf::predict::closed [::gf::check::shifted $stages $shift] $length 0.5 $ut] value]}]
+    }
+    list [expr {abs($residual) < 2e-5}] [expr {$shift < 0}]
+} -result {1 1}
+
+file delete -force $work
+cleanupTests

@@ -1,0 +1,133 @@
+# =============================================================================
+# chains_runs.test
+# Second simulations of the chain study: finer sweep steps and the ramp
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [scratch chains-runs]
+set build [file join $root build]
+set settings [::gf::config::get chains]
+
+# The runs share the build's cache, so that decks that the chains stage ran
+# already are not run again.
+proc run_decks {jobs args} {
+    set saved $::gf::spice::settings
+    ::gf::spice::configure -runs [file join $::build runs] -cache [file join $::build cache]
+    try {
+        ::gf::spice::run $jobs {*}$args
+    } finally {
+        set ::gf::spice::settings $saved
+    }
+}
+
+# The circuit of the CI study, built as the chains stage builds it.
+proc study_circuit {kinds lengths} {
+    set functions [dict create]
+    set descriptions [dict create]
+    set lone {}
+    foreach cell [::gf::config::get cells] {
+        dict set functions $cell [::gf::data::read [file join $::build function $cell.tcl]]
+        dict set descriptions $cell [::gf::kit::describe $cell]
+        set extraction [::gf::data::read [file join $::build extract $cell.tcl]]
+        dict for {key arc} [dict get $extraction arcs] {
+            lappend lone [list $key [::gf::extract::lowest_peak $arc [dict get $::settings lone_gain]]]
+        }
+    }
+    set prediction [::gf::data::read [file join $::build vddmin predict.tcl]]
+    set top [::gf::chains::sweep_top [::gf::chains::kinds $kinds] $prediction \
+        [lindex [lsort -integer $lengths] end] $::settings]
+    lassign [::gf::chains::circuit [::gf::chains::kinds $kinds] $lengths $lone $functions $descriptions \
+        [dict get $::settings start] $top] netlist taps copies
+    return [list $netlist $taps $copies $top]
+}
+
+# ---- finer sweep step (R12) ------------------------------------------------------
+
+lassign [study_circuit [dict get $settings kinds_ci] [::gf::config::get chain_lengths_ci]] netlist taps copies top
+set chosen [dict get $settings finer_samples]
+
+test finer-step {every tap's median over a fixed subset of samples moves by at most 0.5 mV at a 0.25 mV step} -body {
+    set jobs {}
+    foreach sample $chosen {
+        set seed [expr {[::gf::config::get seed_base] + $sample}]
+        foreach step {0.001 0.00025} {
+            set deck [::gf::chains::deck $sample $seed $netlist $taps $copies \
+                [dict create start [dict get $settings start] top $top step $step]]
+            dict set deck name [dict get $deck name]-step[expr {int($step * 1e6)}]
+            lappend jobs $deck
+        }
+    }
+    set outcomes [run_decks $jobs]
+    set coarse [dict create]
+    set fine [dict create]
+    foreach {one two} $outcomes {
+        foreach {target outcome} [list coarse $one fine $two] {
+            set sample [::gf::chains::read_sample [dict get $outcome measures] $taps $copies [dict get $outcome folder]]
+            dict for {tap value} [dict get $sample taps] {
+                dict lappend $target $tap $value
+            }
+        }
+    }
+    set worst 0.0
+    set per_sample {}
+    dict for {tap values} $coarse {
+        set finer [dict get $fine $tap]
+        foreach a $values b $finer {
+            lappend per_sample [expr {1e3 * abs($a - $b)}]
+        }
+        set shift [expr {1e3 * abs([::gf::chains::median $values] - [::gf::chains::median $finer])}]
+        set worst [expr {max($worst, $shift)}]
+    }
+    puts [format "finer step over samples %s: per-sample differences up to %.3f mV (median %.3f mV),\
+        medians move by at most %.3f mV" $chosen [::tcl::mathfunc::max {*}$per_sample] \
+        [::gf::chains::median $per_sample] $worst]
+    expr {$worst <= 0.5}
+} -result 1
+
+# ---- ramp in place of a failed sweep (R15) -----------------------------------------
+
+set ramp_settings [dict merge $settings [dict create top $top]]
+
+proc sample_runs {sample} {
+    set seed [expr {[::gf::config::get seed_base] + $sample}]
+    list [::gf::chains::deck $sample $seed $::netlist $::taps $::copies $::ramp_settings] \
+         [::gf::chains::ramp_deck $sample $seed $::netlist $::taps $::copies $::ramp_settings]
+}
+
+# Sample 35 (seed 1036) of the CI study stops converging in its sweep, where
+# ngspice's dynamic gmin stepping fails, and its first ramp stops on a time
+# step too small; it is kept here as the failing case, run as the study runs
+# it.
+test ramp-failed-sweep {a sample whose sweep fails completes through the ramp, retried at a finer step} -body {
+    lassign [run_decks [sample_runs 35] -tolerant 1] sweep ramp
+    set retried 0
+    if {[dict exists $ramp failed]} {
+        set retried 1
+        set ramp [lindex [run_decks [list [::gf::chains::ramp_deck 35 1036 $netlist $taps $copies $ramp_settings 4]]] 0]
+    }
+    set result [::gf::chains::read_sample [dict get $ramp measures] $taps $copies [dict get $ramp folder]]
+    puts "ramp of the kept failing case, sample 35: [expr {$retried ? {retried at a quarter of the step} : {first ramp}}]"
+    list [dict exists $sweep failed] [string match "*gmin stepping failed*" [dict get $sweep failed]] \
+         [dict size [dict get $result taps]]
+} -result {1 1 20}
+
+test ramp-agrees {on a converging sample the ramp agrees with the sweep within 0.5 mV at every tap} -body {
+    lassign [run_decks [sample_runs 3]] sweep ramp
+    set one [::gf::chains::read_sample [dict get $sweep measures] $taps $copies [dict get $sweep folder]]
+    set two [::gf::chains::read_sample [dict get $ramp measures] $taps $copies [dict get $ramp folder]]
+    set worst 0.0
+    set where {}
+    dict for {tap value} [dict get $one taps] {
+        set difference [expr {1e3 * ([dict get $two taps $tap] - $value)}]
+        if {abs($difference) > abs($worst)} {
+            set worst $difference
+            set where "$tap ([dict get $taps $tap kind], [dict get $taps $tap length] cells)"
+        }
+    }
+    puts [format "ramp against sweep, sample 3: largest difference %+.3f mV at %s" $worst $where]
+    expr {abs($worst) <= 0.5}
+} -result 1
+
+file delete -force $work
+cleanupTests

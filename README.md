@@ -25,6 +25,8 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Liberty writer and reader | one cell group per file, merged into one library per supply; tables read back for comparison with an earlier build |
 | Design check | Yosys and OpenSTA read the written Liberty and use it on the design in `designs/` |
 | V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH, the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin` |
+| Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain of every kind tapped at 3, 9, 27 and 81 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; V_DDmin per tap by the paper's 50 % criterion, medians with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails |
+| V_DDmin gate | the closed form (or eq. (42) for a mixed kind) and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound |
 | Planted faults | three patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
@@ -37,7 +39,9 @@ The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Ph
 
 For the network reading, every stage deck sweeps its free stage again with one device at a time stepped by +sigma_VT of threshold, through a zero-volt source in its gate. A device's weight is its shift of V_IL (or V_IH) per volt of threshold over that of its network's switching device, and the networks' spreads combine by eq. (20). The network reading misses its one-point check, 200 fixed-seed draws of every gate source of a lone nand3_1 at 0.15 V, by 10.9 % and 11.9 % against the 10 % asked. The results therefore carry the paper's reading and give the network reading beside it.
 
-The anchor tables of the other four cells and the near-threshold stages (reference Monte Carlo, model Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage refits one intercept per cell to the medians at 3 and 9 cells only, reads nothing else of the study for it, and scores every predictor against the medians. CI runs the chain kinds inv_1, nor2_1, nand3_1, buf_8 and the inv_1 / nand3_1 block; the other kinds run in `make full`, which also adds the lengths 243 and 729.
+
+The anchor tables of the other four cells and the near-threshold stages (model Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -69,13 +73,16 @@ The figures below come from the runs named in the last column, on this project's
 | normal CDF against 25-digit values from -37.5 to 9 | worst relative error 4.4e-16 | test normal-reference |
 | network reading | nand3_1 A at 0.15 V: held-on NMOS weights 0.568 and 0.594 on V_IL and V_IH, sigma_pn,IL 17.5 mV against 13.83 mV; at 81 stages the exact nand3_1 answer rises by 2.96 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests reading-network-nand3 and readings-agree-* |
 | one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.73 and 8.94 mV (+10.9 %, +11.9 %), a listed miss; with doubled held-on weights -23.8 % and -24.7 % | tests network-check and network-check-planted |
+| Monte Carlo medians at 3 and 81 cells (100 samples) | inv_1 67.1 and 81.8 mV, nor2_1 69.8 and 83.7 mV, nand3_1 138.9 and 145.7 mV, buf_8 69.2 and 72.8 mV, the inv_1 / nand3_1 block 135.6 and 145.5 mV; 1 sample needed the ramp | `make chains`, `doc/results.md` section 7.1 |
+| V_DDmin gate, bound 10 % | the device-only closed form misses every kind, by +8.3 % to +26.2 % (listed); the chain-calibrated intercept meets it at every scored length, within -0.7 % to +6.6 %, and the results carry it | `make check`, `doc/results.md` section 7.1 |
+| lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
 | planted faults | all three fail the predictor's tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed) | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 8 cores, HOME empty | 33 s, 61 s and 2 s (98 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone at f752418 |
 | the same on 2 cores | 26 s, 150 s and 2 s (180 s in all); the extract stage took 89 s of it and 158 s of ngspice CPU, the anchor stage 59 s and 107 s | `taskset -c 0,1 bash .ci/run` on a clean clone at ba40fe5, HOME empty |
 
 ## 4 Operation
 
-The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract stage, whose results the predictor's tests read, and then the tcltest suite, which must pass.
+The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict and chains stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 243 and 729 in `build/full`, outside CI.
 
 ```sh
 make
@@ -110,6 +117,7 @@ The tools in the table below must be on the path.
 | yosys | synthesis and mapping of the design check |
 | sta | OpenSTA, timing of the design check |
 | make | GNU make |
+| gnuplot | the histograms of the results report, from Debian's gnuplot-nox |
 | coreutils | GNU coreutils, and `getconf` of the C library for the clock tick of `/proc` |
 | signoff | the project's sign-off command |
 
@@ -125,7 +133,7 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/kit` | PDK paths, corner libraries, cell netlist reader, mismatch statistics |
 | `lib/extract` | function recognition, stage split, fits of eq. (1), unity-gain points of transfer curves |
 | `lib/variation` | threshold spread of each stage's networks in both readings, eq. (20), fixed-seed normal draws |
-| `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule |
+| `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule, chain Monte Carlo, calibrated intercept and the V_DDmin gate |
 | `lib/timing` | anchor tables, table lookup and refinement |
 | `lib/liberty` | Liberty writer and merge, table reader |
 | `lib/report` | results report and its extraction section |

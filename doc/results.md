@@ -32,8 +32,8 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 41.0 | 41.0 | 20.4 | 606.0 |
-| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 31.3 | 647.4 |
+| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 41.0 | 41.0 | 19.8 | 606.0 |
+| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 28.1 | 647.4 |
 
 At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 907 CPU seconds of ngspice (15.1 minutes), or about 7.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
 
@@ -47,7 +47,7 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
 | ngspice CPU (s) | 214.5 | 41.0 | 0.191 |
-| peak memory of the stage (MB) | 2949.7 | 20.4 | 0.007 |
+| peak memory of the stage (MB) | 2949.7 | 19.8 | 0.007 |
 | cache per arc state (kB) | 351087.8 | 606.0 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
@@ -435,12 +435,12 @@ The table below gives the decks and ngspice CPU seconds of the extract stage of 
 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.2 |
-| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.4 |
-| sg13g2_nand3_1 | 3 | 96 | 50.7 | 16.6 |
-| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 20.9 |
-| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 21.6 |
-| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.4 |
+| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.1 |
+| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.0 |
+| sg13g2_nand3_1 | 3 | 96 | 50.7 | 15.8 |
+| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 19.9 |
+| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.4 |
+| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.0 |
 | all | | 560 | 271.8 | |
 
 ## 6 V_DDmin predictions
@@ -542,4 +542,84 @@ The table below gives the Williams approximation of Phi(-x), eq. (31), and its t
 | 4 | 3.167124e-05 | -70.24 % | -70.24 % |
 | 5 | 2.866516e-07 | -89.32 % | -89.32 % |
 | 6 | 9.865876e-10 | -97.18 % | -97.18 % |
+
+## 7 Monte Carlo reference and the V_DDmin gate
+
+The figures of this section come from the chains and check stages of the build that wrote this file (`make chains check`). Each of the 100 samples is one deck that loads the kit's mismatch section with a seed of its own and holds a chain of every kind with taps at every length, the block kind as one chain per length, and a lone copy of every arc state. Two DC sweeps of the chain supply from 40 mV to 247 mV in 1 mV steps, with the chain input at 0 and at the supply, give each tap's V_DDmin as the supply of the last upward crossing of |dV_out| = V_DD/2. 1 samples needed the ramp of the chain supply in place of the sweep.
+
+### 7.1 Predictions against the medians
+
+The table below gives, per chain kind and length, the median of the samples (a yield of 50 %) with its bootstrap 95 % band, the device-only prediction (the closed form of the kind's arc state, or eq. (42) solved exactly for a mixed kind) and the calibrated one, with their errors against the median, in mV. The bound is the specification's 10 %, whose stated reason is the bootstrap spread of a 100-sample median; the paper's 11 % is given for comparison only. The calibrated intercept of each cell is fitted at 3 and 9 cells, so its single-cell kinds are scored at 27 and 81 cells only, and the fitted lengths are marked.
+
+| Kind | N | Median | Band | Device-only | Error | Calibrated | Error |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 3 | 67.1 | 65.7 to 69.4 | 81.0 | +20.8 % | 65.9 | -1.7 % (fitted) |
+| inv_1 | 9 | 74.1 | 73.5 to 75.3 | 90.3 | +21.9 % | 75.2 | +1.6 % (fitted) |
+| inv_1 | 27 | 77.6 | 76.1 to 78.7 | 96.4 | +24.2 % | 81.3 | +4.8 % |
+| inv_1 | 81 | 81.8 | 80.7 to 83.6 | 101.3 | +23.9 % | 86.2 | +5.5 % |
+| nor2_1 | 3 | 69.8 | 68.5 to 70.8 | 86.7 | +24.2 % | 68.7 | -1.5 % (fitted) |
+| nor2_1 | 9 | 76.0 | 75.3 to 76.8 | 95.1 | +25.1 % | 77.0 | +1.4 % (fitted) |
+| nor2_1 | 27 | 79.7 | 78.7 to 80.7 | 100.6 | +26.2 % | 82.5 | +3.5 % |
+| nor2_1 | 81 | 83.7 | 83.1 to 85.5 | 105.1 | +25.6 % | 86.9 | +3.8 % |
+| nand3_1 | 3 | 138.9 | 137.6 to 141.4 | 150.4 | +8.3 % | 137.5 | -1.0 % (fitted) |
+| nand3_1 | 9 | 141.4 | 139.9 to 142.1 | 156.7 | +10.8 % | 142.8 | +1.0 % (fitted) |
+| nand3_1 | 27 | 142.8 | 142.1 to 144.0 | 160.8 | +12.6 % | 146.3 | +2.4 % |
+| nand3_1 | 81 | 145.7 | 144.9 to 146.7 | 164.1 | +12.6 % | 149.0 | +2.3 % |
+| buf_8 | 3 | 69.2 | 68.7 to 70.0 | 80.5 | +16.3 % | 68.0 | -1.7 % (fitted) |
+| buf_8 | 9 | 70.8 | 70.2 to 71.2 | 84.4 | +19.3 % | 72.0 | +1.7 % (fitted) |
+| buf_8 | 27 | 71.8 | 71.1 to 72.2 | 87.5 | +21.9 % | 75.0 | +4.6 % |
+| buf_8 | 81 | 72.8 | 72.1 to 73.0 | 90.0 | +23.7 % | 77.6 | +6.6 % |
+| inv_nand3_block | 3 | 135.6 | 134.6 to 138.6 | 149.8 | +10.4 % | 135.7 | +0.1 % |
+| inv_nand3_block | 9 | 140.9 | 139.6 to 142.5 | 154.8 | +9.9 % | 139.9 | -0.7 % |
+| inv_nand3_block | 27 | 142.0 | 141.6 to 143.4 | 159.5 | +12.3 % | 143.7 | +1.2 % |
+| inv_nand3_block | 81 | 145.5 | 144.7 to 146.6 | 163.6 | +12.4 % | 147.0 | +1.0 % |
+
+The table below gives the predictor that each kind carries, the first of the device-only and the calibrated prediction that meets the bound at every length scored. A kind that neither brings within it is left out of the results and stands on signoff/pending by name.
+
+| Kind | Device-only | Calibrated | Carried | Worst device-only error |
+|---|---|---|---|---|
+| inv_1 | misses | meets | calibrated | +24.2 % |
+| nor2_1 | misses | meets | calibrated | +26.2 % |
+| nand3_1 | misses | meets | calibrated | +12.6 % |
+| buf_8 | misses | meets | calibrated | +23.7 % |
+| inv_nand3_block | misses | meets | calibrated | +12.4 % |
+
+The table below is the V_DDmin that the results carry for each chain kind that meets the bound, at a yield of 50 %, in mV. The cells whose chain kinds run in `make full` only, and any kind that misses, are left out.
+
+| Kind | Predictor | N = 3 | N = 9 | N = 27 | N = 81 |
+|---|---|---|---|---|---|
+| inv_1 | calibrated | 65.9 | 75.2 | 81.3 | 86.2 |
+| nor2_1 | calibrated | 68.7 | 77.0 | 82.5 | 86.9 |
+| nand3_1 | calibrated | 137.5 | 142.8 | 146.3 | 149.0 |
+| buf_8 | calibrated | 68.0 | 72.0 | 75.0 | 77.6 |
+| inv_nand3_block | calibrated | 135.7 | 139.9 | 143.7 | 147.0 |
+
+### 7.2 Spread of V_IL and V_IH of the lone copies
+
+The table below gives the standard deviation over the samples of V_IL and V_IH of each lone copy, each on the lowest ladder supply where its nominal curve has a peak gain of 2.0, against sigma_pn/2 of the paper's reading and of the network reading at that supply (the paper's Fig. 6). The kit's mismatch varies mobility, width and length as well as the threshold, which the model leaves out.
+
+| Arc state | Supply (V) | Samples with gain | V_IL spread | V_IH spread | sigma_pn/2, paper | sigma_pn,IL/2 and sigma_pn,IH/2, network |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | 0.08 | 100 of 100 | 7.80 | 7.80 | 6.92 | 6.92 and 6.92 |
+| sg13g2_nor2_1/A/B0 | 0.09 | 100 of 100 | 6.83 | 6.85 | 6.92 | 6.99 and 7.00 |
+| sg13g2_nor2_1/B/A0 | 0.09 | 100 of 100 | 6.72 | 6.75 | 6.92 | 6.99 and 7.00 |
+| sg13g2_nand3_1/A/B1C1 | 0.15 | 100 of 100 | 9.20 | 9.49 | 6.92 | 8.73 and 8.94 |
+| sg13g2_nand3_1/B/A1C1 | 0.15 | 100 of 100 | 9.76 | 10.12 | 6.92 | 8.38 and 8.95 |
+| sg13g2_nand3_1/C/A1B1 | 0.15 | 100 of 100 | 9.62 | 10.01 | 6.92 | 8.37 and 8.96 |
+| sg13g2_a21oi_1/A1/A21B10 | 0.12 | 100 of 100 | 7.83 | 7.78 | 6.92 | 7.99 and 7.94 |
+| sg13g2_a21oi_1/A2/A11B10 | 0.12 | 100 of 100 | 7.41 | 7.48 | 6.92 | 7.84 and 7.95 |
+| sg13g2_a21oi_1/B1/A10A20 | 0.09 | 100 of 100 | 7.82 | 7.83 | 6.92 | 6.93 and 6.93 |
+| sg13g2_a21oi_1/B1/A10A21 | 0.09 | 100 of 100 | 7.21 | 7.23 | 6.92 | 6.97 and 6.97 |
+| sg13g2_a21oi_1/B1/A11A20 | 0.09 | 100 of 100 | 7.34 | 7.35 | 6.92 | 6.97 and 6.97 |
+| sg13g2_xnor2_1/A/B0 | 0.12 | 100 of 100 | 8.36 | 8.41 | 6.92 | 8.33 and 8.43 |
+| sg13g2_xnor2_1/A/B1 | 0.12 | 99 of 100 | 9.23 | 9.07 | 7.54 | n/a |
+| sg13g2_xnor2_1/B/A0 | 0.12 | 100 of 100 | 10.08 | 10.00 | 6.92 | 8.33 and 8.42 |
+| sg13g2_xnor2_1/B/A1 | 0.12 | 99 of 100 | 10.30 | 10.15 | 7.54 | n/a |
+| sg13g2_buf_8/A/none | 0.08 | 100 of 100 | 3.80 | 3.74 | 3.99 | n/a |
+
+### 7.3 Histograms and cost
+
+The histograms of the sample V_DDmin of every kind are written beside the built report as histogram_inv_1.png, histogram_nor2_1.png, histogram_nand3_1.png, histogram_buf_8.png, histogram_inv_nand3_block.png. They are not committed.
+
+The chain study took 101 decks and 2809 s of ngspice CPU on 8 workers, with a peak memory of 31.7 MB in the stage itself.
 
