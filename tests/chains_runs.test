@@ -96,9 +96,9 @@ proc sample_runs {sample} {
 }
 
 # Sample 35 (seed 1036) of the CI study stops converging in its sweep, where
-# ngspice's dynamic gmin stepping fails, and its first ramp stops on a time
-# step too small; it is kept here as the failing case, run as the study runs
-# it.
+# ngspice's dynamic gmin stepping fails; it is kept here as the failing case,
+# run as the study runs it. Its ramp over 0.32 s stopped on a time step too
+# small and needed the retry; over the present 1 s the first ramp completes.
 test ramp-failed-sweep {a sample whose sweep fails completes through the ramp, retried at a finer step} -body {
     lassign [run_decks [sample_runs 35] -tolerant 1] sweep ramp
     set retried 0

@@ -194,6 +194,18 @@ proc ::gf::chains::names {taps copies} {
 
 # ---- decks -------------------------------------------------------------------
 
+# Fields that the sweep and the ramp decks share.
+proc ::gf::chains::fields {sample seed circuit settings} {
+    dict create \
+        SAMPLE    $sample \
+        SEED      $seed \
+        SECTION   [::gf::config::get mismatch_section] \
+        TEMP      [::gf::config::get temperature] \
+        CIRCUIT   $circuit \
+        START     [dict get $settings start] \
+        STOP      [dict get $settings top]
+}
+
 # KLU reports a singular matrix at a point where a chain node's conductance
 # all but vanishes, and the point then converges as usual; a sample of the
 # first study with such reports at c1_81 and c9_80, rerun at a hundred times
@@ -202,18 +214,10 @@ proc ::gf::chains::names {taps copies} {
 proc ::gf::chains::deck {sample seed circuit taps copies settings} {
     set start [dict get $settings start]
     set top [dict get $settings top]
-    set step [dict get $settings step]
-    set deck [::gf::spice::deck chains [dict create \
-        SAMPLE    $sample \
-        SEED      $seed \
-        SECTION   [::gf::config::get mismatch_section] \
-        TEMP      [::gf::config::get temperature] \
-        CIRCUIT   $circuit \
-        START     $start \
-        STOP      $top \
-        STEP      $step \
+    set deck [::gf::spice::deck chains [dict merge [fields $sample $seed $circuit $settings] [dict create \
+        STEP      [dict get $settings step] \
         TAPS      [tap_lines $taps dc1 dc2 dc] \
-        LONE      [lone_lines $copies [expr {$top - $start}] dc]]]
+        LONE      [lone_lines $copies [expr {$top - $start}] dc]]]]
     lassign [names $taps $copies] expect optional
     return [dict create name [format "chains-s%03d-%d" $sample $seed] deck $deck expect $expect \
         optional $optional allow [list {^Warning: singular matrix: +check node }]]
@@ -226,18 +230,11 @@ proc ::gf::chains::ramp_deck {sample seed circuit taps copies settings {finer 1}
     set top [dict get $settings top]
     set ramp [dict get $settings ramp_s]
     set points [expr {[dict get $settings ramp_points] * $finer}]
-    set deck [::gf::spice::deck chains_ramp [dict create \
-        SAMPLE    $sample \
-        SEED      $seed \
-        SECTION   [::gf::config::get mismatch_section] \
-        TEMP      [::gf::config::get temperature] \
-        CIRCUIT   $circuit \
-        START     $start \
-        STOP      $top \
+    set deck [::gf::spice::deck chains_ramp [dict merge [fields $sample $seed $circuit $settings] [dict create \
         RAMP      $ramp \
         MAX_STEP  [expr {$ramp / $points}] \
         TAPS      [tap_lines $taps tran3 tran4 tran] \
-        LONE      [lone_lines $copies $ramp tran]]]
+        LONE      [lone_lines $copies $ramp tran]]]]
     lassign [names $taps $copies] expect optional
     set suffix [expr {$finer == 1 ? "" : "-x$finer"}]
     return [dict create name [format "chains-ramp-s%03d-%d%s" $sample $seed $suffix] deck $deck expect $expect optional $optional]

@@ -77,8 +77,8 @@ The figures below come from the runs named in the last column, on this project's
 | V_DDmin gate, bound 10 % | the device-only closed form misses every kind, by +8.3 % to +26.2 % (listed); the chain-calibrated intercept meets it at every scored length, within -0.7 % to +6.6 %, and the results carry it | `make check`, `doc/results.md` section 7.1 |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
 | planted faults | all three fail the predictor's tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed) | `signoff run signoff/nominal.toml`, tests/faults.test |
-| wall time of tests, flow and sign-off on 8 cores, HOME empty | 33 s, 61 s and 2 s (98 s in all) | `HOME=<empty folder> bash .ci/run` on a clean clone at f752418 |
-| the same on 2 cores | 26 s, 150 s and 2 s (180 s in all); the extract stage took 89 s of it and 158 s of ngspice CPU, the anchor stage 59 s and 107 s | `taskset -c 0,1 bash .ci/run` on a clean clone at ba40fe5, HOME empty |
+| wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 841 s, 30 s and 11 s (884 s in all); the chains stage took 579 s and 2969 s of ngspice CPU inside the tests | `bash .ci/run` on a clean clone at 93d0ab7, while the two-core run below shared the machine |
+| the same on 2 cores | 1760 s, 67 s and 9 s (30.6 minutes in all); the chains stage took 1439 s and 2778 s of ngspice CPU | `taskset -c 0,1 bash .ci/run` on a clean clone at 93d0ab7, HOME empty |
 
 ## 4 Operation
 
