@@ -16,6 +16,7 @@ foreach ::gf::part {
     core/config.tcl
     core/pending.tcl
     core/usage.tcl
+    core/stats.tcl
     spice/template.tcl
     spice/measure.tcl
     spice/cache.tcl

@@ -196,8 +196,8 @@ test sweep-top {the top is 1.25 times the largest prediction at the longest leng
 # ---- statistics ------------------------------------------------------------------
 
 test median-orders {medians of odd and even counts, values in both orders} -body {
-    list [::gf::chains::median {0.3 0.1 0.2}] [::gf::chains::median {0.1 0.2 0.3}] \
-         [::gf::chains::median {0.4 0.1 0.3 0.2}] [::gf::chains::median {0.1 0.2 0.3 0.4}]
+    list [::gf::stats::median {0.3 0.1 0.2}] [::gf::stats::median {0.1 0.2 0.3}] \
+         [::gf::stats::median {0.4 0.1 0.3 0.2}] [::gf::stats::median {0.1 0.2 0.3 0.4}]
 } -result {0.2 0.2 0.25 0.25}
 
 test band-constant {the band of equal values is that value} -body {

@@ -21,30 +21,11 @@ proc run_decks {jobs args} {
     }
 }
 
-# The circuit of the CI study, built as the chains stage builds it.
-proc study_circuit {kinds lengths} {
-    set functions [dict create]
-    set descriptions [dict create]
-    set lone {}
-    foreach cell [::gf::config::get cells] {
-        dict set functions $cell [::gf::data::read [file join $::build function $cell.tcl]]
-        dict set descriptions $cell [::gf::kit::describe $cell]
-        set extraction [::gf::data::read [file join $::build extract $cell.tcl]]
-        dict for {key arc} [dict get $extraction arcs] {
-            lappend lone [list $key [::gf::extract::lowest_peak $arc [dict get $::settings lone_gain]]]
-        }
-    }
-    set prediction [::gf::data::read [file join $::build vddmin predict.tcl]]
-    set top [::gf::chains::sweep_top [::gf::chains::kinds $kinds] $prediction \
-        [lindex [lsort -integer $lengths] end] $::settings]
-    lassign [::gf::chains::circuit [::gf::chains::kinds $kinds] $lengths $lone $functions $descriptions \
-        [dict get $::settings start] $top] netlist taps copies
-    return [list $netlist $taps $copies $top]
-}
-
 # ---- finer sweep step (R12) ------------------------------------------------------
 
-lassign [study_circuit [dict get $settings kinds_ci] [::gf::config::get chain_lengths_ci]] netlist taps copies top
+set prepared [::gf::chains::prepare $build [dict get $settings kinds_ci] [::gf::config::get chain_lengths_ci]]
+dict with prepared {}
+set top [dict get $settings top]
 set chosen [dict get $settings finer_samples]
 
 test finer-step {every tap's median over a fixed subset of samples moves by at most 0.5 mV at a 0.25 mV step} -body {
@@ -76,23 +57,21 @@ test finer-step {every tap's median over a fixed subset of samples moves by at m
         foreach a $values b $finer {
             lappend per_sample [expr {1e3 * abs($a - $b)}]
         }
-        set shift [expr {1e3 * abs([::gf::chains::median $values] - [::gf::chains::median $finer])}]
+        set shift [expr {1e3 * abs([::gf::stats::median $values] - [::gf::stats::median $finer])}]
         set worst [expr {max($worst, $shift)}]
     }
     puts [format "finer step over samples %s: per-sample differences up to %.3f mV (median %.3f mV),\
         medians move by at most %.3f mV" $chosen [::tcl::mathfunc::max {*}$per_sample] \
-        [::gf::chains::median $per_sample] $worst]
+        [::gf::stats::median $per_sample] $worst]
     expr {$worst <= 0.5}
 } -result 1
 
 # ---- ramp in place of a failed sweep (R15) -----------------------------------------
 
-set ramp_settings [dict merge $settings [dict create top $top]]
-
 proc sample_runs {sample} {
     set seed [expr {[::gf::config::get seed_base] + $sample}]
-    list [::gf::chains::deck $sample $seed $::netlist $::taps $::copies $::ramp_settings] \
-         [::gf::chains::ramp_deck $sample $seed $::netlist $::taps $::copies $::ramp_settings]
+    list [::gf::chains::deck $sample $seed $::netlist $::taps $::copies $::settings] \
+         [::gf::chains::ramp_deck $sample $seed $::netlist $::taps $::copies $::settings]
 }
 
 # Sample 35 (seed 1036) of the CI study stops converging in its sweep, where
@@ -104,7 +83,7 @@ test ramp-failed-sweep {a sample whose sweep fails completes through the ramp, r
     set retried 0
     if {[dict exists $ramp failed]} {
         set retried 1
-        set ramp [lindex [run_decks [list [::gf::chains::ramp_deck 35 1036 $netlist $taps $copies $ramp_settings 4]]] 0]
+        set ramp [lindex [run_decks [list [::gf::chains::ramp_deck 35 1036 $netlist $taps $copies $settings 4]]] 0]
     }
     set result [::gf::chains::read_sample [dict get $ramp measures] $taps $copies [dict get $ramp folder]]
     puts "ramp of the kept failing case, sample 35: [expr {$retried ? {retried at a quarter of the step} : {first ramp}}]"

@@ -23,7 +23,7 @@ test draw-repeat {one seed gives the same draws, another seed other draws} -body
 test draw-moments {20000 draws have a mean near 0 and a variance near 1} -body {
     set values [::gf::draw::normals 1234 20000]
     set mean [expr {[::tcl::mathop::+ {*}$values] / 20000.0}]
-    set deviation [::gf::sigma::deviation $values]
+    set deviation [::gf::stats::deviation $values]
     # four standard errors: 0.028 for the mean, 0.02 for the deviation
     list [expr {abs($mean) < 0.028}] [expr {abs($deviation - 1.0) < 0.02}]
 } -result {1 1}
@@ -41,11 +41,11 @@ test draw-garbled-count {a negative count fails} -body {
 } -result {draw count '-2' is not a whole number of zero or more}
 
 test deviation-hand {the sample standard deviation of 1, 2, 3, 4 is 1.29099} -body {
-    format %.5f [::gf::sigma::deviation {1 2 3 4}]
+    format %.5f [::gf::stats::deviation {1 2 3 4}]
 } -result 1.29099
 
 test deviation-short {a spread of one value fails} -body {
-    error_of {::gf::sigma::deviation {1.0}}
+    error_of {::gf::stats::deviation {1.0}}
 } -result {a spread of 1 values}
 
 # ---- weights on made-up shifts ---------------------------------------------------

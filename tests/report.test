@@ -135,12 +135,12 @@ test projected-none {a projection from no arc state fails} -body {
 } -result {no measured arc state to project from}
 
 test median-orders {the median of values in either order, odd and even counts} -body {
-    list [::gf::report::median {253.49 184.44 214.54}] [::gf::report::median {184.44 214.54 253.49}] \
-        [::gf::report::median {4.0 1.0 3.0 2.0}]
+    list [::gf::stats::median {253.49 184.44 214.54}] [::gf::stats::median {184.44 214.54 253.49}] \
+        [::gf::stats::median {4.0 1.0 3.0 2.0}]
 } -result {214.54 214.54 2.5}
 
 test median-none {the median of no values fails} -body {
-    error_of {::gf::report::median {}}
+    error_of {::gf::stats::median {}}
 } -result {median of no values}
 
 test ratio-zero {a ratio over a figure of zero fails} -body {

@@ -83,19 +83,6 @@ proc ::gf::report::projected_seconds {costs arc_states} {
     return [expr {$seconds / $states * $arc_states}]
 }
 
-proc ::gf::report::median {values} {
-    set count [llength $values]
-    if {$count == 0} {
-        ::gf::fail "median of no values"
-    }
-    set sorted [lsort -real $values]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {0.5 * ([lindex $sorted $middle-1] + [lindex $sorted $middle])}]
-}
-
 proc ::gf::report::ratio {after before} {
     if {$before <= 0} {
         ::gf::fail "figure of the previous build is $before, not positive"
@@ -219,7 +206,7 @@ proc ::gf::report::results {build} {
         "workers"                     [dict get $record workers]             [dict get $cost workers]              %d \
         "decks"                       [dict get $record decks]               [dict get $cost decks]                %d \
         "transients"                  [dict get $record transients]          [dict get $cost transients]           %d \
-        "ngspice CPU (s)"             [median [dict get $record ngspice_cpu_seconds]] [dict get $cost recorded_cpu_seconds] %.1f \
+        "ngspice CPU (s)"             [::gf::stats::median [dict get $record ngspice_cpu_seconds]] [dict get $cost recorded_cpu_seconds] %.1f \
         "peak memory of the stage (MB)" [dict get $record peak_memory_mb]    [dict get $cost peak_memory_mb]       %.1f \
         "cache per arc state (kB)"    [expr {[dict get $record cache_bytes] / 1024.0 / [dict get $record arc_states]}] \
                                       [expr {[dict get $cost cache_bytes] / 1024.0 / [dict get $cost arc_states]}] %.1f] {

@@ -202,7 +202,7 @@ proc ::gf::sigma::draw_check {description extraction key supply count seed} {
     }
     foreach side {il ih} {
         set model [expr {[dict get $network sigma_pn_$side] / 2.0}]
-        set spread [deviation [dict get $levels $side]]
+        set spread [::gf::stats::deviation [dict get $levels $side]]
         dict set report model_$side $model
         dict set report spread_$side $spread
         dict set report error_$side [expr {100.0 * ($spread / $model - 1.0)}]
@@ -210,16 +210,3 @@ proc ::gf::sigma::draw_check {description extraction key supply count seed} {
     return $report
 }
 
-# Sample standard deviation; fewer than two values is an error.
-proc ::gf::sigma::deviation {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        ::gf::fail "a spread of $count values"
-    }
-    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
-}

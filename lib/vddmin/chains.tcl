@@ -261,10 +261,6 @@ proc ::gf::chains::read_sample {measures taps copies label} {
 
 # ---- statistics --------------------------------------------------------------
 
-proc ::gf::chains::median {values} {
-    ::gf::report::median $values
-}
-
 # The 2.5 % and 97.5 % points of the medians of resamples drawn with
 # replacement by the tool's own generator from a fixed seed.
 proc ::gf::chains::band {values resamples seed} {
@@ -280,7 +276,7 @@ proc ::gf::chains::band {values resamples seed} {
             lassign [::gf::draw::next $state] state number
             lappend drawn [lindex $values [expr {$number % $count}]]
         }
-        lappend medians [median $drawn]
+        lappend medians [::gf::stats::median $drawn]
     }
     set sorted [lsort -real $medians]
     set low [lindex $sorted [expr {int(floor(0.025 * ($resamples - 1)))}]]
@@ -322,9 +318,9 @@ proc ::gf::chains::sweep_top {kinds prediction longest settings} {
     return [expr {ceil($top / [dict get $settings step] - 1e-9) * [dict get $settings step]}]
 }
 
-# Runs every sample, and the ramp of each sample whose sweep failed. A sample
-# that fails both ways fails the study.
-proc ::gf::chains::study {build kind_names lengths count} {
+# The settings of the study, with the top of its sweep, and the netlist, taps
+# and lone copies that every sample shares.
+proc ::gf::chains::prepare {build kind_names lengths} {
     set settings [::gf::config::get chains]
     set kinds [kinds $kind_names]
     set functions [dict create]
@@ -347,6 +343,14 @@ proc ::gf::chains::study {build kind_names lengths count} {
     dict set settings top [sweep_top $kinds $prediction $longest $settings]
     lassign [circuit $kinds $lengths $lone $functions $descriptions \
         [dict get $settings start] [dict get $settings top]] netlist taps copies
+    return [dict create settings $settings netlist $netlist taps $taps copies $copies]
+}
+
+# Runs every sample, and the ramp of each sample whose sweep failed. A sample
+# that fails both ways fails the study.
+proc ::gf::chains::study {build kind_names lengths count} {
+    set prepared [prepare $build $kind_names $lengths]
+    dict with prepared {}
 
     set seeds {}
     set jobs {}
@@ -429,7 +433,7 @@ proc ::gf::chains::summary {study} {
     dict for {pair list} $values {
         lassign $pair kind length
         lassign [band $list [dict get $settings resamples] [dict get $settings band_seed]] low high
-        dict set kinds $kind $length [dict create median [median $list] low $low high $high count [llength $list]]
+        dict set kinds $kind $length [dict create median [::gf::stats::median $list] low $low high $high count [llength $list]]
     }
     set lone [dict create]
     dict for {name copy} [dict get $study copies] {
@@ -447,8 +451,8 @@ proc ::gf::chains::summary {study} {
         }
         set entry [dict merge $copy [dict create without_gain $none count [llength $vil]]]
         if {[llength $vil] >= 2} {
-            dict set entry spread_il [::gf::sigma::deviation $vil]
-            dict set entry spread_ih [::gf::sigma::deviation $vih]
+            dict set entry spread_il [::gf::stats::deviation $vil]
+            dict set entry spread_ih [::gf::stats::deviation $vih]
         }
         dict set lone [dict get $copy key] $entry
     }

@@ -51,7 +51,7 @@ proc ::gf::check::medians {rows} {
     set result [dict create]
     dict for {kind lengths} $rows {
         dict for {length values} $lengths {
-            dict set result $kind $length [::gf::report::median $values]
+            dict set result $kind $length [::gf::stats::median $values]
         }
     }
     return $result
