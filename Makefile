@@ -18,7 +18,7 @@ ANCHOR_CELLS := $(shell $(GF) config -config $(CONFIG) -key anchor_cells)
 NOMINAL_LIB   = $(BUILD)/lib/nominal/gist_floor_tt_1p20V_25C.lib
 SAMPLE_LIB    = doc/liberty/gist_floor_tt_1p20V_25C.lib
 
-.PHONY: all setup flow kit function extract predict chains check full anchor lib design report sample test signoff clean
+.PHONY: all setup flow kit function extract predict chains model check full anchor lib design report sample test signoff clean
 .DELETE_ON_ERROR:
 
 # The flow runs in a second make, so that the cell list is read after set-up.
@@ -69,8 +69,14 @@ chains: $(BUILD)/mc/chains.tcl
 $(BUILD)/mc/chains.tcl: $(BUILD)/vddmin/predict.tcl decks/chains.sp.tpl decks/chains_ramp.sp.tpl lib/vddmin/chains.tcl
 	$(GF) chains $(GF_FLAGS) $(FULL_FLAG)
 
+# Model chains search the supplies of the chain study's sweep, whose top the
+# predictions set; they run no ngspice deck.
+model: $(BUILD)/vddmin/model.tcl
+$(BUILD)/vddmin/model.tcl: $(BUILD)/vddmin/predict.tcl lib/vddmin/model.tcl
+	$(GF) model $(GF_FLAGS) $(FULL_FLAG)
+
 check: $(BUILD)/vddmin/check.tcl
-$(BUILD)/vddmin/check.tcl: $(BUILD)/mc/chains.tcl lib/vddmin/check.tcl
+$(BUILD)/vddmin/check.tcl: $(BUILD)/mc/chains.tcl $(BUILD)/vddmin/model.tcl lib/vddmin/check.tcl
 	$(GF) check $(GF_FLAGS) $(FULL_FLAG)
 
 # Lengths 243 and 729 and every chain kind, outside CI, in a build of its own.
@@ -95,7 +101,7 @@ $(BUILD)/design/nominal/result.tcl: $(NOMINAL_LIB) designs/inv_chain.v sta/timin
 
 report: $(BUILD)/report/results.md
 $(BUILD)/report/results.md: $(NOMINAL_LIB) $(foreach cell,$(CELLS),$(BUILD)/extract/$(cell).tcl) \
-		$(BUILD)/vddmin/predict.tcl $(BUILD)/vddmin/check.tcl \
+		$(BUILD)/vddmin/predict.tcl $(BUILD)/vddmin/model.tcl $(BUILD)/vddmin/check.tcl \
 		lib/report/results.tcl lib/report/extraction.tcl lib/report/vddmin.tcl lib/report/chains.tcl
 	$(GF) report $(GF_FLAGS)
 
@@ -108,9 +114,9 @@ sample: $(NOMINAL_LIB) $(BUILD)/report/results.md
 
 # ---- checks ------------------------------------------------------------------
 
-# The tests read the extraction, the predictions and the chain study of the
-# build, and share its cache.
-test: setup extract predict chains
+# The tests read the extraction, the predictions, the chain study and the
+# model chains of the build, and share its cache.
+test: setup extract predict chains model
 	$(TCLSH) tests/all.tcl
 
 signoff: $(NOMINAL_LIB)

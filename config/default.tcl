@@ -158,6 +158,12 @@ dict set config chain_lengths_full {3 9 27 81 243 729}
 dict set config training_lengths   {3 9}
 dict set config check_lengths      {27 81}
 
+# ---- model Monte Carlo -------------------------------------------------------
+# Model chains of equivalent inverters, sample i drawn from seed seed_base + i
+# by the tool's own generator, over the supplies of the chain study's sweep.
+dict set config model samples    100
+dict set config model seed_base  3001
+
 # ---- results report ----------------------------------------------------------
 # The build that the anchor stage is compared with: its Liberty sample and the
 # cost of its inv_1 anchor stage, measured from an empty cache.

@@ -9,7 +9,8 @@ it. This release builds the SPICE layer, the kit reader, function recognition,
 the extraction of all six cells (stage split, fits of eq. (1) and transfer
 curves over the supply ladder), the V_DDmin predictor with its planted
 faults, the Monte Carlo reference on gate chains with the V_DDmin gate, the
-anchor library of sg13g2_inv_1 and
+model Monte Carlo and stage failure probability, the anchor library of
+sg13g2_inv_1 and
 sg13g2_nor2_1 at 1.20 V, the Liberty writer and reader, the Yosys and OpenSTA
 design check and CI. A finding whose test belongs to a later stage is marked
 open, and the stage that will build the test is named.
@@ -186,7 +187,10 @@ of them comes from a run of this release.
        the study, and the block kind reuses the shifts through eq. (42);
        test calibrated-check-rows finds the predictions unchanged with the
        27- and 81-cell rows removed or garbled. The model Monte Carlo is
-       built with its own issue.
+       built (``make model``): its chains lie within -9.6 % to +1.7 % of the
+       medians of the four single-cell kinds, and within -10.5 % for the
+       block kind, whose nand3_1 cells the fit of eq. (1) puts 8.7 % low with
+       every offset zero (the results report, Section 7.2).
    * - R12
      - At 81 stages the output difference jumps from 0 to 0.52 V_DD within
        0.25 mV, so a 4 mV sweep put the crossing 3 mV late. Of 100 samples,
@@ -251,8 +255,12 @@ of them comes from a run of this release.
        extraction keeps the weights; at 81 stages the network reading
        raises the exact nand3_1 answer by 2.96 mV and leaves inv_1 alone
        (test reading-network-nand3). The predictors carry the paper's
-       reading while the check of R19 misses. The paired model Monte Carlo
-       is built with the model Monte Carlo.
+       reading while the check of R19 misses. The model Monte Carlo takes
+       the carried reading. The paired model Monte Carlo of the network
+       reading is not built, because that reading has no spread below the
+       lowest supply at which a stage's curve has gain (0.15 V for
+       nand3_1 A, above its model chains' V_DDmin of 126 to 133 mV); it
+       stands on signoff/pending.
    * - R17
      - For nand3_1 at 0.14 V the current-ratio weight of the held-on NMOS
        is 0.49, against a V_IL shift ratio of 0.70 and a V_IH ratio of
@@ -275,9 +283,13 @@ of them comes from a run of this release.
      - High
      - The model Monte Carlo draws X_n - X_p with the spread that the
        eq. (20) routine returns and an independent common part.
-     - Open. Built with the model Monte Carlo. The carried value is the
-       closed form for now, which the sigma patch moves by +9.2 % on
-       nand3_1 at the design point (listed in signoff/pending).
+     - Built. The model chains and the stage answer draw u = X_n - X_p with
+       the mean of sigma_pn,IL and sigma_pn,IH, which the eq. (20) routine
+       gives, and v with variance sigma_n^2 sigma_p^2 / (sigma_n^2 +
+       sigma_p^2) (test draw-hand). buf_8 carries the model, and the
+       sigma_p + sigma_n patch moves its stage answer at the design point
+       (test fault-sigma_sum-model). The closed form's move under that
+       patch stays +9.2 % on nand3_1 (listed in signoff/pending).
    * - R19
      - Lone copies on a fixed 0.10 V supply had no gain for nand3_1, and
        the network spread had no one-point check, so a bug that doubled the

@@ -33,6 +33,7 @@ foreach ::gf::part {
     vddmin/normal.tcl
     vddmin/predict.tcl
     vddmin/chains.tcl
+    vddmin/model.tcl
     vddmin/check.tcl
     timing/table.tcl
     timing/anchor.tcl

@@ -236,10 +236,78 @@ test gate-error-hand {the error is prediction over median, less one} -body {
     format %.2f [::gf::check::error_pct 0.1013 0.0905]
 } -result 11.93
 
-test gate-unlisted {a kind that misses must stand on the pending list} -body {
-    set result {kinds {inv_1 {carried {}} nor2_1 {carried {closed form}}}}
-    list [::gf::check::unlisted $result {}] [::gf::check::unlisted $result {gist-floor:vddmin-miss:inv_1}]
-} -result {inv_1 {}}
+# A kind's entry of the check with the given passes; every method has one
+# length whose error is 0 when it passes and 12 % when it misses.
+proc kind_entry {device exact model stage calibrated {mixed 0}} {
+    set entry [dict create order [expr {$mixed ? "block" : "single"}]]
+    foreach method {device exact model stage calibrated} pass [list $device $exact $model $stage $calibrated] {
+        dict set entry $method [dict create 81 [dict create value 0.08 error [expr {$pass ? 0.0 : 12.0}] scored 1]]
+        dict set entry ${method}_pass $pass
+    }
+    dict set entry carried [::gf::check::carried $entry]
+    return $entry
+}
+
+test gate-carried-order {the closed form comes first, the model needs its chains and its stage answer, the calibrated form comes last} -body {
+    list [dict get [kind_entry 1 0 1 1 1] carried] [dict get [kind_entry 0 0 1 1 1] carried] \
+        [dict get [kind_entry 0 0 1 0 1] carried] [dict get [kind_entry 0 0 0 1 1] carried] \
+        [dict get [kind_entry 0 0 0 0 0] carried]
+} -result {{closed form} model calibrated calibrated {}}
+
+test gate-unlisted {every method that misses must stand on the pending list, and a row of a method that meets is stale} -body {
+    set result [dict create kinds [dict create inv_1 [kind_entry 0 0 1 0 1] nor2_1 [kind_entry 0 0 0 0 0]]]
+    set all {gist-floor:vddmin-device:inv_1 gist-floor:vddmin-exact:inv_1 gist-floor:vddmin-stage:inv_1
+        gist-floor:vddmin-device:nor2_1 gist-floor:vddmin-exact:nor2_1 gist-floor:vddmin-model:nor2_1
+        gist-floor:vddmin-stage:nor2_1 gist-floor:vddmin-miss:nor2_1}
+    list [lindex [::gf::check::unlisted $result {}] 0] \
+        [::gf::check::unlisted $result $all] \
+        [::gf::check::unlisted $result [concat $all gist-floor:vddmin-model:inv_1 gist-floor:vddmin-device:buf_8]] \
+        [::gf::check::unlisted $result [lrange $all 1 end]]
+} -result {{gist-floor:vddmin-device:inv_1 gist-floor:vddmin-exact:inv_1 gist-floor:vddmin-stage:inv_1 gist-floor:vddmin-device:nor2_1 gist-floor:vddmin-exact:nor2_1 gist-floor:vddmin-model:nor2_1 gist-floor:vddmin-stage:nor2_1 gist-floor:vddmin-miss:nor2_1} {{} {}} {{} gist-floor:vddmin-model:inv_1} {gist-floor:vddmin-device:inv_1 {}}}
+
+test gate-mixed-rows {a mixed kind's exact value is its device-only one, so it has no row of its own} -body {
+    ::gf::check::miss_rows [dict create kinds [dict create inv_nand3_block [kind_entry 0 0 0 0 1 1]]]
+} -result {gist-floor:vddmin-device:inv_nand3_block gist-floor:vddmin-model:inv_nand3_block gist-floor:vddmin-stage:inv_nand3_block}
+
+test gate-worst-orders {the worst error is the one of largest magnitude, in both orders, and none without errors} -body {
+    list [::gf::check::worst {3 {error 4.0} 9 {error -6.0}}] [::gf::check::worst {3 {error -6.0} 9 {error 4.0}}] \
+        [::gf::check::worst {3 {error {}}}]
+} -result {-6.0 -6.0 {}}
+
+# Check results in which inv_1 carries the closed form and nor2_1 the model,
+# with design-point values a and b in mV.
+proc rule_case {a b} {
+    set result [dict create reading paper shifts {} kinds [dict create \
+        inv_1 [dict create carried "closed form"] nor2_1 [dict create carried model]]]
+    set prediction [dict create readings [dict create paper [dict create design [dict create \
+        sg13g2_inv_1 [dict create states [dict create sg13g2_inv_1/A/none [dict create \
+            closed [dict create status ok value [expr {$a * 1e-3}]] \
+            exact [dict create status ok value [expr {($a - 1.0) * 1e-3}]]]]]]]]]
+    set model [dict create design [dict create sg13g2_nor2_1 [dict create status ok \
+        value [expr {$b * 1e-3}] worst sg13g2_nor2_1/A/B0]]]
+    ::gf::check::carried_rule $result [::gf::chains::kinds {inv_1 nor2_1}] $prediction $model {} 0.0257
+}
+
+test rule-carried-orders {the carried rule takes the larger of two cells' carried values, in both orders} -body {
+    set one [rule_case 180.0 120.0]
+    set two [rule_case 120.0 180.0]
+    list [dict get $one cell] [dict get $one supply] [dict get $two cell] [dict get $two supply] \
+        [dict get $one cells sg13g2_nor2_1 method] [lsort [dict get $one left]]
+} -result {sg13g2_inv_1 0.40 sg13g2_nor2_1 0.40 model {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_nand3_1 sg13g2_xnor2_1}}
+
+test rule-carried-missing {a carried value that is out of range, or missing from the model file, fails} -body {
+    set result [dict create reading paper shifts {} kinds [dict create nor2_1 [dict create carried model]]]
+    set kinds [::gf::chains::kinds {nor2_1}]
+    list [string match "*which is below the fitted supplies*" [error_of {::gf::check::carried_rule $result $kinds {} \
+            {design {sg13g2_nor2_1 {status {below the fitted supplies} value {} worst {}}}} {} 0.0257}]] \
+        [string match "*no design-point answer*" [error_of {::gf::check::carried_rule $result $kinds {} {design {}} {} 0.0257}]]
+} -result {1 1}
+
+test rule-supply {the near-threshold supply is the lowest 50 mV step at least twice the largest value, and one above the ladder fails} -body {
+    list [::gf::predict::rule_supply 0.1784 2.0 0.05 0.50] [::gf::predict::rule_supply 0.175 2.0 0.05 0.50] \
+        [::gf::predict::rule_supply 0.1751 2.0 0.05 0.50] \
+        [string match "*above the fitted supplies*" [error_of {::gf::predict::rule_supply 0.2501 2.0 0.05 0.50}]]
+} -result {0.40 0.35 0.40 1}
 
 # ---- rows --------------------------------------------------------------------------
 

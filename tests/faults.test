@@ -72,5 +72,25 @@ foreach fault $faults {
     } -result 1
 }
 
+# The model answer that gist-floor vddmin of a tree prints, in volts.
+proc model_answer {tree cell count yield} {
+    set output [exec [info nameofexecutable] [file join $tree bin gist-floor] vddmin \
+        -cells $cell -gates $count -yield $yield -method model -build $::build 2>@1]
+    if {![regexp {model +([0-9.eE+-]+) mV} $output -> value]} {
+        error "no model answer in: $output"
+    }
+    return [expr {$value * 1e-3}]
+}
+
+test fault-sigma_sum-model {the sigma_p + sigma_n patch moves the model answer of buf_8, which the results carry, at the design point by more than 2 %} -body {
+    set tree [planted_copy sigma_sum]
+    set clean [model_answer $root sg13g2_buf_8 $gates $design_yield]
+    set planted [model_answer $tree sg13g2_buf_8 $gates $design_yield]
+    set move [expr {100.0 * ($planted / $clean - 1.0)}]
+    puts [format "fault sigma_sum on sg13g2_buf_8: model answer %.1f against %.1f mV, %+.1f %%" \
+        [expr {1e3 * $planted}] [expr {1e3 * $clean}] $move]
+    expr {abs($move) > 2.0}
+} -result 1
+
 file delete -force $work
 cleanupTests

@@ -469,6 +469,28 @@ test command-mix {a block given as pairs in braces prints the exact value} -body
     regexp {exact +[0-9.]+ mV \(ok\)} [vddmin_command -mix "{sg13g2_inv_1" 40 sg13g2_nand3_1 "41}" -yield 0.5]
 } -result 1
 
+test command-methods {every method is printed by default, and -method prints its own line only} -body {
+    set all [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5]
+    set model [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5 -method model]
+    set exact [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5 -method exact]
+    list [regexp {closed form} $all] [regexp {\n  exact } $all] [regexp {\n  model +[0-9.]+ mV \(ok\)} $all] \
+        [regexp {closed form|\n  exact } $model] [regexp {\n  model +[0-9.]+ mV \(ok\)} $model] \
+        [regexp {closed form|\n  model } $exact] [regexp {\n  exact +[0-9.]+ mV \(ok\)} $exact]
+} -result {1 1 1 0 1 0 1}
+
+test command-model-design {the model method at the design point prints the model stage's answer for inv_1} -body {
+    set design [::gf::data::read [file join $::build vddmin model.tcl]]
+    set expected [format %.1f [expr {1e3 * [dict get $design design sg13g2_inv_1 value]}]]
+    set output [vddmin_command -cells sg13g2_inv_1 -gates [dict get $design design_gates] \
+        -yield [dict get $design design_yield] -method model]
+    regexp {model +([0-9.]+) mV} $output -> printed
+    expr {$printed eq $expected}
+} -result 1
+
+test command-method-unknown {an unknown method fails with the list of methods} -body {
+    vddmin_command -cells sg13g2_inv_1 -gates 3 -yield 0.5 -method nokit
+} -result {failed: gist-floor vddmin: unknown method 'nokit'; methods: closed, exact, model}
+
 test command-unknown {an unknown cell fails with its name} -body {
     vddmin_command -cells nokit_cell -gates 3 -yield 0.5
 } -match glob -result {failed: gist-floor vddmin: unknown cell 'nokit_cell'*}

@@ -75,71 +75,149 @@ proc ::gf::report::chains {build number} {
         [expr {1e3 * [dict get $settings step]}] [expr {[llength [dict get $study failed]] / 2}]] ""
 
     # gate
+    set model [::gf::data::read [file join $build vddmin model.tcl]]
     lappend lines "### $number.1 Predictions against the medians" ""
     lappend lines [format "The table below gives, per chain kind and length, the median of the samples (a\
-        yield of 50 %%) with its bootstrap 95 %% band, the device-only prediction (the closed\
-        form of the kind's arc state, or eq. (42) solved exactly for a mixed kind) and the\
-        calibrated one, with their errors against the median, in mV. The bound is the\
-        specification's %.0f %%, whose stated reason is the bootstrap spread of a 100-sample\
-        median; the paper's %.0f %% is given for comparison only. The calibrated intercept of\
-        each cell is fitted at %s cells, so its single-cell kinds are scored at %s cells only,\
-        and the fitted lengths are marked." \
+        yield of 50 %%) with its bootstrap 95 %% band, and five predictions with their errors\
+        against the median: the closed form of the kind's arc state (eq. (42) solved exactly for\
+        a mixed kind), the exact eq. (29), the median of the model chains, the stage answer and\
+        the calibrated closed form, in mV. The bound is the specification's %.0f %%, whose\
+        stated reason is the bootstrap spread of a 100-sample median; the paper's %.0f %% is\
+        given for comparison only. The calibrated intercept of each cell is fitted at %s\
+        cells, so its single-cell kinds are scored at %s cells only, and the fitted lengths are\
+        marked." \
         $bound [::gf::config::get vddmin paper_pct] [join [::gf::config::get training_lengths] { and }] \
         [join [::gf::config::get check_lengths] { and }]] ""
-    lappend lines "| Kind | N | Median | Band | Device-only | Error | Calibrated | Error |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
+    lappend lines "| Kind | N | Median | Band | Closed form | Error | Exact | Error | Model chains | Error | Stage answer | Error | Calibrated | Error |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {name kind} [dict get $check kinds] {
         dict for {length entry} [dict get $kind device] {
             set stats [dict get $summary kinds $name $length]
-            set calibrated [mv [dict get $kind calibrated $length value]]
-            set calibrated_error [format "%+.1f %%" [dict get $kind calibrated $length error]]
-            if {![dict get $kind calibrated $length scored]} {
-                append calibrated_error " (fitted)"
+            set cells [list $name $length [mv [dict get $stats median]] "[mv [dict get $stats low]] to [mv [dict get $stats high]]"]
+            foreach method {device exact model stage calibrated} {
+                set item [dict get $kind $method $length]
+                set error [expr {[dict get $item error] eq "" ? "n/a" : [format "%+.1f %%" [dict get $item error]]}]
+                if {$method eq "exact" && [dict get $kind order] ne "single"} {
+                    set error "as eq. (42)"
+                }
+                if {$method eq "calibrated" && ![dict get $item scored]} {
+                    append error " (fitted)"
+                }
+                lappend cells [mv [dict get $item value]] $error
             }
-            lappend lines [format "| %s | %s | %s | %s to %s | %s | %+.1f %% | %s | %s |" $name $length \
-                [mv [dict get $stats median]] [mv [dict get $stats low]] [mv [dict get $stats high]] \
-                [mv [dict get $entry value]] [dict get $entry error] $calibrated $calibrated_error]
+            lappend lines "| [join $cells { | }] |"
         }
     }
     lappend lines ""
-    lappend lines "The table below gives the predictor that each kind carries, the first of the\
-        device-only and the calibrated prediction that meets the bound at every length\
-        scored. A kind that neither brings within it is left out of the results and stands\
-        on signoff/pending by name." ""
-    lappend lines "| Kind | Device-only | Calibrated | Carried | Worst device-only error |" "|---|---|---|---|---|"
+    lappend lines "The table below gives, per kind, whether each predictor meets the bound at every\
+        length scored, with its worst error, and the predictor that the kind carries: the first\
+        of the closed form, the model and the calibrated form that meets it. The model counts\
+        as met only when its chains and its stage answer both meet the bound, because its value\
+        at the design point is the stage answer. A kind that no predictor brings within the\
+        bound is left out of the results, and every predictor that misses stands on\
+        signoff/pending by name." ""
+    lappend lines "| Kind | Closed form | Exact | Model chains | Stage answer | Calibrated | Carried |" "|---|---|---|---|---|---|---|"
     dict for {name kind} [dict get $check kinds] {
-        lappend lines [format "| %s | %s | %s | %s | %+.1f %% |" $name \
-            [expr {[dict get $kind device_pass] ? "meets" : "misses"}] \
-            [expr {[dict get $kind calibrated_pass] ? "meets" : "misses"}] \
-            [expr {[dict get $kind carried] eq "" ? "none, left out" : [dict get $kind carried]}] \
-            [dict get $kind worst_device]]
+        set cells [list $name]
+        foreach method {device exact model stage calibrated} {
+            set worst [dict get $kind worst_$method]
+            set text [expr {[dict get $kind ${method}_pass] ? "meets" : "misses"}]
+            if {$worst ne ""} {
+                append text [format " (%+.1f %%)" $worst]
+            }
+            if {$method eq "exact" && [dict get $kind order] ne "single"} {
+                set text "as eq. (42)"
+            }
+            lappend cells $text
+        }
+        lappend cells [expr {[dict get $kind carried] eq "" ? "none, left out" : [dict get $kind carried]}]
+        lappend lines "| [join $cells { | }] |"
     }
     lappend lines ""
 
     # carried values
     lappend lines "The table below is the V_DDmin that the results carry for each chain kind that\
-        meets the bound, at a yield of 50 %, in mV. The cells whose chain kinds run in\
-        \`make full\` only, and any kind that misses, are left out." ""
+        meets the bound, at a yield of 50 %, in mV. A kind carried by the model carries the\
+        median of its model chains. The cells whose chain kinds run in \`make full\` only, and\
+        any kind that misses, are left out." ""
     lappend lines "| Kind | Predictor | [join [lmap length [::gf::config::get chain_lengths_ci] {format "N = %s" $length}] { | }] |"
     lappend lines "|---|---|[string repeat ---| [llength [::gf::config::get chain_lengths_ci]]]"
     dict for {name kind} [dict get $check kinds] {
         set carried [dict get $kind carried]
         if {$carried eq ""} continue
-        set values {}
-        foreach length [::gf::config::get chain_lengths_ci] {
-            if {$carried eq "closed form"} {
-                lappend values [mv [dict get $kind device $length value]]
-            } else {
-                lappend values [mv [dict get $kind calibrated $length value]]
-            }
-        }
+        set method [dict get {{closed form} device model model calibrated calibrated} $carried]
+        set values [lmap length [::gf::config::get chain_lengths_ci] {mv [dict get $kind $method $length value]}]
         lappend lines "| $name | $carried | [join $values { | }] |"
     }
     lappend lines ""
 
+    # design point
+    set rule [dict get $check near_threshold]
+    lappend lines [format "The table below gives the V_DDmin at the design point (%s gates at a yield of\
+        %s) by the predictor that each cell's chain kind carries, taken over every arc state of\
+        the cell: the larger of the closed form and the exact value, the stage answer, or the\
+        closed form with the cell's calibrated intercept." \
+        [dict get $model design_gates] [dict get $model design_yield]] ""
+    lappend lines "| Cell | Predictor | V_DDmin (mV) | Worst arc state |" "|---|---|---|---|"
+    dict for {cell entry} [dict get $rule cells] {
+        lappend lines "| $cell | [dict get $entry method] | [mv [dict get $entry value]] | [dict get $entry state] |"
+    }
+    lappend lines ""
+    if {[dict get $rule supply] eq ""} {
+        lappend lines "No cell's kind carries a predictor, so the near-threshold supply of the carried\
+            predictions is not set." ""
+    } else {
+        lappend lines [format "The near-threshold supply of the carried predictions is %s V, the lowest\
+            multiple of %.0f mV at least %.1f times the largest value above (%s mV, %s). The cells\
+            %s have no chain kind in CI and are left out of this rule." \
+            [dict get $rule supply] [expr {1e3 * [::gf::config::get vddmin vnt_step]}] \
+            [::gf::config::get vddmin vnt_factor] [mv [dict get $rule largest]] [dict get $rule cell] \
+            [join [dict get $rule left] {, }]] ""
+    }
+
+    # model Monte Carlo
+    lappend lines "### $number.2 Model Monte Carlo" ""
+    lappend lines [format "The model chains are built inside the tool from the fitted eq. (1) of every\
+        stage, with no ngspice run (\`make model\`). Each stage is the equivalent inverter of its\
+        arc state, with threshold offsets X_n and X_p drawn through eq. (20) in %s of the\
+        threshold spread, and its DC output is solved from eq. (5) by a bracketed Newton\
+        iteration. %d samples were drawn, sample i from seed %d + i, over the supplies of the\
+        chain study's sweep (%.0f to %.0f mV), and each tap's V_DDmin is found by bisection to\
+        %.2f mV with the 50 %% criterion of the reference. The stage answer solves\
+        \[1 - p(V_DD)\]^N = Y, where p is the probability that one stage, with every other\
+        stage nominal and its input at a level of the nominal chain, leaves its output on the\
+        near side of the next stage's switching threshold; p is integrated over %d rays of the\
+        plane of the two offsets out to %.0f standard deviations." \
+        [reading_name [dict get $model reading]] [dict get $model samples] [dict get $model seed_base] \
+        [expr {1e3 * [dict get $model start]}] [expr {1e3 * [dict get $model top]}] \
+        [expr {1e3 * [dict get $model supply_tolerance]}] [dict get $model rays] [dict get $model ray_reach]] ""
+    lappend lines "The table below separates the fit of eq. (1) from the spread: it gives, per kind\
+        and length, the V_DDmin of the model chain with every offset zero and of the ngspice\
+        chain of the chains stage with the kit's nominal section in place of the mismatch\
+        section, in mV, and the model chains' median with its bootstrap band." ""
+    lappend lines "| Kind | N | Model, offsets zero | ngspice, no mismatch | Error | Model chains median | Band |" "|---|---|---|---|---|---|---|"
+    set reference [dict create]
+    dict for {tap info} [dict get $study taps] {
+        dict set reference [dict get $info kind] [dict get $info length] [dict get $study nominal $tap]
+    }
+    dict for {name lengths} [dict get $model summary] {
+        dict for {length entry} $lengths {
+            set zero [dict get $model nominal $name $length value]
+            set spice [dict get $reference $name $length]
+            set error [expr {$zero eq "" ? "n/a" : [format "%+.1f %%" [expr {100.0 * ($zero / $spice - 1.0)}]]}]
+            lappend lines "| $name | $length | [mv $zero] | [mv $spice] | $error | [mv [dict get $entry median]] | [mv [dict get $entry low]] to [mv [dict get $entry high]] |"
+        }
+    }
+    lappend lines ""
+    set cost [dict get $model cost]
+    lappend lines [format "The model chains took %.1f s of CPU and the stage answers %.1f s at %d supplies\
+        in the model stage of this build. The test model-cost runs the model chains of every CI\
+        kind beside one ngspice sample deck of the chain study and prints both." \
+        [dict get $cost chains_cpu_seconds] [dict get $cost stage_cpu_seconds] [dict get $cost supplies]] ""
+
     # Fig. 6
     set extractions [dict create]
-    lappend lines "### $number.2 Spread of V_IL and V_IH of the lone copies" ""
+    lappend lines "### $number.3 Spread of V_IL and V_IH of the lone copies" ""
     lappend lines "The table below gives the standard deviation over the samples of V_IL and V_IH\
         of each lone copy, each on the lowest ladder supply where its nominal curve has a\
         peak gain of [dict get $settings lone_gain], against sigma_pn/2 of the paper's reading\
@@ -178,7 +256,7 @@ proc ::gf::report::chains {build number} {
     dict for {kind lengths} $rows {
         lappend drawn [file tail [histogram [file join $folder histogram_$kind.png] $kind $lengths]]
     }
-    lappend lines "### $number.3 Histograms and cost" ""
+    lappend lines "### $number.4 Histograms and cost" ""
     lappend lines "The histograms of the sample V_DDmin of every kind are written beside the built\
         report as [join $drawn {, }]. They are not committed." ""
     set cost [dict get $study cost]

@@ -195,11 +195,14 @@ proc ::gf::chains::names {taps copies} {
 # ---- decks -------------------------------------------------------------------
 
 # Fields that the sweep and the ramp decks share.
-proc ::gf::chains::fields {sample seed circuit settings} {
+proc ::gf::chains::fields {sample seed circuit settings {section ""}} {
+    if {$section eq ""} {
+        set section [::gf::config::get mismatch_section]
+    }
     dict create \
         SAMPLE    $sample \
         SEED      $seed \
-        SECTION   [::gf::config::get mismatch_section] \
+        SECTION   $section \
         TEMP      [::gf::config::get temperature] \
         CIRCUIT   $circuit \
         START     [dict get $settings start] \
@@ -211,15 +214,16 @@ proc ::gf::chains::fields {sample seed circuit settings} {
 # first study with such reports at c1_81 and c9_80, rerun at a hundred times
 # tighter tolerance, gave every tap equal to a run without them. A failed
 # gmin step or an aborted sweep still fails the run.
-proc ::gf::chains::deck {sample seed circuit taps copies settings} {
+proc ::gf::chains::deck {sample seed circuit taps copies settings {section ""}} {
     set start [dict get $settings start]
     set top [dict get $settings top]
-    set deck [::gf::spice::deck chains [dict merge [fields $sample $seed $circuit $settings] [dict create \
+    set deck [::gf::spice::deck chains [dict merge [fields $sample $seed $circuit $settings $section] [dict create \
         STEP      [dict get $settings step] \
         TAPS      [tap_lines $taps dc1 dc2 dc] \
         LONE      [lone_lines $copies [expr {$top - $start}] dc]]]]
     lassign [names $taps $copies] expect optional
-    return [dict create name [format "chains-s%03d-%d" $sample $seed] deck $deck expect $expect \
+    set name [expr {[string is integer -strict $sample] ? [format "chains-s%03d-%d" $sample $seed] : "chains-$sample"}]
+    return [dict create name $name deck $deck expect $expect \
         optional $optional allow [list {^Warning: singular matrix: +check node }]]
 }
 
@@ -402,6 +406,15 @@ proc ::gf::chains::study {build kind_names lengths count} {
         set ramps $retry
     }
 
+    # the same chains without mismatch, from the kit's nominal section
+    set job [deck nominal [::gf::config::get seed_base] $netlist $taps $copies $settings \
+        [::gf::config::get model_section]]
+    set outcome [lindex [::gf::spice::run [list $job]] 0]
+    incr decks
+    incr runs [dict get $::gf::spice::last_counts runs]
+    set seconds [expr {$seconds + [dict get $outcome cpu_seconds]}]
+    set nominal [read_sample [dict get $outcome measures] $taps $copies "ngspice run in [dict get $outcome folder]"]
+
     set samples {}
     set sample 0
     foreach outcome $outcomes seed $seeds {
@@ -417,7 +430,7 @@ proc ::gf::chains::study {build kind_names lengths count} {
         incr sample
     }
     return [dict create settings $settings taps $taps copies $copies samples $samples \
-        failed $failed cost [dict create decks $decks runs $runs cpu_seconds $seconds]]
+        nominal [dict get $nominal taps] failed $failed cost [dict create decks $decks runs $runs cpu_seconds $seconds]]
 }
 
 # Medians and bands per kind and length, and the spreads of the lone copies.

@@ -106,12 +106,14 @@ proc ::gf::check::passes {errors bound} {
     return 1
 }
 
-# The gate of every chain kind: device-only prediction (closed form of the
-# kind's arc state, or eq. (42) solved exactly for a mixed kind) and the
-# calibrated one, each against the median at every length; the calibrated
-# form of a single-cell kind is scored at the check lengths only, since the
-# training lengths fixed it. A kind carries the first predictor that passes
-# at every scored length.
+# The gate of every chain kind, per method against the median at every
+# length: the closed form (or, for a mixed kind, eq. (42) solved exactly),
+# the exact eq. (29), the model chains' median, the stage answer and the
+# calibrated closed form, scored at the check lengths only for a single-cell
+# kind, since the training lengths fixed it. A kind carries the first of the
+# closed form, the model and the calibrated form that passes at every length
+# scored; the model passes only when its chains and its stage answer both
+# do, because the design point rests on the stage answer.
 proc ::gf::check::run {build kind_names} {
     set ut [::gf::fit::thermal_voltage [::gf::config::get temperature]]
     set yield [::gf::config::get vddmin yield]
@@ -128,6 +130,10 @@ proc ::gf::check::run {build kind_names} {
     set study [::gf::data::read [file join $build mc chains.tcl]]
     set summary [dict get $study summary kinds]
     set prediction [::gf::data::read [file join $build vddmin predict.tcl]]
+    set modelled [::gf::data::read [file join $build vddmin model.tcl]]
+    if {[dict get $modelled reading] ne $reading} {
+        ::gf::fail "the model chains took the [dict get $modelled reading] reading, and the results carry the $reading reading"
+    }
 
     # per-cell shifts from the training rows of the single-cell kinds
     set training_medians [medians [rows $path $training]]
@@ -150,19 +156,23 @@ proc ::gf::check::run {build kind_names} {
     foreach kind $kinds {
         set name [dict get $kind name]
         set lengths [lsort -integer [dict keys [dict get $summary $name]]]
-        set device [dict create]
-        set calibrated [dict create]
+        foreach method {device exact model stage calibrated} {
+            set $method [dict create]
+        }
         foreach length $lengths {
             set median [dict get $summary $name $length median]
             if {[dict get $kind order] eq "single"} {
                 set cell [lindex [dict get $kind cells] 0]
                 set key $cell/[lindex [dict get $kind arcs] 0]
-                set value [dict get $prediction readings $reading chains $cell $length states $key closed value]
+                set state [dict get $prediction readings $reading chains $cell $length states $key]
+                set value [dict get $state closed value]
+                set exact_value [dict get $state exact value]
                 set stages [shifted [dict get $models $cell states $key] [dict get $shifts $cell]]
                 dict set calibrated $length [::gf::predict::closed $stages $length $yield $ut]
                 dict set calibrated $length scored [expr {$length ni $training}]
             } else {
                 set value [dict get $prediction readings $reading mixes $name $length exact value]
+                set exact_value $value
                 set groups {}
                 foreach cell [dict get $kind cells] count [::gf::predict::mixed_counts [dict get $kind order] $length] {
                     if {$count < 1} continue
@@ -173,38 +183,178 @@ proc ::gf::check::run {build kind_names} {
                 dict set calibrated $length [::gf::predict::exact $groups $yield $ut]
                 dict set calibrated $length scored 1
             }
-            dict set device $length [dict create value $value \
-                error [expr {$value eq "" ? "" : [error_pct $value $median]}]]
-            if {[dict exists $calibrated $length]} {
-                set calibrated_value [dict get $calibrated $length value]
-                dict set calibrated $length error \
-                    [expr {$calibrated_value eq "" ? "" : [error_pct $calibrated_value $median]}]
+            foreach {method figure} [list device $value exact $exact_value \
+                    model [model_value $modelled summary $name $length median] \
+                    stage [model_value $modelled answers $name $length value]] {
+                dict set $method $length [dict create value $figure \
+                    error [expr {$figure eq "" ? "" : [error_pct $figure $median]}]]
             }
+            set calibrated_value [dict get $calibrated $length value]
+            dict set calibrated $length error \
+                [expr {$calibrated_value eq "" ? "" : [error_pct $calibrated_value $median]}]
         }
-        set device_pass [passes [dict map {length entry} $device {dict get $entry error}] $bound]
-        set scored [dict filter $calibrated script {length entry} {dict get $entry scored}]
-        set calibrated_pass [passes [dict map {length entry} $scored {dict get $entry error}] $bound]
-        set carried [expr {$device_pass ? "closed form" : ($calibrated_pass ? "calibrated" : "")}]
-        set worst 0.0
-        dict for {length entry} $device {
-            if {[dict get $entry error] ne "" && abs([dict get $entry error]) > abs($worst)} {
-                set worst [dict get $entry error]
-            }
+        set entry [dict create order [dict get $kind order] device $device exact $exact model $model \
+            stage $stage calibrated $calibrated]
+        foreach method {device exact model stage} {
+            dict set entry ${method}_pass [passes [dict map {length item} [set $method] {dict get $item error}] $bound]
+            dict set entry worst_$method [worst [set $method]]
         }
-        dict set result kinds $name [dict create device $device calibrated $calibrated \
-            device_pass $device_pass calibrated_pass $calibrated_pass carried $carried worst_device $worst]
+        set scored [dict filter $calibrated script {length item} {dict get $item scored}]
+        dict set entry calibrated_pass [passes [dict map {length item} $scored {dict get $item error}] $bound]
+        dict set entry worst_calibrated [worst $scored]
+        dict set entry carried [carried $entry]
+        dict set result kinds $name $entry
+    }
+    dict set result near_threshold [carried_rule $result $kinds $prediction $modelled $models $ut]
+    return $result
+}
+
+# A figure of the model file, "" where a kind or length is missing from it.
+proc ::gf::check::model_value {model part name length key} {
+    if {![dict exists $model $part $name $length $key]} {
+        ::gf::fail "the model file has no $part of $name at $length cells"
+    }
+    return [dict get $model $part $name $length $key]
+}
+
+# The error of largest magnitude among entries with one, "" if none has one.
+proc ::gf::check::worst {entries} {
+    set result ""
+    dict for {length entry} $entries {
+        set error [dict get $entry error]
+        if {$error ne "" && ($result eq "" || abs($error) > abs($result))} {
+            set result $error
+        }
     }
     return $result
 }
 
-# Kinds that no predictor brings within the bound and that the pending list
-# does not name as gist-floor:vddmin-miss:KIND.
-proc ::gf::check::unlisted {result keys} {
-    set missing {}
-    dict for {name kind} [dict get $result kinds] {
-        if {[dict get $kind carried] eq "" && "gist-floor:vddmin-miss:$name" ni $keys} {
-            lappend missing $name
+# The method a kind carries: the closed form, the model (chains and stage
+# answer both) or the calibrated form, the first that passes; "" if none.
+proc ::gf::check::carried {entry} {
+    if {[dict get $entry device_pass]} {
+        return "closed form"
+    }
+    if {[dict get $entry model_pass] && [dict get $entry stage_pass]} {
+        return model
+    }
+    if {[dict get $entry calibrated_pass]} {
+        return calibrated
+    }
+    return ""
+}
+
+# ---- near-threshold supply of the carried predictions ------------------------
+
+# The design-point V_DDmin of each cell whose single-cell kind carries a
+# method, by that method over every arc state of the cell: the larger of the
+# closed form and the exact value, the stage answer, or the closed form with
+# the cell's calibrated shift. Cells of no carried kind are listed as left
+# out. The supply is the near-threshold rule applied to the largest.
+proc ::gf::check::carried_rule {result kinds prediction model models ut} {
+    set settings [::gf::config::get vddmin]
+    set gates [dict get $settings design_gates]
+    set yield [dict get $settings design_yield]
+    set reading [dict get $result reading]
+    set cells [dict create]
+    foreach kind $kinds {
+        if {[dict get $kind order] ne "single"} continue
+        set cell [lindex [dict get $kind cells] 0]
+        set method [dict get $result kinds [dict get $kind name] carried]
+        if {$method eq ""} continue
+        set largest ""
+        set where ""
+        switch -- $method {
+            "closed form" {
+                dict for {key state} [dict get $prediction readings $reading design $cell states] {
+                    foreach part {closed exact} {
+                        lassign [design_value [dict get $state $part] "$part value of $key"] value
+                        if {$largest eq "" || $value > $largest} {
+                            set largest $value
+                            set where $key
+                        }
+                    }
+                }
+            }
+            model {
+                if {![dict exists $model design $cell]} {
+                    ::gf::fail "the model file has no design-point answer of $cell"
+                }
+                set largest [lindex [design_value [dict get $model design $cell] "stage answer of $cell"] 0]
+                set where [dict get $model design $cell worst]
+            }
+            calibrated {
+                dict for {key stages} [dict get $models $cell states] {
+                    set closed [::gf::predict::closed [shifted $stages [dict get $result shifts $cell]] $gates $yield $ut]
+                    lassign [design_value $closed "calibrated closed form of $key"] value
+                    if {$largest eq "" || $value > $largest} {
+                        set largest $value
+                        set where $key
+                    }
+                }
+            }
+        }
+        dict set cells $cell [dict create method $method value $largest state $where]
+    }
+    set left [lmap cell [::gf::config::get cells] {expr {[dict exists $cells $cell] ? [continue] : $cell}}]
+    if {![dict size $cells]} {
+        return [dict create cells {} left $left supply {} largest {} cell {}]
+    }
+    set largest ""
+    set which ""
+    dict for {cell entry} $cells {
+        if {$largest eq "" || [dict get $entry value] > $largest} {
+            set largest [dict get $entry value]
+            set which $cell
         }
     }
-    return $missing
+    set supply [::gf::predict::rule_supply $largest [dict get $settings vnt_factor] [dict get $settings vnt_step] \
+        [lindex [lsort -real [::gf::config::get vfit]] end]]
+    return [dict create cells $cells left $left supply $supply largest $largest cell $which]
+}
+
+# The value of an answer whose status must be ok.
+proc ::gf::check::design_value {answer label} {
+    if {[dict get $answer status] ne "ok" || [dict get $answer value] eq ""} {
+        ::gf::fail "the near-threshold rule needs the $label at the design point, which is [dict get $answer status]"
+    }
+    return [list [dict get $answer value]]
+}
+
+# ---- pending rows ------------------------------------------------------------
+
+# Row names of the methods that miss, by kind: vddmin-device (the closed
+# form, or eq. (42) for a mixed kind), vddmin-exact (single-cell kinds),
+# vddmin-model, vddmin-stage and, for a kind that carries nothing,
+# vddmin-miss.
+proc ::gf::check::miss_rows {result} {
+    set rows {}
+    dict for {name kind} [dict get $result kinds] {
+        set mixed [expr {[dict get $kind order] ne "single"}]
+        foreach method {device exact model stage} {
+            if {$method eq "exact" && $mixed} continue
+            if {![dict get $kind ${method}_pass]} {
+                lappend rows gist-floor:vddmin-$method:$name
+            }
+        }
+        if {[dict get $kind carried] eq ""} {
+            lappend rows gist-floor:vddmin-miss:$name
+        }
+    }
+    return $rows
+}
+
+# Misses that signoff/pending does not list, and rows of these kinds that
+# it lists for a method that now passes.
+proc ::gf::check::unlisted {result keys} {
+    set rows [miss_rows $result]
+    set missing [lmap row $rows {expr {$row in $keys ? [continue] : $row}}]
+    set stale {}
+    foreach key $keys {
+        if {![regexp {^gist-floor:vddmin-(device|exact|model|stage|miss):(.+)$} $key -> method name]} continue
+        if {[dict exists $result kinds $name] && $key ni $rows} {
+            lappend stale $key
+        }
+    }
+    return [list $missing $stale]
 }

@@ -55,12 +55,18 @@ proc ::gf::predict::cell_model {extraction description {reading paper}} {
                 }
                 dict set ladder $supply $values
                 lappend gain [list $supply [expr {[dict get $result curve gain] eq "yes"}]]
+                # the networks' own spreads, the mean of the two sides, split
+                # the draws of the model chains
                 if {$reading eq "paper"} {
                     dict set spreads $supply [dict create sigma_il [dict get $paper sigma_pn] \
-                        sigma_ih [dict get $paper sigma_pn]]
+                        sigma_ih [dict get $paper sigma_pn] \
+                        sigma_n [dict get $paper sigma_n] sigma_p [dict get $paper sigma_p]]
                 } elseif {[dict exists $result network]} {
-                    dict set spreads $supply [dict create sigma_il [dict get $result network sigma_pn_il] \
-                        sigma_ih [dict get $result network sigma_pn_ih]]
+                    set network [dict get $result network]
+                    dict set spreads $supply [dict create sigma_il [dict get $network sigma_pn_il] \
+                        sigma_ih [dict get $network sigma_pn_ih] \
+                        sigma_n [expr {0.5 * ([dict get $network sigma_il_n] + [dict get $network sigma_ih_n])}] \
+                        sigma_p [expr {0.5 * ([dict get $network sigma_il_p] + [dict get $network sigma_ih_p])}]]
                 }
             }
             if {![dict size $spreads]} {
@@ -450,12 +456,18 @@ proc ::gf::predict::near_threshold {design factor step highest} {
     if {$largest eq ""} {
         ::gf::fail "the near-threshold rule has no prediction"
     }
+    return [dict create supply [rule_supply $largest $factor $step $highest] largest $largest \
+        state [lindex $where 0] kind [lindex $where 1]]
+}
+
+# The lowest multiple of the step at least factor times the largest value.
+proc ::gf::predict::rule_supply {largest factor step highest} {
     set count [expr {int(ceil($factor * $largest / $step - 1e-9))}]
     set supply [expr {$count * $step}]
     if {$supply > $highest + 1e-12} {
         ::gf::fail [format "the near-threshold supply %.2f V lies above the fitted supplies" $supply]
     }
-    return [dict create supply [format %.2f $supply] largest $largest state [lindex $where 0] kind [lindex $where 1]]
+    return [format %.2f $supply]
 }
 
 # ---- flow stage --------------------------------------------------------------

@@ -13,7 +13,7 @@ All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2
 
 ## 2 This release
 
-This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor and the nominal anchor library of two cells, listed in the table below.
+This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, and the nominal anchor library of two cells, listed in the table below.
 
 | Part | Contents |
 |---|---|
@@ -26,8 +26,9 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Design check | Yosys and OpenSTA read the written Liberty and use it on the design in `designs/` |
 | V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH, the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin` |
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain of every kind tapped at 3, 9, 27 and 81 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; V_DDmin per tap by the paper's 50 % criterion, medians with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails |
-| V_DDmin gate | the closed form (or eq. (42) for a mixed kind) and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound |
-| Planted faults | three patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each |
+| Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
+| V_DDmin gate | the closed form (or eq. (42) for a mixed kind), the exact eq. (29), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first of the closed form, the model and the calibrated form that meets it, and the near-threshold rule is applied to the carried predictions |
+| Planted faults | four patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each predictor fault |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
 
@@ -41,7 +42,9 @@ For the network reading, every stage deck sweeps its free stage again with one d
 
 The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage refits one intercept per cell to the medians at 3 and 9 cells only, reads nothing else of the study for it, and scores every predictor against the medians. CI runs the chain kinds inv_1, nor2_1, nand3_1, buf_8 and the inv_1 / nand3_1 block; the other kinds run in `make full`, which also adds the lengths 243 and 729.
 
-The anchor tables of the other four cells and the near-threshold stages (model Monte Carlo, near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The model stage builds every chain kind of the study from the extraction files, with the stages of each cell's arc state, and draws the two offsets of each stage as u = X_n - X_p, with the sigma_pn that eq. (20) gives, and an independent common part. It searches the supplies of the chain study's sweep, in the reading of the threshold spread that the results carry. The stage answer takes one stage with its input at a level of the nominal chain and every other stage nominal, and counts it failed where its output stays on the near side of the next stage's switching threshold. A model whose chains and stage answer both meet the bound carries the kind, and its design-point value is the stage answer.
+
+The anchor tables of the other four cells and the near-threshold stages (near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -74,26 +77,34 @@ The figures below come from the runs named in the last column, on this project's
 | network reading | nand3_1 A at 0.15 V: held-on NMOS weights 0.568 and 0.594 on V_IL and V_IH, sigma_pn,IL 17.5 mV against 13.83 mV; at 81 stages the exact nand3_1 answer rises by 2.96 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests reading-network-nand3 and readings-agree-* |
 | one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.73 and 8.94 mV (+10.9 %, +11.9 %), a listed miss; with doubled held-on weights -23.8 % and -24.7 % | tests network-check and network-check-planted |
 | Monte Carlo medians at 3 and 81 cells (100 samples) | inv_1 67.1 and 81.8 mV, nor2_1 69.8 and 83.7 mV, nand3_1 138.9 and 145.7 mV, buf_8 69.2 and 72.8 mV, the inv_1 / nand3_1 block 135.6 and 145.5 mV; 1 sample needed the ramp | `make chains`, `doc/results.md` section 7.1 |
-| V_DDmin gate, bound 10 % | the device-only closed form misses every kind, by +8.3 % to +26.2 % (listed); the chain-calibrated intercept meets it at every scored length, within -0.7 % to +6.6 %, and the results carry it | `make check`, `doc/results.md` section 7.1 |
+| V_DDmin gate, bound 10 % | the device-only closed form misses every kind, by +8.3 % to +26.2 %, and the exact eq. (29) by +8.4 % to +25.3 % (listed); the chain-calibrated intercept meets it at every scored length, within -0.7 % to +6.6 %; buf_8 carries the model, the other kinds the calibrated intercept | `make check`, `doc/results.md` section 7.1 |
+| model chains against the Monte Carlo medians (100 samples, seeds 3001 to 3100) | inv_1 +0.5 % to +1.7 %, nor2_1 -0.6 % to +1.3 %, buf_8 -1.4 % to -0.1 %, nand3_1 -9.6 % to -8.9 %, the block -10.5 % to -9.6 % (a miss at 9 and 81 cells, listed) | `make model check`, `doc/results.md` section 7.1 |
+| model chains with every offset zero against ngspice chains without mismatch | inv_1 and buf_8 -0.5 % to -0.7 %, nor2_1 +1.8 % to +2.1 %, nand3_1 -8.6 % to -8.9 %, from the fit of eq. (1) to the three-device stack | test chain-nominal-second, `doc/results.md` section 7.2 |
+| stage answer against the Monte Carlo medians | buf_8 -4.9 % to -0.1 %; inv_1 +3.2 % to -11.0 %, nor2_1 +5.9 % to -11.1 %, nand3_1 -9.7 % to -13.9 %, the block -7.5 % to -13.8 % (listed); against the model chains' own medians it misses for inv_1 at 27 and 81 cells and nor2_1 at 81 (a listed miss) | `make check`, test stage-vs-chains |
+| stage answer at the design point (10^6 gates, 99.9 %) | inv_1 123.6 mV, nor2_1 115.2 mV, nand3_1 164.9 mV, a21oi_1 141.3 mV, xnor2_1 153.8 mV, buf_8 86.0 mV | `make model` |
+| near-threshold supply of the carried predictions | 0.40 V, twice the calibrated 178.4 mV of nand3_1 (C switching) at the design point; a21oi_1 and xnor2_1 have no chain kind in CI and are left out | `make check`, `doc/results.md` section 7.1 |
+| stage probability against the strip's exact Gaussian probability | within 1e-6 relative at 0.08 and 0.15 V (inv_1) | test stage-probability-strip |
+| CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
-| planted faults | all three fail the predictor's tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed) | `signoff run signoff/nominal.toml`, tests/faults.test |
+| planted faults | all four fail the tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); the sigma_p + sigma_n patch moves the model answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 841 s, 30 s and 11 s (884 s in all); the chains stage took 579 s and 2969 s of ngspice CPU inside the tests | `bash .ci/run` on a clean clone at 93d0ab7, while the two-core run below shared the machine |
 | the same on 2 cores | 1760 s, 67 s and 9 s (30.6 minutes in all); the chains stage took 1439 s and 2778 s of ngspice CPU | `taskset -c 0,1 bash .ci/run` on a clean clone at 93d0ab7, HOME empty |
 
 ## 4 Operation
 
-The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict and chains stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 243 and 729 in `build/full`, outside CI.
+The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains and model stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 243 and 729 in `build/full`, outside CI.
 
 ```sh
 make
 make test
 ```
 
-The predictor answers a user from the extraction of the build. A chain of one cell kind is given by its cell, gate count and yield, and a block by its cell and count pairs, which eq. (42) combines.
+The predictor answers a user from the extraction of the build. A chain of one cell kind is given by its cell, gate count and yield, and a block by its cell and count pairs, which eq. (42) combines. Every method is printed, each labelled, unless `-method closed`, `exact` or `model` names one; the model method is the stage answer.
 
 ```sh
 tclsh bin/gist-floor vddmin -cells sg13g2_inv_1 -gates 81 -yield 0.5
 tclsh bin/gist-floor vddmin -mix {sg13g2_inv_1 40 sg13g2_nand3_1 41} -yield 0.5
+tclsh bin/gist-floor vddmin -cells sg13g2_buf_8 -gates 1000000 -yield 0.999 -method model
 ```
 
 CI runs the main job, the tests and sign-off in one command.
@@ -133,7 +144,7 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/kit` | PDK paths, corner libraries, cell netlist reader, mismatch statistics |
 | `lib/extract` | function recognition, stage split, fits of eq. (1), unity-gain points of transfer curves |
 | `lib/variation` | threshold spread of each stage's networks in both readings, eq. (20), fixed-seed normal draws |
-| `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule, chain Monte Carlo, calibrated intercept and the V_DDmin gate |
+| `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule, chain Monte Carlo, model chains and stage failure probability, calibrated intercept and the V_DDmin gate |
 | `lib/timing` | anchor tables, table lookup and refinement |
 | `lib/liberty` | Liberty writer and merge, table reader |
 | `lib/report` | results report and its extraction section |

@@ -32,8 +32,8 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 41.0 | 41.0 | 19.8 | 606.0 |
-| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 28.1 | 647.4 |
+| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 41.0 | 41.0 | 19.9 | 606.0 |
+| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 28.2 | 647.4 |
 
 At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 907 CPU seconds of ngspice (15.1 minutes), or about 7.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
 
@@ -47,7 +47,7 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
 | ngspice CPU (s) | 214.5 | 41.0 | 0.191 |
-| peak memory of the stage (MB) | 2949.7 | 19.8 | 0.007 |
+| peak memory of the stage (MB) | 2949.7 | 19.9 | 0.007 |
 | cache per arc state (kB) | 351087.8 | 606.0 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
@@ -435,12 +435,12 @@ The table below gives the decks and ngspice CPU seconds of the extract stage of 
 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.1 |
-| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.0 |
-| sg13g2_nand3_1 | 3 | 96 | 50.7 | 15.8 |
-| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 19.9 |
+| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.2 |
+| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.1 |
+| sg13g2_nand3_1 | 3 | 96 | 50.7 | 16.0 |
+| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 19.8 |
 | sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.4 |
-| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.0 |
+| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.1 |
 | all | | 560 | 271.8 | |
 
 ## 6 V_DDmin predictions
@@ -549,52 +549,94 @@ The figures of this section come from the chains and check stages of the build t
 
 ### 7.1 Predictions against the medians
 
-The table below gives, per chain kind and length, the median of the samples (a yield of 50 %) with its bootstrap 95 % band, the device-only prediction (the closed form of the kind's arc state, or eq. (42) solved exactly for a mixed kind) and the calibrated one, with their errors against the median, in mV. The bound is the specification's 10 %, whose stated reason is the bootstrap spread of a 100-sample median; the paper's 11 % is given for comparison only. The calibrated intercept of each cell is fitted at 3 and 9 cells, so its single-cell kinds are scored at 27 and 81 cells only, and the fitted lengths are marked.
+The table below gives, per chain kind and length, the median of the samples (a yield of 50 %) with its bootstrap 95 % band, and five predictions with their errors against the median: the closed form of the kind's arc state (eq. (42) solved exactly for a mixed kind), the exact eq. (29), the median of the model chains, the stage answer and the calibrated closed form, in mV. The bound is the specification's 10 %, whose stated reason is the bootstrap spread of a 100-sample median; the paper's 11 % is given for comparison only. The calibrated intercept of each cell is fitted at 3 and 9 cells, so its single-cell kinds are scored at 27 and 81 cells only, and the fitted lengths are marked.
 
-| Kind | N | Median | Band | Device-only | Error | Calibrated | Error |
-|---|---|---|---|---|---|---|---|
-| inv_1 | 3 | 67.1 | 65.7 to 69.4 | 81.0 | +20.8 % | 65.9 | -1.7 % (fitted) |
-| inv_1 | 9 | 74.1 | 73.5 to 75.3 | 90.3 | +21.9 % | 75.2 | +1.6 % (fitted) |
-| inv_1 | 27 | 77.6 | 76.1 to 78.7 | 96.4 | +24.2 % | 81.3 | +4.8 % |
-| inv_1 | 81 | 81.8 | 80.7 to 83.6 | 101.3 | +23.9 % | 86.2 | +5.5 % |
-| nor2_1 | 3 | 69.8 | 68.5 to 70.8 | 86.7 | +24.2 % | 68.7 | -1.5 % (fitted) |
-| nor2_1 | 9 | 76.0 | 75.3 to 76.8 | 95.1 | +25.1 % | 77.0 | +1.4 % (fitted) |
-| nor2_1 | 27 | 79.7 | 78.7 to 80.7 | 100.6 | +26.2 % | 82.5 | +3.5 % |
-| nor2_1 | 81 | 83.7 | 83.1 to 85.5 | 105.1 | +25.6 % | 86.9 | +3.8 % |
-| nand3_1 | 3 | 138.9 | 137.6 to 141.4 | 150.4 | +8.3 % | 137.5 | -1.0 % (fitted) |
-| nand3_1 | 9 | 141.4 | 139.9 to 142.1 | 156.7 | +10.8 % | 142.8 | +1.0 % (fitted) |
-| nand3_1 | 27 | 142.8 | 142.1 to 144.0 | 160.8 | +12.6 % | 146.3 | +2.4 % |
-| nand3_1 | 81 | 145.7 | 144.9 to 146.7 | 164.1 | +12.6 % | 149.0 | +2.3 % |
-| buf_8 | 3 | 69.2 | 68.7 to 70.0 | 80.5 | +16.3 % | 68.0 | -1.7 % (fitted) |
-| buf_8 | 9 | 70.8 | 70.2 to 71.2 | 84.4 | +19.3 % | 72.0 | +1.7 % (fitted) |
-| buf_8 | 27 | 71.8 | 71.1 to 72.2 | 87.5 | +21.9 % | 75.0 | +4.6 % |
-| buf_8 | 81 | 72.8 | 72.1 to 73.0 | 90.0 | +23.7 % | 77.6 | +6.6 % |
-| inv_nand3_block | 3 | 135.6 | 134.6 to 138.6 | 149.8 | +10.4 % | 135.7 | +0.1 % |
-| inv_nand3_block | 9 | 140.9 | 139.6 to 142.5 | 154.8 | +9.9 % | 139.9 | -0.7 % |
-| inv_nand3_block | 27 | 142.0 | 141.6 to 143.4 | 159.5 | +12.3 % | 143.7 | +1.2 % |
-| inv_nand3_block | 81 | 145.5 | 144.7 to 146.6 | 163.6 | +12.4 % | 147.0 | +1.0 % |
+| Kind | N | Median | Band | Closed form | Error | Exact | Error | Model chains | Error | Stage answer | Error | Calibrated | Error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 3 | 67.1 | 65.7 to 69.4 | 81.0 | +20.8 % | 81.3 | +21.2 % | 68.2 | +1.7 % | 69.2 | +3.2 % | 65.9 | -1.7 % (fitted) |
+| inv_1 | 9 | 74.1 | 73.5 to 75.3 | 90.3 | +21.9 % | 89.1 | +20.4 % | 74.5 | +0.6 % | 69.2 | -6.6 % | 75.2 | +1.6 % (fitted) |
+| inv_1 | 27 | 77.6 | 76.1 to 78.7 | 96.4 | +24.2 % | 95.5 | +23.1 % | 78.0 | +0.5 % | 69.2 | -10.8 % | 81.3 | +4.8 % |
+| inv_1 | 81 | 81.8 | 80.7 to 83.6 | 101.3 | +23.9 % | 100.9 | +23.5 % | 82.5 | +1.0 % | 72.8 | -11.0 % | 86.2 | +5.5 % |
+| nor2_1 | 3 | 69.8 | 68.5 to 70.8 | 86.7 | +24.2 % | 86.9 | +24.6 % | 70.3 | +0.7 % | 73.9 | +5.9 % | 68.7 | -1.5 % (fitted) |
+| nor2_1 | 9 | 76.0 | 75.3 to 76.8 | 95.1 | +25.1 % | 94.0 | +23.7 % | 77.0 | +1.3 % | 73.9 | -2.8 % | 77.0 | +1.4 % (fitted) |
+| nor2_1 | 27 | 79.7 | 78.7 to 80.7 | 100.6 | +26.2 % | 99.8 | +25.3 % | 80.2 | +0.7 % | 73.9 | -7.3 % | 82.5 | +3.5 % |
+| nor2_1 | 81 | 83.7 | 83.1 to 85.5 | 105.1 | +25.6 % | 104.9 | +25.2 % | 83.2 | -0.6 % | 74.4 | -11.1 % | 86.9 | +3.8 % |
+| nand3_1 | 3 | 138.9 | 137.6 to 141.4 | 150.4 | +8.3 % | 150.6 | +8.4 % | 125.8 | -9.4 % | 125.4 | -9.7 % | 137.5 | -1.0 % (fitted) |
+| nand3_1 | 9 | 141.4 | 139.9 to 142.1 | 156.7 | +10.8 % | 155.9 | +10.3 % | 127.8 | -9.6 % | 125.4 | -11.3 % | 142.8 | +1.0 % (fitted) |
+| nand3_1 | 27 | 142.8 | 142.1 to 144.0 | 160.8 | +12.6 % | 160.2 | +12.2 % | 130.2 | -8.9 % | 125.4 | -12.2 % | 146.3 | +2.4 % |
+| nand3_1 | 81 | 145.7 | 144.9 to 146.7 | 164.1 | +12.6 % | 163.9 | +12.5 % | 132.6 | -9.0 % | 125.4 | -13.9 % | 149.0 | +2.3 % |
+| buf_8 | 3 | 69.2 | 68.7 to 70.0 | 80.5 | +16.3 % | 78.1 | +12.9 % | 69.2 | -0.1 % | 69.2 | -0.1 % | 68.0 | -1.7 % (fitted) |
+| buf_8 | 9 | 70.8 | 70.2 to 71.2 | 84.4 | +19.3 % | 81.8 | +15.6 % | 70.7 | -0.2 % | 69.2 | -2.3 % | 72.0 | +1.7 % (fitted) |
+| buf_8 | 27 | 71.8 | 71.1 to 72.2 | 87.5 | +21.9 % | 85.2 | +18.7 % | 71.2 | -0.7 % | 69.2 | -3.6 % | 75.0 | +4.6 % |
+| buf_8 | 81 | 72.8 | 72.1 to 73.0 | 90.0 | +23.7 % | 88.3 | +21.3 % | 71.7 | -1.4 % | 69.2 | -4.9 % | 77.6 | +6.6 % |
+| inv_nand3_block | 3 | 135.6 | 134.6 to 138.6 | 149.8 | +10.4 % | 149.8 | as eq. (42) | 122.6 | -9.6 % | 125.4 | -7.5 % | 135.7 | +0.1 % |
+| inv_nand3_block | 9 | 140.9 | 139.6 to 142.5 | 154.8 | +9.9 % | 154.8 | as eq. (42) | 126.3 | -10.3 % | 125.4 | -11.0 % | 139.9 | -0.7 % |
+| inv_nand3_block | 27 | 142.0 | 141.6 to 143.4 | 159.5 | +12.3 % | 159.5 | as eq. (42) | 128.2 | -9.7 % | 125.4 | -11.7 % | 143.7 | +1.2 % |
+| inv_nand3_block | 81 | 145.5 | 144.7 to 146.6 | 163.6 | +12.4 % | 163.6 | as eq. (42) | 130.3 | -10.5 % | 125.4 | -13.8 % | 147.0 | +1.0 % |
 
-The table below gives the predictor that each kind carries, the first of the device-only and the calibrated prediction that meets the bound at every length scored. A kind that neither brings within it is left out of the results and stands on signoff/pending by name.
+The table below gives, per kind, whether each predictor meets the bound at every length scored, with its worst error, and the predictor that the kind carries: the first of the closed form, the model and the calibrated form that meets it. The model counts as met only when its chains and its stage answer both meet the bound, because its value at the design point is the stage answer. A kind that no predictor brings within the bound is left out of the results, and every predictor that misses stands on signoff/pending by name.
 
-| Kind | Device-only | Calibrated | Carried | Worst device-only error |
-|---|---|---|---|---|
-| inv_1 | misses | meets | calibrated | +24.2 % |
-| nor2_1 | misses | meets | calibrated | +26.2 % |
-| nand3_1 | misses | meets | calibrated | +12.6 % |
-| buf_8 | misses | meets | calibrated | +23.7 % |
-| inv_nand3_block | misses | meets | calibrated | +12.4 % |
+| Kind | Closed form | Exact | Model chains | Stage answer | Calibrated | Carried |
+|---|---|---|---|---|---|---|
+| inv_1 | misses (+24.2 %) | misses (+23.5 %) | meets (+1.7 %) | misses (-11.0 %) | meets (+5.5 %) | calibrated |
+| nor2_1 | misses (+26.2 %) | misses (+25.3 %) | meets (+1.3 %) | misses (-11.1 %) | meets (+3.8 %) | calibrated |
+| nand3_1 | misses (+12.6 %) | misses (+12.5 %) | meets (-9.6 %) | misses (-13.9 %) | meets (+2.4 %) | calibrated |
+| buf_8 | misses (+23.7 %) | misses (+21.3 %) | meets (-1.4 %) | meets (-4.9 %) | meets (+6.6 %) | model |
+| inv_nand3_block | misses (+12.4 %) | as eq. (42) | misses (-10.5 %) | misses (-13.8 %) | meets (+1.2 %) | calibrated |
 
-The table below is the V_DDmin that the results carry for each chain kind that meets the bound, at a yield of 50 %, in mV. The cells whose chain kinds run in `make full` only, and any kind that misses, are left out.
+The table below is the V_DDmin that the results carry for each chain kind that meets the bound, at a yield of 50 %, in mV. A kind carried by the model carries the median of its model chains. The cells whose chain kinds run in `make full` only, and any kind that misses, are left out.
 
 | Kind | Predictor | N = 3 | N = 9 | N = 27 | N = 81 |
 |---|---|---|---|---|---|
 | inv_1 | calibrated | 65.9 | 75.2 | 81.3 | 86.2 |
 | nor2_1 | calibrated | 68.7 | 77.0 | 82.5 | 86.9 |
 | nand3_1 | calibrated | 137.5 | 142.8 | 146.3 | 149.0 |
-| buf_8 | calibrated | 68.0 | 72.0 | 75.0 | 77.6 |
+| buf_8 | model | 69.2 | 70.7 | 71.2 | 71.7 |
 | inv_nand3_block | calibrated | 135.7 | 139.9 | 143.7 | 147.0 |
 
-### 7.2 Spread of V_IL and V_IH of the lone copies
+The table below gives the V_DDmin at the design point (1000000 gates at a yield of 0.999) by the predictor that each cell's chain kind carries, taken over every arc state of the cell: the larger of the closed form and the exact value, the stage answer, or the closed form with the cell's calibrated intercept.
+
+| Cell | Predictor | V_DDmin (mV) | Worst arc state |
+|---|---|---|---|
+| sg13g2_inv_1 | calibrated | 125.1 | sg13g2_inv_1/A/none |
+| sg13g2_nor2_1 | calibrated | 122.9 | sg13g2_nor2_1/B/A0 |
+| sg13g2_nand3_1 | calibrated | 178.4 | sg13g2_nand3_1/C/A1B1 |
+| sg13g2_buf_8 | model | 86.0 | sg13g2_buf_8/A/none |
+
+The near-threshold supply of the carried predictions is 0.40 V, the lowest multiple of 50 mV at least 2.0 times the largest value above (178.4 mV, sg13g2_nand3_1). The cells sg13g2_a21oi_1, sg13g2_xnor2_1 have no chain kind in CI and are left out of this rule.
+
+### 7.2 Model Monte Carlo
+
+The model chains are built inside the tool from the fitted eq. (1) of every stage, with no ngspice run (`make model`). Each stage is the equivalent inverter of its arc state, with threshold offsets X_n and X_p drawn through eq. (20) in the paper's reading of the threshold spread, and its DC output is solved from eq. (5) by a bracketed Newton iteration. 100 samples were drawn, sample i from seed 3001 + i, over the supplies of the chain study's sweep (40 to 247 mV), and each tap's V_DDmin is found by bisection to 0.10 mV with the 50 % criterion of the reference. The stage answer solves [1 - p(V_DD)]^N = Y, where p is the probability that one stage, with every other stage nominal and its input at a level of the nominal chain, leaves its output on the near side of the next stage's switching threshold; p is integrated over 256 rays of the plane of the two offsets out to 12 standard deviations.
+
+The table below separates the fit of eq. (1) from the spread: it gives, per kind and length, the V_DDmin of the model chain with every offset zero and of the ngspice chain of the chains stage with the kit's nominal section in place of the mismatch section, in mV, and the model chains' median with its bootstrap band.
+
+| Kind | N | Model, offsets zero | ngspice, no mismatch | Error | Model chains median | Band |
+|---|---|---|---|---|---|---|
+| inv_1 | 3 | 65.4 | 65.8 | -0.5 % | 68.2 | 66.8 to 69.0 |
+| inv_1 | 9 | 68.9 | 69.3 | -0.6 % | 74.5 | 72.7 to 75.1 |
+| inv_1 | 27 | 69.2 | 69.6 | -0.6 % | 78.0 | 76.5 to 79.9 |
+| inv_1 | 81 | 69.2 | 69.6 | -0.6 % | 82.5 | 80.9 to 83.8 |
+| nor2_1 | 3 | 68.4 | 67.2 | +1.8 % | 70.3 | 69.3 to 70.5 |
+| nor2_1 | 9 | 73.5 | 72.0 | +2.1 % | 77.0 | 76.3 to 77.7 |
+| nor2_1 | 27 | 73.9 | 72.4 | +2.1 % | 80.2 | 79.1 to 81.3 |
+| nor2_1 | 81 | 73.9 | 72.4 | +2.1 % | 83.2 | 82.0 to 84.4 |
+| nand3_1 | 3 | 124.0 | 136.2 | -8.9 % | 125.8 | 124.3 to 127.2 |
+| nand3_1 | 9 | 125.3 | 137.2 | -8.7 % | 127.8 | 126.5 to 129.4 |
+| nand3_1 | 27 | 125.4 | 137.3 | -8.7 % | 130.2 | 129.1 to 130.9 |
+| nand3_1 | 81 | 125.4 | 137.3 | -8.6 % | 132.6 | 131.5 to 133.2 |
+| buf_8 | 3 | 68.2 | 68.6 | -0.6 % | 69.2 | 68.7 to 69.9 |
+| buf_8 | 9 | 69.2 | 69.6 | -0.6 % | 70.7 | 70.3 to 71.1 |
+| buf_8 | 27 | 69.2 | 69.6 | -0.7 % | 71.2 | 70.7 to 71.7 |
+| buf_8 | 81 | 69.2 | 69.6 | -0.7 % | 71.7 | 71.5 to 72.2 |
+| inv_nand3_block | 3 | 121.7 | 134.3 | -9.4 % | 122.6 | 120.6 to 124.1 |
+| inv_nand3_block | 9 | 125.0 | 136.9 | -8.7 % | 126.3 | 125.3 to 127.8 |
+| inv_nand3_block | 27 | 125.4 | 137.3 | -8.7 % | 128.2 | 127.1 to 129.0 |
+| inv_nand3_block | 81 | 125.4 | 137.3 | -8.6 % | 130.3 | 129.4 to 131.3 |
+
+The model chains took 18.3 s of CPU and the stage answers 7.4 s at 298 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
+
+### 7.3 Spread of V_IL and V_IH of the lone copies
 
 The table below gives the standard deviation over the samples of V_IL and V_IH of each lone copy, each on the lowest ladder supply where its nominal curve has a peak gain of 2.0, against sigma_pn/2 of the paper's reading and of the network reading at that supply (the paper's Fig. 6). The kit's mismatch varies mobility, width and length as well as the threshold, which the model leaves out.
 
@@ -617,9 +659,9 @@ The table below gives the standard deviation over the samples of V_IL and V_IH o
 | sg13g2_xnor2_1/B/A1 | 0.12 | 99 of 100 | 10.30 | 10.15 | 7.54 | n/a |
 | sg13g2_buf_8/A/none | 0.08 | 100 of 100 | 3.80 | 3.74 | 3.99 | n/a |
 
-### 7.3 Histograms and cost
+### 7.4 Histograms and cost
 
 The histograms of the sample V_DDmin of every kind are written beside the built report as histogram_inv_1.png, histogram_nor2_1.png, histogram_nand3_1.png, histogram_buf_8.png, histogram_inv_nand3_block.png. They are not committed.
 
-The chain study took 101 decks and 2809 s of ngspice CPU on 8 workers, with a peak memory of 31.7 MB in the stage itself.
+The chain study took 102 decks and 2820 s of ngspice CPU on 8 workers, with a peak memory of 31.2 MB in the stage itself.
 
