@@ -268,7 +268,7 @@ proc ::gf::check::carried_rule {result kinds prediction model models ut} {
             "closed form" {
                 dict for {key state} [dict get $prediction readings $reading design $cell states] {
                     foreach part {closed exact} {
-                        lassign [design_value [dict get $state $part] "$part value of $key"] value
+                        set value [design_value [dict get $state $part] "$part value of $key"]
                         if {$largest eq "" || $value > $largest} {
                             set largest $value
                             set where $key
@@ -280,13 +280,13 @@ proc ::gf::check::carried_rule {result kinds prediction model models ut} {
                 if {![dict exists $model design $cell]} {
                     ::gf::fail "the model file has no design-point answer of $cell"
                 }
-                set largest [lindex [design_value [dict get $model design $cell] "stage answer of $cell"] 0]
+                set largest [design_value [dict get $model design $cell] "stage answer of $cell"]
                 set where [dict get $model design $cell worst]
             }
             calibrated {
                 dict for {key stages} [dict get $models $cell states] {
                     set closed [::gf::predict::closed [shifted $stages [dict get $result shifts $cell]] $gates $yield $ut]
-                    lassign [design_value $closed "calibrated closed form of $key"] value
+                    set value [design_value $closed "calibrated closed form of $key"]
                     if {$largest eq "" || $value > $largest} {
                         set largest $value
                         set where $key
@@ -318,7 +318,7 @@ proc ::gf::check::design_value {answer label} {
     if {[dict get $answer status] ne "ok" || [dict get $answer value] eq ""} {
         ::gf::fail "the near-threshold rule needs the $label at the design point, which is [dict get $answer status]"
     }
-    return [list [dict get $answer value]]
+    return [dict get $answer value]
 }
 
 # ---- pending rows ------------------------------------------------------------
