@@ -96,12 +96,13 @@ $(NOMINAL_LIB): $(foreach cell,$(ANCHOR_CELLS),$(BUILD)/anchor/$(cell).tcl) lib/
 	  echo "}"; } > $@
 
 design: $(BUILD)/design/nominal/result.tcl
-$(BUILD)/design/nominal/result.tcl: $(NOMINAL_LIB) designs/inv_chain.v sta/timing.tcl
+$(BUILD)/design/nominal/result.tcl: $(NOMINAL_LIB) designs/adder4.v sta/timing.tcl
 	$(GF) design -corner nominal $(GF_FLAGS)
 
 report: $(BUILD)/report/results.md
 $(BUILD)/report/results.md: $(NOMINAL_LIB) $(foreach cell,$(CELLS),$(BUILD)/extract/$(cell).tcl) \
 		$(BUILD)/vddmin/predict.tcl $(BUILD)/vddmin/model.tcl $(BUILD)/vddmin/check.tcl \
+		$(BUILD)/design/nominal/result.tcl \
 		lib/report/results.tcl lib/report/extraction.tcl lib/report/vddmin.tcl lib/report/chains.tcl
 	$(GF) report $(GF_FLAGS)
 

@@ -25,6 +25,10 @@ dict set config cells {
 dict set config anchor_cells {
     sg13g2_inv_1
     sg13g2_nor2_1
+    sg13g2_nand3_1
+    sg13g2_a21oi_1
+    sg13g2_xnor2_1
+    sg13g2_buf_8
 }
 
 # ---- supplies ----------------------------------------------------------------
@@ -187,7 +191,7 @@ dict set config report extract_supplies {0.10 0.30}
 dict set config report weight_supplies {0.15 0.30}
 
 # ---- design check ------------------------------------------------------------
-dict set config design verilog       designs/inv_chain.v
-dict set config design top           inv_chain
+dict set config design verilog       designs/adder4.v
+dict set config design top           adder4
 dict set config design input_slew_ns 0.107
 dict set config design load_pf       0.0115

@@ -44,7 +44,7 @@ test read-written {the library written by the writer reads back its own tables} 
         arcs [list [dict create pin A side {} sense negative_unate tables [dict create \
             cell_rise {{1 2 3} {5 7 11}} rise_transition {{13 17 19} {23 29 31}} \
             cell_fall {{37 41 43} {47 53 59}} fall_transition {{61 67 71} {73 79 83}}]]]]
-    set text "[::gf::liberty::header tt 1.2 25 test][::gf::liberty::cell_group $result]\}\n"
+    set text "[::gf::liberty::header tt 1.2 25 test {c {{0.01 0.1} {0.001 0.01 0.1}}}][::gf::liberty::cell_group $result]\}\n"
     set timing [lindex [dict get [::gf::liberty::read_timing [write_case written.lib $text]] c] 0]
     dict get $timing tables fall_transition
 } -result {index_1 {0.01 0.1} index_2 {0.001 0.01 0.1} values {{61.0 67.0 71.0} {73.0 79.0 83.0}}}

@@ -30,8 +30,10 @@ proc ::gf::liberty::library_name {corner vdd temperature} {
 
 # ---- header ------------------------------------------------------------------
 
-proc ::gf::liberty::header {corner vdd temperature command} {
-    variable template
+# The header, with one table template per grid of the cells written, named
+# by the template_name of each cell; ABC's Liberty reader asks the index of
+# every table to have the length of its template's.
+proc ::gf::liberty::header {corner vdd temperature command grids} {
     set kit [::gf::kit::liberty_header]
     set name [library_name $corner $vdd $temperature]
     set condition [string range $name [string length gist_floor_] end]
@@ -63,19 +65,29 @@ proc ::gf::liberty::header {corner vdd temperature command} {
     lappend lines "    temperature : [number $temperature];"
     lappend lines "  \}"
     lappend lines "  default_operating_conditions : $condition;"
-    lappend lines "  lu_table_template ($template) \{"
-    lappend lines "    variable_1 : input_net_transition;"
-    lappend lines "    variable_2 : total_output_net_capacitance;"
-    lappend lines "    index_1 (\"1, 2\");"
-    lappend lines "    index_2 (\"1, 2\");"
-    lappend lines "  \}"
+    if {![dict size $grids]} {
+        ::gf::fail "a library header without a cell grid"
+    }
+    dict for {cell grid} $grids {
+        lassign $grid index_1 index_2
+        lappend lines "  lu_table_template ([template_name $cell]) \{"
+        lappend lines "    variable_1 : input_net_transition;"
+        lappend lines "    variable_2 : total_output_net_capacitance;"
+        lappend lines "    index_1 ([quoted_list $index_1]);"
+        lappend lines "    index_2 ([quoted_list $index_2]);"
+        lappend lines "  \}"
+    }
     return [join $lines \n]\n
+}
+
+proc ::gf::liberty::template_name {cell} {
+    variable template
+    return ${template}_$cell
 }
 
 # ---- tables ------------------------------------------------------------------
 
-proc ::gf::liberty::table {name index_1 index_2 values indent} {
-    variable template
+proc ::gf::liberty::table {name template index_1 index_2 values indent} {
     set pad [string repeat " " $indent]
     if {[llength $values] != [llength $index_1]} {
         ::gf::fail "table $name has [llength $values] rows for [llength $index_1] slews"
@@ -123,16 +135,27 @@ proc ::gf::liberty::slowest {tables} {
     return $result
 }
 
-proc ::gf::liberty::timing_group {pin sense when tables index_1 index_2} {
+# The SDF condition of a side vector, in the form OpenSTA writes as COND and
+# matches again when it reads the SDF back.
+proc ::gf::liberty::sdf_condition {side} {
+    set terms {}
+    dict for {pin level} $side {
+        lappend terms "$pin == 1'b$level"
+    }
+    return [join $terms " && "]
+}
+
+proc ::gf::liberty::timing_group {pin sense side tables template index_1 index_2} {
     set lines [list "      timing () \{"]
     lappend lines "        related_pin : \"$pin\";"
     lappend lines "        timing_sense : $sense;"
     lappend lines "        timing_type : combinational;"
-    if {$when ne ""} {
-        lappend lines "        when : \"$when\";"
+    if {[dict size $side]} {
+        lappend lines "        when : \"[::gf::logic::when $side]\";"
+        lappend lines "        sdf_cond : \"[sdf_condition $side]\";"
     }
     foreach name {cell_rise rise_transition cell_fall fall_transition} {
-        lappend lines [table $name $index_1 $index_2 [dict get $tables $name] 8]
+        lappend lines [table $name $template $index_1 $index_2 [dict get $tables $name] 8]
     }
     lappend lines "      \}"
     return [join $lines \n]
@@ -145,6 +168,7 @@ proc ::gf::liberty::timing_group {pin sense when tables index_1 index_2} {
 proc ::gf::liberty::pin_timing {result pin} {
     set index_1 [dict get $result index_1]
     set index_2 [dict get $result index_2]
+    set template [template_name [dict get $result cell]]
     set states {}
     foreach arc [dict get $result arcs] {
         if {[dict get $arc pin] eq $pin} {
@@ -156,12 +180,12 @@ proc ::gf::liberty::pin_timing {result pin} {
     }
     if {[llength $states] == 1} {
         set arc [lindex $states 0]
-        return [list [timing_group $pin [dict get $arc sense] "" [dict get $arc tables] $index_1 $index_2]]
+        return [list [timing_group $pin [dict get $arc sense] {} [dict get $arc tables] $template $index_1 $index_2]]
     }
     set groups {}
     foreach arc $states {
-        lappend groups [timing_group $pin [dict get $arc sense] \
-            [::gf::logic::when [dict get $arc side]] [dict get $arc tables] $index_1 $index_2]
+        lappend groups [timing_group $pin [dict get $arc sense] [dict get $arc side] \
+            [dict get $arc tables] $template $index_1 $index_2]
     }
     set slowest [dict create]
     foreach name {cell_rise rise_transition cell_fall fall_transition} {
@@ -171,7 +195,7 @@ proc ::gf::liberty::pin_timing {result pin} {
         }
         dict set slowest $name [slowest $candidates]
     }
-    lappend groups [timing_group $pin [dict get $result unate $pin] "" $slowest $index_1 $index_2]
+    lappend groups [timing_group $pin [dict get $result unate $pin] {} $slowest $template $index_1 $index_2]
     return $groups
 }
 
@@ -204,3 +228,55 @@ proc ::gf::liberty::cell_group {result} {
     lappend lines "  \}"
     return [join $lines \n]\n
 }
+
+# ---- library of a corner -----------------------------------------------------
+
+# Cell groups of the cells whose tables meet the between-points bound at
+# their own check points, and the reason of every cell left out.
+proc ::gf::liberty::corner_cells {build cells} {
+    set written [dict create]
+    set grids [dict create]
+    set misses [dict create]
+    foreach cell $cells {
+        set result [::gf::data::read [file join $build anchor $cell.tcl]]
+        set between [::gf::anchor::between $result]
+        if {![dict get $between pass]} {
+            set worst [dict get $between worst]
+            dict set misses $cell [format "between-points error %+.2f %% in %s of %s/%s at %.4g ns, %.4g pF" \
+                [dict get $worst error_pct] [dict get $worst table] [dict get $result cell] \
+                [arc_label [lindex [dict get $result arcs] [dict get $worst arc]]] \
+                [dict get $worst slew] [dict get $worst load]]
+            continue
+        }
+        dict set written $cell [cell_group $result]
+        dict set grids $cell [list [dict get $result index_1] [dict get $result index_2]]
+    }
+    return [dict create written $written grids $grids misses $misses]
+}
+
+proc ::gf::liberty::arc_label {arc} {
+    return "[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]"
+}
+
+# signoff's pending key of a cell left out of the library of the corner.
+proc ::gf::liberty::missing_key {name cell corner} {
+    return $name:liberty:$cell/$corner/present
+}
+
+# Cells left out that the pending list does not name, and cells written that
+# it still names.
+proc ::gf::liberty::unlisted {name corner cells misses keys} {
+    set missing {}
+    set stale {}
+    foreach cell $cells {
+        set key [missing_key $name $cell $corner]
+        if {[dict exists $misses $cell] && $key ni $keys} {
+            lappend missing $key
+        }
+        if {![dict exists $misses $cell] && $key in $keys} {
+            lappend stale $key
+        }
+    }
+    return [list $missing $stale]
+}
+

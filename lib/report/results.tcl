@@ -176,12 +176,24 @@ proc ::gf::report::results {build} {
     }
     lappend lines ""
     set workers [::gf::config::get report ci_workers]
-    set projected [projected_seconds $costs $all_states]
-    lappend lines [format "At the measured cost per arc state, the anchor tables of all %d arc states\
-        of section 1 would take %.0f CPU seconds of ngspice (%.1f minutes), or about %.1f\
-        minutes of wall time on %d workers. The cells with more transistors cost more per\
-        time step than those measured here, so this projection is a lower estimate." \
-        $all_states $projected [expr {$projected / 60.0}] [expr {$projected / 60.0 / $workers}] $workers]
+    set built 0
+    set seconds 0.0
+    foreach cost $costs {
+        incr built [dict get $cost arc_states]
+        set seconds [expr {$seconds + [dict get $cost recorded_cpu_seconds]}]
+    }
+    if {$built == $all_states} {
+        lappend lines [format "The anchor tables of all %d arc states of section 1 took %.0f CPU seconds of\
+            ngspice (%.1f minutes), or about %.1f minutes of wall time on %d workers." \
+            $all_states $seconds [expr {$seconds / 60.0}] [expr {$seconds / 60.0 / $workers}] $workers]
+    } else {
+        set projected [projected_seconds $costs $all_states]
+        lappend lines [format "At the measured cost per arc state, the anchor tables of all %d arc states\
+            of section 1 would take %.0f CPU seconds of ngspice (%.1f minutes), or about %.1f\
+            minutes of wall time on %d workers. The cells with more transistors cost more per\
+            time step than those measured here, so this projection is a lower estimate." \
+            $all_states $projected [expr {$projected / 60.0}] [expr {$projected / 60.0 / $workers}] $workers]
+    }
     lappend lines ""
 
     # previous build
@@ -249,5 +261,42 @@ proc ::gf::report::results {build} {
     lappend lines "" {*}[extraction $build 5]
     lappend lines {*}[vddmin $build 6]
     lappend lines {*}[chains $build 7]
+    lappend lines {*}[design $build 8]
     return [join $lines \n]\n
+}
+
+# ---- design check ------------------------------------------------------------
+
+proc ::gf::report::design {build number} {
+    set result [::gf::data::read [file join $build design nominal result.tcl]]
+    set settings [::gf::config::get design]
+    set lines {}
+    lappend lines "## $number Design check" ""
+    lappend lines [format "The figures of this section come from the design stage of the build that wrote\
+        this file (\`make design\`). Yosys maps \`%s\` (top %s) onto the nominal library by\
+        %s, and OpenSTA times it with an input slew of %s ns and an output load of %s pF,\
+        writes SDF and reads it back. Both tools' logs hold no error or warning. The table\
+        below gives the mapped cells." \
+        [dict get $settings verilog] [dict get $settings top] \
+        [expr {[dict get $result mapping] eq "abc" ? "\`synth\` and \`abc -liberty\`" : "techmap"}] \
+        [dict get $result input_slew_ns] [dict get $result load_pf]] ""
+    lappend lines "| Cell | Instances |" "|---|---|"
+    set total 0
+    dict for {cell count} [dict get $result cells] {
+        lappend lines "| $cell | $count |"
+        incr total $count
+    }
+    lappend lines "| all | $total |" ""
+    set instances {}
+    foreach point [dict get $result points] {
+        if {[dict get $point cell] ni {in out}} {
+            lappend instances [lindex [split [dict get $point pin] /] 0]
+        }
+    }
+    set stages [llength [lsort -unique $instances]]
+    lappend lines [format "The worst path runs from %s to %s through %d cells and arrives at %.4f ns, and\
+        at %.4f ns with the SDF read back." \
+        [dict get $result startpoint] [dict get $result endpoint] $stages \
+        [dict get $result arrival_ns] [dict get $result arrival_sdf_ns]] ""
+    return $lines
 }

@@ -301,46 +301,83 @@ proc ::gf::anchor::grid_tables {points arc_index slews loads} {
     return $result
 }
 
-# Between-points check: every point off the grid in either axis is compared
-# with the bilinear lookup of the grid tables.
-proc ::gf::anchor::between_check {points arc_count slews loads check_slews check_loads percent floor_ns} {
-    set worst [dict create ratio 0.0]
-    set bad_slews {}
-    set bad_loads {}
-    set count 0
+# Points of the check grid off the grid in either axis, each as
+# {arc_index table slew load simulated}.
+proc ::gf::anchor::check_points {points arc_count slews loads check_slews check_loads} {
+    set result {}
     for {set arc_index 0} {$arc_index < $arc_count} {incr arc_index} {
-        set tables [grid_tables $points $arc_index $slews $loads]
         foreach output_edge {rise fall} {
             foreach kind {delay transition} {
                 set name [table_name $kind $output_edge]
                 foreach slew $check_slews {
                     foreach load $check_loads {
                         if {$slew in $slews && $load in $loads} continue
-                        set simulated [dict get $points $arc_index $output_edge $slew $load $kind]
-                        set value [::gf::table::lookup $slews $loads [dict get $tables $name] $slew $load]
-                        set ratio [::gf::table::error_ratio $value $simulated $percent $floor_ns]
-                        incr count
-                        if {$ratio > 1.0} {
-                            if {$slew ni $slews} {
-                                lappend bad_slews [lindex [::gf::table::locate $slews $slew] 0]
-                            }
-                            if {$load ni $loads} {
-                                lappend bad_loads [lindex [::gf::table::locate $loads $load] 0]
-                            }
-                        }
-                        if {$ratio > [dict get $worst ratio]} {
-                            set worst [dict create ratio $ratio arc $arc_index table $name \
-                                slew $slew load $load table_value $value simulated $simulated \
-                                error_pct [expr {100.0 * ($value - $simulated) / $simulated}]]
-                        }
+                        lappend result [list $arc_index $name $slew $load \
+                            [dict get $points $arc_index $output_edge $slew $load $kind]]
                     }
                 }
             }
         }
     }
-    return [dict create worst $worst count $count \
+    return $result
+}
+
+# Between-points errors: every check point against the bilinear lookup of
+# its arc state's table (tables is one dict of tables per arc state), with
+# the worst, the count and the grid intervals that hold a point past the
+# bound.
+proc ::gf::anchor::table_errors {tables slews loads checks percent floor_ns} {
+    set worst [dict create ratio 0.0]
+    set bad_slews {}
+    set bad_loads {}
+    foreach check $checks {
+        if {[llength $check] != 5} {
+            ::gf::fail "check point '$check' is not {arc table slew load simulated}"
+        }
+        lassign $check arc_index name slew load simulated
+        if {$arc_index >= [llength $tables] || ![dict exists [lindex $tables $arc_index] $name]} {
+            ::gf::fail "check point of arc state $arc_index names no table $name"
+        }
+        set value [::gf::table::lookup $slews $loads [dict get [lindex $tables $arc_index] $name] $slew $load]
+        set ratio [::gf::table::error_ratio $value $simulated $percent $floor_ns]
+        if {$ratio > 1.0} {
+            if {$slew ni $slews} {
+                lappend bad_slews [lindex [::gf::table::locate $slews $slew] 0]
+            }
+            if {$load ni $loads} {
+                lappend bad_loads [lindex [::gf::table::locate $loads $load] 0]
+            }
+        }
+        if {$ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio arc $arc_index table $name \
+                slew $slew load $load table_value $value simulated $simulated \
+                error_pct [expr {100.0 * ($value - $simulated) / $simulated}]]
+        }
+    }
+    return [dict create worst $worst count [llength $checks] \
         slew_intervals [lsort -integer -unique $bad_slews] \
         load_intervals [lsort -integer -unique $bad_loads]]
+}
+
+# Between-points check of simulated points on a grid.
+proc ::gf::anchor::between_check {points arc_count slews loads check_slews check_loads percent floor_ns} {
+    set tables {}
+    for {set arc_index 0} {$arc_index < $arc_count} {incr arc_index} {
+        lappend tables [grid_tables $points $arc_index $slews $loads]
+    }
+    table_errors $tables $slews $loads [check_points $points $arc_count $slews $loads $check_slews $check_loads] \
+        $percent $floor_ns
+}
+
+# The between-points figure of a characterised cell at the bound of the
+# arcs check, from its own tables and check points.
+proc ::gf::anchor::between {result} {
+    set tables [lmap arc [dict get $result arcs] {dict get $arc tables}]
+    set errors [table_errors $tables [dict get $result index_1] [dict get $result index_2] \
+        [dict get $result checks] [::gf::config::get anchor arc_error_pct] \
+        [expr {[::gf::config::get anchor arc_error_ps] * 1e-3}]]
+    return [dict create worst [dict get $errors worst] points [dict get $errors count] \
+        pass [expr {[dict get $errors worst ratio] <= 1.0}]]
 }
 
 # Rise and fall capacitance of every input, the largest over its arc states.
@@ -407,9 +444,7 @@ proc ::gf::anchor::characterise {cell function} {
         set loads [::gf::table::refine $loads [dict get $check load_intervals]]
     }
 
-    # spec-bound figure of the final grid
-    set spec [between_check $points [llength $arcs] $slews $loads $check_slews $check_loads \
-        [::gf::config::get anchor arc_error_pct] [expr {[::gf::config::get anchor arc_error_ps] * 1e-3}]]
+    set checks [check_points $points [llength $arcs] $slews $loads $check_slews $check_loads]
 
     # pin capacitance at one table point
     lassign [::gf::config::get anchor capacitance_point] slew_index load_index
@@ -438,14 +473,16 @@ proc ::gf::anchor::characterise {cell function} {
     dict set cost arc_states [llength $arcs]
     dict set cost workers [::gf::spice::setting jobs]
 
-    return [dict create cell $cell function [dict get $function function] \
+    set result [dict create cell $cell function [dict get $function function] \
         inputs [dict get $description inputs] output [dict get $description outputs] \
         unate [dict get $function unate] area [dict get $description area] \
         index_1 $slews index_2 $loads arcs $arc_results pins $pins \
         capacitance_point [list $cap_slew $cap_load] \
         refine [dict create rounds $round worst [dict get $check worst] points [dict get $check count] \
             percent $percent floor_ps [::gf::config::get anchor refine_floor_ps]] \
-        between [dict create worst [dict get $spec worst] points [dict get $spec count] \
-            pass [expr {[dict get $spec worst ratio] <= 1.0}]] \
-        cost $cost]
+        checks $checks cost $cost]
+
+    # figure of the final grid at the bound of the arcs check
+    dict set result between [between $result]
+    return $result
 }

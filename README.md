@@ -13,7 +13,7 @@ All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2
 
 ## 2 This release
 
-This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, and the nominal anchor library of two cells, listed in the table below.
+This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, and the nominal anchor library of all six cells, listed in the table below.
 
 | Part | Contents |
 |---|---|
@@ -21,9 +21,9 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Kit reader | cell netlists, corner libraries, mismatch statistics, Liberty header and cell areas from the PDK |
 | Function recognition | truth table, Liberty function string and arc states from a DC run of each cell's netlist |
 | Extraction | channel-connected stages and the stage chain of every arc state, fits of eq. (1) per stage and supply of the ladder (0.04 V to 0.50 V), look-up between ladder supplies, transfer curves with V_IL, V_IH, V_OH and V_OL, and eqs. (9), (10), (12) and (13) against them |
-| Anchor library | NLDM tables of sg13g2_inv_1 and sg13g2_nor2_1 at 1.20 V and 25 C, measured by ngspice's own measure statements |
-| Liberty writer and reader | one cell group per file, merged into one library per supply; tables read back for comparison with an earlier build |
-| Design check | Yosys and OpenSTA read the written Liberty and use it on the design in `designs/` |
+| Anchor library | NLDM tables of all 16 arc states of the six cells at 1.20 V and 25 C, measured by ngspice's own measure statements, with the grid refined where the between-points bound needs it |
+| Liberty writer and reader | one cell group per file, merged into one library per supply, one table template per cell grid; one timing group per arc state with `when` and `sdf_cond`, and for an input of several side states one more group without them that holds the slowest, point by point (non_unate for xnor2_1); a cell that misses the between-points bound is left out and must stand on the pending list; tables read back for comparison with an earlier build |
+| Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys `synth` and `abc -liberty` onto the nominal library and timed by OpenSTA, which writes SDF and reads it back |
 | V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH, the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin` |
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain of every kind tapped at 3, 9, 27 and 81 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; V_DDmin per tap by the paper's 50 % criterion, medians with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
@@ -44,7 +44,9 @@ The Monte Carlo reference sweeps the chain supply twice per sample deck, with th
 
 The model stage builds every chain kind of the study from the extraction files, with the stages of each cell's arc state, and draws the two offsets of each stage as u = X_n - X_p, with the sigma_pn that eq. (20) gives, and an independent common part. It searches the supplies of the chain study's sweep, in the reading of the threshold spread that the results carry. The stage answer takes one stage with its input at a level of the nominal chain and every other stage nominal, and counts it failed where its output stays on the near side of the next stage's switching threshold. A model whose chains and stage answer both meet the bound carries the kind, and its design-point value is the stage answer.
 
-The anchor tables of the other four cells and the near-threshold stages (near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+OpenSTA writes an SDF COND entry only for a timing group with `sdf_cond`, and without one it read every IOPATH of an input back onto all of that input's arcs, so that the last and fastest side state of a21oi_1 B1 replaced the slowest and cut the adder's arrival from 0.7793 to 0.6969 ns. Each conditional group therefore carries `sdf_cond` in the kit's form (for example `A1 == 1'b1 && A2 == 1'b0`).
+
+The near-threshold stages (near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -52,17 +54,19 @@ The figures below come from the runs named in the last column, on this project's
 
 | Figure | Value | Made by |
 |---|---|---|
-| sign-off verdict of the anchor library | SIGNOFF PASS (logic, liberty, arcs, reference, rebuilt) | `signoff run signoff/nominal.toml` |
-| kit median error (`kit_median_error_tt_plain_pct`) | 5.37 % over both cells (the specification's bound is 25 %) | the same run |
-| kit median error per cell | sg13g2_inv_1 6.81 %, sg13g2_nor2_1 4.86 % | median of the entries of that run's `models/reference.tt.csv`, split by cell |
-| grids after refinement | sg13g2_inv_1 13 x 15, sg13g2_nor2_1 14 x 15 | `gist-floor anchor` |
-| worst between-points error | +2.90 % (inv_1 rise_transition), -1.58 % (nor2_1 cell_fall) | `gist-floor anchor` |
+| sign-off verdict of the anchor library of six cells | SIGNOFF PASS (logic 6 of 6, liberty 22 of 22, arcs 164 of 164, reference, rebuilt, faults 4 of 4) | `signoff run signoff/nominal.toml` at the commit that added the four cells |
+| kit median error (`kit_median_error_tt_plain_pct`) | 4.00 % over the six cells (the specification's bound is 25 %) | the same run |
+| kit median error per cell | inv_1 6.81 %, nor2_1 4.86 %, nand3_1 4.06 %, a21oi_1 4.47 %, xnor2_1 2.33 %, buf_8 10.65 % | median of \|own - kit\| / kit over the entries of that run's `models/reference.tt.csv`, split by cell |
+| grids after refinement | inv_1 13 x 15, nor2_1 14 x 15, nand3_1 13 x 15, a21oi_1 14 x 15, xnor2_1 11 x 14, buf_8 8 x 8 | `gist-floor anchor`, `doc/results.md` section 2 |
+| worst between-points error | from -2.42 % (buf_8 cell_fall) to +3.12 % (xnor2_1 fall_transition) against the bound of 5 % or 2 ps | the same |
+| anchor cost of all 16 arc states | 1125 s of ngspice CPU, about 9.4 minutes of wall time on two workers | `doc/results.md` section 3 |
+| adder mapped by abc | 23 cells (a21oi_1 4, inv_1 7, nor2_1 4, xnor2_1 8); worst path a[0] to cout through 10 cells, 0.7793 ns, the same with the SDF read back | `make design`, `doc/results.md` section 8 |
+| buf_8 through its inner net, second simulation | 61.7 ps to net1 and 26.3 ps to X, 88.05 ps in all against the table's 88.05 ps at 0.107 ns and 11.5 fF | test buf8-inner-net |
 | ngspice CPU of the inv_1 anchor stage, after over before | 0.163 (34.9 s against the median 214.5 s of three runs at 1363c0d) | `doc/results.md`, section 4 |
 | peak memory of the anchor stage | 20.5 MB (inv_1) and 31.2 MB (nor2_1), against 2950 MB for inv_1 at 1363c0d | the same |
 | cache per arc state | 606 kB (inv_1) and 647 kB (nor2_1), against 343 MB at 1363c0d | the same |
 | inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
 | finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
-| projected anchor cost of all 16 arc states | 791 CPU seconds (13.2 minutes) at the 8-worker cost per arc state, about 6.6 minutes of wall time on two workers | `doc/results.md`, section 3 |
 | extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies, each stage deck with one more sweep per device for the network reading), 271.8 s of ngspice CPU, 51 s of wall time on 8 workers, at most 23.2 MB per stage; no fit or curve failed | `make` from an empty build, stage prints and `doc/results.md` section 5.7 |
 | inv_1 fit at 0.10 V | n_n 1.460, eta_n 0.085, n_p 1.519, eta_p 0.071, beta_p/beta_n 3.86, b -51.7 mV, RMS of ln I 0.0022 and 0.0055 | `doc/results.md` sections 5.2 and 5.4 |
 | lowest ladder supply with gain | inv_1 and nor2_1 0.06 V, buf_8 0.07 V, a21oi_1 0.09 V (A1, A2) and 0.06 V (B1), xnor2_1 0.09 V (one stage) and 0.10 V (two stages), nand3_1 0.12 V | `doc/results.md` section 5.1 |

@@ -23,6 +23,10 @@ The table below gives, for each cell with anchor tables, the final grid, the ref
 |---|---|---|---|---|---|---|
 | sg13g2_inv_1 | 13 x 15 | 2 | 2120 | +2.90 % | rise_transition, 0.03525 ns, 0.00439 pF | A 3.749 / 3.749 |
 | sg13g2_nor2_1 | 14 x 15 | 2 | 4584 | -1.58 % | cell_fall, 1.48 ns, 0.07735 pF | A 3.586 / 3.681, B 3.749 / 3.749 |
+| sg13g2_nand3_1 | 13 x 15 | 2 | 6360 | +2.92 % | rise_transition, 0.03525 ns, 0.00297 pF | A 3.749 / 3.749, B 3.694 / 3.609, C 3.685 / 3.590 |
+| sg13g2_a21oi_1 | 14 x 15 | 2 | 11460 | -1.58 % | rise_transition, 0.139 ns, 0.00163 pF | A1 3.587 / 3.673, A2 3.531 / 3.539, B1 3.749 / 3.749 |
+| sg13g2_xnor2_1 | 11 x 14 | 2 | 6608 | +3.12 % | fall_transition, 0.07775 ns, 0.00226 pF | A 5.824 / 5.765, B 5.449 / 5.474 |
+| sg13g2_buf_8 | 8 x 8 | 1 | 644 | -2.42 % | cell_fall, 1.82 ns, 0.0959 pF | A 9.689 / 9.690 |
 
 Every cell with anchor tables meets the bound and is written to the library.
 
@@ -32,10 +36,14 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 8 | 80 | 1450 | 689836 | 41.0 | 41.0 | 19.9 | 606.0 |
-| sg13g2_nor2_1 | 2 | 8 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 28.2 | 647.4 |
+| sg13g2_inv_1 | 1 | 6 | 80 | 1450 | 689836 | 41.0 | 41.0 | 19.9 | 606.0 |
+| sg13g2_nor2_1 | 2 | 6 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 28.7 | 647.4 |
+| sg13g2_nand3_1 | 3 | 6 | 240 | 4350 | 1964254 | 236.8 | 78.9 | 40.1 | 611.0 |
+| sg13g2_a21oi_1 | 5 | 6 | 420 | 7830 | 3495927 | 347.1 | 69.4 | 63.7 | 651.6 |
+| sg13g2_xnor2_1 | 4 | 6 | 288 | 4536 | 2439967 | 352.2 | 88.1 | 40.1 | 509.0 |
+| sg13g2_buf_8 | 1 | 6 | 30 | 450 | 357685 | 18.6 | 18.6 | 15.8 | 205.7 |
 
-At the measured cost per arc state, the anchor tables of all 16 arc states of section 1 would take 907 CPU seconds of ngspice (15.1 minutes), or about 7.6 minutes of wall time on 2 workers. The cells with more transistors cost more per time step than those measured here, so this projection is a lower estimate.
+The anchor tables of all 16 arc states of section 1 took 1125 CPU seconds of ngspice (18.7 minutes), or about 9.4 minutes of wall time on 2 workers.
 
 ## 4 Against the build at 1363c0d
 
@@ -43,7 +51,7 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 
 | Figure | At 1363c0d | This build | Ratio |
 |---|---|---|---|
-| workers | 8 | 8 | 1.000 |
+| workers | 8 | 6 | 0.750 |
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
 | ngspice CPU (s) | 214.5 | 41.0 | 0.191 |
@@ -435,12 +443,12 @@ The table below gives the decks and ngspice CPU seconds of the extract stage of 
 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.2 |
-| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.1 |
-| sg13g2_nand3_1 | 3 | 96 | 50.7 | 16.0 |
-| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 19.8 |
-| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.4 |
-| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.1 |
+| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.4 |
+| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.0 |
+| sg13g2_nand3_1 | 3 | 96 | 50.7 | 15.9 |
+| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 20.0 |
+| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.6 |
+| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.4 |
 | all | | 560 | 271.8 | |
 
 ## 6 V_DDmin predictions
@@ -634,7 +642,7 @@ The table below separates the fit of eq. (1) from the spread: it gives, per kind
 | inv_nand3_block | 27 | 125.4 | 137.3 | -8.7 % | 128.2 | 127.1 to 129.0 |
 | inv_nand3_block | 81 | 125.4 | 137.3 | -8.6 % | 130.3 | 129.4 to 131.3 |
 
-The model chains took 18.3 s of CPU and the stage answers 7.4 s at 298 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
+The model chains took 10.8 s of CPU and the stage answers 7.1 s at 298 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
 
 ### 7.3 Spread of V_IL and V_IH of the lone copies
 
@@ -663,5 +671,19 @@ The table below gives the standard deviation over the samples of V_IL and V_IH o
 
 The histograms of the sample V_DDmin of every kind are written beside the built report as histogram_inv_1.png, histogram_nor2_1.png, histogram_nand3_1.png, histogram_buf_8.png, histogram_inv_nand3_block.png. They are not committed.
 
-The chain study took 102 decks and 2820 s of ngspice CPU on 8 workers, with a peak memory of 31.2 MB in the stage itself.
+The chain study took 102 decks and 2824 s of ngspice CPU on 6 workers, with a peak memory of 31.2 MB in the stage itself.
+
+## 8 Design check
+
+The figures of this section come from the design stage of the build that wrote this file (`make design`). Yosys maps `designs/adder4.v` (top adder4) onto the nominal library by `synth` and `abc -liberty`, and OpenSTA times it with an input slew of 0.107 ns and an output load of 0.0115 pF, writes SDF and reads it back. Both tools' logs hold no error or warning. The table below gives the mapped cells.
+
+| Cell | Instances |
+|---|---|
+| sg13g2_a21oi_1 | 4 |
+| sg13g2_inv_1 | 7 |
+| sg13g2_nor2_1 | 4 |
+| sg13g2_xnor2_1 | 8 |
+| all | 23 |
+
+The worst path runs from a[0] to cout through 10 cells and arrives at 0.7793 ns, and at 0.7793 ns with the SDF read back.
 
