@@ -168,6 +168,23 @@ dict set config check_lengths      {27 81}
 dict set config model samples    100
 dict set config model seed_base  3001
 
+# ---- near-threshold tables ---------------------------------------------------
+# Current grids of a stage: the input over the rails in grid_in_steps steps,
+# the output from grid_out_low to grid_out_high times the supply in
+# grid_out_steps steps.
+dict set config nt cells          {sg13g2_inv_1 sg13g2_nor2_1}
+dict set config nt grid_in_steps  80
+dict set config nt grid_out_steps 176
+dict set config nt grid_out_low   -0.6
+dict set config nt grid_out_high  1.6
+# Bound of a method on its scoring runs, the specification's 5 % or 2 ps.
+dict set config nt bound_pct      5.0
+dict set config nt bound_ps       2.0
+# A method's own table is refined, at most refine_rounds times, where its
+# bilinear look-up misses the method at a midpoint by more than refine_pct.
+dict set config nt refine_pct     2.5
+dict set config nt refine_rounds  3
+
 # ---- results report ----------------------------------------------------------
 # The build that the anchor stage is compared with: its Liberty sample and the
 # cost of its inv_1 anchor stage, measured from an empty cache.

@@ -35,6 +35,11 @@ foreach ::gf::part {
     vddmin/chains.tcl
     vddmin/model.tcl
     vddmin/check.tcl
+    nt/supply.tcl
+    nt/grid.tcl
+    nt/emodel.tcl
+    nt/tables.tcl
+    nt/stage.tcl
     timing/table.tcl
     timing/anchor.tcl
     liberty/writer.tcl

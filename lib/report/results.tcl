@@ -262,7 +262,143 @@ proc ::gf::report::results {build} {
     lappend lines {*}[vddmin $build 6]
     lappend lines {*}[chains $build 7]
     lappend lines {*}[design $build 8]
+    lappend lines {*}[near_threshold $build 9]
     return [join $lines \n]\n
+}
+
+# ---- near-threshold tables ---------------------------------------------------
+
+proc ::gf::report::near_threshold {build number} {
+    set results [::gf::data::read [file join $build nt results.tcl]]
+    set rule [dict get $results rule]
+    set settings [::gf::config::get nt]
+    set lines {}
+    lappend lines "## $number Near-threshold tables" ""
+    lappend lines [format "The figures of this section come from the nt stage of the build that wrote this\
+        file (\`make nt\`). The near-threshold supply is %s V, the lowest multiple of %.0f mV at\
+        least %.1f times the largest V_DDmin at the design point over every arc state, each the\
+        largest of its closed form, exact value and stage answer in the network reading: %.1f mV,\
+        the %s value of %s. The slew axis of every cell is its anchor axis times inv_1's k of\
+        method A, %s, and reaches %s ns, the largest output transition predicted at\
+        max_capacitance. Each edge table is scored on 12 direct runs at fixed positions, and\
+        methods A, B and E0 also on the two runs at the fastest and slowest slew and the\
+        smallest load to which E2 fits its capacitances. The bound is the specification's\
+        %.0f %% or %.0f ps." \
+        [dict get $rule supply] [expr {1e3 * [::gf::config::get vddmin vnt_step]}] \
+        [::gf::config::get vddmin vnt_factor] [expr {1e3 * [dict get $rule largest]}] [dict get $rule method] \
+        [dict get $rule state] [dict get $results k_grid] [dict get $results top_transition] \
+        [dict get $settings bound_pct] [dict get $settings bound_ps]] ""
+    lappend lines "The table below gives, per edge table, each method's worst and median error over\
+        its scoring runs (delay and transition together, in per cent; n/a where method A has no\
+        value because the point lies beyond the anchor grid times its k), the method written and\
+        the transients spent at V_NT, against the 64 of a direct 8 x 8 table." ""
+    lappend lines "| Arc state | Edge | k | A worst / median | B worst / median | E0 worst / median | E2 worst / median | Written | Transients |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set histogram [dict create]
+    foreach cell [dict get $settings cells] {
+        dict for {key edges} [dict get $results $cell scores] {
+            dict for {edge score} $edges {
+                set cells [list $key $edge [format %.1f [dict get $score k]]]
+                foreach method {A B E0 E2} {
+                    set values {}
+                    foreach row [dict get $score rows] {
+                        if {[lindex $row 0] ne $method} continue
+                        foreach position {5 9} {
+                            set value [lindex $row $position]
+                            if {$value != Inf} {
+                                lappend values [expr {abs($value)}]
+                            } else {
+                                lappend values Inf
+                            }
+                        }
+                        if {[lindex $row 5] != Inf && $method eq [dict get $score chosen]} {
+                            dict lappend histogram $cell [lindex $row 5]
+                        }
+                    }
+                    set finite [lmap value $values {expr {$value == Inf ? [continue] : $value}}]
+                    set worst [lindex [dict get $score worst $method] 0]
+                    set median n/a
+                    if {[llength $finite]} {
+                        set median [format %.2f [::gf::stats::median $finite]]
+                    }
+                    set shown n/a
+                    if {$worst != Inf} {
+                        set shown [format %+.2f $worst]
+                    }
+                    lappend cells "$shown / $median"
+                }
+                lappend cells [expr {[dict get $score chosen] eq "" ? "none" : [dict get $score chosen]}] \
+                    [dict get $score transients]
+                lappend lines "| [join $cells { | }] |"
+            }
+        }
+    }
+    lappend lines ""
+    set misses [dict get $results misses]
+    if {[dict size $misses]} {
+        lappend lines "The cells below have an edge table that no method brings within the bound, and\
+            are left out of the near-threshold library whole." ""
+        lappend lines "| Cell | Measured error |" "|---|---|"
+        dict for {cell reason} $misses {
+            lappend lines "| $cell | $reason |"
+        }
+        lappend lines ""
+    }
+    lappend lines "The table below gives the grid of each cell written, after the refinement where a\
+        method's bilinear look-up missed its own value at a midpoint by more than\
+        [dict get $settings refine_pct] %, and the worst such error of each round." ""
+    lappend lines "| Cell | Grid | Rounds (slews x loads, worst midpoint error) |" "|---|---|---|"
+    foreach cell [dict get $results written] {
+        set rounds [lmap round [dict get $results $cell refinement] {
+            lassign $round index slews loads worst
+            format "%d x %d, %.2f %%" $slews $loads $worst
+        }]
+        lappend lines [format "| %s | %d x %d | %s |" $cell [llength [dict get $results $cell index_1]] \
+            [llength [dict get $results $cell index_2]] [join $rounds {; }]]
+    }
+    lappend lines ""
+    set drawn {}
+    set folder [file join $build report]
+    file mkdir $folder
+    dict for {cell errors} $histogram {
+        lappend drawn [file tail [error_histogram [file join $folder nt_delay_error_$cell.png] $cell $errors]]
+    }
+    set count [dict get $results count]
+    lappend lines [format "Histograms of the delay error of the method written, per cell, are drawn beside\
+        the built report as %s and are not committed. The stage took %d decks (%d transients at\
+        V_NT, the current grids and the direct runs), %.0f s of ngspice CPU and %d E-model\
+        integrations, with a peak memory of %.1f MB." \
+        [join $drawn {, }] [dict get $count decks] [dict get $count transients] [dict get $count cpu_seconds] \
+        [dict get $count integrations] [dict get $count peak_memory_mb]] ""
+    return $lines
+}
+
+# A histogram of delay errors in 0.25 % bins, counted here and drawn by
+# gnuplot.
+proc ::gf::report::error_histogram {path cell errors} {
+    set gnuplot [::gf::program gnuplot]
+    set counts [dict create]
+    foreach error $errors {
+        dict incr counts [expr {0.25 * floor($error / 0.25) + 0.125}]
+    }
+    set data $path.dat
+    ::gf::write_text $data [join [lmap bin [lsort -real [dict keys $counts]] {format "%.3f %d" $bin [dict get $counts $bin]}] \n]\n
+    set script [join [list \
+        "set terminal pngcairo size 800,480" \
+        "set output '$path'" \
+        "set title '$cell, delay error of the method written at V_NT'" \
+        "set xlabel 'error against the direct run (%)'" \
+        "set ylabel 'runs in 0.25 %'" \
+        "set boxwidth 0.25" \
+        "set style fill solid 0.5" \
+        "plot '$data' using 1:2 with boxes notitle"] \n]
+    if {[catch {exec $gnuplot << $script} message]} {
+        ::gf::fail "gnuplot could not draw $path: $message"
+    }
+    if {![file isfile $path] || [file size $path] == 0} {
+        ::gf::fail "gnuplot wrote no histogram $path"
+    }
+    return $path
 }
 
 # ---- design check ------------------------------------------------------------

@@ -56,16 +56,16 @@ proc ::gf::anchor::quantities {} {
 # one, as a dict of load (pF), edge_time (s) and mid (s), or empty when
 # there is none; without it the first load takes a step bounded by the ramp
 # and a fixed limit, and a stop time that grows with the load.
-proc ::gf::anchor::job {description arc output_edge slew loads levels {previous {}} {step_divider 1}} {
+proc ::gf::anchor::job {description arc output_edge slew loads levels {previous {}} {step_divider 1} {supply ""} {scale 1.0}} {
     set cell   [dict get $description name]
     set pin    [dict get $arc pin]
-    set vdd    [::gf::config::get vnom]
+    set vdd    [expr {$supply eq "" ? [::gf::config::get vnom] : $supply}]
     set edge   [input_edge [dict get $arc sense] $output_edge]
     set ramp   [ramp_ns $slew $edge $levels]
     set start  0.05
     set steps  [expr {[::gf::config::get anchor steps_per_edge] * $step_divider}]
     set pieces [::gf::config::get anchor ramp_pieces]
-    set limit  [expr {[::gf::config::get anchor max_step_ps] * 1e-3 / $step_divider}]
+    set limit  [expr {[::gf::config::get anchor max_step_ps] * 1e-3 * $scale / $step_divider}]
     if {[llength $loads] == 0} {
         ::gf::fail "anchor deck of $cell $pin without loads"
     }
@@ -80,7 +80,7 @@ proc ::gf::anchor::job {description arc output_edge slew loads levels {previous 
     }
     set first  [lindex $loads 0]
     set step   [expr {min($limit, $ramp / $steps)}]
-    set settle [expr {[::gf::config::get anchor settle_base_ns] + [::gf::config::get anchor settle_ns_per_pf] * $first}]
+    set settle [expr {$scale * ([::gf::config::get anchor settle_base_ns] + [::gf::config::get anchor settle_ns_per_pf] * $first)}]
     set stop   [expr {$start + $ramp + $settle}]
 
     # input ramp in equal pieces
@@ -145,6 +145,9 @@ proc ::gf::anchor::job {description arc output_edge slew loads levels {previous 
     if {$step_divider != 1} {
         append name -fine$step_divider
     }
+    if {$supply ne ""} {
+        append name -[::gf::extract::supply_label $supply]
+    }
     return [dict create name $name deck $deck expect $expect]
 }
 
@@ -155,8 +158,8 @@ proc ::gf::anchor::job {description arc output_edge slew loads levels {previous 
 # time and 50 % crossing (s) that the next deck at this slew starts from. An output that crosses one of
 # its levels more than once, ends off its rail or draws charge of the wrong
 # sign fails.
-proc ::gf::anchor::point {measures index arc output_edge levels label} {
-    set vdd  [::gf::config::get vnom]
+proc ::gf::anchor::point {measures index arc output_edge levels label {supply ""}} {
+    set vdd  [expr {$supply eq "" ? [::gf::config::get vnom] : $supply}]
     set edge [input_edge [dict get $arc sense] $output_edge]
     set value [dict create]
     foreach quantity [quantities] {

@@ -729,6 +729,15 @@ proc ::gf::model::run {build kind_names lengths} {
     array set known {}
     set answers [kind_answers $kinds $models $lengths [dict get $vddmin yield] $ut known]
     set design [design $models [dict get $vddmin design_gates] [dict get $vddmin design_yield] $ut known]
+
+    # the design point in the network reading, for the near-threshold rule
+    set network [dict create]
+    foreach cell [::gf::config::get cells] {
+        dict set network $cell [::gf::predict::cell_model \
+            [::gf::data::read [file join $build extract $cell.tcl]] [::gf::kit::describe $cell] network]
+    }
+    array set network_known {}
+    set design_network [design $network [dict get $vddmin design_gates] [dict get $vddmin design_yield] $ut network_known]
     set stage_seconds [expr {[dict get [::gf::usage::cpu_seconds] own] - $before}]
 
     variable rays
@@ -738,9 +747,9 @@ proc ::gf::model::run {build kind_names lengths} {
         seed_base [dict get $settings seed_base] start $start top $top \
         supply_tolerance $supply_tolerance rays $rays ray_reach $ray_reach \
         design_gates [dict get $vddmin design_gates] design_yield [dict get $vddmin design_yield] \
-        summary $summary nominal $zero answers $answers design $design \
+        summary $summary nominal $zero answers $answers design $design design_network $design_network \
         values [dict map {name lengths} $study {dict map {length entries} $lengths {
             lmap entry $entries {lindex $entry 1}}}] \
         cost [dict create chains_cpu_seconds $chains_seconds stage_cpu_seconds $stage_seconds \
-            supplies [array size known]]]
+            supplies [expr {[array size known] + [array size network_known]}]]]
 }

@@ -1,0 +1,531 @@
+# =============================================================================
+# stage.tcl
+# Near-threshold stage: grids, methods, direct runs, choice and tables
+# =============================================================================
+
+namespace eval ::gf::nt {}
+
+# ---- axes --------------------------------------------------------------------
+
+proc ::gf::nt::significant {value digits} {
+    if {$value <= 0} {
+        ::gf::fail "a grid value of $value is not positive"
+    }
+    set exponent [expr {int(floor(log10($value))) - $digits + 1}]
+    return [expr {round($value / 10.0 ** $exponent) * 10.0 ** $exponent}]
+}
+
+# A value at a position of an axis: 0 and 1 are its ends, in log space.
+proc ::gf::nt::axis_value {axis position} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    return [expr {exp(log($low) + $position * (log($high) - log($low)))}]
+}
+
+# Midpoints in log space of every interval of an axis.
+proc ::gf::nt::midpoints {axis} {
+    set result {}
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        lappend result [expr {sqrt($low * $high)}]
+    }
+    return $result
+}
+
+# ---- per arc state -----------------------------------------------------------
+
+# The parts of one arc state that every method needs: its stage, its fit at
+# V_NT, the grids at V_NT and V_nom, and k per output edge.
+proc ::gf::nt::arc_inputs {cell arc extraction grids supply vnom ut} {
+    set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
+    set chain [dict get $extraction arcs $key chain]
+    if {[llength $chain] != 1} {
+        ::gf::fail "$key passes [llength $chain] stages; near-threshold tables of such arc states are not built"
+    }
+    set label [format %.2f $supply]
+    if {![dict exists $extraction arcs $key stages 0 $label]} {
+        ::gf::fail "$key has no fit at $label V"
+    }
+    set fit [dict get $extraction arcs $key stages 0 $label]
+    set result [dict create key $key arc $arc fit $fit grid [dict get $grids $key nt] nominal [dict get $grids $key nominal]]
+    foreach edge {rise fall} {
+        dict set result k $edge [scale_factor $fit [dict get $grids $key nominal] $edge $supply $vnom $ut]
+    }
+    return $result
+}
+
+# A method's prediction {delay transition} (ns) at one point.
+proc ::gf::nt::predict {inputs method edge slew load supply levels} {
+    set sense [dict get $inputs arc sense]
+    switch -- $method {
+        A {
+            # a point beyond the anchor grid times k has no prediction
+            set k [dict get $inputs k $edge]
+            set anchor [dict get $inputs anchor]
+            set base [expr {$slew / $k}]
+            if {$base < [lindex [dict get $anchor index_1] 0] || $base > [lindex [dict get $anchor index_1] end]} {
+                return {}
+            }
+            set delay [::gf::table::lookup [dict get $anchor index_1] [dict get $anchor index_2] \
+                [dict get $anchor tables cell_$edge] [expr {$slew / $k}] $load]
+            set transition [::gf::table::lookup [dict get $anchor index_1] [dict get $anchor index_2] \
+                [dict get $anchor tables ${edge}_transition] [expr {$slew / $k}] $load]
+            return [list [expr {$delay * $k}] [expr {$transition * $k}]]
+        }
+        B - E0 - E2 {
+            set grid [expr {$method eq "B" ? [dict get $inputs fitted] : [dict get $inputs grid]}]
+            lassign [dict get $inputs capacitances $method $edge] c_out c_m
+            set point [point $grid $sense $edge $slew $load $c_out $c_m $supply $levels]
+            return [list [dict get $point delay] [dict get $point transition]]
+        }
+    }
+    ::gf::fail "unknown method $method"
+}
+
+# ---- direct runs -------------------------------------------------------------
+
+# Direct runs at V_NT of an arc state's edge at {slew load} points, grouped
+# into one deck per slew; returns jobs and, per job, its slew and loads.
+proc ::gf::nt::direct_jobs {description arc edge points supply k levels} {
+    set by_slew [dict create]
+    foreach point $points {
+        lassign $point slew load
+        dict lappend by_slew $slew $load
+    }
+    set jobs {}
+    set keys {}
+    dict for {slew loads} $by_slew {
+        set loads [lsort -real -unique $loads]
+        lappend jobs [::gf::anchor::job $description $arc $edge $slew $loads $levels {} 1 $supply $k]
+        lappend keys [list $slew $loads]
+    }
+    return [list $jobs $keys]
+}
+
+# ---- stage -------------------------------------------------------------------
+
+# Positions of the scoring runs of an edge table, as {slew load} fractions of
+# the axes in log space: one in the first slew interval at the smallest
+# load, three in the last interval of an axis, the others inside.
+proc ::gf::nt::scoring_positions {} {
+    return {
+        {0.03 0.0}  {0.97 0.97} {0.97 0.5}  {0.5 0.97}
+        {0.2 0.2}   {0.35 0.6}  {0.6 0.35}  {0.8 0.8}
+        {0.1 0.9}   {0.9 0.1}   {0.5 0.5}   {0.25 0.75}
+    }
+}
+
+# Every cell of the near-threshold library at the supply of the rule.
+proc ::gf::nt::run {build} {
+    variable methods
+    set settings [::gf::config::get nt]
+    set vnom [::gf::config::get vnom]
+    set ut [::gf::fit::thermal_voltage [::gf::config::get temperature]]
+    set levels [::gf::anchor::thresholds]
+    set percent [dict get $settings bound_pct]
+    set floor [expr {[dict get $settings bound_ps] * 1e-3}]
+    set cells [dict get $settings cells]
+    set rule [supply [::gf::data::read [file join $build vddmin predict.tcl]] \
+        [::gf::data::read [file join $build vddmin model.tcl]] [::gf::config::get vddmin] \
+        [lindex [lsort -real [::gf::config::get vfit]] end]]
+    set supply [dict get $rule supply]
+    set count [dict create decks 0 runs 0 transients 0 integrations 0 cpu_seconds 0.0]
+
+    # current grids at V_NT and V_nom of every arc state, with inv_1's for k
+    set grid_cells [lsort -unique [concat sg13g2_inv_1 $cells]]
+    set jobs {}
+    set keys {}
+    foreach cell $grid_cells {
+        set description [::gf::kit::describe $cell]
+        set function [::gf::data::read [file join $build function $cell.tcl]]
+        set extraction [::gf::data::read [file join $build extract $cell.tcl]]
+        foreach arc [dict get $function arcs] {
+            set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
+            set entry [lindex [dict get $extraction arcs $key chain] 0]
+            foreach which {nt nominal} level [list $supply $vnom] {
+                lappend jobs [grid_job $description $arc $entry $level $settings]
+                lappend keys [list $key $which $level]
+            }
+        }
+    }
+    set grids [dict create]
+    foreach key $keys outcome [::gf::spice::run $jobs] {
+        lassign $key arc_key which level
+        dict set grids $arc_key $which [grid_read [dict get $outcome measures] [grid_axes $level $settings] \
+            "ngspice run in [dict get $outcome folder]"]
+        dict set count cpu_seconds [expr {[dict get $count cpu_seconds] + [dict get $outcome cpu_seconds]}]
+    }
+    dict incr count decks [llength $jobs]
+    dict incr count runs [dict get $::gf::spice::last_counts runs]
+
+    # the inverter's k sets the time-scaled slew axis of every cell
+    set inverter_extraction [::gf::data::read [file join $build extract sg13g2_inv_1.tcl]]
+    set inverter_arc [lindex [dict get [::gf::data::read [file join $build function sg13g2_inv_1.tcl]] arcs] 0]
+    set inverter [arc_inputs sg13g2_inv_1 $inverter_arc $inverter_extraction $grids $supply $vnom $ut]
+    set k_grid [significant [expr {max([dict get $inverter k rise], [dict get $inverter k fall])}] 3]
+
+    # methods and direct runs of every arc state and edge
+    set cases [dict create]
+    set jobs {}
+    set keys {}
+    foreach cell $cells {
+        set description [::gf::kit::describe $cell]
+        set function [::gf::data::read [file join $build function $cell.tcl]]
+        set extraction [::gf::data::read [file join $build extract $cell.tcl]]
+        set anchor [::gf::data::read [file join $build anchor $cell.tcl]]
+        set index_1 [lmap slew [dict get $anchor index_1] {significant [expr {$slew * $k_grid}] 3}]
+        set index_2 [dict get $anchor index_2]
+        set arc_index 0
+        foreach arc [dict get $function arcs] {
+            set inputs [arc_inputs $cell $arc $extraction $grids $supply $vnom $ut]
+            set key [dict get $inputs key]
+            set anchor_arc [lindex [dict get $anchor arcs] $arc_index]
+            dict set inputs anchor [dict create index_1 [dict get $anchor index_1] index_2 [dict get $anchor index_2] \
+                tables [dict get $anchor_arc tables]]
+            dict set inputs fitted [fitted_grid [dict get $inputs fit] [grid_axes $supply $settings] $supply $ut]
+            foreach edge {rise fall} {
+                # B: C_out from the zero-load intercept, no coupling
+                dict set inputs capacitances B $edge [list [intercept_capacitance \
+                    [dict get $anchor_arc tables ${edge}_transition] [dict get $anchor index_2]] 0.0]
+                # E0: both capacitances fitted to the anchor points at V_nom
+                set anchor_runs {}
+                foreach row [list 0 end] {
+                    lappend anchor_runs [list [lindex [dict get $anchor index_1] $row] [lindex $index_2 0] \
+                        [lindex [dict get $anchor_arc tables cell_$edge] $row 0]]
+                }
+                dict set inputs capacitances E0 $edge [fit_capacitances [dict get $inputs nominal] \
+                    [dict get $arc sense] $edge $anchor_runs $vnom $levels "$key $edge, E0"]
+                dict incr count integrations 60
+
+                # direct runs: E2's two fitting runs, the scoring runs and the
+                # capacitance point
+                set fitting [list [list [lindex $index_1 0] [lindex $index_2 0]] [list [lindex $index_1 end] [lindex $index_2 0]]]
+                set scoring [lmap position [scoring_positions] {
+                    lassign $position x y
+                    list [significant [axis_value $index_1 $x] 4] [significant [axis_value $index_2 $y] 4]
+                }]
+                lassign [::gf::config::get anchor capacitance_point] slew_index load_index
+                set capacitance_point [list [lindex $index_1 $slew_index] [lindex $index_2 $load_index]]
+                set points [concat $fitting $scoring [list $capacitance_point]]
+                # The anchor deck's first step and settling time scale with
+                # twice k, because k from eq. (3) runs below the slowing of a
+                # series stack.
+                lassign [direct_jobs $description $arc $edge $points $supply [expr {2.0 * [dict get $inputs k $edge]}] $levels] \
+                    edge_jobs edge_keys
+                foreach job $edge_jobs group $edge_keys {
+                    lappend jobs $job
+                    lappend keys [list $key $edge $group]
+                }
+                dict set inputs points $edge [dict create fitting $fitting scoring $scoring capacitance $capacitance_point]
+            }
+            dict set cases $key [dict create cell $cell inputs $inputs]
+            incr arc_index
+        }
+        dict set cases $cell/axes [dict create index_1 $index_1 index_2 $index_2]
+    }
+
+    # direct runs
+    set direct [dict create]
+    foreach key $keys outcome [::gf::spice::run $jobs] {
+        lassign $key arc_key edge group
+        lassign $group slew loads
+        set arc [dict get $cases $arc_key inputs arc]
+        set index 0
+        foreach load $loads {
+            set value [::gf::anchor::point [dict get $outcome measures] $index $arc $edge $levels \
+                "ngspice run in [dict get $outcome folder], load $load pF" $supply]
+            dict set direct $arc_key $edge [list $slew $load] $value
+            dict incr count transients
+            incr index
+        }
+        dict set count cpu_seconds [expr {[dict get $count cpu_seconds] + [dict get $outcome cpu_seconds]}]
+    }
+    dict incr count decks [llength $jobs]
+    dict incr count runs [dict get $::gf::spice::last_counts runs]
+
+    # E2 fits, scores and the choice per edge table
+    set results [dict create]
+    foreach cell $cells {
+        dict set results $cell [dict create scores {} misses {}]
+    }
+    dict for {arc_key case} $cases {
+        if {[string match */axes $arc_key]} continue
+        set cell [dict get $case cell]
+        set inputs [dict get $case inputs]
+        foreach edge {rise fall} {
+            set points [dict get $inputs points $edge]
+            set runs [lmap point [dict get $points fitting] {
+                list {*}$point [dict get $direct $arc_key $edge $point delay]
+            }]
+            dict set inputs capacitances E2 $edge [fit_capacitances [dict get $inputs grid] \
+                [dict get $inputs arc sense] $edge $runs $supply $levels "$arc_key $edge, E2"]
+            dict incr count integrations 60
+            set errors [dict create]
+            set rows {}
+            foreach method $methods {
+                dict set errors $method {}
+                set scored [dict get $points scoring]
+                if {$method ne "E2"} {
+                    set scored [concat [dict get $points fitting] $scored]
+                }
+                foreach point $scored {
+                    set prediction [predict $inputs $method $edge {*}$point $supply $levels]
+                    dict incr count integrations
+                    set measured [dict get $direct $arc_key $edge $point]
+                    if {![llength $prediction]} {
+                        set delay {}
+                        set transition {}
+                        set delay_error {Inf Inf}
+                        set transition_error {Inf Inf}
+                    } else {
+                        lassign $prediction delay transition
+                        set delay_error [error_of $delay [dict get $measured delay]]
+                        set transition_error [error_of $transition [dict get $measured transition]]
+                    }
+                    dict lappend errors $method $delay_error $transition_error
+                    lappend rows [list $method {*}$point $delay [dict get $measured delay] {*}$delay_error \
+                        $transition [dict get $measured transition] {*}$transition_error]
+                }
+            }
+            set chosen [choose $methods $errors $percent $floor]
+            dict set inputs chosen $edge $chosen
+            set spent [llength [lsort -unique [concat [dict get $points fitting] [dict get $points scoring] \
+                [list [dict get $points capacitance]]]]]
+            dict set results $cell scores $arc_key $edge [dict create chosen $chosen rows $rows transients $spent \
+                capacitances [dict get $inputs capacitances] k [dict get $inputs k $edge] \
+                worst [dict map {method list} $errors {worst $list $percent $floor}]]
+            if {$chosen eq ""} {
+                dict set results $cell misses [concat [dict get $results $cell misses] [list [list $arc_key $edge]]]
+            }
+        }
+        dict set cases $arc_key inputs $inputs
+    }
+
+    # tables of the cells every edge of which has a method, on the
+    # time-scaled grid refined where the method's own interpolation misses
+    set refine_pct [dict get $settings refine_pct]
+    set top 0.0
+    foreach cell $cells {
+        if {[llength [dict get $results $cell misses]]} continue
+        set axes [dict get $cases $cell/axes]
+        set keys [lmap key [dict keys $cases] {expr {[string match $cell/* $key] && ![string match */axes $key] ? $key : [continue]}}]
+        lassign [refined_axes $cases $keys [dict get $axes index_1] [dict get $axes index_2] $supply $levels \
+            $refine_pct [dict get $settings refine_rounds]] index_1 index_2 evaluations refinement
+        dict incr count integrations $evaluations
+        dict set results $cell index_1 $index_1
+        dict set results $cell index_2 $index_2
+        dict set results $cell refinement $refinement
+        foreach key $keys {
+            foreach edge {rise fall} {
+                set value [lindex [predict [dict get $cases $key inputs] [dict get $cases $key inputs chosen $edge] \
+                    $edge [lindex $index_1 end] [lindex $index_2 end] $supply $levels] 1]
+                set top [expr {max($top, $value)}]
+            }
+        }
+    }
+
+    # every slew axis reaches the largest transition at max_capacitance
+    set top [significant [expr {$top * 1.001}] 3]
+    foreach cell $cells {
+        if {![dict exists $results $cell index_1]} continue
+        set index_1 [dict get $results $cell index_1]
+        if {$top > [lindex $index_1 end]} {
+            lappend index_1 $top
+            dict set results $cell index_1 $index_1
+        }
+        set keys [lmap key [dict keys $cases] {expr {[string match $cell/* $key] && ![string match */axes $key] ? $key : [continue]}}]
+        set arcs {}
+        foreach key $keys {
+            set inputs [dict get $cases $key inputs]
+            set tables [dict create]
+            foreach edge {rise fall} {
+                lassign [table_values $inputs [dict get $inputs chosen $edge] $edge $index_1 \
+                    [dict get $results $cell index_2] $supply $levels] delays transitions
+                dict incr count integrations [expr {[llength $index_1] * [llength [dict get $results $cell index_2]]}]
+                dict set tables cell_$edge $delays
+                dict set tables ${edge}_transition $transitions
+            }
+            lappend arcs [dict merge [dict get $inputs arc] [dict create tables $tables \
+                methods [dict get $inputs chosen]]]
+        }
+        dict set results $cell arcs $arcs
+        dict set results $cell pins [nt_pins $cell $cases $direct $keys]
+    }
+
+    # the library check: every transition at max_capacitance inside every axis
+    set transitions {}
+    foreach cell $cells {
+        if {![dict exists $results $cell arcs]} continue
+        foreach arc [dict get $results $cell arcs] {
+            foreach edge {rise fall} {
+                foreach row [dict get $arc tables ${edge}_transition] {
+                    lappend transitions [lindex $row end]
+                }
+            }
+        }
+    }
+    foreach cell $cells {
+        if {[dict exists $results $cell index_1]} {
+            check_cover [dict get $results $cell index_1] $transitions
+        }
+    }
+    dict set results top_transition $top
+    dict set results rule $rule
+    dict set results k_grid $k_grid
+    dict set results count $count
+    dict set results cases $cases
+    dict set results direct $direct
+    return $results
+}
+
+# ---- tables ------------------------------------------------------------------
+
+# Delay and transition tables of one edge by a method on a grid.
+proc ::gf::nt::table_values {inputs method edge index_1 index_2 supply levels} {
+    set delays {}
+    set transitions {}
+    foreach slew $index_1 {
+        set delay_row {}
+        set transition_row {}
+        foreach load $index_2 {
+            set prediction [predict $inputs $method $edge $slew $load $supply $levels]
+            if {![llength $prediction]} {
+                ::gf::fail "[dict get $inputs key] $edge: method $method has no value at $slew ns, $load pF"
+            }
+            lassign $prediction delay transition
+            lappend delay_row $delay
+            lappend transition_row $transition
+        }
+        lappend delays $delay_row
+        lappend transitions $transition_row
+    }
+    return [list $delays $transitions]
+}
+
+# The grid refined, up to rounds times, where the bilinear look-up of a
+# method's own values misses its value at a midpoint by more than percent.
+# Returns the axes, the method evaluations and the worst error per round.
+proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent rounds} {
+    set evaluations 0
+    set record {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set bad_1 {}
+        set bad_2 {}
+        set worst 0.0
+        foreach key $keys {
+            set inputs [dict get $cases $key inputs]
+            foreach edge {rise fall} {
+                set method [dict get $inputs chosen $edge]
+                lassign [table_values $inputs $method $edge $index_1 $index_2 $supply $levels] delays transitions
+                set tables [dict create delay $delays transition $transitions]
+                incr evaluations [expr {[llength $index_1] * [llength $index_2]}]
+                set middle_1 [midpoints $index_1]
+                set middle_2 [midpoints $index_2]
+                foreach slew [concat $index_1 $middle_1] {
+                    foreach load [concat $index_2 $middle_2] {
+                        if {$slew in $index_1 && $load in $index_2} continue
+                        lassign [predict $inputs $method $edge $slew $load $supply $levels] delay transition
+                        incr evaluations
+                        foreach kind {delay transition} value [list $delay $transition] {
+                            set looked [::gf::table::lookup $index_1 $index_2 [dict get $tables $kind] $slew $load]
+                            set error [expr {100.0 * abs($looked / $value - 1.0)}]
+                            set worst [expr {max($worst, $error)}]
+                            if {$error > $percent} {
+                                if {$slew ni $index_1} {
+                                    lappend bad_1 $slew
+                                }
+                                if {$load ni $index_2} {
+                                    lappend bad_2 $load
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        lappend record [list $round [llength $index_1] [llength $index_2] $worst]
+        if {![llength $bad_1] && ![llength $bad_2]} break
+        if {$round == $rounds} break
+        set index_1 [lsort -real -unique [concat $index_1 [lmap value [lsort -unique $bad_1] {significant $value 3}]]]
+        set index_2 [lsort -real -unique [concat $index_2 [lmap value [lsort -unique $bad_2] {significant $value 3}]]]
+    }
+    return [list $index_1 $index_2 $evaluations $record]
+}
+
+# Rise and fall capacitance of every input at V_NT, by charge over swing at
+# the capacitance point, the largest over the input's arc states.
+proc ::gf::nt::nt_pins {cell cases direct keys} {
+    set largest [dict create]
+    foreach key $keys {
+        set inputs [dict get $cases $key inputs]
+        set arc [dict get $inputs arc]
+        foreach edge {rise fall} {
+            set point [dict get $inputs points $edge capacitance]
+            set value [dict get $direct $key $edge $point capacitance]
+            set name [list [dict get $arc pin] [::gf::anchor::input_edge [dict get $arc sense] $edge]]
+            if {![dict exists $largest $name] || $value > [dict get $largest $name]} {
+                dict set largest $name $value
+            }
+        }
+    }
+    set pins [dict create]
+    foreach pin [dict get [::gf::kit::describe $cell] inputs] {
+        foreach edge {rise fall} {
+            if {![dict exists $largest [list $pin $edge]]} {
+                ::gf::fail "$cell: input $pin has no $edge capacitance at V_NT"
+            }
+            dict set pins $pin ${edge}_capacitance [dict get $largest [list $pin $edge]]
+        }
+    }
+    return $pins
+}
+
+# The result of a cell in the form the Liberty writer takes.
+proc ::gf::nt::cell_result {cell results build} {
+    set description [::gf::kit::describe $cell]
+    set function [::gf::data::read [file join $build function $cell.tcl]]
+    return [dict create cell $cell function [dict get $function function] \
+        inputs [dict get $description inputs] output [dict get $description outputs] \
+        unate [dict get $function unate] area [dict get $description area] \
+        index_1 [dict get $results $cell index_1] index_2 [dict get $results $cell index_2] \
+        arcs [dict get $results $cell arcs] pins [dict get $results $cell pins]]
+}
+
+# ---- sign-off configuration --------------------------------------------------
+
+# The text of signoff/near_threshold.toml for the supply and the cells
+# written.
+proc ::gf::nt::signoff_config {supply cells} {
+    set name [::gf::liberty::library_name [::gf::config::get corner] $supply [::gf::config::get temperature]]
+    set quoted [join [lmap cell $cells {string cat \" $cell \"}] {, }]
+    return [join [list \
+        "# near_threshold.toml: generated by gist-floor nt (make nt) from the near-threshold rule; do not edit" \
+        "# Sign-off of the near-threshold library at [::gf::config::get corner], $supply V, [::gf::config::get temperature] C" \
+        "" \
+        "kind = \"models\"" \
+        "kit  = \"[::gf::config::get kit]\"" \
+        "" \
+        "\[\[corner\]\]" \
+        "name = \"[::gf::config::get corner]\"" \
+        "vdd  = [format %.2f $supply]" \
+        "temp = [::gf::config::get temperature]" \
+        "lib  = \[\"build/lib/near_threshold/$name.lib\"\]" \
+        "unlike_kit = \"the kit ships no Liberty at [format %.2f $supply] V\"" \
+        "" \
+        "\[library\]" \
+        "cells = \[$quoted\]" \
+        "" \
+        "\[\[rebuilt\]\]" \
+        "committed = \"doc/liberty/$name.lib\"" \
+        "built     = \"build/lib/near_threshold/$name.lib\""] \n]\n
+}
+
+# Every predicted transition at max_capacitance must lie inside the slew
+# axis of the tables it feeds.
+proc ::gf::nt::check_cover {index_1 transitions} {
+    set top [lindex $index_1 end]
+    foreach value $transitions {
+        if {$value > $top} {
+            ::gf::fail [format "a predicted transition of %.6g ns at max_capacitance lies past the slew axis's top of %.6g ns" $value $top]
+        }
+    }
+}

@@ -7,13 +7,13 @@ gist-floor characterises the IHP SG13G2 combinational standard cells at low supp
 The tool answers two questions for the library user.
 
 1. How low can the supply go? The minimum operating voltage V_DDmin of a gate chain, or of a combinational block given its gate counts, is predicted with the closed-form model of Fuketa et al., "A Closed-form Expression for Estimating Minimum Operating Voltage (V_DDmin) of CMOS Logic Gates" (DAC 2011). The model's parameters are fitted to DC sweeps of each cell's own transistors, and the prediction is checked against Monte Carlo runs of gate chains with the kit's mismatch.
-2. What do the cells look like there? At a near-threshold supply above the predicted V_DDmin, every arc gets NLDM delay and transition tables and a sigma of ln(delay). They are written as a near-threshold Liberty library that OpenSTA and Yosys read.
+2. What do the cells look like there? At a near-threshold supply above the predicted V_DDmin, every arc gets NLDM delay and transition tables, each scored against direct ngspice runs, and later a sigma of ln(delay). They are written as a near-threshold Liberty library that OpenSTA and Yosys read.
 
 All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2_inv_1, sg13g2_nor2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1 and sg13g2_buf_8. The unit of extraction, timing and variation is the arc state, which is one input switching with the side inputs held.
 
 ## 2 This release
 
-This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, and the nominal anchor library of all six cells, listed in the table below.
+This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, the nominal anchor library of all six cells and the first near-threshold tables, listed in the table below.
 
 | Part | Contents |
 |---|---|
@@ -28,6 +28,7 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain of every kind tapped at 3, 9, 27 and 81 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; V_DDmin per tap by the paper's 50 % criterion, medians with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
 | V_DDmin gate | the closed form (or eq. (42) for a mixed kind), the exact eq. (29), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first of the closed form, the model and the calibrated form that meets it, and the near-threshold rule is applied to the carried predictions |
+| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form, exact and model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT); 12 scoring runs per edge table and the first method within 5 % or 2 ps written; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; cells nand3_1, a21oi_1, xnor2_1 and buf_8 follow later |
 | Planted faults | four patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each predictor fault |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
@@ -46,7 +47,7 @@ The model stage builds every chain kind of the study from the extraction files, 
 
 OpenSTA writes an SDF COND entry only for a timing group with `sdf_cond`, and without one it read every IOPATH of an input back onto all of that input's arcs, so that the last and fastest side state of a21oi_1 B1 replaced the slowest and cut the adder's arrival from 0.7793 to 0.6969 ns. Each conditional group therefore carries `sdf_cond` in the kit's form (for example `A1 == 1'b1 && A2 == 1'b0`).
 
-The near-threshold stages (near-threshold tables and delay spread) are not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The nt stage sweeps each stage's input over the rails and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. The E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -90,13 +91,18 @@ The figures below come from the runs named in the last column, on this project's
 | stage probability against the strip's exact Gaussian probability | within 1e-6 relative at 0.08 and 0.15 V (inv_1) | test stage-probability-strip |
 | CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
+| near-threshold supply | 0.40 V, twice the exact 199.9 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
+| near-threshold methods, worst error over the scoring runs (delay and transition) | inv_1 rise: A has no value past its range, B -19.2 %, E0 -3.2 %, E2 -0.5 %; inv_1 fall: B -20.6 %, E0 +4.9 %, E2 +0.8 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %; nor2_1 A: no method within the bound (E0 +22.7 %, E2 +44.0 % rise), so nor2_1 is left out (listed) | `make nt`, `doc/results.md` section 9 |
+| near-threshold library | inv_1, written by E0 on a 19 x 22 grid (slew 2.39 to 598 ns), SIGNOFF PASS (logic, liberty, arcs 9 of 9, rebuilt; reference not applicable) | `signoff run signoff/near_threshold.toml` |
+| E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay +0.74 %, transition -1.42 % | test liberty-second-simulation |
+| E model numerics | halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 % | tests transient-step-halving and grid-step-halving |
 | planted faults | all four fail the tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); the sigma_p + sigma_n patch moves the model answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 841 s, 30 s and 11 s (884 s in all); the chains stage took 579 s and 2969 s of ngspice CPU inside the tests | `bash .ci/run` on a clean clone at 93d0ab7, while the two-core run below shared the machine |
 | the same on 2 cores | 1760 s, 67 s and 9 s (30.6 minutes in all); the chains stage took 1439 s and 2778 s of ngspice CPU | `taskset -c 0,1 bash .ci/run` on a clean clone at 93d0ab7, HOME empty |
 
 ## 4 Operation
 
-The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains and model stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 243 and 729 in `build/full`, outside CI.
+The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 243 and 729 in `build/full`, outside CI.
 
 ```sh
 make
@@ -117,7 +123,7 @@ CI runs the main job, the tests and sign-off in one command.
 bash .ci/run
 ```
 
-Sign-off is made by the project's `signoff` command, for example `signoff run signoff/nominal.toml`. The last line of its output is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+Sign-off is made by the project's `signoff` command, with `signoff run signoff/nominal.toml` for the anchor library and `signoff run signoff/near_threshold.toml` for the near-threshold one, which the nt stage generates and `make sample` copies. The last line of its output is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
 The ngspice runner sets `PDK=ihp-sg13g2` for every run, so the `PDK` variable of the shell is not used. Built files go under `build/`, and deleting `build/cache/` changes no result.
 
@@ -150,6 +156,7 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/variation` | threshold spread of each stage's networks in both readings, eq. (20), fixed-seed normal draws |
 | `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule, chain Monte Carlo, model chains and stage failure probability, calibrated intercept and the V_DDmin gate |
 | `lib/timing` | anchor tables, table lookup and refinement |
+| `lib/nt` | near-threshold supply rule, current grids, the table-current transient and its capacitance fit, methods A, B, E0 and E2, scoring and tables |
 | `lib/liberty` | Liberty writer and merge, table reader |
 | `lib/report` | results report and its extraction section |
 | `lib/design` | Yosys and OpenSTA design check |

@@ -36,14 +36,14 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 6 | 80 | 1450 | 689836 | 41.0 | 41.0 | 19.9 | 606.0 |
-| sg13g2_nor2_1 | 2 | 6 | 168 | 3132 | 1413294 | 129.2 | 64.6 | 28.7 | 647.4 |
-| sg13g2_nand3_1 | 3 | 6 | 240 | 4350 | 1964254 | 236.8 | 78.9 | 40.1 | 611.0 |
-| sg13g2_a21oi_1 | 5 | 6 | 420 | 7830 | 3495927 | 347.1 | 69.4 | 63.7 | 651.6 |
-| sg13g2_xnor2_1 | 4 | 6 | 288 | 4536 | 2439967 | 352.2 | 88.1 | 40.1 | 509.0 |
-| sg13g2_buf_8 | 1 | 6 | 30 | 450 | 357685 | 18.6 | 18.6 | 15.8 | 205.7 |
+| sg13g2_inv_1 | 1 | 6 | 80 | 1450 | 689836 | 38.3 | 38.3 | 20.8 | 605.9 |
+| sg13g2_nor2_1 | 2 | 6 | 168 | 3132 | 1413294 | 125.3 | 62.6 | 32.3 | 647.3 |
+| sg13g2_nand3_1 | 3 | 6 | 240 | 4350 | 1964254 | 174.9 | 58.3 | 40.1 | 610.9 |
+| sg13g2_a21oi_1 | 5 | 6 | 420 | 7830 | 3495927 | 339.3 | 67.9 | 63.7 | 651.5 |
+| sg13g2_xnor2_1 | 4 | 6 | 288 | 4536 | 2439967 | 373.9 | 93.5 | 40.2 | 509.0 |
+| sg13g2_buf_8 | 1 | 6 | 30 | 450 | 357685 | 24.3 | 24.3 | 16.0 | 205.7 |
 
-The anchor tables of all 16 arc states of section 1 took 1125 CPU seconds of ngspice (18.7 minutes), or about 9.4 minutes of wall time on 2 workers.
+The anchor tables of all 16 arc states of section 1 took 1076 CPU seconds of ngspice (17.9 minutes), or about 9.0 minutes of wall time on 2 workers.
 
 ## 4 Against the build at 1363c0d
 
@@ -54,9 +54,9 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | workers | 8 | 6 | 0.750 |
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
-| ngspice CPU (s) | 214.5 | 41.0 | 0.191 |
-| peak memory of the stage (MB) | 2949.7 | 19.9 | 0.007 |
-| cache per arc state (kB) | 351087.8 | 606.0 | 0.002 |
+| ngspice CPU (s) | 214.5 | 38.3 | 0.178 |
+| peak memory of the stage (MB) | 2949.7 | 20.8 | 0.007 |
+| cache per arc state (kB) | 351087.8 | 605.9 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
 
@@ -444,10 +444,10 @@ The table below gives the decks and ngspice CPU seconds of the extract stage of 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
 | sg13g2_inv_1 | 1 | 32 | 7.4 | 12.4 |
-| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.0 |
-| sg13g2_nand3_1 | 3 | 96 | 50.7 | 15.9 |
-| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 20.0 |
-| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.6 |
+| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.2 |
+| sg13g2_nand3_1 | 3 | 96 | 50.7 | 16.1 |
+| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 20.1 |
+| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.7 |
 | sg13g2_buf_8 | 1 | 48 | 14.1 | 13.4 |
 | all | | 560 | 271.8 | |
 
@@ -642,7 +642,7 @@ The table below separates the fit of eq. (1) from the spread: it gives, per kind
 | inv_nand3_block | 27 | 125.4 | 137.3 | -8.7 % | 128.2 | 127.1 to 129.0 |
 | inv_nand3_block | 81 | 125.4 | 137.3 | -8.6 % | 130.3 | 129.4 to 131.3 |
 
-The model chains took 10.8 s of CPU and the stage answers 7.1 s at 298 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
+The model chains took 14.4 s of CPU and the stage answers 14.1 s at 529 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
 
 ### 7.3 Spread of V_IL and V_IH of the lone copies
 
@@ -671,7 +671,7 @@ The table below gives the standard deviation over the samples of V_IL and V_IH o
 
 The histograms of the sample V_DDmin of every kind are written beside the built report as histogram_inv_1.png, histogram_nor2_1.png, histogram_nand3_1.png, histogram_buf_8.png, histogram_inv_nand3_block.png. They are not committed.
 
-The chain study took 102 decks and 2824 s of ngspice CPU on 6 workers, with a peak memory of 31.2 MB in the stage itself.
+The chain study took 102 decks and 2820 s of ngspice CPU on 6 workers, with a peak memory of 31.4 MB in the stage itself.
 
 ## 8 Design check
 
@@ -686,4 +686,33 @@ The figures of this section come from the design stage of the build that wrote t
 | all | 23 |
 
 The worst path runs from a[0] to cout through 10 cells and arrives at 0.7793 ns, and at 0.7793 ns with the SDF read back.
+
+## 9 Near-threshold tables
+
+The figures of this section come from the nt stage of the build that wrote this file (`make nt`). The near-threshold supply is 0.40 V, the lowest multiple of 50 mV at least 2.0 times the largest V_DDmin at the design point over every arc state, each the largest of its closed form, exact value and stage answer in the network reading: 199.9 mV, the exact value of sg13g2_nand3_1/C/A1B1. The slew axis of every cell is its anchor axis times inv_1's k of method A, 239.0, and reaches 294.0 ns, the largest output transition predicted at max_capacitance. Each edge table is scored on 12 direct runs at fixed positions, and methods A, B and E0 also on the two runs at the fastest and slowest slew and the smallest load to which E2 fits its capacitances. The bound is the specification's 5 % or 2 ps.
+
+The table below gives, per edge table, each method's worst and median error over its scoring runs (delay and transition together, in per cent; n/a where method A has no value because the point lies beyond the anchor grid times its k), the method written and the transients spent at V_NT, against the 64 of a direct 8 x 8 table.
+
+| Arc state | Edge | k | A worst / median | B worst / median | E0 worst / median | E2 worst / median | Written | Transients |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A/none | rise | 120.1 | n/a / 18.15 | -19.18 / 6.14 | -3.17 / 0.45 | -0.46 / 0.03 | E0 | 15 |
+| sg13g2_inv_1/A/none | fall | 239.1 | n/a / 25.63 | -20.60 / 3.39 | +4.85 / 0.67 | +0.84 / 0.03 | E0 | 15 |
+| sg13g2_nor2_1/A/B0 | rise | 95.5 | n/a / 31.61 | +52.61 / 32.18 | +22.68 / 1.29 | +43.97 / 1.94 | none | 15 |
+| sg13g2_nor2_1/A/B0 | fall | 267.4 | n/a / 16.96 | +28.48 / 7.72 | +38.00 / 1.95 | +31.40 / 0.50 | none | 15 |
+| sg13g2_nor2_1/B/A0 | rise | 81.8 | n/a / 40.88 | -41.39 / 34.58 | +4.91 / 0.58 | -1.02 / 0.02 | E0 | 15 |
+| sg13g2_nor2_1/B/A0 | fall | 267.4 | n/a / 17.49 | -15.56 / 6.80 | +4.62 / 0.62 | -0.13 / 0.02 | E0 | 15 |
+
+The cells below have an edge table that no method brings within the bound, and are left out of the near-threshold library whole.
+
+| Cell | Measured error |
+|---|---|
+| sg13g2_nor2_1 | sg13g2_nor2_1/A/B0 rise best E0 +22.7 %; sg13g2_nor2_1/A/B0 fall best B +28.5 % |
+
+The table below gives the grid of each cell written, after the refinement where a method's bilinear look-up missed its own value at a midpoint by more than 2.5 %, and the worst such error of each round.
+
+| Cell | Grid | Rounds (slews x loads, worst midpoint error) |
+|---|---|---|
+| sg13g2_inv_1 | 19 x 22 | 13 x 15, 8.49 %; 19 x 22, 2.28 % |
+
+Histograms of the delay error of the method written, per cell, are drawn beside the built report as nt_delay_error_sg13g2_inv_1.png, nt_delay_error_sg13g2_nor2_1.png and are not committed. The stage took 84 decks (90 transients at V_NT, the current grids and the direct runs), 45 s of ngspice CPU and 6512 E-model integrations, with a peak memory of 102.9 MB.
 
