@@ -9,6 +9,9 @@ namespace eval ::gf::nt {
     variable volt_step   0.002
     variable ramp_step   0.02
     variable step_limit  200000
+
+    # transients integrated since the interpreter started
+    variable integrations 0
 }
 
 # ---- integration -------------------------------------------------------------
@@ -65,6 +68,8 @@ proc ::gf::nt::transient {grid ramp capacitances supply levels {scale 1.0} {init
     variable volt_step
     variable ramp_step
     variable step_limit
+    variable integrations
+    incr integrations
     lassign $ramp start duration from to
     if {[::tcl::mathop::+ {*}$capacitances] <= 0} {
         ::gf::fail "the stage's capacitances add up to [::tcl::mathop::+ {*}$capacitances] F, not above zero"

@@ -129,15 +129,19 @@ proc ::gf::nt::run {build} {
         [lindex [lsort -real [::gf::config::get vfit]] end]]
     set supply [dict get $rule supply]
     set count [dict create decks 0 runs 0 transients 0 integrations 0 cpu_seconds 0.0]
+    set integrations_before $::gf::nt::integrations
 
     # current grids at V_NT and V_nom of every arc state, with inv_1's for k
-    set grid_cells [lsort -unique [concat sg13g2_inv_1 $cells]]
+    set sources [dict create]
+    foreach cell [lsort -unique [concat sg13g2_inv_1 $cells]] {
+        dict set sources $cell [dict create description [::gf::kit::describe $cell] \
+            function [::gf::data::read [file join $build function $cell.tcl]] \
+            extraction [::gf::data::read [file join $build extract $cell.tcl]]]
+    }
     set jobs {}
     set keys {}
-    foreach cell $grid_cells {
-        set description [::gf::kit::describe $cell]
-        set function [::gf::data::read [file join $build function $cell.tcl]]
-        set extraction [::gf::data::read [file join $build extract $cell.tcl]]
+    dict for {cell source} $sources {
+        dict with source {}
         foreach arc [dict get $function arcs] {
             set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
             set entry [lindex [dict get $extraction arcs $key chain] 0]
@@ -158,9 +162,8 @@ proc ::gf::nt::run {build} {
     dict incr count runs [dict get $::gf::spice::last_counts runs]
 
     # the inverter's k sets the time-scaled slew axis of every cell
-    set inverter_extraction [::gf::data::read [file join $build extract sg13g2_inv_1.tcl]]
-    set inverter_arc [lindex [dict get [::gf::data::read [file join $build function sg13g2_inv_1.tcl]] arcs] 0]
-    set inverter [arc_inputs sg13g2_inv_1 $inverter_arc $inverter_extraction $grids $supply $vnom $ut]
+    set inverter [arc_inputs sg13g2_inv_1 [lindex [dict get $sources sg13g2_inv_1 function arcs] 0] \
+        [dict get $sources sg13g2_inv_1 extraction] $grids $supply $vnom $ut]
     set k_grid [significant [expr {max([dict get $inverter k rise], [dict get $inverter k fall])}] 3]
 
     # methods and direct runs of every arc state and edge
@@ -168,9 +171,7 @@ proc ::gf::nt::run {build} {
     set jobs {}
     set keys {}
     foreach cell $cells {
-        set description [::gf::kit::describe $cell]
-        set function [::gf::data::read [file join $build function $cell.tcl]]
-        set extraction [::gf::data::read [file join $build extract $cell.tcl]]
+        dict with sources $cell {}
         set anchor [::gf::data::read [file join $build anchor $cell.tcl]]
         set index_1 [lmap slew [dict get $anchor index_1] {significant [expr {$slew * $k_grid}] 3}]
         set index_2 [dict get $anchor index_2]
@@ -194,7 +195,6 @@ proc ::gf::nt::run {build} {
                 }
                 dict set inputs capacitances E0 $edge [fit_capacitances [dict get $inputs nominal] \
                     [dict get $arc sense] $edge $anchor_runs $vnom $levels "$key $edge, E0"]
-                dict incr count integrations 60
 
                 # direct runs: E2's two fitting runs, the scoring runs and the
                 # capacitance point
@@ -207,8 +207,8 @@ proc ::gf::nt::run {build} {
                 set capacitance_point [list [lindex $index_1 $slew_index] [lindex $index_2 $load_index]]
                 set points [concat $fitting $scoring [list $capacitance_point]]
                 # The anchor deck's first step and settling time scale with
-                # twice k, because k from eq. (3) runs below the slowing of a
-                # series stack.
+                # twice k: with k itself, nor2_1 B rise at 0.1696 pF ended at
+                # 0.3835 V of 0.40 V, short of its rail.
                 lassign [direct_jobs $description $arc $edge $points $supply [expr {2.0 * [dict get $inputs k $edge]}] $levels] \
                     edge_jobs edge_keys
                 foreach job $edge_jobs group $edge_keys {
@@ -258,7 +258,6 @@ proc ::gf::nt::run {build} {
             }]
             dict set inputs capacitances E2 $edge [fit_capacitances [dict get $inputs grid] \
                 [dict get $inputs arc sense] $edge $runs $supply $levels "$arc_key $edge, E2"]
-            dict incr count integrations 60
             set errors [dict create]
             set rows {}
             foreach method $methods {
@@ -269,7 +268,6 @@ proc ::gf::nt::run {build} {
                 }
                 foreach point $scored {
                     set prediction [predict $inputs $method $edge {*}$point $supply $levels]
-                    dict incr count integrations
                     set measured [dict get $direct $arc_key $edge $point]
                     if {![llength $prediction]} {
                         set delay {}
@@ -307,10 +305,9 @@ proc ::gf::nt::run {build} {
     foreach cell $cells {
         if {[llength [dict get $results $cell misses]]} continue
         set axes [dict get $cases $cell/axes]
-        set keys [lmap key [dict keys $cases] {expr {[string match $cell/* $key] && ![string match */axes $key] ? $key : [continue]}}]
+        set keys [cell_keys $cases $cell]
         lassign [refined_axes $cases $keys [dict get $axes index_1] [dict get $axes index_2] $supply $levels \
-            $refine_pct [dict get $settings refine_rounds]] index_1 index_2 evaluations refinement
-        dict incr count integrations $evaluations
+            $refine_pct [dict get $settings refine_rounds]] index_1 index_2 refinement
         dict set results $cell index_1 $index_1
         dict set results $cell index_2 $index_2
         dict set results $cell refinement $refinement
@@ -332,7 +329,7 @@ proc ::gf::nt::run {build} {
             lappend index_1 $top
             dict set results $cell index_1 $index_1
         }
-        set keys [lmap key [dict keys $cases] {expr {[string match $cell/* $key] && ![string match */axes $key] ? $key : [continue]}}]
+        set keys [cell_keys $cases $cell]
         set arcs {}
         foreach key $keys {
             set inputs [dict get $cases $key inputs]
@@ -340,7 +337,6 @@ proc ::gf::nt::run {build} {
             foreach edge {rise fall} {
                 lassign [table_values $inputs [dict get $inputs chosen $edge] $edge $index_1 \
                     [dict get $results $cell index_2] $supply $levels] delays transitions
-                dict incr count integrations [expr {[llength $index_1] * [llength [dict get $results $cell index_2]]}]
                 dict set tables cell_$edge $delays
                 dict set tables ${edge}_transition $transitions
             }
@@ -368,6 +364,7 @@ proc ::gf::nt::run {build} {
             check_cover [dict get $results $cell index_1] $transitions
         }
     }
+    dict set count integrations [expr {$::gf::nt::integrations - $integrations_before}]
     dict set results top_transition $top
     dict set results rule $rule
     dict set results k_grid $k_grid
@@ -403,9 +400,8 @@ proc ::gf::nt::table_values {inputs method edge index_1 index_2 supply levels} {
 
 # The grid refined, up to rounds times, where the bilinear look-up of a
 # method's own values misses its value at a midpoint by more than percent.
-# Returns the axes, the method evaluations and the worst error per round.
+# Returns the axes and, per round, the grid size and the worst error.
 proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent rounds} {
-    set evaluations 0
     set record {}
     for {set round 1} {$round <= $rounds} {incr round} {
         set bad_1 {}
@@ -417,14 +413,12 @@ proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent ro
                 set method [dict get $inputs chosen $edge]
                 lassign [table_values $inputs $method $edge $index_1 $index_2 $supply $levels] delays transitions
                 set tables [dict create delay $delays transition $transitions]
-                incr evaluations [expr {[llength $index_1] * [llength $index_2]}]
                 set middle_1 [midpoints $index_1]
                 set middle_2 [midpoints $index_2]
                 foreach slew [concat $index_1 $middle_1] {
                     foreach load [concat $index_2 $middle_2] {
                         if {$slew in $index_1 && $load in $index_2} continue
                         lassign [predict $inputs $method $edge $slew $load $supply $levels] delay transition
-                        incr evaluations
                         foreach kind {delay transition} value [list $delay $transition] {
                             set looked [::gf::table::lookup $index_1 $index_2 [dict get $tables $kind] $slew $load]
                             set error [expr {100.0 * abs($looked / $value - 1.0)}]
@@ -448,7 +442,7 @@ proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent ro
         set index_1 [lsort -real -unique [concat $index_1 [lmap value [lsort -unique $bad_1] {significant $value 3}]]]
         set index_2 [lsort -real -unique [concat $index_2 [lmap value [lsort -unique $bad_2] {significant $value 3}]]]
     }
-    return [list $index_1 $index_2 $evaluations $record]
+    return [list $index_1 $index_2 $record]
 }
 
 # Rise and fall capacitance of every input at V_NT, by charge over swing at
@@ -528,4 +522,15 @@ proc ::gf::nt::check_cover {index_1 transitions} {
             ::gf::fail [format "a predicted transition of %.6g ns at max_capacitance lies past the slew axis's top of %.6g ns" $value $top]
         }
     }
+}
+
+# The arc-state keys of a cell among the cases.
+proc ::gf::nt::cell_keys {cases cell} {
+    set result {}
+    foreach key [dict keys $cases] {
+        if {[string match $cell/* $key] && ![string match */axes $key]} {
+            lappend result $key
+        }
+    }
+    return $result
 }

@@ -8,7 +8,6 @@ namespace eval ::gf::report {}
 # A histogram of the samples of one kind at each length, in 1 mV bins
 # counted here and drawn by gnuplot.
 proc ::gf::report::histogram {path kind lengths} {
-    set gnuplot [::gf::program gnuplot]
     set counts [dict create]
     set bins {}
     dict for {length values} $lengths {
@@ -36,15 +35,19 @@ proc ::gf::report::histogram {path kind lengths} {
         lappend plots "'$data' using 1:$column with boxes title 'N = $length'"
         incr column
     }
-    set script [join [list \
-        "set terminal pngcairo size 800,480" \
-        "set output '$path'" \
+    return [draw $path [list \
         "set title '$kind'" \
         "set xlabel 'V_DDmin of the sample (mV)'" \
         "set ylabel 'samples in 1 mV'" \
         "set boxwidth 1.0" \
         "set style fill transparent solid 0.4" \
-        "plot [join $plots {, }]"] \n]
+        "plot [join $plots {, }]"]]
+}
+
+# A PNG drawn by gnuplot from script lines; a missing or empty picture fails.
+proc ::gf::report::draw {path lines} {
+    set gnuplot [::gf::program gnuplot]
+    set script [join [concat [list "set terminal pngcairo size 800,480" "set output '$path'"] $lines] \n]
     if {[catch {exec $gnuplot << $script} message]} {
         ::gf::fail "gnuplot could not draw $path: $message"
     }

@@ -334,6 +334,35 @@ proc ::gf::report::near_threshold {build number} {
         }
     }
     lappend lines ""
+    lappend lines "The table below gives every method's error at every direct run, delay and\
+        transition in per cent, with the run's slew (ns) and load (pF); a dash marks E2 at its\
+        own fitting runs, and n/a a point beyond method A's range." ""
+    lappend lines "| Arc state | Edge | Slew | Load | A delay / transition | B delay / transition | E0 delay / transition | E2 delay / transition |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach cell [dict get $settings cells] {
+        dict for {key edges} [dict get $results $cell scores] {
+            dict for {edge score} $edges {
+                set by_point [dict create]
+                foreach row [dict get $score rows] {
+                    lassign $row method slew load delay measured delay_error - transition measured_transition transition_error
+                    set text "n/a"
+                    if {$delay_error != Inf} {
+                        set text [format "%+.2f / %+.2f" $delay_error $transition_error]
+                    }
+                    dict set by_point [list $slew $load] $method $text
+                }
+                dict for {point entries} $by_point {
+                    lassign $point slew load
+                    set cells [list $key $edge [format %.4g $slew] [format %.4g $load]]
+                    foreach method {A B E0 E2} {
+                        lappend cells [expr {[dict exists $entries $method] ? [dict get $entries $method] : "-"}]
+                    }
+                    lappend lines "| [join $cells { | }] |"
+                }
+            }
+        }
+    }
+    lappend lines ""
     set misses [dict get $results misses]
     if {[dict size $misses]} {
         lappend lines "The cells below have an edge table that no method brings within the bound, and\
@@ -376,29 +405,19 @@ proc ::gf::report::near_threshold {build number} {
 # A histogram of delay errors in 0.25 % bins, counted here and drawn by
 # gnuplot.
 proc ::gf::report::error_histogram {path cell errors} {
-    set gnuplot [::gf::program gnuplot]
     set counts [dict create]
     foreach error $errors {
         dict incr counts [expr {0.25 * floor($error / 0.25) + 0.125}]
     }
     set data $path.dat
     ::gf::write_text $data [join [lmap bin [lsort -real [dict keys $counts]] {format "%.3f %d" $bin [dict get $counts $bin]}] \n]\n
-    set script [join [list \
-        "set terminal pngcairo size 800,480" \
-        "set output '$path'" \
+    return [draw $path [list \
         "set title '$cell, delay error of the method written at V_NT'" \
         "set xlabel 'error against the direct run (%)'" \
         "set ylabel 'runs in 0.25 %'" \
         "set boxwidth 0.25" \
         "set style fill solid 0.5" \
-        "plot '$data' using 1:2 with boxes notitle"] \n]
-    if {[catch {exec $gnuplot << $script} message]} {
-        ::gf::fail "gnuplot could not draw $path: $message"
-    }
-    if {![file isfile $path] || [file size $path] == 0} {
-        ::gf::fail "gnuplot wrote no histogram $path"
-    }
-    return $path
+        "plot '$data' using 1:2 with boxes notitle"]]
 }
 
 # ---- design check ------------------------------------------------------------
