@@ -100,7 +100,7 @@ $(NOMINAL_LIB): $(foreach cell,$(ANCHOR_CELLS),$(BUILD)/anchor/$(cell).tcl) lib/
 nt: $(BUILD)/nt/results.tcl
 $(BUILD)/nt/results.tcl: $(foreach cell,$(ANCHOR_CELLS),$(BUILD)/anchor/$(cell).tcl) \
 		$(BUILD)/vddmin/predict.tcl $(BUILD)/vddmin/model.tcl decks/grid.sp.tpl \
-		lib/nt/supply.tcl lib/nt/grid.tcl lib/nt/emodel.tcl lib/nt/tables.tcl lib/nt/stage.tcl
+		lib/nt/supply.tcl lib/nt/grid.tcl lib/nt/emodel.tcl lib/nt/tables.tcl lib/nt/stage.tcl lib/nt/pool.tcl
 	$(GF) nt $(GF_FLAGS)
 
 design: $(BUILD)/design/nominal/result.tcl

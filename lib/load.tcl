@@ -39,6 +39,7 @@ foreach ::gf::part {
     nt/grid.tcl
     nt/emodel.tcl
     nt/tables.tcl
+    nt/pool.tcl
     nt/stage.tcl
     timing/table.tcl
     timing/anchor.tcl

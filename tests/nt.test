@@ -138,6 +138,31 @@ test grid-step-halving {inv_1 at V_NT: grids of half the step move no E-model de
     expr {$worst <= 0.2}
 } -result 1
 
+# ---- worker pool -------------------------------------------------------------
+
+test pool-order {points predicted in the pool, over more chunks than workers, equal the same predictions made here, in order} -body {
+    set inputs [dict create key sg13g2_inv_1/A/none arc $arc grid $grid \
+        capacitances [dict create E0 [dict create fall {0.0007 0.001} rise {0.0007 0.001}]]]
+    set cases [dict create sg13g2_inv_1/A/none [dict create inputs $inputs]]
+    set requests {}
+    foreach {slew load} {2.39 0.001 40.9 0.0115 598.0 0.3 7.2 0.003 16.5 0.03 65.7 0.007 198.0 0.096 344.0 0.0018} {
+        lappend requests [list sg13g2_inv_1/A/none E0 fall $slew $load]
+    }
+    set saved $::gf::spice::settings
+    ::gf::spice::configure -jobs 3
+    try {
+        set pooled [::gf::nt::predict_many $cases $requests $supply $levels [file join $work pool]]
+    } finally {
+        set ::gf::spice::settings $saved
+    }
+    set here [lmap request $requests {::gf::nt::predict $inputs {*}[lrange $request 1 end] $supply $levels}]
+    expr {$pooled eq $here}
+} -result 1
+
+test pool-failure {a work item that fails fails the batch with its message} -body {
+    string match "*unknown E-model work item nokit*" [error_of {::gf::nt::pool_run [list {type nokit}] [file join $work failing]}]
+} -result 1
+
 # ---- capacitance fit ---------------------------------------------------------
 
 test fit-recovers {C_out 0.7 fF and C_m 1.0 fF are recovered within 1 % from runs the integrator made, in both orders} -body {

@@ -114,7 +114,8 @@ proc ::gf::nt::scoring_positions {} {
     }
 }
 
-# Every cell of the near-threshold library at the supply of the rule.
+# Every cell of the near-threshold library at the supply of the rule. The
+# E model's fits and points run in the worker pool, in folder runs/nt-work.
 proc ::gf::nt::run {build} {
     variable methods
     set settings [::gf::config::get nt]
@@ -124,12 +125,14 @@ proc ::gf::nt::run {build} {
     set percent [dict get $settings bound_pct]
     set floor [expr {[dict get $settings bound_ps] * 1e-3}]
     set cells [dict get $settings cells]
+    set work [file join [::gf::spice::setting runs] nt-work]
     set rule [supply [::gf::data::read [file join $build vddmin predict.tcl]] \
         [::gf::data::read [file join $build vddmin model.tcl]] [::gf::config::get vddmin] \
         [lindex [lsort -real [::gf::config::get vfit]] end]]
     set supply [dict get $rule supply]
     set count [dict create decks 0 runs 0 transients 0 integrations 0 cpu_seconds 0.0]
     set integrations_before $::gf::nt::integrations
+    set work_before $::gf::nt::work_seconds
 
     # current grids at V_NT and V_nom of every arc state, with inv_1's for k
     set sources [dict create]
@@ -166,10 +169,12 @@ proc ::gf::nt::run {build} {
         [dict get $sources sg13g2_inv_1 extraction] $grids $supply $vnom $ut]
     set k_grid [significant [expr {max([dict get $inverter k rise], [dict get $inverter k fall])}] 3]
 
-    # methods and direct runs of every arc state and edge
+    # inputs of every arc state and edge, E0's fits and the direct runs
     set cases [dict create]
     set jobs {}
     set keys {}
+    set fits {}
+    set fit_keys {}
     foreach cell $cells {
         dict with sources $cell {}
         set anchor [::gf::data::read [file join $build anchor $cell.tcl]]
@@ -187,14 +192,16 @@ proc ::gf::nt::run {build} {
                 # B: C_out from the zero-load intercept, no coupling
                 dict set inputs capacitances B $edge [list [intercept_capacitance \
                     [dict get $anchor_arc tables ${edge}_transition] [dict get $anchor index_2]] 0.0]
+
                 # E0: both capacitances fitted to the anchor points at V_nom
                 set anchor_runs {}
                 foreach row [list 0 end] {
                     lappend anchor_runs [list [lindex [dict get $anchor index_1] $row] [lindex $index_2 0] \
                         [lindex [dict get $anchor_arc tables cell_$edge] $row 0]]
                 }
-                dict set inputs capacitances E0 $edge [fit_capacitances [dict get $inputs nominal] \
-                    [dict get $arc sense] $edge $anchor_runs $vnom $levels "$key $edge, E0"]
+                lappend fits [dict create type fit grid [dict get $inputs nominal] sense [dict get $arc sense] \
+                    edge $edge runs $anchor_runs supply $vnom levels $levels label "$key $edge, E0"]
+                lappend fit_keys [list $key E0 $edge]
 
                 # direct runs: E2's two fitting runs, the scoring runs and the
                 # capacitance point
@@ -222,6 +229,10 @@ proc ::gf::nt::run {build} {
         }
         dict set cases $cell/axes [dict create index_1 $index_1 index_2 $index_2]
     }
+    foreach fit_key $fit_keys value [pool_results $fits $work] {
+        lassign $fit_key key method edge
+        dict set cases $key inputs capacitances $method $edge $value
+    }
 
     # direct runs
     set direct [dict create]
@@ -242,22 +253,58 @@ proc ::gf::nt::run {build} {
     dict incr count decks [llength $jobs]
     dict incr count runs [dict get $::gf::spice::last_counts runs]
 
-    # E2 fits, scores and the choice per edge table
+    # E2's fits to two direct runs of each edge
+    set arc_keys [lmap key [dict keys $cases] {expr {[string match */axes $key] ? [continue] : $key}}]
+    set fits {}
+    set fit_keys {}
+    foreach arc_key $arc_keys {
+        set inputs [dict get $cases $arc_key inputs]
+        foreach edge {rise fall} {
+            set runs [lmap point [dict get $inputs points $edge fitting] {
+                list {*}$point [dict get $direct $arc_key $edge $point delay]
+            }]
+            lappend fits [dict create type fit grid [dict get $inputs grid] sense [dict get $inputs arc sense] \
+                edge $edge runs $runs supply $supply levels $levels label "$arc_key $edge, E2"]
+            lappend fit_keys [list $arc_key E2 $edge]
+        }
+    }
+    foreach fit_key $fit_keys value [pool_results $fits $work] {
+        lassign $fit_key key method edge
+        dict set cases $key inputs capacitances $method $edge $value
+    }
+
+    # every method at every run that its own fit did not use
+    set requests {}
+    foreach arc_key $arc_keys {
+        set inputs [dict get $cases $arc_key inputs]
+        foreach edge {rise fall} {
+            set points [dict get $inputs points $edge]
+            foreach method $methods {
+                set scored [dict get $points scoring]
+                if {$method ne "E2"} {
+                    set scored [concat [dict get $points fitting] $scored]
+                }
+                foreach point $scored {
+                    lappend requests [list $arc_key $method $edge {*}$point]
+                }
+            }
+        }
+    }
+    set predictions [dict create]
+    foreach request $requests prediction [predict_many $cases $requests $supply $levels $work] {
+        dict set predictions $request $prediction
+    }
+
+    # scores and the choice per edge table
     set results [dict create]
     foreach cell $cells {
         dict set results $cell [dict create scores {} misses {}]
     }
-    dict for {arc_key case} $cases {
-        if {[string match */axes $arc_key]} continue
-        set cell [dict get $case cell]
-        set inputs [dict get $case inputs]
+    foreach arc_key $arc_keys {
+        set cell [dict get $cases $arc_key cell]
+        set inputs [dict get $cases $arc_key inputs]
         foreach edge {rise fall} {
             set points [dict get $inputs points $edge]
-            set runs [lmap point [dict get $points fitting] {
-                list {*}$point [dict get $direct $arc_key $edge $point delay]
-            }]
-            dict set inputs capacitances E2 $edge [fit_capacitances [dict get $inputs grid] \
-                [dict get $inputs arc sense] $edge $runs $supply $levels "$arc_key $edge, E2"]
             set errors [dict create]
             set rows {}
             foreach method $methods {
@@ -267,7 +314,7 @@ proc ::gf::nt::run {build} {
                     set scored [concat [dict get $points fitting] $scored]
                 }
                 foreach point $scored {
-                    set prediction [predict $inputs $method $edge {*}$point $supply $levels]
+                    set prediction [dict get $predictions [list $arc_key $method $edge {*}$point]]
                     set measured [dict get $direct $arc_key $edge $point]
                     if {![llength $prediction]} {
                         set delay {}
@@ -285,7 +332,7 @@ proc ::gf::nt::run {build} {
                 }
             }
             set chosen [choose $methods $errors $percent $floor]
-            dict set inputs chosen $edge $chosen
+            dict set cases $arc_key inputs chosen $edge $chosen
             set spent [llength [lsort -unique [concat [dict get $points fitting] [dict get $points scoring] \
                 [list [dict get $points capacitance]]]]]
             dict set results $cell scores $arc_key $edge [dict create chosen $chosen rows $rows transients $spent \
@@ -295,7 +342,6 @@ proc ::gf::nt::run {build} {
                 dict set results $cell misses [concat [dict get $results $cell misses] [list [list $arc_key $edge]]]
             }
         }
-        dict set cases $arc_key inputs $inputs
     }
 
     # tables of the cells every edge of which has a method, on the
@@ -307,16 +353,19 @@ proc ::gf::nt::run {build} {
         set axes [dict get $cases $cell/axes]
         set keys [cell_keys $cases $cell]
         lassign [refined_axes $cases $keys [dict get $axes index_1] [dict get $axes index_2] $supply $levels \
-            $refine_pct [dict get $settings refine_rounds]] index_1 index_2 refinement
+            $refine_pct [dict get $settings refine_rounds] $work] index_1 index_2 refinement
         dict set results $cell index_1 $index_1
         dict set results $cell index_2 $index_2
         dict set results $cell refinement $refinement
+        set requests {}
         foreach key $keys {
             foreach edge {rise fall} {
-                set value [lindex [predict [dict get $cases $key inputs] [dict get $cases $key inputs chosen $edge] \
-                    $edge [lindex $index_1 end] [lindex $index_2 end] $supply $levels] 1]
-                set top [expr {max($top, $value)}]
+                lappend requests [list $key [dict get $cases $key inputs chosen $edge] $edge \
+                    [lindex $index_1 end] [lindex $index_2 end]]
             }
+        }
+        foreach prediction [predict_many $cases $requests $supply $levels $work] {
+            set top [expr {max($top, [lindex $prediction 1])}]
         }
     }
 
@@ -329,14 +378,15 @@ proc ::gf::nt::run {build} {
             lappend index_1 $top
             dict set results $cell index_1 $index_1
         }
+        set index_2 [dict get $results $cell index_2]
         set keys [cell_keys $cases $cell]
         set arcs {}
         foreach key $keys {
             set inputs [dict get $cases $key inputs]
             set tables [dict create]
             foreach edge {rise fall} {
-                lassign [table_values $inputs [dict get $inputs chosen $edge] $edge $index_1 \
-                    [dict get $results $cell index_2] $supply $levels] delays transitions
+                lassign [table_values $cases $key [dict get $inputs chosen $edge] $edge $index_1 $index_2 \
+                    $supply $levels $work] delays transitions
                 dict set tables cell_$edge $delays
                 dict set tables ${edge}_transition $transitions
             }
@@ -365,6 +415,7 @@ proc ::gf::nt::run {build} {
         }
     }
     dict set count integrations [expr {$::gf::nt::integrations - $integrations_before}]
+    dict set count emodel_cpu_seconds [expr {$::gf::nt::work_seconds - $work_before}]
     dict set results top_transition $top
     dict set results rule $rule
     dict set results k_grid $k_grid
@@ -377,20 +428,29 @@ proc ::gf::nt::run {build} {
 # ---- tables ------------------------------------------------------------------
 
 # Delay and transition tables of one edge by a method on a grid.
-proc ::gf::nt::table_values {inputs method edge index_1 index_2 supply levels} {
+proc ::gf::nt::table_values {cases key method edge index_1 index_2 supply levels work} {
+    set requests {}
+    foreach slew $index_1 {
+        foreach load $index_2 {
+            lappend requests [list $key $method $edge $slew $load]
+        }
+    }
+    set predictions [predict_many $cases $requests $supply $levels $work]
     set delays {}
     set transitions {}
+    set index 0
     foreach slew $index_1 {
         set delay_row {}
         set transition_row {}
         foreach load $index_2 {
-            set prediction [predict $inputs $method $edge $slew $load $supply $levels]
+            set prediction [lindex $predictions $index]
             if {![llength $prediction]} {
-                ::gf::fail "[dict get $inputs key] $edge: method $method has no value at $slew ns, $load pF"
+                ::gf::fail "$key $edge: method $method has no value at $slew ns, $load pF"
             }
             lassign $prediction delay transition
             lappend delay_row $delay
             lappend transition_row $transition
+            incr index
         }
         lappend delays $delay_row
         lappend transitions $transition_row
@@ -401,35 +461,71 @@ proc ::gf::nt::table_values {inputs method edge index_1 index_2 supply levels} {
 # The grid refined, up to rounds times, where the bilinear look-up of a
 # method's own values misses its value at a midpoint by more than percent.
 # Returns the axes and, per round, the grid size and the worst error.
-proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent rounds} {
+proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent rounds work} {
     set record {}
     for {set round 1} {$round <= $rounds} {incr round} {
         set bad_1 {}
         set bad_2 {}
         set worst 0.0
+        set middle_1 [midpoints $index_1]
+        set middle_2 [midpoints $index_2]
+        set on {}
+        set off {}
+        foreach slew [concat $index_1 $middle_1] {
+            foreach load [concat $index_2 $middle_2] {
+                if {$slew in $index_1 && $load in $index_2} {
+                    lappend on [list $slew $load]
+                } else {
+                    lappend off [list $slew $load]
+                }
+            }
+        }
+
+        # the grid points and the points between them, in one batch
+        set requests {}
         foreach key $keys {
-            set inputs [dict get $cases $key inputs]
             foreach edge {rise fall} {
-                set method [dict get $inputs chosen $edge]
-                lassign [table_values $inputs $method $edge $index_1 $index_2 $supply $levels] delays transitions
-                set tables [dict create delay $delays transition $transitions]
-                set middle_1 [midpoints $index_1]
-                set middle_2 [midpoints $index_2]
-                foreach slew [concat $index_1 $middle_1] {
-                    foreach load [concat $index_2 $middle_2] {
-                        if {$slew in $index_1 && $load in $index_2} continue
-                        lassign [predict $inputs $method $edge $slew $load $supply $levels] delay transition
-                        foreach kind {delay transition} value [list $delay $transition] {
-                            set looked [::gf::table::lookup $index_1 $index_2 [dict get $tables $kind] $slew $load]
-                            set error [expr {100.0 * abs($looked / $value - 1.0)}]
-                            set worst [expr {max($worst, $error)}]
-                            if {$error > $percent} {
-                                if {$slew ni $index_1} {
-                                    lappend bad_1 $slew
-                                }
-                                if {$load ni $index_2} {
-                                    lappend bad_2 $load
-                                }
+                set method [dict get $cases $key inputs chosen $edge]
+                foreach point [concat $on $off] {
+                    lappend requests [list $key $method $edge {*}$point]
+                }
+            }
+        }
+        set predictions [predict_many $cases $requests $supply $levels $work]
+        set index 0
+        foreach key $keys {
+            foreach edge {rise fall} {
+                set values [dict create]
+                foreach point $on {
+                    dict set values $point [lindex $predictions $index]
+                    incr index
+                }
+                set tables [dict create delay {} transition {}]
+                foreach slew $index_1 {
+                    set delay_row {}
+                    set transition_row {}
+                    foreach load $index_2 {
+                        lassign [dict get $values [list $slew $load]] delay transition
+                        lappend delay_row $delay
+                        lappend transition_row $transition
+                    }
+                    dict lappend tables delay $delay_row
+                    dict lappend tables transition $transition_row
+                }
+                foreach point $off {
+                    lassign $point slew load
+                    lassign [lindex $predictions $index] delay transition
+                    incr index
+                    foreach kind {delay transition} value [list $delay $transition] {
+                        set looked [::gf::table::lookup $index_1 $index_2 [dict get $tables $kind] $slew $load]
+                        set error [expr {100.0 * abs($looked / $value - 1.0)}]
+                        set worst [expr {max($worst, $error)}]
+                        if {$error > $percent} {
+                            if {$slew ni $index_1} {
+                                lappend bad_1 $slew
+                            }
+                            if {$load ni $index_2} {
+                                lappend bad_2 $load
                             }
                         }
                     }

@@ -396,9 +396,10 @@ proc ::gf::report::near_threshold {build number} {
     lappend lines [format "Histograms of the delay error of the method written, per cell, are drawn beside\
         the built report as %s and are not committed. The stage took %d decks (%d transients at\
         V_NT, the current grids and the direct runs), %.0f s of ngspice CPU and %d E-model\
-        integrations, with a peak memory of %.1f MB." \
+        integrations, which took %.0f s of CPU in the worker pool, with a peak memory of %.1f MB\
+        in the stage itself." \
         [join $drawn {, }] [dict get $count decks] [dict get $count transients] [dict get $count cpu_seconds] \
-        [dict get $count integrations] [dict get $count peak_memory_mb]] ""
+        [dict get $count integrations] [dict get $count emodel_cpu_seconds] [dict get $count peak_memory_mb]] ""
     return $lines
 }
 

@@ -1,0 +1,157 @@
+# =============================================================================
+# pool.tcl
+# E-model work in child processes, as many at once as the runner's workers
+# =============================================================================
+
+namespace eval ::gf::nt {
+    variable pool
+
+    # CPU seconds of the work items run since the interpreter started
+    variable work_seconds 0.0
+}
+
+# Runs work items, each a dict that ::gf::nt::work takes, in child tclsh
+# processes of `gist-floor nt-work`, and returns their outputs in order. A
+# child that exits non-zero or writes no output fails the batch with its
+# last line.
+proc ::gf::nt::pool_run {items folder} {
+    variable pool
+    file mkdir $folder
+    array unset pool
+    set pool(queue) {}
+    set pool(active) 0
+    set pool(left) [llength $items]
+    set pool(failure) ""
+    set index 0
+    foreach item $items {
+        set input [file join $folder work-$index.in]
+        ::gf::data::write $input "gist-floor nt work item" $item
+        lappend pool(queue) $index
+        set pool(input,$index) $input
+        set pool(output,$index) [file join $folder work-$index.out]
+        file delete -force $pool(output,$index)
+        incr index
+    }
+    set workers [::gf::spice::setting jobs]
+    while {$pool(active) < $workers && [llength $pool(queue)]} {
+        pool_launch
+    }
+    while {$pool(left) > 0} {
+        vwait ::gf::nt::pool(left)
+    }
+    if {$pool(failure) ne ""} {
+        ::gf::fail $pool(failure)
+    }
+    set results {}
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lappend results [::gf::data::read $pool(output,$index)]
+        file delete -force $pool(input,$index) $pool(output,$index)
+    }
+    return $results
+}
+
+proc ::gf::nt::pool_launch {} {
+    variable pool
+    set pool(queue) [lassign $pool(queue) index]
+    set command [list [info nameofexecutable] [file join $::gf::root bin gist-floor] nt-work \
+        -input $pool(input,$index) -output $pool(output,$index)]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    set pool(log,$index) ""
+    fileevent $channel readable [list ::gf::nt::pool_drain $index $channel]
+    incr pool(active)
+}
+
+proc ::gf::nt::pool_drain {index channel} {
+    variable pool
+    append pool(log,$index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    # A blocking close waits for the child, so the children's CPU time read
+    # around it is this item's own.
+    fconfigure $channel -blocking 1
+    set before [dict get [::gf::usage::cpu_seconds] children]
+    set status [catch {close $channel}]
+    variable work_seconds
+    set work_seconds [expr {$work_seconds + [dict get [::gf::usage::cpu_seconds] children] - $before}]
+    incr pool(active) -1
+    if {($status || ![file exists $pool(output,$index)]) && $pool(failure) eq ""} {
+        set pool(failure) "E-model work item $index failed: [lindex [split [string trim $pool(log,$index)] \n] end]"
+        set pool(queue) {}
+    }
+    if {$pool(failure) eq "" && [llength $pool(queue)]} {
+        pool_launch
+    }
+    set pool(left) [expr {$pool(active) + [llength $pool(queue)]}]
+}
+
+# ---- work items --------------------------------------------------------------
+
+# One work item: a capacitance fit {type fit grid sense edge runs supply
+# levels label}, or predictions {type points supply levels cases requests},
+# each request {key method edge slew load}, answered in order.
+proc ::gf::nt::work {item} {
+    variable integrations
+    set before $integrations
+    switch -- [dict get $item type] {
+        fit {
+            dict with item {}
+            set result [fit_capacitances $grid $sense $edge $runs $supply $levels $label]
+        }
+        points {
+            set cases [dict get $item cases]
+            set supply [dict get $item supply]
+            set levels [dict get $item levels]
+            set result [lmap request [dict get $item requests] {
+                lassign $request key method edge slew load
+                predict [dict get $cases $key] $method $edge $slew $load $supply $levels
+            }]
+        }
+        default {
+            ::gf::fail "unknown E-model work item [dict get $item type]"
+        }
+    }
+    return [dict create result $result integrations [expr {$integrations - $before}]]
+}
+
+# The results of work items run in the pool, with their integrations added
+# to this process's count.
+proc ::gf::nt::pool_results {items folder} {
+    variable integrations
+    lmap output [pool_run $items $folder] {
+        incr integrations [dict get $output integrations]
+        dict get $output result
+    }
+}
+
+# Predictions of many requests {key method edge slew load}, split into
+# chunks of one arc state each, over the pool. Each chunk carries only its
+# arc state's inputs.
+proc ::gf::nt::predict_many {cases requests supply levels folder} {
+    set chunks [dict create]
+    set order {}
+    set index 0
+    foreach request $requests {
+        set key [lindex $request 0]
+        set chunk [expr {$index % [::gf::spice::setting jobs]}]
+        dict lappend chunks [list $key $chunk] $request
+        lappend order [list [list $key $chunk] [expr {[llength [dict get $chunks [list $key $chunk]]] - 1}]]
+        incr index
+    }
+    set items {}
+    dict for {name list} $chunks {
+        set key [lindex $name 0]
+        set inputs [dict remove [dict get $cases $key inputs] nominal fit points]
+        lappend items [dict create type points supply $supply levels $levels \
+            cases [dict create $key $inputs] requests $list]
+    }
+    set outputs [dict create]
+    foreach name [dict keys $chunks] output [pool_results $items $folder] {
+        dict set outputs $name $output
+    }
+    return [lmap place $order {
+        lassign $place name position
+        lindex [dict get $outputs $name] $position
+    }]
+}

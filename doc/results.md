@@ -803,5 +803,5 @@ The table below gives the grid of each cell written, after the refinement where 
 |---|---|---|
 | sg13g2_inv_1 | 19 x 22 | 13 x 15, 8.49 %; 19 x 22, 2.28 % |
 
-Histograms of the delay error of the method written, per cell, are drawn beside the built report as nt_delay_error_sg13g2_inv_1.png, nt_delay_error_sg13g2_nor2_1.png and are not committed. The stage took 84 decks (90 transients at V_NT, the current grids and the direct runs), 45 s of ngspice CPU and 5878 E-model integrations, with a peak memory of 102.7 MB.
+Histograms of the delay error of the method written, per cell, are drawn beside the built report as nt_delay_error_sg13g2_inv_1.png, nt_delay_error_sg13g2_nor2_1.png and are not committed. The stage took 84 decks (90 transients at V_NT, the current grids and the direct runs), 45 s of ngspice CPU and 5878 E-model integrations, which took 198 s of CPU in the worker pool, with a peak memory of 136.5 MB in the stage itself.
 
