@@ -3,7 +3,7 @@ Design review findings and coverage
 =====================================
 
 This document is the project's record of the design review. It holds one row
-for every finding of the design review (R1 to R19), with the failing case, its
+for every finding of the design review (R1 to R23), with the failing case, its
 severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
 the extraction of all six cells (stage split, fits of eq. (1) and transfer
@@ -23,7 +23,7 @@ The findings are listed in the table below. The figures in the failing cases
 are the design review's own, from hand calculation and planning runs, and none
 of them comes from a run of this release.
 
-.. list-table:: Findings R1 to R19
+.. list-table:: Findings R1 to R23
    :header-rows: 1
    :widths: 5 38 8 33 16
 
@@ -223,7 +223,10 @@ of them comes from a run of this release.
      - Method D anchors at indices 0, 2, 5 and 7 of each axis. Scoring
        points are disjoint from every anchor of methods C and D, and some
        lie in the last interval of each axis.
-     - Open. Built with the near-threshold tables.
+     - Replaced. Methods C and D gave way to E0 and E2 (R20). The nt
+       stage scores every method on 12 direct runs per edge table at fixed
+       positions off the grid, one in the first slew interval at the
+       smallest load and three in the last interval of an axis.
    * - R15
      - In a planning run of 300 chain samples of 200 stages, one nand3_1
        sample stopped converging in the DC supply sweep near 147 mV.
@@ -307,10 +310,48 @@ of them comes from a run of this release.
        held-on weights puts them 23.8 % and 24.7 % below (test
        network-check-planted). The lone copies of the chain study sit on
        their own supplies, nand3_1 on 0.15 V.
+   * - R20
+     - Method B (the eq. (1) transient) against 144 direct transients of
+       inv_1 and nand3_1 at 0.35 to 0.45 V missed on every edge, by +30 %
+       to +61 % in delay and up to +148 % in transition.
+     - High
+     - Methods E0 and E2 integrate the stage with DC currents read from
+       grids simulated at V_NT and two capacitances fitted at 1.20 V (E0)
+       or to two direct runs at V_NT (E2).
+     - Built (``make nt``). At 0.40 V, B misses inv_1 by -19.2 % and
+       -20.6 %; E0 meets the bound on inv_1 and nor2_1 B, E2 within 1.1 %
+       there; nor2_1 A misses with every method and is left out (listed).
+   * - R21
+     - E0 was chosen on the points that E2 left unfitted, and missed at
+       E2's fitting runs, which it never saw.
+     - High
+     - Every method is scored on every direct run that its own fit did not
+       use, and the stage prints each method's error at E2's fitting runs.
+     - Built. Test choose-r21 holds the inv_1 0.35 V case, which must pick
+       E2; the results report lists every method's error at every run.
+   * - R22
+     - The E model's integrations were missing from the budget.
+     - High
+     - The E model runs through the worker pool, and the nt stage prints
+       its integrations and their CPU.
+     - Built. The fits and points run in children of
+       ``gist-floor nt-work``; the stage prints its decks, transients,
+       integrations and CPU.
+   * - R23
+     - The slew axis scaled by inv_1's k stopped short of the transitions
+       of stacked cells at max_capacitance.
+     - High
+     - Every slew axis reaches the largest transition at max_capacitance,
+       and max_transition is that top.
+     - Built. The nt stage extends every axis when a transition lies past
+       it and checks the written tables (test slew-cover); test
+       liberty-second-simulation compares one direct run at the largest
+       slew with the written inv_1 table.
 
 R15 was found by a planning run after the review rounds, not by the review
 itself. R16 was found by a probe after the foundation landed, and R17 to R19
-by the review of its fix.
+by the review of its fix. R20 was found by a probe of the near-threshold
+methods, and R21 to R23 by the review of its fix.
 
 The design review also notes that V_NT can flip between 0.30 V and 0.35 V on a
 difference of a few per cent between the closed form and the exact solution.

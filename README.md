@@ -51,7 +51,7 @@ The nt stage sweeps each stage's input over the rails and its output from -0.6 t
 
 ## 3 Results of this release
 
-The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` holds the tables and cost of the anchor stage, made by `rm -rf build; make; make sample` from an empty cache on 8 workers, and `doc/liberty/gist_floor_tt_1p20V_25C.lib` is the committed Liberty sample, which signoff's rebuilt check holds to the built one.
+The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` is the one that the six-core CI run on a clean clone at 4f310e2 built from an empty cache on 6 workers (`build/report/results.md` of that run), and `doc/liberty/` holds the committed Liberty samples of both libraries, which signoff's rebuilt checks hold to the built ones.
 
 | Figure | Value | Made by |
 |---|---|---|
@@ -60,15 +60,15 @@ The figures below come from the runs named in the last column, on this project's
 | kit median error per cell | inv_1 6.81 %, nor2_1 4.86 %, nand3_1 4.06 %, a21oi_1 4.47 %, xnor2_1 2.33 %, buf_8 10.65 % | median of \|own - kit\| / kit over the entries of that run's `models/reference.tt.csv`, split by cell |
 | grids after refinement | inv_1 13 x 15, nor2_1 14 x 15, nand3_1 13 x 15, a21oi_1 14 x 15, xnor2_1 11 x 14, buf_8 8 x 8 | `gist-floor anchor`, `doc/results.md` section 2 |
 | worst between-points error | from -2.42 % (buf_8 cell_fall) to +3.12 % (xnor2_1 fall_transition) against the bound of 5 % or 2 ps | the same |
-| anchor cost of all 16 arc states | 1125 s of ngspice CPU, about 9.4 minutes of wall time on two workers | `doc/results.md` section 3 |
+| anchor cost of all 16 arc states | 1255 s of ngspice CPU, about 10.5 minutes of wall time on two workers | `doc/results.md` section 3 |
 | adder mapped by abc | 23 cells (a21oi_1 4, inv_1 7, nor2_1 4, xnor2_1 8); worst path a[0] to cout through 10 cells, 0.7793 ns, the same with the SDF read back | `make design`, `doc/results.md` section 8 |
 | buf_8 through its inner net, second simulation | 61.7 ps to net1 and 26.3 ps to X, 88.05 ps in all against the table's 88.05 ps at 0.107 ns and 11.5 fF | test buf8-inner-net |
-| ngspice CPU of the inv_1 anchor stage, after over before | 0.163 (34.9 s against the median 214.5 s of three runs at 1363c0d) | `doc/results.md`, section 4 |
-| peak memory of the anchor stage | 20.5 MB (inv_1) and 31.2 MB (nor2_1), against 2950 MB for inv_1 at 1363c0d | the same |
-| cache per arc state | 606 kB (inv_1) and 647 kB (nor2_1), against 343 MB at 1363c0d | the same |
+| ngspice CPU of the inv_1 anchor stage, after over before | 0.157 (33.7 s against the median 214.5 s of three runs at 1363c0d) | `doc/results.md`, section 4 |
+| peak memory of the anchor stage | 20.9 MB (inv_1) to 63.9 MB (a21oi_1), against 2950 MB for inv_1 at 1363c0d | `doc/results.md`, sections 3 and 4 |
+| cache per arc state | 206 kB (buf_8) to 652 kB (a21oi_1), against 343 MB for inv_1 at 1363c0d | the same |
 | inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
 | finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
-| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies, each stage deck with one more sweep per device for the network reading), 271.8 s of ngspice CPU, 51 s of wall time on 8 workers, at most 23.2 MB per stage; no fit or curve failed | `make` from an empty build, stage prints and `doc/results.md` section 5.7 |
+| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies, each stage deck with one more sweep per device for the network reading), 282.1 s of ngspice CPU, at most 21.8 MB per stage; no fit or curve failed | `doc/results.md` section 5.7 |
 | inv_1 fit at 0.10 V | n_n 1.460, eta_n 0.085, n_p 1.519, eta_p 0.071, beta_p/beta_n 3.86, b -51.7 mV, RMS of ln I 0.0022 and 0.0055 | `doc/results.md` sections 5.2 and 5.4 |
 | lowest ladder supply with gain | inv_1 and nor2_1 0.06 V, buf_8 0.07 V, a21oi_1 0.09 V (A1, A2) and 0.06 V (B1), xnor2_1 0.09 V (one stage) and 0.10 V (two stages), nand3_1 0.12 V | `doc/results.md` section 5.1 |
 | eqs. (9), (10), (12), (13) against the stage curves | worst error over the ladder from -10.0 mV (inv_1, V_IH at 0.50 V) to -33.8 mV (nand3_1, V_OL at 0.12 V) | `doc/results.md` section 5.3 |
@@ -97,8 +97,8 @@ The figures below come from the runs named in the last column, on this project's
 | E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay +0.74 %, transition -1.42 % | test liberty-second-simulation |
 | E model numerics | halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 % | tests transient-step-halving and grid-step-halving |
 | planted faults | all four fail the tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); the sigma_p + sigma_n patch moves the model answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
-| wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 841 s, 30 s and 11 s (884 s in all); the chains stage took 579 s and 2969 s of ngspice CPU inside the tests | `bash .ci/run` on a clean clone at 93d0ab7, while the two-core run below shared the machine |
-| the same on 2 cores | 1760 s, 67 s and 9 s (30.6 minutes in all); the chains stage took 1439 s and 2778 s of ngspice CPU | `taskset -c 0,1 bash .ci/run` on a clean clone at 93d0ab7, HOME empty |
+| wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 1467 s, 2 s and 19 s (24.9 minutes in all); the tests include every stage, the chains stage 637 s with 3121 s of ngspice CPU, the anchor stages 255 s, the nt stage 80 s | `bash .ci/run` on a clean clone at 4f310e2, while the two-core run below shared the machine |
+| the same on 2 cores | 2792 s, 1 s and 28 s (47.1 minutes in all); the chains stage 1580 s, the nt stage 162 s | `taskset -c 0,1 bash .ci/run` on a clean clone at 4f310e2, HOME empty |
 
 ## 4 Operation
 

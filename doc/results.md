@@ -36,14 +36,14 @@ The table below gives the cost of the anchor stage of each cell in the build tha
 
 | Cell | Arc states | Workers | Decks | Transients | Time points | ngspice CPU (s) | CPU per arc state (s) | Peak memory (MB) | Cache per arc state (kB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 6 | 80 | 1450 | 689836 | 38.3 | 38.3 | 20.8 | 605.9 |
-| sg13g2_nor2_1 | 2 | 6 | 168 | 3132 | 1413294 | 125.3 | 62.6 | 32.3 | 647.3 |
-| sg13g2_nand3_1 | 3 | 6 | 240 | 4350 | 1964254 | 174.9 | 58.3 | 40.1 | 610.9 |
-| sg13g2_a21oi_1 | 5 | 6 | 420 | 7830 | 3495927 | 339.3 | 67.9 | 63.7 | 651.5 |
-| sg13g2_xnor2_1 | 4 | 6 | 288 | 4536 | 2439967 | 373.9 | 93.5 | 40.2 | 509.0 |
-| sg13g2_buf_8 | 1 | 6 | 30 | 450 | 357685 | 24.3 | 24.3 | 16.0 | 205.7 |
+| sg13g2_inv_1 | 1 | 6 | 80 | 1450 | 689836 | 33.7 | 33.7 | 20.9 | 605.9 |
+| sg13g2_nor2_1 | 2 | 6 | 168 | 3132 | 1413294 | 115.5 | 57.7 | 32.3 | 647.3 |
+| sg13g2_nand3_1 | 3 | 6 | 240 | 4350 | 1964254 | 210.7 | 70.2 | 40.2 | 610.9 |
+| sg13g2_a21oi_1 | 5 | 6 | 420 | 7830 | 3495927 | 439.4 | 87.9 | 63.9 | 651.5 |
+| sg13g2_xnor2_1 | 4 | 6 | 288 | 4536 | 2439967 | 429.8 | 107.4 | 40.3 | 509.0 |
+| sg13g2_buf_8 | 1 | 6 | 30 | 450 | 357685 | 26.2 | 26.2 | 16.0 | 205.7 |
 
-The anchor tables of all 16 arc states of section 1 took 1076 CPU seconds of ngspice (17.9 minutes), or about 9.0 minutes of wall time on 2 workers.
+The anchor tables of all 16 arc states of section 1 took 1255 CPU seconds of ngspice (20.9 minutes), or about 10.5 minutes of wall time on 2 workers.
 
 ## 4 Against the build at 1363c0d
 
@@ -54,8 +54,8 @@ The table below compares the anchor stage of sg13g2_inv_1 with the same stage at
 | workers | 8 | 6 | 0.750 |
 | decks | 80 | 80 | 1.000 |
 | transients | 1900 | 1450 | 0.763 |
-| ngspice CPU (s) | 214.5 | 38.3 | 0.178 |
-| peak memory of the stage (MB) | 2949.7 | 20.8 | 0.007 |
+| ngspice CPU (s) | 214.5 | 33.7 | 0.157 |
+| peak memory of the stage (MB) | 2949.7 | 20.9 | 0.007 |
 | cache per arc state (kB) | 351087.8 | 605.9 | 0.002 |
 
 Of the 780 table entries that the library at 1363c0d and this build hold at the same index points, 774 lie within 0.5 % of each other. The others are listed below. The test anchor-previous-entries runs each of them again with the present deck and with a deck of a ten times finer step.
@@ -443,13 +443,13 @@ The table below gives the decks and ngspice CPU seconds of the extract stage of 
 
 | Cell | Arc states | Decks | ngspice CPU (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| sg13g2_inv_1 | 1 | 32 | 7.4 | 12.4 |
-| sg13g2_nor2_1 | 2 | 64 | 25.8 | 14.2 |
-| sg13g2_nand3_1 | 3 | 96 | 50.7 | 16.1 |
-| sg13g2_a21oi_1 | 5 | 160 | 88.7 | 20.1 |
-| sg13g2_xnor2_1 | 4 | 160 | 85.1 | 20.7 |
-| sg13g2_buf_8 | 1 | 48 | 14.1 | 13.4 |
-| all | | 560 | 271.8 | |
+| sg13g2_inv_1 | 1 | 32 | 6.6 | 12.8 |
+| sg13g2_nor2_1 | 2 | 64 | 23.1 | 14.7 |
+| sg13g2_nand3_1 | 3 | 96 | 55.7 | 16.9 |
+| sg13g2_a21oi_1 | 5 | 160 | 89.3 | 21.3 |
+| sg13g2_xnor2_1 | 4 | 160 | 94.7 | 21.8 |
+| sg13g2_buf_8 | 1 | 48 | 12.7 | 13.8 |
+| all | | 560 | 282.1 | |
 
 ## 6 V_DDmin predictions
 
@@ -642,7 +642,7 @@ The table below separates the fit of eq. (1) from the spread: it gives, per kind
 | inv_nand3_block | 27 | 125.4 | 137.3 | -8.7 % | 128.2 | 127.1 to 129.0 |
 | inv_nand3_block | 81 | 125.4 | 137.3 | -8.6 % | 130.3 | 129.4 to 131.3 |
 
-The model chains took 14.4 s of CPU and the stage answers 14.1 s at 529 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
+The model chains took 11.1 s of CPU and the stage answers 15.8 s at 529 supplies in the model stage of this build. The test model-cost runs the model chains of every CI kind beside one ngspice sample deck of the chain study and prints both.
 
 ### 7.3 Spread of V_IL and V_IH of the lone copies
 
@@ -671,7 +671,7 @@ The table below gives the standard deviation over the samples of V_IL and V_IH o
 
 The histograms of the sample V_DDmin of every kind are written beside the built report as histogram_inv_1.png, histogram_nor2_1.png, histogram_nand3_1.png, histogram_buf_8.png, histogram_inv_nand3_block.png. They are not committed.
 
-The chain study took 102 decks and 2820 s of ngspice CPU on 6 workers, with a peak memory of 31.4 MB in the stage itself.
+The chain study took 102 decks and 3121 s of ngspice CPU on 6 workers, with a peak memory of 32.2 MB in the stage itself.
 
 ## 8 Design check
 
@@ -803,5 +803,5 @@ The table below gives the grid of each cell written, after the refinement where 
 |---|---|---|
 | sg13g2_inv_1 | 19 x 22 | 13 x 15, 8.49 %; 19 x 22, 2.28 % |
 
-Histograms of the delay error of the method written, per cell, are drawn beside the built report as nt_delay_error_sg13g2_inv_1.png, nt_delay_error_sg13g2_nor2_1.png and are not committed. The stage took 84 decks (90 transients at V_NT, the current grids and the direct runs), 45 s of ngspice CPU and 5878 E-model integrations, which took 198 s of CPU in the worker pool, with a peak memory of 136.5 MB in the stage itself.
+Histograms of the delay error of the method written, per cell, are drawn beside the built report as nt_delay_error_sg13g2_inv_1.png, nt_delay_error_sg13g2_nor2_1.png and are not committed. The stage took 84 decks (90 transients at V_NT, the current grids and the direct runs), 48 s of ngspice CPU and 5878 E-model integrations, which took 221 s of CPU in the worker pool, with a peak memory of 156.9 MB in the stage itself.
 
