@@ -65,4 +65,17 @@ test cpu-self {own CPU seconds grow with a busy loop} -body {
     expr {$grown > 0.2 && $grown < 0.5}
 } -result 1
 
+# ---- children ----------------------------------------------------------------
+
+test close-child-status {a child that exits 0 gives status 0, one that exits 3 gives 3, each with CPU seconds of zero or more} -body {
+    set results {}
+    foreach code {0 3} {
+        set channel [open |[list [info nameofexecutable] << "exit $code"] r]
+        read $channel
+        lassign [::gf::usage::close_child $channel] status seconds
+        lappend results $status [expr {$seconds >= 0}]
+    }
+    set results
+} -result {0 1 3 1}
+
 cleanupTests

@@ -71,3 +71,23 @@ proc ::gf::usage::cpu_seconds {} {
         own      [expr {([dict get $counts user] + [dict get $counts system]) / double($rate)}] \
         children [expr {([dict get $counts children_user] + [dict get $counts children_system]) / double($rate)}]
 }
+
+# Closes a pipe to a child that has ended, waiting for it, and returns its
+# exit status (0, its code, or its message in parentheses) and the CPU
+# seconds that it used. A blocking close waits for the child, so the
+# children's CPU time read around it is this child's own.
+proc ::gf::usage::close_child {channel} {
+    fconfigure $channel -blocking 1
+    set before [dict get [cpu_seconds] children]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } elseif {[lindex $code 0] ne "NONE"} {
+            set status "($message)"
+        }
+    }
+    return [list $status [expr {[dict get [cpu_seconds] children] - $before}]]
+}
+

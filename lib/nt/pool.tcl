@@ -68,15 +68,11 @@ proc ::gf::nt::pool_drain {index channel} {
     if {![eof $channel]} {
         return
     }
-    # A blocking close waits for the child, so the children's CPU time read
-    # around it is this item's own.
-    fconfigure $channel -blocking 1
-    set before [dict get [::gf::usage::cpu_seconds] children]
-    set status [catch {close $channel}]
+    lassign [::gf::usage::close_child $channel] status seconds
     variable work_seconds
-    set work_seconds [expr {$work_seconds + [dict get [::gf::usage::cpu_seconds] children] - $before}]
+    set work_seconds [expr {$work_seconds + $seconds}]
     incr pool(active) -1
-    if {($status || ![file exists $pool(output,$index)]) && $pool(failure) eq ""} {
+    if {($status ne "0" || ![file exists $pool(output,$index)]) && $pool(failure) eq ""} {
         set pool(failure) "E-model work item $index failed: [lindex [split [string trim $pool(log,$index)] \n] end]"
         set pool(queue) {}
     }

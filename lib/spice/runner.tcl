@@ -121,20 +121,7 @@ proc ::gf::spice::drain {index channel} {
     if {![eof $channel]} {
         return
     }
-    # A blocking close waits for the child, so the children's CPU time read
-    # around it is this run's own.
-    fconfigure $channel -blocking 1
-    set before [dict get [::gf::usage::cpu_seconds] children]
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] ne "NONE"} {
-            set status "($message)"
-        }
-    }
-    set seconds [expr {[dict get [::gf::usage::cpu_seconds] children] - $before}]
+    lassign [::gf::usage::close_child $channel] status seconds
     set folder $pool(folder,$index)
     set log $pool(log,$index)
     ::gf::write_text [file join $folder deck.log] $log
