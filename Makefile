@@ -55,7 +55,8 @@ $(BUILD)/function/.done: $(BUILD)/kit/cells.tcl decks/function.sp.tpl lib/extrac
 
 extract: $(foreach cell,$(CELLS),$(BUILD)/extract/$(cell).tcl)
 $(BUILD)/extract/%.tcl: $(BUILD)/function/.done decks/stage.sp.tpl decks/transfer.sp.tpl \
-		lib/extract/stages.tcl lib/extract/fit.tcl lib/extract/curve.tcl lib/extract/extract.tcl
+		lib/extract/stages.tcl lib/extract/fit.tcl lib/extract/curve.tcl lib/extract/extract.tcl \
+		lib/variation/sigma.tcl
 	$(GF) extract -cell $* $(GF_FLAGS)
 
 predict: $(BUILD)/vddmin/predict.tcl

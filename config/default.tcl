@@ -105,12 +105,14 @@ dict set config function high_fraction 0.90
 # a peak gain of at least peak_gain, with draws fixed-seed draws of every gate
 # source; the spreads of V_IL and V_IH must lie within limit_pct of
 # sigma_pn/2 of the network reading.
-dict set config network check_cell  sg13g2_nand3_1
-dict set config network check_arc   sg13g2_nand3_1/A/B1C1
-dict set config network peak_gain   2.0
-dict set config network draws       200
-dict set config network seed        1901
-dict set config network limit_pct   10.0
+dict set config network check_cell    sg13g2_nand3_1
+dict set config network check_arc     sg13g2_nand3_1/A/B1C1
+dict set config network peak_gain     2.0
+dict set config network draws         200
+dict set config network seed          1901
+dict set config network limit_pct     10.0
+# threshold steps of the weights, up and down, in sigma_VT
+dict set config network step_fraction 0.25
 
 # ---- Monte Carlo -------------------------------------------------------------
 # Sample i of the reference takes seed seed_base + i. Each chain kind switches

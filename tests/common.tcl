@@ -10,6 +10,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib load.tcl]
 ::gf::config::load
 
+# build that the tests read, GF_BUILD or the tree's own
+set build [expr {[info exists ::env(GF_BUILD)] && $::env(GF_BUILD) ne "" ? [file normalize $::env(GF_BUILD)] : [file join $root build]}]
+
 set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
 file mkdir [file join $tmp gf-tests-[pid]]
 ::tcltest::configure -tmpdir [file join $tmp gf-tests-[pid]]

@@ -144,10 +144,11 @@ test free-stage-lines {the free stage sits at the top level with a source in eve
     lmap line $lines {lrange $line 0 4}
 } -result {{vg_XP0 g_XP0 cin 0} {XP0 cout g_XP0 supply supply} {vg_XN0 g_XN0 cin 0} {XN0 cout g_XN0 0 0}}
 
-test perturbation-lines {each device is stepped, swept and set back in turn} -body {
+test perturbation-lines {each device is stepped up, then down, swept and set back in turn} -body {
     set lines [split [::gf::extract::perturbation_lines {XN0 -0.0125 XP0 0.0058} -0.1 0.3 0.001] \n]
-    list [lsearch -all -inline -glob $lines alter*] [llength [lsearch -all -glob $lines "dc vcin -0.1 0.3 0.001"]]
-} -result {{{alter vg_XN0 = -0.0125} {alter vg_XN0 = 0} {alter vg_XP0 = 0.0058} {alter vg_XP0 = 0}} 2}
+    list [lsearch -all -inline -glob $lines alter*] [llength [lsearch -all -glob $lines "dc vcin -0.1 0.3 0.001"]] \
+         [llength [lsearch -all -glob $lines "let shift_down_xp0_gain = *"]]
+} -result {{{alter vg_XN0 = -0.0125} {alter vg_XN0 = 0} {alter vg_XN0 = 0.0125} {alter vg_XN0 = 0} {alter vg_XP0 = 0.0058} {alter vg_XP0 = 0} {alter vg_XP0 = -0.0058} {alter vg_XP0 = 0}} 4 1}
 
 test cell-lines-gate-sources {every gate of the cell sits behind a source of its own} -body {
     set lines [split [::gf::extract::cell_lines [::gf::kit::describe sg13g2_nor2_1]] \n]

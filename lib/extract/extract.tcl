@@ -79,30 +79,43 @@ proc ::gf::extract::stage_lines {description entry {nets ""} {gate_sources 0}} {
     return [join $lines \n]
 }
 
-# Threshold steps of the devices of a stage, as values of their gate sources:
-# +sigma_VT of threshold is a gate lowered by sigma_VT for an NMOS and raised
-# by it for a PMOS. The sign turns every step into its opposite.
-proc ::gf::extract::threshold_steps {description entry {sign 1}} {
+# Threshold steps of the devices of a stage, as values of their gate sources,
+# at a fraction of each device's sigma_VT (by default the configuration's):
+# +threshold is a gate lowered for an NMOS and raised for a PMOS. The deck
+# steps every device by this value and by its opposite.
+proc ::gf::extract::threshold_steps {description entry {fraction ""}} {
+    if {$fraction eq ""} {
+        set fraction [::gf::config::get network step_fraction]
+    }
+    if {![string is double -strict $fraction] || $fraction <= 0} {
+        ::gf::fail "threshold step fraction '$fraction' is not a number above zero"
+    }
     set steps [dict create]
     foreach device [dict get $description transistors] {
         set name [dict get $device name]
         if {$name ni [concat [dict get $entry pull_up] [dict get $entry pull_down]]} continue
-        set sigma [dict get $device sigma_vt]
-        dict set steps $name [expr {$sign * ([dict get $device kind] eq "nmos" ? -$sigma : $sigma)}]
+        set sigma [expr {$fraction * [dict get $device sigma_vt]}]
+        dict set steps $name [expr {[dict get $device kind] eq "nmos" ? -$sigma : $sigma}]
     }
     return $steps
 }
 
-# Control lines that sweep the free stage again with one gate source at its
-# step at a time, each curve measured under the name shift_DEVICE.
+# Name of the curve of one device stepped up or down.
+proc ::gf::extract::step_curve {device direction} {
+    return shift_${direction}_[string tolower $device]
+}
+
+# Control lines that sweep the free stage again with one gate source at a
+# time, first at its step and then at the opposite value.
 proc ::gf::extract::perturbation_lines {steps start stop step} {
     set lines {}
     dict for {device value} $steps {
-        set name shift_[string tolower $device]
-        lappend lines "alter vg_$device = [format %.9g $value]" \
-            "dc vcin $start $stop $step" \
-            [::gf::curve::lines $name v(cout) -1 {}] \
-            "alter vg_$device = 0" "destroy all"
+        foreach direction {up down} sign {1 -1} {
+            lappend lines "alter vg_$device = [format %.9g [expr {$sign * $value}]]" \
+                "dc vcin $start $stop $step" \
+                [::gf::curve::lines [step_curve $device $direction] v(cout) -1 {}] \
+                "alter vg_$device = 0" "destroy all"
+        }
     }
     return [join $lines \n]
 }
@@ -121,7 +134,9 @@ proc ::gf::extract::cell_lines {description} {
 
 # ---- jobs --------------------------------------------------------------------
 
-proc ::gf::extract::stage_job {description arc entry vfit {sign 1}} {
+# A fraction given runs the deck with threshold steps of that many sigma_VT
+# instead of the configuration's, as a second simulation.
+proc ::gf::extract::stage_job {description arc entry vfit {step_fraction ""}} {
     set cell [dict get $description name]
     set settings [::gf::config::get extract]
     set steps [dict get $settings fit_steps]
@@ -146,7 +161,7 @@ proc ::gf::extract::stage_job {description arc entry vfit {sign 1}} {
     lappend moments "print [join [lmap name {full half_gate half_drain} {string cat spot_n_$name { } spot_p_$name}] { }]"
 
     lassign [curve_range $vfit] start stop step
-    set thresholds [threshold_steps $description $entry $sign]
+    set thresholds [threshold_steps $description $entry $step_fraction]
     set deck [::gf::spice::deck stage [dict create \
         CELL        $cell \
         STAGE       [dict get $entry stage] \
@@ -169,9 +184,11 @@ proc ::gf::extract::stage_job {description arc entry vfit {sign 1}} {
     lassign [::gf::curve::names stage {}] always optional
     set expect $always
     dict for {device value} $thresholds {
-        lassign [::gf::curve::names shift_[string tolower $device] {}] more maybe
-        lappend expect {*}$more
-        lappend optional {*}$maybe
+        foreach direction {up down} {
+            lassign [::gf::curve::names [step_curve $device $direction] {}] more maybe
+            lappend expect {*}$more
+            lappend optional {*}$maybe
+        }
     }
     foreach network {n p} {
         foreach name $::gf::fit::sums {
@@ -181,7 +198,7 @@ proc ::gf::extract::stage_job {description arc entry vfit {sign 1}} {
             lappend expect spot_${network}_$name
         }
     }
-    set suffix [expr {$sign == 1 ? "" : "-reversed"}]
+    set suffix [expr {$step_fraction eq "" ? "" : [format -step%.2f $step_fraction]}]
     return [dict create deck $deck expect $expect optional $optional steps $thresholds \
         name [format "extract-stage-%s-%s-%s-%s-%s%s" $cell [dict get $arc pin] $side \
             [dict get $entry stage] [supply_label $vfit] $suffix]]
@@ -278,27 +295,40 @@ proc ::gf::extract::stage_result {measures vfit label description entry steps} {
             dict set errors $field [expr {[dict get $model $field] - [dict get $curve $field]}]
         }
         dict set result error $errors
-        # A stepped curve that loses its gain leaves the network reading
-        # undefined at this supply, which is kept as such; one with one or
-        # three unity-gain points, or with a point missing, is an error.
+        # A device's shifts are V_IL and V_IH stepped up, then stepped down.
+        # A stepped curve that loses its gain, or a weight below the floor,
+        # leaves the network reading undefined at this supply, which is kept
+        # as such with the reason; a stepped curve with one or three
+        # unity-gain points, or with a point missing, is an error.
         set shifts [dict create]
         set lost {}
         dict for {device value} $steps {
-            set name shift_[string tolower $device]
-            set shifted [::gf::curve::read $measures $name -1 $vfit {} "$label, $device stepped"]
-            if {[dict get $shifted gain] ne "yes"} {
-                lappend lost $device
-                continue
+            set levels {}
+            foreach direction {up down} {
+                set shifted [::gf::curve::read $measures [step_curve $device $direction] -1 $vfit {} \
+                    "$label, $device stepped $direction"]
+                if {[dict get $shifted gain] ne "yes"} {
+                    lappend lost "$device stepped $direction"
+                    continue
+                }
+                lappend levels [dict get $shifted vil] [dict get $shifted vih]
             }
-            dict set shifts $device [list [dict get $shifted vil] [dict get $shifted vih]]
+            if {[llength $levels] == 4} {
+                dict set shifts $device $levels
+            }
         }
         dict set result steps $steps
         dict set result shifts $shifts
         if {[llength $lost]} {
-            dict set result network_lost "the curve has no gain with [join $lost {, }] stepped"
+            dict set result network_lost "the curve has no gain with [join $lost {, }]"
         } else {
-            dict set result network [::gf::sigma::network_reading $description $entry \
-                [list [dict get $curve vil] [dict get $curve vih]] $steps $shifts $label]
+            set reading [::gf::sigma::weigh $description $entry $steps $shifts $label]
+            set low [::gf::sigma::floor_misses $reading]
+            if {[llength $low]} {
+                dict set result network_lost "weights below the floor of $::gf::sigma::weight_floor, [join $low {, }]"
+            } else {
+                dict set result network $reading
+            }
         }
         dict set result margin [dict create \
             f_model [expr {[dict get $equivalent a_f] * $vfit + [dict get $equivalent b] - [dict get $equivalent c]}] \

@@ -229,13 +229,14 @@ proc ::gf::report::extraction {build number} {
     # network reading
     lappend lines "### $number.5 Network reading of the threshold spread" ""
     lappend lines "The free stage of every stage deck is swept again with one device at a time\
-        stepped by +sigma_VT of threshold, through a zero-volt source in its gate. A\
-        device's weight on V_IL (V_IH) is its shift of V_IL (V_IH) per volt of threshold\
-        over that of its network's switching device, and a network's spread is the\
-        root-sum-square of weight times sigma_VT. A supply where a stepped curve loses its\
-        gain has no network reading. The table below gives the weights of every device at\
-        the lowest supply with a network reading and at the supplies named in the header,\
-        as w_IL / w_IH." ""
+        stepped up and down by [::gf::config::get network step_fraction] sigma_VT of threshold,\
+        through a zero-volt source in its gate. A device's weight on V_IL (V_IH) is the\
+        central difference of V_IL (V_IH) per volt of threshold over that of its network's\
+        switching device, and a network's spread is the root-sum-square of weight times\
+        sigma_VT. A supply where a stepped curve loses its gain, or where a weight lies\
+        below $::gf::sigma::weight_floor, has no network reading. The table below gives the\
+        weights of every device at the lowest supply with a network reading and at the\
+        supplies named in the header, as w_IL / w_IH." ""
     set fixed [::gf::config::get report weight_supplies]
     lappend lines "| Arc state | Stage | Device | Network | sigma_VT (mV) | Lowest with weights | [join [lmap supply $fixed {format "%s V" $supply}] { | }] |"
     lappend lines "|---|---|---|---|---|---|[string repeat ---| [llength $fixed]]"

@@ -4,12 +4,16 @@
 # =============================================================================
 
 namespace eval ::gf::sigma {
-    # A step of the wrong orientation turns a weight into its opposite, and
-    # the switching and held-on devices weigh 0.3 to 1.5. Devices on an off
-    # branch weigh under 0.1, and their effect, through the branch's inner
-    # net, can take either sign: the first build measured -0.031 at 0.06 V
-    # (a21oi_1, B1 with A1 = 0 and A2 = 1). A weight below this floor is an
-    # error, and one between it and zero is kept as measured.
+    # A step of the wrong orientation turns a weight into its opposite.
+    # Devices on an off branch mostly weigh under 0.1, and their effect,
+    # through the branch's inner net, can take either sign: the first build
+    # measured -0.031 at 0.06 V (a21oi_1, B1 with A1 = 0 and A2 = 1). Near
+    # the gain edge the devices beside the switching one move V_IL and V_IH
+    # apart, and the central differences gave them weights on V_IH of -0.13
+    # to -0.90 (a21oi_1 and xnor2_1 at 0.09 V, nand3_1 at 0.12 V). A weight
+    # below this floor is an error of the network reading, and the
+    # extraction keeps such a supply without one; a weight between the
+    # floor and zero is kept as measured.
     variable weight_floor -0.1
 }
 
@@ -58,15 +62,39 @@ proc ::gf::sigma::source {} {
 
 # ---- network reading ---------------------------------------------------------
 
+# Shifts of V_IL and V_IH per volt of threshold of the devices named, as the
+# central difference of the curves with each device stepped up and down.
+proc ::gf::sigma::sensitivities {steps shifts devices label} {
+    set result [dict create]
+    foreach device $devices {
+        if {![dict exists $shifts $device] || ![dict exists $steps $device]} {
+            ::gf::fail "$label: $device has no stepped curve"
+        }
+        set levels [dict get $shifts $device]
+        set numbers [lmap level $levels {string is double -strict $level}]
+        if {[llength $levels] != 4 || 0 in $numbers} {
+            ::gf::fail "$label: $device has stepped levels '$levels', not V_IL and V_IH stepped up and down"
+        }
+        set step [dict get $steps $device]
+        if {![string is double -strict $step] || $step == 0} {
+            ::gf::fail "$label: $device has a threshold step of '$step' V"
+        }
+        lassign $levels vil_up vih_up vil_down vih_down
+        set span [expr {2.0 * abs($step)}]
+        dict set result $device [list [expr {($vil_up - $vil_down) / $span}] [expr {($vih_up - $vih_down) / $span}]]
+    }
+    return $result
+}
+
 # The network reading of one stage at one supply. Every device of the stage
-# was stepped by +sigma_VT of threshold, one at a time, and the shifts of
-# V_IL and V_IH were measured. A device's weight on each side is its shift
-# per volt of threshold over that of its network's switching device, and a
-# network's spread is the root-sum-square of weight times sigma_VT, in volts
-# of the switching device's threshold. Eq. (20) then combines the networks
-# into sigma_pn,IL and sigma_pn,IH.
-proc ::gf::sigma::network_reading {description entry nominal steps shifts label} {
-    lassign $nominal vil vih
+# was stepped up and down by a fraction of sigma_VT of threshold, one at a
+# time, and V_IL and V_IH were measured. A device's weight on each side is
+# its shift per volt of threshold over that of its network's switching
+# device, and a network's spread is the root-sum-square of weight times
+# sigma_VT, in volts of the switching device's threshold. Eq. (20) then
+# combines the networks into sigma_pn,IL and sigma_pn,IH. No weight floor
+# is applied here.
+proc ::gf::sigma::weigh {description entry steps shifts label} {
     set sigmas [dict create]
     foreach device [dict get $description transistors] {
         dict set sigmas [dict get $device name] [dict get $device sigma_vt]
@@ -78,26 +106,15 @@ proc ::gf::sigma::network_reading {description entry nominal steps shifts label}
             ::gf::fail "$label: the $network network has [llength $switching] devices on the stage input, and the weights need one"
         }
         set reference [lindex $switching 0]
-        foreach side {il ih} position {0 1} level [list $vil $vih] {
-            set per_volt {}
-            foreach device [concat $reference [dict get $entry $network]] {
-                if {![dict exists $shifts $device] || ![dict exists $steps $device]} {
-                    ::gf::fail "$label: $device has no stepped curve"
-                }
-                set shift [expr {[lindex [dict get $shifts $device] $position] - $level}]
-                dict set per_volt $device [expr {$shift / abs([dict get $steps $device])}]
-            }
-            set base [dict get $per_volt $reference]
-            if {abs($base * [dict get $steps $reference]) < 1e-6} {
-                ::gf::fail "$label: the step of $reference shifts V_[string toupper $side] by less than 1 uV"
+        set per_volt [sensitivities $steps $shifts [concat $reference [dict get $entry $network]] $label]
+        foreach side {il ih} position {0 1} {
+            set base [lindex [dict get $per_volt $reference] $position]
+            if {abs($base * 2.0 * [dict get $steps $reference]) < 1e-6} {
+                ::gf::fail "$label: the steps of $reference move V_[string toupper $side] by less than 1 uV"
             }
             set sum 0.0
             foreach device [dict get $entry $network] {
-                set weight [expr {[dict get $per_volt $device] / $base}]
-                if {$weight < $::gf::sigma::weight_floor} {
-                    ::gf::fail [format "%s: %s has a weight of %.4g on V_%s, against its network's switching device" \
-                        $label $device $weight [string toupper $side]]
-                }
+                set weight [expr {[lindex [dict get $per_volt $device] $position] / $base}]
                 dict set result devices $device w_$side $weight
                 dict set result devices $device network $network
                 dict set result devices $device sigma_vt [dict get $sigmas $device]
@@ -111,6 +128,30 @@ proc ::gf::sigma::network_reading {description entry nominal steps shifts label}
     return $result
 }
 
+# Weights of a reading that lie below the floor, as text, or an empty list.
+proc ::gf::sigma::floor_misses {reading} {
+    set misses {}
+    dict for {device info} [dict get $reading devices] {
+        foreach side {il ih} {
+            set weight [dict get $info w_$side]
+            if {$weight < $::gf::sigma::weight_floor} {
+                lappend misses [format "%s %.4g on V_%s" $device $weight [string toupper $side]]
+            }
+        }
+    }
+    return $misses
+}
+
+# The network reading with every weight at or above the floor.
+proc ::gf::sigma::network_reading {description entry steps shifts label} {
+    set reading [weigh $description $entry $steps $shifts $label]
+    set misses [floor_misses $reading]
+    if {[llength $misses]} {
+        ::gf::fail "$label: weights below the floor of $::gf::sigma::weight_floor against the network's switching device, [join $misses {, }]"
+    }
+    return $reading
+}
+
 # ---- one-point check of the network reading ----------------------------------
 
 # The spreads of V_IL and V_IH of a lone cell over count fixed-seed draws of
@@ -118,7 +159,8 @@ proc ::gf::sigma::network_reading {description entry nominal steps shifts label}
 # sigma_pn,IH/2 of the network reading, recomputed from the stored shifts of
 # the arc state's stage at that supply. Returns both, their errors in per
 # cent, the samples without two unity-gain points, and the first-order
-# spread that the shifts give with their own sensitivities in place of 1/2.
+# spread, the root-sum-square of every device's shift per volt times its
+# sigma_VT, which puts the measured sensitivities in place of 1/2.
 proc ::gf::sigma::draw_check {description extraction key supply count seed} {
     set cell [dict get $description name]
     if {![dict exists $extraction arcs $key]} {
@@ -134,7 +176,6 @@ proc ::gf::sigma::draw_check {description extraction key supply count seed} {
     }
     set result [dict get $arc stages 0 $supply]
     set network [network_reading $description [lindex [dict get $arc chain] 0] \
-        [list [dict get $result curve vil] [dict get $result curve vih]] \
         [dict get $result steps] [dict get $result shifts] "$key at $supply V"]
 
     # draws, one vector of offsets per device
@@ -192,11 +233,17 @@ proc ::gf::sigma::draw_check {description extraction key supply count seed} {
     set report [dict create supply $supply count $count seed $seed missing $missing \
         folder [dict get $outcome folder]]
 
-    # first-order spread from the measured shifts, without the factor 1/2
-    foreach side {il ih} position {0 1} level [list [dict get $result curve vil] [dict get $result curve vih]] {
+    # first-order spread from the measured sensitivities, without the factor 1/2
+    set per_volt [sensitivities [dict get $result steps] [dict get $result shifts] \
+        [dict keys [dict get $result steps]] "$key at $supply V"]
+    set sigmas [dict create]
+    foreach device [dict get $description transistors] {
+        dict set sigmas [dict get $device name] [dict get $device sigma_vt]
+    }
+    foreach side {il ih} position {0 1} {
         set sum 0.0
-        dict for {device pair} [dict get $result shifts] {
-            set sum [expr {$sum + ([lindex $pair $position] - $level) ** 2}]
+        dict for {device pair} $per_volt {
+            set sum [expr {$sum + ([lindex $pair $position] * [dict get $sigmas $device]) ** 2}]
         }
         dict set report linear_$side [expr {sqrt($sum)}]
     }
