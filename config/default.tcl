@@ -58,6 +58,9 @@ dict set config extract curve_high   1.5
 # (test network-check, listed in tests/misses and signoff/pending).
 dict set config vddmin reading      paper
 dict set config vddmin yield        0.5
+# The carried prediction is set beside the chains' 90th percentile at this
+# yield; it is reported, not gated.
+dict set config vddmin tail_yield   0.9
 # Bound of the V_DDmin gate against the Monte Carlo median, the
 # specification's 10 %, whose stated reason is the bootstrap spread of a
 # 100-sample median; the paper's 11 % is printed beside it only.

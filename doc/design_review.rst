@@ -3,15 +3,15 @@ Design review findings and coverage
 =====================================
 
 This document is the project's record of the design review. It holds one row
-for every finding of the design review (R1 to R23), with the failing case, its
+for every finding of the design review (R1 to R29), with the failing case, its
 severity, the fix taken into the architecture and the test or run that covers
 it. This release builds the SPICE layer, the kit reader, function recognition,
 the extraction of all six cells (stage split, fits of eq. (1) and transfer
-curves over the supply ladder), the V_DDmin predictor with its planted
-faults, the Monte Carlo reference on gate chains with the V_DDmin gate, the
-model Monte Carlo and stage failure probability, the anchor library of
-sg13g2_inv_1 and
-sg13g2_nor2_1 at 1.20 V, the Liberty writer and reader, the Yosys and OpenSTA
+curves over the supply ladder), the V_DDmin predictor in both readings of
+the margins with its planted faults, the Monte Carlo reference on gate
+chains with the V_DDmin gate, the model Monte Carlo and stage failure
+probability, the anchor library of all six cells at 1.20 V, the first
+near-threshold tables, the Liberty writer and reader, the Yosys and OpenSTA
 design check and CI. A finding whose test belongs to a later stage is marked
 open, and the stage that will build the test is named.
 
@@ -23,7 +23,7 @@ The findings are listed in the table below. The figures in the failing cases
 are the design review's own, from hand calculation and planning runs, and none
 of them comes from a run of this release.
 
-.. list-table:: Findings R1 to R23
+.. list-table:: Findings R1 to R29
    :header-rows: 1
    :widths: 5 38 8 33 16
 
@@ -347,11 +347,82 @@ of them comes from a run of this release.
        it and checks the written tables (test slew-cover); test
        liberty-second-simulation compares one direct run at the largest
        slew with the written inv_1 table.
+   * - R24
+     - The closed form and the exact eq. (29), with f and g from eqs. (9)
+       to (13), lay +8.3 % to +26.2 % above the chain medians, so only the
+       chain-calibrated intercept met the gate. The fit's margin f of inv_1
+       at 0.10 V is 32.0 mV, the stage curve's 53.1 mV.
+     - High
+     - The curve reading takes f = 2 (V_OH - V_IL) and g = -2 (V_IH - V_OL)
+       of each stage's own curve at every ladder supply, interpolated
+       linearly, and is carried where it meets the gate. The calibrated
+       intercept is reported and never carried.
+     - Built (``make predict check``). The curve reading meets the bound
+       for every CI kind at 3 to 81 cells, within -1.5 % to +4.6 % (block
+       -0.2 % to +3.3 %), and every CI kind carries it. Tests
+       curve-pinv-hand (P_INV of inv_1 at 0.07 V from written curve
+       points), curve-interpolation, curve-line-bracket, curve-no-gain,
+       curve-outside and carried-no-chains.
+   * - R25
+     - The +sigma_VT steps killed the gain of nand3_1's stepped curves below
+       0.15 V, where its curve-reading answers lie (141 to 146 mV), so the
+       network reading had no spread there.
+     - High
+     - Weights by central differences of sigma_VT/4 steps in both
+       directions, scaled to sigma_VT.
+     - Built and missed. The stepped curves keep their gain at 0.12 V, but
+       the held-on and off devices then weigh -0.74 and -0.60 on V_IH,
+       below the floor, so nand3_1 still has no spread there (test
+       network-spread-low, a listed miss and a row of signoff/pending).
+       XN1 at 0.15 V weighs 0.482 against 0.495 from whole sigma_VT steps
+       (test weight-second-simulation), and the one-sided steps lie 8.0 %
+       apart (test weight-step-linear, a listed miss). The one-point check
+       misses by +16.1 % and +16.8 % (test network-check), so the results
+       carry the paper's reading.
+   * - R26
+     - The Celsius patch cannot move the curve reading, and the sigma
+       patch moves it by under 10 % at the design point.
+     - High
+     - Each move is read from the fit reading's closed form, and the move
+       of the carried prediction is printed beside it. An error under a
+       patch fails the test.
+     - Built (tests/faults.test). On nand3_1 at the design point the fit
+       closed form moves -34.4 % (b sign), -56.8 % (Celsius) and +9.2 %
+       (sigma, a listed miss), and the carried curve reading moves +0.0 %,
+       +0.0 % and +9.2 % (test fault-sigma_sum-carried, a listed miss and a
+       row of signoff/pending).
+   * - R27
+     - A chain kind of every cell at taps to 81 cells breaks the two-core
+       budget.
+     - High
+     - CI's taps are cut rather than its samples, and a kind that does not
+       fit is checked in ``make full`` and listed.
+     - Open. The chain study is unchanged in this release, and the
+       two-core CI time stands on signoff/pending.
+   * - R28
+     - At the design point the curve reading's closed form lies 2 % to 5 %
+       below its exact value (inv_1 119.3 against 125.2 mV).
+     - Medium
+     - A reading's carried value is the larger of its closed form and its
+       exact solution.
+     - Built. Test curve-design-larger holds every carried design-point
+       value at or above its reading's exact value; inv_1 carries
+       125.2 mV.
+   * - R29
+     - The inv_1 table at 0.40 V was written by E0 at 4.85 % beside E2's
+       0.84 %, and a draw off the scoring runs found it 5.05 % low.
+     - High
+     - Each table is written with the method of least worst error among
+       those that meet the bound.
+     - Open. The near-threshold stage still writes the first method that
+       meets the bound, and the row stands on signoff/pending.
 
 R15 was found by a planning run after the review rounds, not by the review
 itself. R16 was found by a probe after the foundation landed, and R17 to R19
 by the review of its fix. R20 was found by a probe of the near-threshold
-methods, and R21 to R23 by the review of its fix.
+methods, and R21 to R23 by the review of its fix. R24 was found by a probe
+of the extraction files, R25 to R28 by the review of its fix, and R29 by a
+draw of points off the near-threshold scoring runs.
 
 The design review also notes that V_NT can flip between 0.30 V and 0.35 V on a
 difference of a few per cent between the closed form and the exact solution.

@@ -35,12 +35,14 @@ foreach ::gf::part {
     vddmin/chains.tcl
     vddmin/model.tcl
     vddmin/check.tcl
+    vddmin/answer.tcl
     nt/supply.tcl
     nt/grid.tcl
     nt/emodel.tcl
     nt/tables.tcl
     nt/pool.tcl
     nt/stage.tcl
+    nt/command.tcl
     timing/table.tcl
     timing/anchor.tcl
     liberty/writer.tcl

@@ -186,8 +186,8 @@ test one-deck-per-sample {the study writes exactly one deck per sample index} -b
 } -result {3 chains-s001-1002}
 
 test sweep-top {the top is 1.25 times the largest prediction at the longest length, or 160 mV} -body {
-    set prediction {carried paper readings {paper {chains {sg13g2_inv_1 {81 {states {sg13g2_inv_1/A/none {closed {value 0.1013} exact {value 0.1009}}}}}}
-        mixes {}}}}
+    set prediction {carried paper predictions {fit {paper {chains {sg13g2_inv_1 {81 {states {sg13g2_inv_1/A/none {closed {value 0.1013} exact {value 0.1009}}}}}}
+        mixes {}}}}}
     set kinds [::gf::chains::kinds inv_1]
     list [::gf::chains::sweep_top $kinds $prediction 81 {top_floor 0.160 top_factor 1.25 step 0.001}] \
          [::gf::chains::sweep_top $kinds $prediction 81 {top_floor 0.100 top_factor 1.25 step 0.001}]
@@ -199,6 +199,29 @@ test median-orders {medians of odd and even counts, values in both orders} -body
     list [::gf::stats::median {0.3 0.1 0.2}] [::gf::stats::median {0.1 0.2 0.3}] \
          [::gf::stats::median {0.4 0.1 0.3 0.2}] [::gf::stats::median {0.1 0.2 0.3 0.4}]
 } -result {0.2 0.2 0.25 0.25}
+
+test quantile-hand {the quantile interpolates between order statistics, values in both orders, and in the last interval} -body {
+    set values {0.071 0.074 0.069 0.080 0.077 0.072 0.075 0.070 0.079 0.073}
+    list [format %.4f [::gf::stats::quantile 0.9 $values]] [format %.4f [::gf::stats::quantile 0.9 [lreverse $values]]] \
+        [format %.4f [::gf::stats::quantile 0.75 $values]] [::gf::stats::quantile 1.0 $values] \
+        [::gf::stats::quantile 0.0 $values] [format %.4f [::gf::stats::quantile 0.5 $values]]
+} -result {0.0791 0.0791 0.0765 0.08 0.069 0.0735}
+
+test quantile-bad {a quantile of no values, or at a fraction outside 0 to 1 or garbled, fails} -body {
+    list [error_of {::gf::stats::quantile 0.9 {}}] [error_of {::gf::stats::quantile 1.01 {0.1 0.2}}] \
+        [error_of {::gf::stats::quantile 0.9x {0.1 0.2}}]
+} -result {{quantile of no values} {a quantile at '1.01', which is not between 0 and 1} {a quantile at '0.9x', which is not between 0 and 1}}
+
+test band-quantile {a band of the 90th percentile holds it, and lies above the median's band} -body {
+    set values {}
+    for {set k 0} {$k < 100} {incr k} {
+        lappend values [expr {0.070 + 0.0001 * (($k * 37) % 100)}]
+    }
+    lassign [::gf::chains::band $values 1000 77 {::gf::stats::quantile 0.9}] low high
+    lassign [::gf::chains::band $values 1000 77] median_low median_high
+    set quantile [::gf::stats::quantile 0.9 $values]
+    list [expr {$low <= $quantile && $quantile <= $high}] [expr {$low > $median_high}]
+} -result {1 1}
 
 test band-constant {the band of equal values is that value} -body {
     ::gf::chains::band {0.1 0.1 0.1 0.1} 200 5
@@ -236,11 +259,11 @@ test gate-error-hand {the error is prediction over median, less one} -body {
     format %.2f [::gf::check::error_pct 0.1013 0.0905]
 } -result 11.93
 
-# A kind's entry of the check with the given passes; every method has one
-# length whose error is 0 when it passes and 12 % when it misses.
-proc kind_entry {device exact model stage calibrated {mixed 0}} {
+# A kind's entry of the check with the given passes; every prediction has
+# one length whose error is 0 when it passes and 12 % when it misses.
+proc kind_entry {fit curve model stage calibrated {mixed 0}} {
     set entry [dict create order [expr {$mixed ? "block" : "single"}]]
-    foreach method {device exact model stage calibrated} pass [list $device $exact $model $stage $calibrated] {
+    foreach method {fit curve model stage calibrated} pass [list $fit $curve $model $stage $calibrated] {
         dict set entry $method [dict create 81 [dict create value 0.08 error [expr {$pass ? 0.0 : 12.0}] scored 1]]
         dict set entry ${method}_pass $pass
     }
@@ -248,26 +271,47 @@ proc kind_entry {device exact model stage calibrated {mixed 0}} {
     return $entry
 }
 
-test gate-carried-order {the closed form comes first, the model needs its chains and its stage answer, the calibrated form comes last} -body {
-    list [dict get [kind_entry 1 0 1 1 1] carried] [dict get [kind_entry 0 0 1 1 1] carried] \
-        [dict get [kind_entry 0 0 1 0 1] carried] [dict get [kind_entry 0 0 0 1 1] carried] \
-        [dict get [kind_entry 0 0 0 0 0] carried]
-} -result {{closed form} model calibrated calibrated {}}
+test gate-carried-order {the fit reading comes first, then the curve reading; the model needs its chains and its stage answer; the calibrated form is never carried} -body {
+    list [dict get [kind_entry 1 1 1 1 1] carried] [dict get [kind_entry 0 1 1 1 1] carried] \
+        [dict get [kind_entry 0 0 1 1 1] carried] [dict get [kind_entry 0 0 1 0 1] carried] \
+        [dict get [kind_entry 0 0 0 1 1] carried] [dict get [kind_entry 0 0 0 0 0] carried]
+} -result {fit curve model {} {} {}}
 
-test gate-unlisted {every method that misses must stand on the pending list, and a row of a method that meets is stale} -body {
-    set result [dict create kinds [dict create inv_1 [kind_entry 0 0 1 0 1] nor2_1 [kind_entry 0 0 0 0 0]]]
-    set all {gist-floor:vddmin-device:inv_1 gist-floor:vddmin-exact:inv_1 gist-floor:vddmin-stage:inv_1
-        gist-floor:vddmin-device:nor2_1 gist-floor:vddmin-exact:nor2_1 gist-floor:vddmin-model:nor2_1
+# Entries whose fit and curve readings lie a and b per cent off at 27 cells
+# and within 1 % elsewhere.
+proc reading_case {a b} {
+    set entry [dict create order single]
+    foreach method {fit curve model stage} error [list $a $b 20.0 20.0] {
+        set errors [dict create 3 [dict create error 1.0] 9 [dict create error -1.0] 27 [dict create error $error]]
+        dict set entry ${method}_pass [::gf::check::passes [dict map {length item} $errors {dict get $item error}] 10.0]
+    }
+    ::gf::check::carried $entry
+}
+
+test gate-carried-unequal {a reading 9.9 % off is carried and one 10.1 % off is not, in both orders} -body {
+    list [reading_case 10.1 9.9] [reading_case 9.9 10.1] [reading_case -10.1 -9.9] [reading_case 10.1 10.1]
+} -result {curve fit curve {}}
+
+test reading-value-larger {a reading's value is the larger of its closed form and exact value, with the closed form above and below} -body {
+    list [::gf::check::reading_value 0.0812 0.0800] [::gf::check::reading_value 0.0790 0.0800] \
+        [::gf::check::reading_value {} 0.0800] [::gf::check::reading_value 0.0790 {}]
+} -result {0.0812 0.08 0.0800 {}}
+
+test gate-unlisted {every prediction that misses must stand on the pending list, and a row of one that meets is stale} -body {
+    set result [dict create kinds [dict create inv_1 [kind_entry 0 1 1 0 1] nor2_1 [kind_entry 0 0 0 0 0]]]
+    set all {gist-floor:vddmin-fit:inv_1 gist-floor:vddmin-stage:inv_1
+        gist-floor:vddmin-fit:nor2_1 gist-floor:vddmin-curve:nor2_1 gist-floor:vddmin-model:nor2_1
         gist-floor:vddmin-stage:nor2_1 gist-floor:vddmin-miss:nor2_1}
     list [lindex [::gf::check::unlisted $result {}] 0] \
         [::gf::check::unlisted $result $all] \
-        [::gf::check::unlisted $result [concat $all gist-floor:vddmin-model:inv_1 gist-floor:vddmin-device:buf_8]] \
+        [::gf::check::unlisted $result [concat $all gist-floor:vddmin-model:inv_1 gist-floor:vddmin-device:buf_8 \
+            gist-floor:vddmin-exact:nor2_1]] \
         [::gf::check::unlisted $result [lrange $all 1 end]]
-} -result {{gist-floor:vddmin-device:inv_1 gist-floor:vddmin-exact:inv_1 gist-floor:vddmin-stage:inv_1 gist-floor:vddmin-device:nor2_1 gist-floor:vddmin-exact:nor2_1 gist-floor:vddmin-model:nor2_1 gist-floor:vddmin-stage:nor2_1 gist-floor:vddmin-miss:nor2_1} {{} {}} {{} gist-floor:vddmin-model:inv_1} {gist-floor:vddmin-device:inv_1 {}}}
+} -result {{gist-floor:vddmin-fit:inv_1 gist-floor:vddmin-stage:inv_1 gist-floor:vddmin-fit:nor2_1 gist-floor:vddmin-curve:nor2_1 gist-floor:vddmin-model:nor2_1 gist-floor:vddmin-stage:nor2_1 gist-floor:vddmin-miss:nor2_1} {{} {}} {{} {gist-floor:vddmin-model:inv_1 gist-floor:vddmin-exact:nor2_1}} {gist-floor:vddmin-fit:inv_1 {}}}
 
-test gate-mixed-rows {a mixed kind's exact value is its device-only one, so it has no row of its own} -body {
-    ::gf::check::miss_rows [dict create kinds [dict create inv_nand3_block [kind_entry 0 0 0 0 1 1]]]
-} -result {gist-floor:vddmin-device:inv_nand3_block gist-floor:vddmin-model:inv_nand3_block gist-floor:vddmin-stage:inv_nand3_block}
+test gate-mixed-rows {a mixed kind has rows of both readings, the model and the stage answer, and none of the calibrated form} -body {
+    ::gf::check::miss_rows [dict create kinds [dict create inv_nand3_block [kind_entry 0 0 0 0 0 1]]]
+} -result {gist-floor:vddmin-fit:inv_nand3_block gist-floor:vddmin-curve:inv_nand3_block gist-floor:vddmin-model:inv_nand3_block gist-floor:vddmin-stage:inv_nand3_block gist-floor:vddmin-miss:inv_nand3_block}
 
 test gate-worst-orders {the worst error is the one of largest magnitude, in both orders, and none without errors} -body {
     list [::gf::check::worst {3 {error 4.0} 9 {error -6.0}}] [::gf::check::worst {3 {error -6.0} 9 {error 4.0}}] \
@@ -278,14 +322,14 @@ test gate-worst-orders {the worst error is the one of largest magnitude, in both
 # with design-point values a and b in mV.
 proc rule_case {a b} {
     set result [dict create reading paper shifts {} kinds [dict create \
-        inv_1 [dict create carried "closed form"] nor2_1 [dict create carried model]]]
-    set prediction [dict create readings [dict create paper [dict create design [dict create \
+        inv_1 [dict create carried curve] nor2_1 [dict create carried model]]]
+    set prediction [dict create predictions [dict create curve [dict create paper [dict create design [dict create \
         sg13g2_inv_1 [dict create states [dict create sg13g2_inv_1/A/none [dict create \
-            closed [dict create status ok value [expr {$a * 1e-3}]] \
-            exact [dict create status ok value [expr {($a - 1.0) * 1e-3}]]]]]]]]]
+            closed [dict create status ok value [expr {($a - 1.0) * 1e-3}]] \
+            exact [dict create status ok value [expr {$a * 1e-3}]]]]]]]]]]
     set model [dict create design [dict create sg13g2_nor2_1 [dict create status ok \
         value [expr {$b * 1e-3}] worst sg13g2_nor2_1/A/B0]]]
-    ::gf::check::carried_rule $result [::gf::chains::kinds {inv_1 nor2_1}] $prediction $model {} 0.0257
+    ::gf::check::carried_rule $result [::gf::chains::kinds {inv_1 nor2_1}] $prediction $model
 }
 
 test rule-carried-orders {the carried rule takes the larger of two cells' carried values, in both orders} -body {
@@ -298,9 +342,9 @@ test rule-carried-orders {the carried rule takes the larger of two cells' carrie
 test rule-carried-missing {a carried value that is out of range, or missing from the model file, fails} -body {
     set result [dict create reading paper shifts {} kinds [dict create nor2_1 [dict create carried model]]]
     set kinds [::gf::chains::kinds {nor2_1}]
-    list [string match "*which is below the fitted supplies*" [error_of {::gf::check::carried_rule $result $kinds {} \
-            {design {sg13g2_nor2_1 {status {below the fitted supplies} value {} worst {}}}} {} 0.0257}]] \
-        [string match "*no design-point answer*" [error_of {::gf::check::carried_rule $result $kinds {} {design {}} {} 0.0257}]]
+    list [string match "*is below the fitted supplies*" [error_of {::gf::check::carried_rule $result $kinds {} \
+            {design {sg13g2_nor2_1 {status {below the fitted supplies} value {} worst {}}}}}]] \
+        [string match "*no design-point answer*" [error_of {::gf::check::carried_rule $result $kinds {} {design {}}}]]
 } -result {1 1}
 
 test rule-supply {the near-threshold supply is the lowest 50 mV step at least twice the largest value, and one above the ladder fails} -body {

@@ -226,13 +226,21 @@ test slew-cover {a transition at max_capacitance just past the top of index_1 fa
 } -result {{no error} 1}
 
 # A prediction and a model file of two states whose largest figures are a
-# (closed form of the first) and b (model of the second), in mV.
-proc rule_files {a b} {
-    set prediction [dict create readings [dict create network [dict create design [dict create \
+# (closed form of the first in the fit reading), b (model of the second) and
+# c (exact value of the second in the curve reading), in mV.
+proc rule_files {a b {c 70.0}} {
+    set fit [dict create \
         c1 [dict create states [dict create c1/A/none [dict create closed [dict create status ok value [expr {$a * 1e-3}]] \
             exact [dict create status ok value [expr {($a - 5) * 1e-3}]]]]] \
         c2 [dict create states [dict create c2/A/none [dict create closed [dict create status ok value 0.05] \
-            exact [dict create status ok value 0.06]]]]]]]]
+            exact [dict create status ok value 0.06]]]]]
+    set curve [dict create \
+        c1 [dict create states [dict create c1/A/none [dict create closed [dict create status ok value 0.03] \
+            exact [dict create status ok value 0.031]]]] \
+        c2 [dict create states [dict create c2/A/none [dict create closed [dict create status ok value 0.05] \
+            exact [dict create status ok value [expr {$c * 1e-3}]]]]]]
+    set prediction [dict create predictions [dict create fit [dict create network [dict create design $fit]] \
+        curve [dict create network [dict create design $curve]]]]
     set model [dict create design_network [dict create \
         c1 [dict create states [dict create c1/A/none [dict create status ok value 0.04]]] \
         c2 [dict create states [dict create c2/A/none [dict create status ok value [expr {$b * 1e-3}]]]]]]
@@ -243,18 +251,27 @@ test supply-rule-orders {the rule takes the largest over states and methods, in 
     set vddmin [::gf::config::get vddmin]
     set one [::gf::nt::supply {*}[rule_files 180.0 120.0] $vddmin 0.50]
     set two [::gf::nt::supply {*}[rule_files 120.0 180.0] $vddmin 0.50]
+    set three [::gf::nt::supply {*}[rule_files 120.0 100.0 180.0] $vddmin 0.50]
     list [dict get $one supply] [dict get $one state] [dict get $one method] \
-        [dict get $two supply] [dict get $two state] [dict get $two method]
-} -result {0.40 c1/A/none closed 0.40 c2/A/none model}
+        [dict get $two supply] [dict get $two state] [dict get $two method] \
+        [dict get $three state] [dict get $three method]
+} -result {0.40 c1/A/none closed 0.40 c2/A/none model c2/A/none curve_exact}
 
-test supply-rule-missing {a state without a model answer, or an answer out of range, fails} -body {
+test supply-rule-label {every figure of the rule has its words, and an unknown one fails} -body {
+    list [::gf::nt::rule_label curve_exact] [::gf::nt::rule_label model] [error_of {::gf::nt::rule_label nokit}]
+} -result {{curve reading's exact value} {stage answer} {unknown figure 'nokit' of the near-threshold rule}}
+
+test supply-rule-missing {a state without a model answer or a curve reading, or an answer out of range, fails} -body {
     lassign [rule_files 180.0 120.0] prediction model
     set vddmin [::gf::config::get vddmin]
     set without [dict create design_network [dict create c1 [dict get $model design_network c1]]]
     dict set model design_network c2 states c2/A/none [dict create status "above the fitted supplies" value {}]
+    set curveless $prediction
+    dict unset curveless predictions curve network design c2
     list [error_of {::gf::nt::supply $prediction $without $vddmin 0.50}] \
-        [error_of {::gf::nt::supply $prediction $model $vddmin 0.50}]
-} -result {{the model file has no design-point answer of c2 in the network reading} {the near-threshold rule needs the model V_DDmin of c2/A/none at the design point, which is above the fitted supplies}}
+        [error_of {::gf::nt::supply $prediction $model $vddmin 0.50}] \
+        [error_of {::gf::nt::supply $curveless [lindex [rule_files 180.0 120.0] 1] $vddmin 0.50}]
+} -result {{the model file has no design-point answer of c2 in the network reading} {the near-threshold rule needs the model V_DDmin of c2/A/none at the design point, which is above the fitted supplies} {the predictions hold no curve reading of c2/A/none at the design point}}
 
 # ---- written library ---------------------------------------------------------
 

@@ -167,5 +167,49 @@ test level-outside {a level outside the rails is marked} -body {
          [::gf::report::level {vil 0.045 vih 0.065 outside vih} vil]
 } -result {65.0* 45.0}
 
+# ---- histograms --------------------------------------------------------------
+
+set samples [dict create 9 {0.1201 0.1212 0.1212 0.1234} 33 {0.1255 0.1262}]
+
+test histogram-marks {a histogram with two marks is drawn from a script without enhanced text, holding both lines} -body {
+    set path [::gf::report::histogram [file join $work marks.png] sg13g2_inv_1 $samples \
+        {{9 carried 0.1205} {{} {near-threshold rule} 0.1330}}]
+    set script [::gf::read_text $path.gp]
+    list [expr {[file size $path] > 0}] [regexp -line {^set terminal pngcairo noenhanced } $script] \
+        [regexp -all -line {^set arrow .* nohead } $script] \
+        [regexp -line {^set arrow from 120\.500, graph 0 to 120\.500, graph 1 nohead back dt 2 lw 2 lc 1$} $script] \
+        [regexp -line {^set arrow from 133\.000, graph 0 to 133\.000, graph 1 nohead back dt 3 lw 2 lc rgb 'black'$} $script] \
+        [regexp -line {^set label 'carried N=9' at } $script] [regexp -line {^set label 'near-threshold rule' at } $script] \
+        [regexp -line {^set yrange \[0:\*\]$} $script] [regexp -line {^set xrange \[119:134\]$} $script]
+} -result {1 1 2 1 1 1 1 1 1}
+
+test histogram-marks-orders {marks in either order give the same lines, and two close labels stand apart} -body {
+    set forward  [::gf::report::mark_lines {{9 carried 0.1200} {33 carried 0.1201}} $samples 10]
+    set backward [::gf::report::mark_lines {{33 carried 0.1201} {9 carried 0.1200}} $samples 10]
+    set centres [lmap line $forward {expr {[regexp {^set label '[^']*' at ([0-9.]+),} $line -> x] ? $x : [continue]}}]
+    list [expr {$forward eq $backward}] $centres
+} -result {1 {119.7 120.1}}
+
+test histogram-mark-garbled {a mark with a garbled value, a length not drawn, a quote in its label or a field too few fails} -body {
+    lmap marks {{{9 carried 0.12x}} {{9 carried -0.12}} {{99 carried 0.12}} {{9 it's 0.12}} {{9 0.12}}} {
+        error_of {::gf::report::histogram [file join $work garbled.png] sg13g2_inv_1 $samples $marks}
+    }
+} -result {{histogram mark '9 carried 0.12x' has a value of '0.12x', not a supply in V} {histogram mark '9 carried -0.12' has a value of '-0.12', not a supply in V} {histogram mark '99 carried 0.12' names length 99, which sg13g2_inv_1 does not hold} {histogram mark '9 it's 0.12' has no plain label} {histogram mark '9 0.12' is not {length label value}}}
+
+test histogram-no-samples {a histogram without samples fails} -body {
+    error_of {::gf::report::histogram [file join $work empty.png] sg13g2_inv_1 {9 {}}}
+} -result {histogram of sg13g2_inv_1 has no samples}
+
+test error-histogram-axis {the delay-error histogram counts from 0 in whole runs, without enhanced text} -body {
+    set path [::gf::report::error_histogram [file join $work errors.png] sg13g2_inv_1 {0.3}]
+    set script [::gf::read_text $path.gp]
+    list [expr {[file size $path] > 0}] [regexp -line {^set terminal pngcairo noenhanced } $script] \
+        [regexp -line {^set yrange \[0:\*\]$} $script] [regexp -line {^set ytics 1$} $script]
+} -result {1 1 1 1}
+
+test count-step-limits {the count axis steps in whole numbers, just inside and just past each limit} -body {
+    lmap highest {0 8 9 16 17 40 41 80 81} {::gf::report::count_step $highest}
+} -result {1 1 2 2 5 5 10 10 20}
+
 file delete -force $work
 cleanupTests

@@ -90,6 +90,57 @@ test parse-garbled {a garbled log with no results fails} -body {
     error_of {::gf::spice::parse_measures "\x01\x02 tpd ==\n%%%\n" {tpd}}
 } -match glob -result {*expected result tpd is missing*}
 
+# ---- progress ----------------------------------------------------------------
+
+proc progress_points {total} {
+    set points {}
+    for {set done 0} {$done <= $total} {incr done} {
+        if {[::gf::spice::progress_due $done $total]} {
+            lappend points $done
+        }
+    }
+    return $points
+}
+
+test progress-23 {a batch of 23 prints at every third run and at the last} -body {
+    progress_points 23
+} -result {3 6 9 12 15 18 21 23}
+
+test progress-limit {a batch of 9 prints nothing, a batch of 10 prints at every run} -body {
+    list [progress_points 9] [progress_points 10]
+} -result {{} {1 2 3 4 5 6 7 8 9 10}}
+
+test progress-step {a batch of 20 prints every second run, a batch of 21 every third} -body {
+    list [progress_points 20] [progress_points 21]
+} -result {{2 4 6 8 10 12 14 16 18 20} {3 6 9 12 15 18 21}}
+
+test progress-garbled {a count past the batch, a negative count and a garbled count fail} -body {
+    list [error_of {::gf::spice::progress_due 24 23}] [error_of {::gf::spice::progress_due -1 23}] \
+         [error_of {::gf::spice::progress_due 3 2x3}]
+} -result {{progress of 24 jobs done exceeds the batch of 23} {progress done '-1' is not a whole number of zero or more} {progress total '2x3' is not a whole number of zero or more}}
+
+test progress-line {a labelled batch prints its stage, counts and seconds} -body {
+    with_runner [file join $work progress] {
+        ::gf::spice::configure -label chains
+        ::gf::spice::progress 21 23 [clock milliseconds] runs
+        ::gf::spice::progress 22 23 [clock milliseconds] runs
+        ::gf::spice::progress 23 23 [expr {[clock milliseconds] - 412000}] runs
+    }
+} -output "chains: 21 of 23 runs done, 0 s\nchains: 23 of 23 runs done, 412 s\n"
+
+test progress-unlabelled {a batch without a label prints nothing} -body {
+    with_runner [file join $work progress] {
+        ::gf::spice::progress 23 23 [clock milliseconds] runs
+    }
+} -output ""
+
+test progress-garbled-label {a label that is not a plain stage name fails} -body {
+    with_runner [file join $work progress] {
+        list [error_of {::gf::spice::configure -label "chains now"}] \
+             [error_of {::gf::spice::configure -label {nt[exit]}}] [::gf::spice::setting label]
+    }
+} -result {{progress label 'chains now' is not a plain stage name} {progress label 'nt[exit]' is not a plain stage name} {}}
+
 # ---- runner ------------------------------------------------------------------
 
 set inverterDeck {* runner test deck
@@ -270,6 +321,22 @@ test run-workers {the same decks give identical results with one worker and with
     }
     expr {[lindex $results 0] eq [lindex $results 1]}
 } -result 1
+
+test run-progress {a labelled batch of 10 counts its runs from the cache as done, then every run} -body {
+    set jobs [lmap vin {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9} {inverter_job p$vin $vin}]
+    with_runner [file join $work progress-runs] {
+        ::gf::spice::run [lrange $jobs 0 4] -jobs 2
+        ::gf::spice::configure -label chains
+        ::gf::spice::run $jobs -jobs 2
+        list
+    }
+} -match regexp -output {^chains: 5 of 10 runs done, 0 s
+chains: 6 of 10 runs done, \d+ s
+chains: 7 of 10 runs done, \d+ s
+chains: 8 of 10 runs done, \d+ s
+chains: 9 of 10 runs done, \d+ s
+chains: 10 of 10 runs done, \d+ s
+$}
 
 # ---- cache -------------------------------------------------------------------
 

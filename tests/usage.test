@@ -78,4 +78,10 @@ test close-child-status {a child that exits 0 gives status 0, one that exits 3 g
     set results
 } -result {0 1 3 1}
 
+# ---- stage line --------------------------------------------------------------
+
+test report-stage-line {the stage line in its columns, decks from the cache counted apart} -body {
+    ::gf::usage::report_stage nt [expr {[clock milliseconds] - 2500}] 5 12 30 1.5
+} -match regexp -output {^stage nt {27}2\.\d s wall,   12 decks \(5 run, 7 from cache\),    30 transients,     1\.5 s ngspice CPU, +\d+\.\d s own CPU, +\d+\.\d MB peak\n$}
+
 cleanupTests

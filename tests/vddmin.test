@@ -30,9 +30,9 @@ proc narrowed {stage low high} {
     return $stage
 }
 
-proc model_of {cell {reading paper}} {
+proc model_of {cell {reading paper} {margins fit}} {
     ::gf::predict::cell_model [::gf::data::read [file join $::build extract $cell.tcl]] \
-        [::gf::kit::describe $cell] $reading
+        [::gf::kit::describe $cell] $reading $margins
 }
 
 # ---- normal CDF ------------------------------------------------------------------
@@ -418,6 +418,125 @@ test mix-count {a mix with a count below one fails} -body {
     error_of {::gf::predict::mix $models {sg13g2_inv_1 0.5} 0.5 $ut}
 } -result {a count of '0.5' gates of sg13g2_inv_1 is below one}
 
+# ---- curve reading ----------------------------------------------------------------------
+
+# inv_1 at 0.07 V: the stage curve's V_IL, V_IH, V_OH and V_OL of the build,
+# written here to 10 nV, and P_INV by eq. (28) from them by hand.
+test curve-pinv-hand {inv_1 at 0.07 V: P_INV from the curve points by hand, against the predictor} -body {
+    set vil 0.04709745
+    set vih 0.07293580
+    set voh 0.05296115
+    set vol 0.01684917
+    set sigma 0.013830
+    set f [expr {2.0 * ($voh - $vil)}]
+    set g [expr {-2.0 * ($vih - $vol)}]
+    set hand [expr {1.0 - [::gf::normal::cdf [expr {-$f / $sigma}]] - [::gf::normal::cdf [expr {$g / $sigma}]]}]
+    set stage [lindex [dict get [model_of sg13g2_inv_1 paper curve] states sg13g2_inv_1/A/none] 0]
+    set parameters [::gf::predict::parameters $stage 0.07 $ut]
+    set tool [::gf::predict::pass $parameters 0.07]
+    set curve [dict get [::gf::data::read [file join $build extract sg13g2_inv_1.tcl]] arcs sg13g2_inv_1/A/none stages 0 0.07 curve]
+    puts [format "curve reading of inv_1 at 0.07 V: f %.3f mV, g %.3f mV, P_INV %.6f by hand, %.6f by the predictor" \
+        [expr {1e3 * $f}] [expr {1e3 * $g}] $hand $tool]
+    list [expr {abs((1.0 - $tool) / (1.0 - $hand) - 1.0) < 1e-3}] \
+        [expr {abs([dict get $curve vil] - $vil) < 1e-8 && abs([dict get $curve vih] - $vih) < 1e-8}]
+} -result {1 1}
+
+# A curve-reading stage whose margins at 0.06, 0.07 and 0.10 V all differ,
+# over a fitted ladder from 0.04 V to 0.10 V.
+proc curved {} {
+    set stage [narrowed [synthetic -0.05] 0.04 0.10]
+    dict set stage margins curve
+    dict set stage gain_from 0.06
+    dict set stage curve [dict create 0.06 {f -0.0070 g -0.0940} 0.07 {f 0.0117 g -0.1120} 0.10 {f 0.0531 g -0.1516}]
+    return $stage
+}
+
+proc margins_at {stage supply} {
+    set values [::gf::predict::parameters $stage $supply $::ut]
+    list [format %.5f [expr {[dict get $values a_f] * $supply + [dict get $values b] - [dict get $values c]}]] \
+        [format %.5f [expr {-[dict get $values a_g] * $supply + [dict get $values b] + [dict get $values c]}]]
+}
+
+test curve-interpolation {margins between ladder supplies, in the first and in the last interval, and at a ladder supply} -body {
+    set stage [curved]
+    list [margins_at $stage 0.065] [margins_at $stage 0.085] [margins_at $stage 0.07] [margins_at $stage 0.10]
+} -result {{0.00235 -0.10300} {0.03240 -0.13180} {0.01170 -0.11200} {0.05310 -0.15160}}
+
+test curve-line-bracket {a_f, a_g, b and c are those of the line through the bracketing ladder supplies} -body {
+    set values [::gf::predict::parameters [curved] 0.085 $ut]
+    list [format %.4f [dict get $values a_f]] [format %.4f [dict get $values a_g]] \
+        [format %.5f [dict get $values b]] [format %.5f [dict get $values c]] [dict get $values bracket]
+} -result {1.3800 1.3200 -0.05225 0.03265 {0.07 0.10}}
+
+test curve-no-gain {just below the lowest supply with gain P_INV is zero, and just above it is not} -body {
+    set stage [curved]
+    list [::gf::predict::pass [::gf::predict::parameters $stage 0.0599 $ut] 0.0599] \
+        [expr {[::gf::predict::pass [::gf::predict::parameters $stage 0.0601 $ut] 0.0601] > 0.0}] \
+        [::gf::predict::log_pass [list $stage] 0.05 $ut]
+} -result {0.0 1 -Inf}
+
+test curve-outside {a margin asked for outside the ladder, or above the curve margins, fails} -body {
+    set stage [curved]
+    set short $stage
+    dict set short curve [dict create 0.06 {f -0.0070 g -0.0940} 0.07 {f 0.0117 g -0.1120}]
+    list [string match "*outside the fitted supplies*" [error_of {::gf::predict::parameters $stage 0.039 $::ut}]] \
+        [string match "*outside the fitted supplies*" [error_of {::gf::predict::parameters $stage 0.1001 $::ut}]] \
+        [string match "*above the curve margins*" [error_of {::gf::predict::parameters $short 0.08 $::ut}]]
+} -result {1 1 1}
+
+test curve-garbled {a curve margin that is not a number fails} -body {
+    set stage [curved]
+    dict set stage curve 0.07 f nokit
+    error_of {::gf::predict::parameters $stage 0.08 $::ut}
+} -result {nokit_cell/A/none stage 0: curve margin f at 0.07 V is not a number}
+
+test curve-exact-range {the exact answer of the curve reading lies at or above the lowest supply with gain} -body {
+    set stage [curved]
+    set answer [::gf::predict::exact [list [list [list [list $stage]] 81]] 0.5 $ut]
+    list [dict get $answer status] [expr {[dict get $answer value] >= 0.06}]
+} -result {ok 1}
+
+test curve-design-larger {at the design point the carried value of every cell is not below its reading's exact value (R28)} -body {
+    set check [::gf::data::read [file join $build vddmin check.tcl]]
+    set prediction [::gf::data::read [file join $build vddmin predict.tcl]]
+    set below {}
+    dict for {cell row} [dict get $check design] {
+        set method [dict get $row method]
+        if {$method ni {fit curve}} continue
+        set exact [dict get [::gf::predict::part $prediction $method [dict get $check reading] design] $cell exact value]
+        if {[dict get $row carried] < $exact} {
+            lappend below $cell
+        }
+    }
+    set below
+} -result {}
+
+# The predictions and the carried values of a scratch build that holds the
+# extraction and the check stage's choice, and no file of the chains stage,
+# against those of the build.
+test carried-no-chains {no carried prediction reads a file of the chains stage} -body {
+    set copy [file join [::tcltest::temporaryDirectory] gf-no-chains-[pid]]
+    file delete -force $copy
+    file mkdir [file join $copy vddmin]
+    file copy [file join $build extract] [file join $copy extract]
+    file copy [file join $build vddmin check.tcl] [file join $copy vddmin check.tcl]
+    set tool [list [info nameofexecutable] [file join $root bin gist-floor]]
+    exec {*}$tool predict -build $copy
+    set same [expr {[dict get [::gf::data::read [file join $copy vddmin predict.tcl]] predictions] \
+        eq [dict get [::gf::data::read [file join $build vddmin predict.tcl]] predictions]}]
+    set outputs {}
+    foreach folder [list $build $copy] {
+        set output {}
+        foreach {cells gates yield} {sg13g2_inv_1 45 0.5 sg13g2_nand3_1 1000000 0.999} {
+            append output [exec {*}$tool vddmin -cells $cells -gates $gates -yield $yield -build $folder]
+        }
+        lappend outputs $output
+    }
+    file delete -force $copy
+    list $same [file exists [file join $copy mc]] [expr {[lindex $outputs 0] eq [lindex $outputs 1]}] \
+        [regexp {carried +[0-9.]+ mV, curve reading} [lindex $outputs 1]]
+} -result {1 0 1 1}
+
 # ---- near-threshold rule ---------------------------------------------------------------
 
 proc design_of {values} {
@@ -430,24 +549,30 @@ proc design_of {values} {
 }
 
 test vnt-rule-orders {the rule takes the largest prediction, with the values in both orders} -body {
-    list [dict get [::gf::predict::near_threshold [design_of {a 0.150 0.160 b 0.190 0.185}] 2.0 0.05 0.5] supply] \
-         [dict get [::gf::predict::near_threshold [design_of {b 0.190 0.185 a 0.150 0.160}] 2.0 0.05 0.5] supply]
+    list [dict get [::gf::predict::near_threshold [dict create fit [design_of {a 0.150 0.160 b 0.190 0.185}]] 2.0 0.05 0.5] supply] \
+         [dict get [::gf::predict::near_threshold [dict create fit [design_of {b 0.190 0.185 a 0.150 0.160}]] 2.0 0.05 0.5] supply]
 } -result {0.40 0.40}
 
+test vnt-rule-readings {the rule takes the largest over both readings of the margins, in both orders} -body {
+    set one [::gf::predict::near_threshold [dict create fit [design_of {a 0.150 0.160}] curve [design_of {a 0.140 0.176}]] 2.0 0.05 0.5]
+    set two [::gf::predict::near_threshold [dict create curve [design_of {a 0.140 0.176}] fit [design_of {a 0.150 0.160}]] 2.0 0.05 0.5]
+    list [dict get $one supply] [dict get $one kind] [dict get $two supply] [dict get $two kind]
+} -result {0.40 {exact value in the curve reading} 0.40 {exact value in the curve reading}}
+
 test vnt-rule-edge {twice the largest just at and just past a multiple of 50 mV} -body {
-    list [dict get [::gf::predict::near_threshold [design_of {a 0.175 0.170}] 2.0 0.05 0.5] supply] \
-         [dict get [::gf::predict::near_threshold [design_of {a 0.1751 0.170}] 2.0 0.05 0.5] supply]
+    list [dict get [::gf::predict::near_threshold [dict create fit [design_of {a 0.175 0.170}]] 2.0 0.05 0.5] supply] \
+         [dict get [::gf::predict::near_threshold [dict create fit [design_of {a 0.1751 0.170}]] 2.0 0.05 0.5] supply]
 } -result {0.35 0.40}
 
 test vnt-rule-above {a rule above the fitted supplies fails} -body {
-    error_of {::gf::predict::near_threshold [design_of {a 0.26 0.25}] 2.0 0.05 0.5}
+    error_of {::gf::predict::near_threshold [dict create fit [design_of {a 0.26 0.25}]] 2.0 0.05 0.5}
 } -result {the near-threshold supply 0.55 V lies above the fitted supplies}
 
 test vnt-rule-missing {a prediction out of range fails the rule} -body {
     set design [design_of {a 0.15 0.16}]
     dict set design nokit_cell states a exact [dict create value {} status "above the fitted supplies"]
-    error_of {::gf::predict::near_threshold $design 2.0 0.05 0.5}
-} -result {the near-threshold rule needs the exact V_DDmin of a at the design point, which is above the fitted supplies}
+    error_of {::gf::predict::near_threshold [dict create curve $design] 2.0 0.05 0.5}
+} -result {the near-threshold rule needs the exact V_DDmin of a in the curve reading at the design point, which is above the fitted supplies}
 
 # ---- command -----------------------------------------------------------------------
 
@@ -459,24 +584,60 @@ proc vddmin_command {args} {
     return $output
 }
 
-test command-chain {a chain prints the closed form, the exact value and the parameters} -body {
+test command-chain {a chain prints the closed form, the exact value and the parameters of both readings} -body {
     set output [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5]
-    list [regexp {closed form +[0-9.]+ mV \(ok\), eq\. \(40\)} $output] [regexp {exact +[0-9.]+ mV \(ok\)} $output] \
+    list [regexp {fit closed form +[0-9.]+ mV \(ok\), eq\. \(40\)} $output] [regexp {fit exact +[0-9.]+ mV \(ok\)} $output] \
+         [regexp {curve closed form +[0-9.]+ mV \(ok\), eq\. \(40\)} $output] [regexp {curve exact +[0-9.]+ mV \(ok\)} $output] \
          [regexp {sigma_pn,IL 13.83 mV sigma_pn,IH 13.83 mV} $output]
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
-test command-mix {a block given as pairs in braces prints the exact value} -body {
-    regexp {exact +[0-9.]+ mV \(ok\)} [vddmin_command -mix "{sg13g2_inv_1" 40 sg13g2_nand3_1 "41}" -yield 0.5]
-} -result 1
+test command-carried-first {the carried prediction is printed first, labelled with its reading, and equals the larger of that reading's closed form and exact value} -body {
+    set output [vddmin_command -cells sg13g2_inv_1 -gates 45 -yield 0.5]
+    set lines [split $output \n]
+    set first [regexp {^  carried +([0-9.]+) mV, (fit|curve) reading$} [lindex $lines 1] -> carried reading]
+    regexp "$reading closed form +(\[0-9.\]+) mV" $output -> closed
+    regexp "$reading exact +(\[0-9.\]+) mV" $output -> exact
+    list $first [expr {$carried == max($closed, $exact)}]
+} -result {1 1}
+
+test command-mix {a block given as pairs in braces prints the exact value of both readings} -body {
+    set output [vddmin_command -mix "{sg13g2_inv_1" 40 sg13g2_nand3_1 "41}" -yield 0.5]
+    list [regexp {fit exact +[0-9.]+ mV \(ok\)} $output] [regexp {curve exact +[0-9.]+ mV \(ok\)} $output] \
+        [regexp {\n  carried +[0-9.]+ mV, curve reading} $output]
+} -result {1 1 1}
 
 test command-methods {every method is printed by default, and -method prints its own line only} -body {
     set all [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5]
     set model [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5 -method model]
     set exact [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5 -method exact]
-    list [regexp {closed form} $all] [regexp {\n  exact } $all] [regexp {\n  model +[0-9.]+ mV \(ok\)} $all] \
-        [regexp {closed form|\n  exact } $model] [regexp {\n  model +[0-9.]+ mV \(ok\)} $model] \
-        [regexp {closed form|\n  model } $exact] [regexp {\n  exact +[0-9.]+ mV \(ok\)} $exact]
+    list [regexp {closed form} $all] [regexp {\n  fit exact } $all] [regexp {\n  model +[0-9.]+ mV \(ok\)} $all] \
+        [regexp {closed form| exact } $model] [regexp {\n  model +[0-9.]+ mV \(ok\)} $model] \
+        [regexp {closed form|\n  model } $exact] [regexp {\n  curve exact +[0-9.]+ mV \(ok\)} $exact]
 } -result {1 1 1 0 1 0 1}
+
+test command-margins {-margins prints one reading of the margins, and an unknown reading fails} -body {
+    set curve [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5 -margins curve]
+    list [regexp {\n  fit } $curve] [regexp {\n  curve exact } $curve] \
+        [vddmin_command -cells sg13g2_inv_1 -gates 81 -yield 0.5 -margins nokit]
+} -result {0 1 {failed: gist-floor vddmin: unknown reading 'nokit' of the margins; readings: fit, curve}}
+
+test command-carried-choice {a block carries the prediction its cells share; different ones, a cell of no kind or a kind with none carry nothing} -body {
+    set choices {cells {c1 curve c2 curve c3 fit c4 {} c5 {}} kinds {c1 k1 c2 k2 c3 k3 c4 k4 c5 {}} reason {}}
+    list [::gf::answer::carried_method $choices {c1 c2}] [::gf::answer::carried_method $choices {c3 c1}] \
+        [::gf::answer::carried_method $choices {c1 c3}] [::gf::answer::carried_method $choices {c4}] \
+        [::gf::answer::carried_method $choices {c5}] [::gf::answer::carried_method $choices {nokit}]
+} -result {{curve {}} {{} {the cells carry different predictions (curve, fit)}} {{} {the cells carry different predictions (curve, fit)}} {{} {chain kind k4 of c4 meets the gate with no prediction}} {{} {no chain kind of c5 is checked in this build}} {{} {no chain kind of nokit is checked in this build}}}
+
+test command-carried-none {without a check stage the carried line says why it has no value} -body {
+    set copy [file join [::tcltest::temporaryDirectory] gf-vddmin-copy-[pid]]
+    file delete -force $copy
+    file mkdir [file join $copy vddmin]
+    file copy [file join $::build extract] [file join $copy extract]
+    set output [exec [info nameofexecutable] [file join $::root bin gist-floor] vddmin -cells sg13g2_inv_1 \
+        -gates 45 -yield 0.5 -build $copy 2>@1]
+    file delete -force $copy
+    regexp {\n  carried +none: the build holds no check stage} $output
+} -result 1
 
 test command-model-design {the model method at the design point prints the model stage's answer for inv_1} -body {
     set design [::gf::data::read [file join $::build vddmin model.tcl]]

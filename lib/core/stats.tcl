@@ -1,6 +1,6 @@
 # =============================================================================
 # stats.tcl
-# Median and sample standard deviation
+# Median, quantile and sample standard deviation
 # =============================================================================
 
 namespace eval ::gf::stats {}
@@ -30,4 +30,22 @@ proc ::gf::stats::deviation {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# The quantile at a fraction from 0 to 1, interpolated linearly between the
+# order statistics at fraction (count - 1).
+proc ::gf::stats::quantile {fraction values} {
+    set count [llength $values]
+    if {$count == 0} {
+        ::gf::fail "quantile of no values"
+    }
+    if {![string is double -strict $fraction] || $fraction < 0.0 || $fraction > 1.0} {
+        ::gf::fail "a quantile at '$fraction', which is not between 0 and 1"
+    }
+    set sorted [lsort -real $values]
+    set position [expr {$fraction * ($count - 1)}]
+    set lower [expr {int(floor($position))}]
+    set upper [expr {min($lower + 1, $count - 1)}]
+    set weight [expr {$position - $lower}]
+    return [expr {[lindex $sorted $lower] + $weight * ([lindex $sorted $upper] - [lindex $sorted $lower])}]
 }

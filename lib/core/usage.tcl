@@ -1,6 +1,6 @@
 # =============================================================================
 # usage.tcl
-# CPU seconds and peak memory read from /proc
+# CPU seconds, peak memory and each stage's cost line
 # =============================================================================
 
 namespace eval ::gf::usage {
@@ -89,5 +89,18 @@ proc ::gf::usage::close_child {channel} {
         }
     }
     return [list $status [expr {[dict get [cpu_seconds] children] - $before}]]
+}
+
+# ---- stage line --------------------------------------------------------------
+
+# Wall time, decks, transients, ngspice CPU seconds of the runs made now, the
+# stage's own CPU seconds and its peak resident memory.
+proc ::gf::usage::report_stage {stage start runs decks {transients 0} {ngspice_seconds 0.0}} {
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set own [dict get [cpu_seconds] own]
+    puts [format "stage %-24s %7.1f s wall, %4d decks (%d run, %d from cache), %5d transients,\
+        %7.1f s ngspice CPU, %6.1f s own CPU, %6.1f MB peak" \
+        $stage $seconds $decks $runs [expr {$decks - $runs}] $transients $ngspice_seconds \
+        $own [peak_memory_mb]]
 }
 

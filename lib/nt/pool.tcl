@@ -13,7 +13,7 @@ namespace eval ::gf::nt {
 # Runs work items, each a dict that ::gf::nt::work takes, in child tclsh
 # processes of `gist-floor nt-work`, and returns their outputs in order. A
 # child that exits non-zero or writes no output fails the batch with its
-# last line.
+# last line. Progress is printed under the runner's label.
 proc ::gf::nt::pool_run {items folder} {
     variable pool
     file mkdir $folder
@@ -22,6 +22,9 @@ proc ::gf::nt::pool_run {items folder} {
     set pool(active) 0
     set pool(left) [llength $items]
     set pool(failure) ""
+    set pool(total) [llength $items]
+    set pool(finished) 0
+    set pool(start) [clock milliseconds]
     set index 0
     foreach item $items {
         set input [file join $folder work-$index.in]
@@ -72,6 +75,8 @@ proc ::gf::nt::pool_drain {index channel} {
     variable work_seconds
     set work_seconds [expr {$work_seconds + $seconds}]
     incr pool(active) -1
+    incr pool(finished)
+    ::gf::spice::progress $pool(finished) $pool(total) $pool(start) "E-model items"
     if {($status ne "0" || ![file exists $pool(output,$index)]) && $pool(failure) eq ""} {
         set pool(failure) "E-model work item $index failed: [lindex [split [string trim $pool(log,$index)] \n] end]"
         set pool(queue) {}

@@ -125,6 +125,7 @@ proc ::gf::nt::run {build} {
     set percent [dict get $settings bound_pct]
     set floor [expr {[dict get $settings bound_ps] * 1e-3}]
     set cells [dict get $settings cells]
+    ::gf::spice::configure -label nt
     set work [file join [::gf::spice::setting runs] nt-work]
     set rule [supply [::gf::data::read [file join $build vddmin predict.tcl]] \
         [::gf::data::read [file join $build vddmin model.tcl]] [::gf::config::get vddmin] \

@@ -6,8 +6,10 @@
 namespace eval ::gf::report {}
 
 # A histogram of the samples of one kind at each length, in 1 mV bins
-# counted here and drawn by gnuplot.
-proc ::gf::report::histogram {path kind lengths} {
+# counted here and drawn by gnuplot. Each mark {length label value} is a
+# vertical line at value (V) in the colour of its length, or in black when
+# length is empty, with one dash type per label.
+proc ::gf::report::histogram {path kind lengths {marks {}}} {
     set counts [dict create]
     set bins {}
     dict for {length values} $lengths {
@@ -35,20 +37,116 @@ proc ::gf::report::histogram {path kind lengths} {
         lappend plots "'$data' using 1:$column with boxes title 'N = $length'"
         incr column
     }
-    return [draw $path [list \
+
+    # axis range, wide enough for every mark
+    if {![llength $bins]} {
+        ::gf::fail "histogram of $kind has no samples"
+    }
+    set edges [lsort -integer $bins]
+    set low [lindex $edges 0]
+    set high [expr {[lindex $edges end] + 1}]
+    foreach mark $marks {
+        set x [mark_millivolts $mark $kind $lengths]
+        set low [expr {min($low, int(floor($x)))}]
+        set high [expr {max($high, int(ceil($x)))}]
+    }
+    set highest 0
+    foreach count [dict values $counts] {
+        set highest [expr {max($highest, $count)}]
+    }
+
+    return [draw $path [concat [list \
         "set title '$kind'" \
         "set xlabel 'V_DDmin of the sample (mV)'" \
         "set ylabel 'samples in 1 mV'" \
+        "set xrange \[[expr {$low - 1}]:[expr {$high + 1}]\]" \
+        "set yrange \[0:*\]" \
+        "set ytics [count_step $highest]" \
+        "set offsets 0, 0, graph 0.05, 0" \
+        "set key outside right top vertical" \
         "set boxwidth 1.0" \
-        "set style fill transparent solid 0.4" \
-        "plot [join $plots {, }]"]]
+        "set style fill transparent solid 0.4"] \
+        [mark_lines $marks $lengths [expr {$high - $low + 2}]] \
+        [list "plot [join $plots {, }]"]]]
 }
 
-# A PNG drawn by gnuplot from script lines; a missing or empty picture fails.
+# The supply of a mark {length label value} in mV; a length the histogram
+# does not hold, a label gnuplot cannot quote or a value that is not a
+# positive supply in V fails.
+proc ::gf::report::mark_millivolts {mark kind lengths} {
+    if {[llength $mark] != 3} {
+        ::gf::fail "histogram mark '$mark' is not {length label value}"
+    }
+    lassign $mark length label value
+    if {$length ne "" && ![dict exists $lengths $length]} {
+        ::gf::fail "histogram mark '$mark' names length $length, which $kind does not hold"
+    }
+    if {![regexp {^[^'\n]+$} $label]} {
+        ::gf::fail "histogram mark '$mark' has no plain label"
+    }
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        ::gf::fail "histogram mark '$mark' has a value of '$value', not a supply in V"
+    }
+    return [expr {1e3 * $value}]
+}
+
+# gnuplot lines of the marks: a line from the bottom to the top of the plot
+# and its label near the top, above the bars. A rotated label is about 4 %
+# of the axis span thick, so each label stands just left of its line, or is
+# moved right until it clears the label before.
+proc ::gf::report::mark_lines {marks lengths span} {
+    if {![llength $marks]} {
+        return {}
+    }
+    set dashes [dict create]
+    foreach mark $marks {
+        if {![dict exists $dashes [lindex $mark 1]]} {
+            dict set dashes [lindex $mark 1] [expr {[dict size $dashes] + 2}]
+        }
+    }
+    set thickness [expr {0.04 * $span}]
+    set lines [list "set offsets 0, 0, graph 0.5, 0" "set style textbox opaque noborder margins 1, 1"]
+    set previous -Inf
+    foreach mark [lsort -real -index 2 $marks] {
+        lassign $mark length label value
+        set x [expr {1e3 * $value}]
+        set line "lc rgb 'black'"
+        set colour "textcolor rgb 'black'"
+        set text $label
+        if {$length ne ""} {
+            set type [expr {[lsearch -exact [dict keys $lengths] $length] + 1}]
+            set line "lc $type"
+            set colour "textcolor lt $type"
+            set text "$label N=$length"
+        }
+        set previous [expr {max($x - 0.75 * $thickness, $previous + $thickness)}]
+        lappend lines \
+            [format "set arrow from %.3f, graph 0 to %.3f, graph 1 nohead back dt %d lw 2 %s" $x $x [dict get $dashes $label] $line] \
+            [format "set label '%s' at %.3f, graph 0.97 rotate by 90 right front boxed %s" $text $previous $colour]
+    }
+    return $lines
+}
+
+# Step of the count axis, a whole number so that no tic falls between two
+# counts.
+proc ::gf::report::count_step {highest} {
+    for {set decade 1} {1} {set decade [expr {10 * $decade}]} {
+        foreach base {1 2 5} {
+            if {$highest <= 8 * $base * $decade} {
+                return [expr {$base * $decade}]
+            }
+        }
+    }
+}
+
+# A PNG drawn by gnuplot from script lines, with the script kept beside it;
+# a missing or empty picture fails. Enhanced text is off, so that names such
+# as sg13g2_inv_1 and V_DDmin print as written.
 proc ::gf::report::draw {path lines} {
     set gnuplot [::gf::program gnuplot]
-    set script [join [concat [list "set terminal pngcairo size 800,480" "set output '$path'"] $lines] \n]
-    if {[catch {exec $gnuplot << $script} message]} {
+    set script [::gf::write_text $path.gp [join [concat [list "set terminal pngcairo noenhanced size 800,480" \
+        "set output '$path'"] $lines] \n]\n]
+    if {[catch {exec $gnuplot $script} message]} {
         ::gf::fail "gnuplot could not draw $path: $message"
     }
     if {![file isfile $path] || [file size $path] == 0} {
@@ -81,28 +179,27 @@ proc ::gf::report::chains {build number} {
     set model [::gf::data::read [file join $build vddmin model.tcl]]
     lappend lines "### $number.1 Predictions against the medians" ""
     lappend lines [format "The table below gives, per chain kind and length, the median of the samples (a\
-        yield of 50 %%) with its bootstrap 95 %% band, and five predictions with their errors\
-        against the median: the closed form of the kind's arc state (eq. (42) solved exactly for\
-        a mixed kind), the exact eq. (29), the median of the model chains, the stage answer and\
-        the calibrated closed form, in mV. The bound is the specification's %.0f %%, whose\
-        stated reason is the bootstrap spread of a 100-sample median; the paper's %.0f %% is\
-        given for comparison only. The calibrated intercept of each cell is fitted at %s\
-        cells, so its single-cell kinds are scored at %s cells only, and the fitted lengths are\
-        marked." \
+        yield of 50 %%) with its bootstrap 95 %% band, and the predictions with their errors against\
+        the median, in mV: each reading of the margins (fit and curve) by its value, the larger of\
+        its closed form and its exact eq. (29) (eq. (42) solved exactly for a mixed kind), the\
+        median of the model chains, the stage answer and the calibrated closed form. No\
+        prediction but the calibrated one reads a chain result. The bound is the specification's\
+        %.0f %%, whose stated reason is the bootstrap spread of a 100-sample median; the paper's\
+        %.0f %% is given for comparison only. The calibrated intercept of each cell is fitted at\
+        %s cells, so its single-cell kinds are scored at %s cells only, and the fitted lengths\
+        are marked. It is reported and never carried." \
         $bound [::gf::config::get vddmin paper_pct] [join [::gf::config::get training_lengths] { and }] \
         [join [::gf::config::get check_lengths] { and }]] ""
-    lappend lines "| Kind | N | Median | Band | Closed form | Error | Exact | Error | Model chains | Error | Stage answer | Error | Calibrated | Error |"
+    set methods {fit curve model stage calibrated}
+    lappend lines "| Kind | N | Median | Band | Fit reading | Error | Curve reading | Error | Model chains | Error | Stage answer | Error | Calibrated | Error |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {name kind} [dict get $check kinds] {
-        dict for {length entry} [dict get $kind device] {
+        dict for {length entry} [dict get $kind fit] {
             set stats [dict get $summary kinds $name $length]
             set cells [list $name $length [mv [dict get $stats median]] "[mv [dict get $stats low]] to [mv [dict get $stats high]]"]
-            foreach method {device exact model stage calibrated} {
+            foreach method $methods {
                 set item [dict get $kind $method $length]
                 set error [expr {[dict get $item error] eq "" ? "n/a" : [format "%+.1f %%" [dict get $item error]]}]
-                if {$method eq "exact" && [dict get $kind order] ne "single"} {
-                    set error "as eq. (42)"
-                }
                 if {$method eq "calibrated" && ![dict get $item scored]} {
                     append error " (fitted)"
                 }
@@ -112,24 +209,38 @@ proc ::gf::report::chains {build number} {
         }
     }
     lappend lines ""
-    lappend lines "The table below gives, per kind, whether each predictor meets the bound at every\
-        length scored, with its worst error, and the predictor that the kind carries: the first\
-        of the closed form, the model and the calibrated form that meets it. The model counts\
-        as met only when its chains and its stage answer both meet the bound, because its value\
-        at the design point is the stage answer. A kind that no predictor brings within the\
-        bound is left out of the results, and every predictor that misses stands on\
-        signoff/pending by name." ""
-    lappend lines "| Kind | Closed form | Exact | Model chains | Stage answer | Calibrated | Carried |" "|---|---|---|---|---|---|---|"
+    lappend lines "The table below gives the closed form and the exact value of each reading of the\
+        margins separately, with their errors against the median. A mixed kind has eq. (42)\
+        solved exactly only." ""
+    lappend lines "| Kind | N | Fit closed | Error | Fit exact | Error | Curve closed | Error | Curve exact | Error |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    dict for {name kind} [dict get $check kinds] {
+        dict for {length entry} [dict get $kind fit] {
+            set cells [list $name $length]
+            foreach method {fit_closed fit_exact curve_closed curve_exact} {
+                set item [dict get $kind $method $length]
+                lappend cells [mv [dict get $item value]] \
+                    [expr {[dict get $item error] eq "" ? "n/a" : [format "%+.1f %%" [dict get $item error]]}]
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+    }
+    lappend lines ""
+    lappend lines "The table below gives, per kind, whether each prediction meets the bound at every\
+        length scored, with its worst error, and the prediction that the kind carries: the first\
+        of the fit reading, the curve reading and the model that meets it. The model counts as\
+        met only when its chains and its stage answer both meet the bound, because its value at\
+        the design point is the stage answer. A kind that no prediction brings within the bound\
+        is left out of the results, and every prediction that misses, except the calibrated\
+        comparison, stands on signoff/pending by name." ""
+    lappend lines "| Kind | Fit reading | Curve reading | Model chains | Stage answer | Calibrated | Carried |" "|---|---|---|---|---|---|---|"
     dict for {name kind} [dict get $check kinds] {
         set cells [list $name]
-        foreach method {device exact model stage calibrated} {
+        foreach method $methods {
             set worst [dict get $kind worst_$method]
             set text [expr {[dict get $kind ${method}_pass] ? "meets" : "misses"}]
             if {$worst ne ""} {
                 append text [format " (%+.1f %%)" $worst]
-            }
-            if {$method eq "exact" && [dict get $kind order] ne "single"} {
-                set text "as eq. (42)"
             }
             lappend cells $text
         }
@@ -143,36 +254,61 @@ proc ::gf::report::chains {build number} {
         meets the bound, at a yield of 50 %, in mV. A kind carried by the model carries the\
         median of its model chains. The cells whose chain kinds run in \`make full\` only, and\
         any kind that misses, are left out." ""
-    lappend lines "| Kind | Predictor | [join [lmap length [::gf::config::get chain_lengths_ci] {format "N = %s" $length}] { | }] |"
-    lappend lines "|---|---|[string repeat ---| [llength [::gf::config::get chain_lengths_ci]]]"
+    set lengths [::gf::config::get chain_lengths_ci]
+    lappend lines "| Kind | Prediction | [join [lmap length $lengths {format "N = %s" $length}] { | }] |"
+    lappend lines "|---|---|[string repeat ---| [llength $lengths]]"
     dict for {name kind} [dict get $check kinds] {
         set carried [dict get $kind carried]
         if {$carried eq ""} continue
-        set method [dict get {{closed form} device model model calibrated calibrated} $carried]
-        set values [lmap length [::gf::config::get chain_lengths_ci] {mv [dict get $kind $method $length value]}]
+        set values [lmap length $lengths {mv [dict get $kind $carried $length value]}]
         lappend lines "| $name | $carried | [join $values { | }] |"
+    }
+    lappend lines ""
+
+    # beyond the median
+    set tail_yield [dict get $check tail_yield]
+    lappend lines [format "The table below sets the carried prediction at a yield of %s beside the\
+        %.0fth percentile of the chain samples, with its bootstrap 95 %% band (%d resamples),\
+        with both readings of the margins and the model chains' own percentile beside it, in mV.\
+        It is reported, not gated, because the specification's gate is the median." \
+        $tail_yield [expr {100.0 * $tail_yield}] [dict get $settings resamples]] ""
+    lappend lines "| Kind | N | Percentile | Band | Fit reading | Curve reading | Model chains | Carried | Error |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    dict for {name kind} [dict get $check kinds] {
+        dict for {length entry} [dict get $kind tail] {
+            lappend lines [format "| %s | %s | %s | %s to %s | %s | %s | %s | %s | %s |" $name $length \
+                [mv [dict get $entry quantile]] [mv [dict get $entry low]] [mv [dict get $entry high]] \
+                [mv [dict get $entry fit]] [mv [dict get $entry curve]] [mv [dict get $entry model]] \
+                [mv [dict get $entry carried]] \
+                [expr {[dict get $entry error] eq "" ? "n/a" : [format "%+.1f %%" [dict get $entry error]]}]]
+        }
     }
     lappend lines ""
 
     # design point
     set rule [dict get $check near_threshold]
-    lappend lines [format "The table below gives the V_DDmin at the design point (%s gates at a yield of\
-        %s) by the predictor that each cell's chain kind carries, taken over every arc state of\
-        the cell: the larger of the closed form and the exact value, the stage answer, or the\
-        closed form with the cell's calibrated intercept." \
+    lappend lines [format "The table below gives the V_DDmin of every cell at the design point (%s gates\
+        at a yield of %s) in both readings of the margins, each the larger of its closed form and\
+        exact value over every arc state of the cell, and by the stage answer, with the value of\
+        the prediction that the cell's chain kind carries, in mV. A cell with no chain kind in\
+        CI carries none." \
         [dict get $model design_gates] [dict get $model design_yield]] ""
-    lappend lines "| Cell | Predictor | V_DDmin (mV) | Worst arc state |" "|---|---|---|---|"
-    dict for {cell entry} [dict get $rule cells] {
-        lappend lines "| $cell | [dict get $entry method] | [mv [dict get $entry value]] | [dict get $entry state] |"
+    lappend lines "| Cell | Fit reading | Curve reading | Stage answer | Carried | Prediction | Worst arc state |" "|---|---|---|---|---|---|---|"
+    dict for {cell row} [dict get $check design] {
+        set method [dict get $row method]
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" $cell [mv [dict get $row fit value]] \
+            [mv [dict get $row curve value]] [mv [dict get $row model value]] [mv [dict get $row carried]] \
+            [expr {$method eq "" ? "none" : $method}] [expr {$method eq "" ? "" : [dict get $row $method state]}]]
     }
     lappend lines ""
     if {[dict get $rule supply] eq ""} {
-        lappend lines "No cell's kind carries a predictor, so the near-threshold supply of the carried\
+        lappend lines "No cell's kind carries a prediction, so the near-threshold supply of the carried\
             predictions is not set." ""
     } else {
         lappend lines [format "The near-threshold supply of the carried predictions is %s V, the lowest\
-            multiple of %.0f mV at least %.1f times the largest value above (%s mV, %s). The cells\
-            %s have no chain kind in CI and are left out of this rule." \
+            multiple of %.0f mV at least %.1f times the largest carried value above (%s mV, %s). The\
+            cells %s have no chain kind in CI and are left out of this rule. The library's own\
+            supply is set by the rule of the operating point over every prediction (Section 9)." \
             [dict get $rule supply] [expr {1e3 * [::gf::config::get vddmin vnt_step]}] \
             [::gf::config::get vddmin vnt_factor] [mv [dict get $rule largest]] [dict get $rule cell] \
             [join [dict get $rule left] {, }]] ""
@@ -257,11 +393,26 @@ proc ::gf::report::chains {build number} {
     file mkdir $folder
     set drawn {}
     dict for {kind lengths} $rows {
-        lappend drawn [file tail [histogram [file join $folder histogram_$kind.png] $kind $lengths]]
+        set marks {}
+        if {[dict exists $check kinds $kind]} {
+            set entry [dict get $check kinds $kind]
+            set carried [dict get $entry carried]
+            dict for {length values} $lengths {
+                if {![dict exists $entry fit $length]} continue
+                if {$carried ne ""} {
+                    lappend marks [list $length "carried, $carried" [dict get $entry $carried $length value]]
+                }
+                if {$carried ne "fit" && [dict get $entry fit $length value] ne ""} {
+                    lappend marks [list $length "fit reading" [dict get $entry fit $length value]]
+                }
+            }
+        }
+        lappend drawn [file tail [histogram [file join $folder histogram_$kind.png] $kind $lengths $marks]]
     }
     lappend lines "### $number.4 Histograms and cost" ""
     lappend lines "The histograms of the sample V_DDmin of every kind are written beside the built\
-        report as [join $drawn {, }]. They are not committed." ""
+        report as [join $drawn {, }], with the carried prediction and the fit reading of each\
+        length marked. They are not committed." ""
     set cost [dict get $study cost]
     lappend lines [format "The chain study took %d decks and %.0f s of ngspice CPU on %s workers, with a\
         peak memory of %.1f MB in the stage itself." [dict get $cost decks] [dict get $cost cpu_seconds] \

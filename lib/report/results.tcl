@@ -277,15 +277,16 @@ proc ::gf::report::near_threshold {build number} {
     lappend lines [format "The figures of this section come from the nt stage of the build that wrote this\
         file (\`make nt\`). The near-threshold supply is %s V, the lowest multiple of %.0f mV at\
         least %.1f times the largest V_DDmin at the design point over every arc state, each the\
-        largest of its closed form, exact value and stage answer in the network reading: %.1f mV,\
-        the %s value of %s. The slew axis of every cell is its anchor axis times inv_1's k of\
+        largest of its closed form and exact value in both readings of the margins (fit and\
+        curve) and its stage answer, all in the network reading of the spread: %.1f mV, the %s\
+        of %s. The slew axis of every cell is its anchor axis times inv_1's k of\
         method A, %s, and reaches %s ns, the largest output transition predicted at\
         max_capacitance. Each edge table is scored on 12 direct runs at fixed positions, and\
         methods A, B and E0 also on the two runs at the fastest and slowest slew and the\
         smallest load to which E2 fits its capacitances. The bound is the specification's\
         %.0f %% or %.0f ps." \
         [dict get $rule supply] [expr {1e3 * [::gf::config::get vddmin vnt_step]}] \
-        [::gf::config::get vddmin vnt_factor] [expr {1e3 * [dict get $rule largest]}] [dict get $rule method] \
+        [::gf::config::get vddmin vnt_factor] [expr {1e3 * [dict get $rule largest]}] [::gf::nt::rule_label [dict get $rule method]] \
         [dict get $rule state] [dict get $results k_grid] [dict get $results top_transition] \
         [dict get $settings bound_pct] [dict get $settings bound_ps]] ""
     lappend lines "The table below gives, per edge table, each method's worst and median error over\
@@ -412,10 +413,17 @@ proc ::gf::report::error_histogram {path cell errors} {
     }
     set data $path.dat
     ::gf::write_text $data [join [lmap bin [lsort -real [dict keys $counts]] {format "%.3f %d" $bin [dict get $counts $bin]}] \n]\n
+    set highest 0
+    foreach count [dict values $counts] {
+        set highest [expr {max($highest, $count)}]
+    }
     return [draw $path [list \
         "set title '$cell, delay error of the method written at V_NT'" \
         "set xlabel 'error against the direct run (%)'" \
         "set ylabel 'runs in 0.25 %'" \
+        "set yrange \[0:*\]" \
+        "set ytics [count_step $highest]" \
+        "set offsets 0, 0, graph 0.05, 0" \
         "set boxwidth 0.25" \
         "set style fill solid 0.5" \
         "plot '$data' using 1:2 with boxes notitle"]]

@@ -86,39 +86,65 @@ proc ::gf::report::vddmin {build number} {
     # chains
     set carried [dict get $result carried]
     set other [expr {$carried eq "network" ? "paper" : "network"}]
-    set shown [dict get $result readings $carried]
-    set beside [dict get $result readings $other]
     lappend lines "### $number.2 Chains of one cell kind" ""
-    lappend lines "The table below gives, for each cell and chain length at a yield of\
-        [dict get $result yield], and at the design point of [dict get $result design_gates]\
-        gates and a yield of [dict get $result design_yield], the closed forms of the worst\
-        arc state and the exact solution of eq. (29) in [reading_name $carried] of the threshold\
-        spread, which the results carry, and the exact solution in [reading_name $other]\
-        beside them, in mV. Eq. (40) applies when b < 0 and eq. (41) when b > 0. The closed form is\
-        the larger of eq. (37) and that branch, with the parameters taken at its own answer\
-        by fixed-point iteration, and its error is given against the exact value. The\
-        branch takes the spread of its side (sigma_pn,IL for f, sigma_pn,IH for g), and the\
-        exact value is the worst over the arc states." ""
-    lappend lines "| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Exact, [string range [reading_name $other] 4 end] | Parameters at the closed form |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
-    dict for {cell lengths} [dict get $shown chains] {
-        dict for {count chain} $lengths {
-            lappend lines [closed_row $cell $count $chain [dict get $beside chains $cell $count]]
+    lappend lines "The predictor reads the margins f and g of eq. (28) in two ways. The fit reading\
+        takes them from eqs. (9) to (13) with the fitted parameters of eq. (1), through eq. (24).\
+        The curve reading takes f = 2 (V_OH - V_IL) and g = -2 (V_IH - V_OL) of each stage's\
+        own transfer curve at each ladder supply, interpolated linearly between ladder\
+        supplies, with P_INV = 0 below the lowest supply from which the stage has gain. Its\
+        closed forms take a_f, a_g, b and c from the lines through the curve margins at the two\
+        ladder supplies that bracket the answer. The tables below give, for each reading, each\
+        cell and chain length at a yield of [dict get $result yield], and the design point of\
+        [dict get $result design_gates] gates at a yield of [dict get $result design_yield], the\
+        closed forms of the worst arc state and the exact solution of eq. (29) in\
+        [reading_name $carried] of the threshold spread, which the results carry, and the exact\
+        solution in [reading_name $other] beside them, in mV. Eq. (40) applies when b < 0 and\
+        eq. (41) when b > 0. The closed form is the larger of eq. (37) and that branch, with the\
+        parameters taken at its own answer by fixed-point iteration, and its error is given\
+        against the exact value. The branch takes the spread of its side (sigma_pn,IL for f,\
+        sigma_pn,IH for g), and the exact value is the worst over the arc states." ""
+    set part 1
+    foreach margins {fit curve} {
+        set shown [::gf::predict::part $result $margins $carried chains]
+        set beside [::gf::predict::part $result $margins $other chains]
+        set shown_design [::gf::predict::part $result $margins $carried design]
+        set beside_design [::gf::predict::part $result $margins $other design]
+        lappend lines "The table below gives the $margins reading of the margins." ""
+        lappend lines "| Cell | N | Worst arc state | Eq. (37) | Branch (eq.) | Closed form | Exact | Closed against exact | Exact, [string range [reading_name $other] 4 end] | Parameters at the closed form |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+        dict for {cell lengths} $shown {
+            dict for {count chain} $lengths {
+                lappend lines [closed_row $cell $count $chain [dict get $beside $cell $count]]
+            }
+            lappend lines [closed_row $cell "[dict get $result design_gates] at [dict get $result design_yield]" \
+                [dict get $shown_design $cell] [dict get $beside_design $cell]]
         }
-        lappend lines [closed_row $cell "[dict get $result design_gates] at [dict get $result design_yield]" \
-            [dict get $shown design $cell] [dict get $beside design $cell]]
+        lappend lines ""
     }
-    lappend lines ""
 
     # mixes
     lappend lines "### $number.3 Mixed chains" ""
-    lappend lines "The table below gives the exact solution of eq. (42) for the mixed kinds, whose\
-        answer depends on the counts of each cell only." ""
-    lappend lines "| Kind | N | Counts | Exact, [string range [reading_name $carried] 4 end] (mV) | Exact, [string range [reading_name $other] 4 end] (mV) |" "|---|---|---|---|---|"
-    dict for {name lengths} [dict get $shown mixes] {
+    lappend lines "The table below gives the exact solution of eq. (42) for the mixed kinds in both\
+        readings of the margins and of the spread, in mV. The answer depends on the counts of\
+        each cell only." ""
+    set header "| Kind | N | Counts |"
+    set rule "|---|---|---|"
+    foreach margins {fit curve} {
+        foreach reading [list $carried $other] {
+            append header " Exact, $margins, [string range [reading_name $reading] 4 end] |"
+            append rule "---|"
+        }
+    }
+    lappend lines $header $rule
+    dict for {name lengths} [::gf::predict::part $result fit $carried mixes] {
         dict for {count mixed} $lengths {
-            lappend lines [format "| %s | %s | %s | %s | %s |" $name $count [join [dict get $mixed pairs] { }] \
-                [mv [dict get $mixed exact value]] [mv [dict get $beside mixes $name $count exact value]]]
+            set row [format "| %s | %s | %s |" $name $count [join [dict get $mixed pairs] { }]]
+            foreach margins {fit curve} {
+                foreach reading [list $carried $other] {
+                    append row " [mv [dict get [::gf::predict::part $result $margins $reading mixes] $name $count exact value]] |"
+                }
+            }
+            lappend lines $row
         }
     }
     lappend lines ""
@@ -126,12 +152,13 @@ proc ::gf::report::vddmin {build number} {
     # near-threshold supply
     set rule [dict get $result near_threshold]
     lappend lines "### $number.4 Near-threshold supply" ""
-    lappend lines [format "The largest prediction at the design point in %s is %s mV, the %s value\
-        of %s, so the near-threshold supply by rule is %s V, the lowest multiple of 50 mV that\
-        is at least twice it. The rule asks for the network reading, which the results carry\
-        only once its one-point check passes, and for the model Monte Carlo, which is not\
-        built yet." \
-        [reading_name $carried] [mv [dict get $rule largest]] [dict get $rule kind] [dict get $rule state] [dict get $rule supply]] ""
+    lappend lines [format "The largest prediction at the design point in %s of the spread, over both\
+        readings of the margins, is %s mV, the %s of %s, so the near-threshold supply of\
+        this stage is %s V, the lowest multiple of 50 mV that is at least twice it. The nt\
+        stage applies the rule of the operating point, which adds the network reading and the\
+        model's stage answer (Section 9)." \
+        [reading_name $carried] [mv [dict get $rule largest]] [dict get $rule kind] [dict get $rule state] \
+        [dict get $rule supply]] ""
 
     # normal distribution
     lappend lines "### $number.5 Normal distribution" ""

@@ -8,6 +8,7 @@ namespace eval ::gf::spice {
         jobs      "" \
         runs      "" \
         cache     "" \
+        label     "" \
         use_cache 1]
     variable pool
 
@@ -21,6 +22,9 @@ proc ::gf::spice::configure {args} {
         set key [string trimleft $option -]
         if {![dict exists $settings $key]} {
             ::gf::fail "unknown runner option $option"
+        }
+        if {$key eq "label" && ![regexp {^([A-Za-z0-9_.-]+)?$} $value]} {
+            ::gf::fail "progress label '$value' is not a plain stage name"
         }
         dict set settings $key $value
     }
@@ -67,6 +71,37 @@ proc ::gf::spice::scan_log {text label {allowed_here {}}} {
             ::gf::fail "$label: ngspice reported '[string trim $line]'"
         }
     }
+}
+
+# ---- progress ----------------------------------------------------------------
+
+# Whether a batch of total jobs prints its progress when done of them have
+# finished: a batch of ten or more prints at every tenth and at the last.
+proc ::gf::spice::progress_due {done total} {
+    foreach {name value} [list done $done total $total] {
+        if {![string is integer -strict $value] || $value < 0} {
+            ::gf::fail "progress $name '$value' is not a whole number of zero or more"
+        }
+    }
+    if {$done > $total} {
+        ::gf::fail "progress of $done jobs done exceeds the batch of $total"
+    }
+    if {$total < 10 || $done == 0} {
+        return 0
+    }
+    expr {$done == $total || $done % (($total + 9) / 10) == 0}
+}
+
+# Prints a progress line under the stage's label, and nothing for a batch
+# run without one, such as a test's.
+proc ::gf::spice::progress {done total start noun} {
+    set label [setting label]
+    if {$label eq "" || ![progress_due $done $total]} {
+        return
+    }
+    puts [format "%s: %d of %d %s done, %.0f s" $label $done $total $noun \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    flush stdout
 }
 
 # ---- one run -----------------------------------------------------------------
@@ -126,6 +161,7 @@ proc ::gf::spice::drain {index channel} {
     set log $pool(log,$index)
     ::gf::write_text [file join $folder deck.log] $log
     incr pool(active) -1
+    finished
     set pool(cpu) [expr {$pool(cpu) + $seconds}]
 
     # The next run starts before this one's log is read, so that the workers
@@ -165,6 +201,12 @@ proc ::gf::spice::failed {index message seconds} {
     }
 }
 
+proc ::gf::spice::finished {} {
+    variable pool
+    incr pool(finished)
+    progress $pool(finished) [llength $pool(jobs)] $pool(start) runs
+}
+
 proc ::gf::spice::fill_pool {} {
     variable pool
     while {$pool(active) < $pool(limit) && [llength $pool(queue)] \
@@ -172,6 +214,7 @@ proc ::gf::spice::fill_pool {} {
         set index [lindex $pool(queue) 0]
         set pool(queue) [lrange $pool(queue) 1 end]
         if {[catch {launch $index} message]} {
+            finished
             failed $index $message 0.0
         }
     }
@@ -188,7 +231,8 @@ proc ::gf::spice::fill_pool {} {
 # order, its measures, the ngspice CPU seconds of the run that made them, its
 # cache key and its run folder. A failed run fails the batch; with -tolerant 1
 # the batch runs on, and a failed job's result holds failed, its message,
-# in place of measures.
+# in place of measures. Progress is printed under the runner's label, with
+# runs read from the cache counted as done.
 proc ::gf::spice::run {jobs args} {
     variable pool
     set limit [setting jobs]
@@ -215,6 +259,7 @@ proc ::gf::spice::run {jobs args} {
     set pool(tolerant) $tolerant
     set pool(done)     0
     set pool(cpu)      0.0
+    set pool(start)    [clock milliseconds]
 
     # names and keys
     variable checksums
@@ -253,6 +298,8 @@ proc ::gf::spice::run {jobs args} {
         incr index
     }
     set queued [llength $pool(queue)]
+    set pool(finished) [expr {[llength $jobs] - $queued}]
+    progress $pool(finished) [llength $jobs] $pool(start) runs
 
     # The tick rate is read now, because reading it later would start a child
     # of its own while runs are timed.

@@ -416,6 +416,7 @@ proc ::gf::anchor::pin_capacitances {arcs points slew load inputs} {
 # check asks for it, up to a fixed number of rounds. Every round simulates
 # only the points that no earlier round ran.
 proc ::gf::anchor::characterise {cell function} {
+    ::gf::spice::configure -label anchor-$cell
     set description [::gf::kit::describe $cell]
     set slews   [::gf::config::get anchor slews]
     set loads   [::gf::config::get anchor loads]

@@ -265,9 +265,10 @@ proc ::gf::chains::read_sample {measures taps copies label} {
 
 # ---- statistics --------------------------------------------------------------
 
-# The 2.5 % and 97.5 % points of the medians of resamples drawn with
-# replacement by the tool's own generator from a fixed seed.
-proc ::gf::chains::band {values resamples seed} {
+# The 2.5 % and 97.5 % points of a statistic (the median unless a command
+# prefix is given) of resamples drawn with replacement by the tool's own
+# generator from a fixed seed.
+proc ::gf::chains::band {values resamples seed {statistic ::gf::stats::median}} {
     set count [llength $values]
     if {$count < 2} {
         ::gf::fail "a bootstrap band of $count values"
@@ -280,7 +281,7 @@ proc ::gf::chains::band {values resamples seed} {
             lassign [::gf::draw::next $state] state number
             lappend drawn [lindex $values [expr {$number % $count}]]
         }
-        lappend medians [::gf::stats::median $drawn]
+        lappend medians [{*}$statistic $drawn]
     }
     set sorted [lsort -real $medians]
     set low [lindex $sorted [expr {int(floor(0.025 * ($resamples - 1)))}]]
@@ -291,8 +292,9 @@ proc ::gf::chains::band {values resamples seed} {
 # ---- study -------------------------------------------------------------------
 
 # The top of the chain sweep: the larger of the floor and the factor times
-# the largest prediction of any chain kind at the longest length, each taken
-# as the larger of its closed form and exact value.
+# the largest prediction of any chain kind at the longest length in the fit
+# reading of the margins, each taken as the larger of its closed form and
+# exact value.
 proc ::gf::chains::sweep_top {kinds prediction longest settings} {
     set carried [dict get $prediction carried]
     set largest 0.0
@@ -300,17 +302,17 @@ proc ::gf::chains::sweep_top {kinds prediction longest settings} {
         if {[dict get $kind order] eq "single"} {
             set cell [lindex [dict get $kind cells] 0]
             set key $cell/[lindex [dict get $kind arcs] 0]
-            if {![dict exists $prediction readings $carried chains $cell $longest states $key]} {
+            if {![dict exists $prediction predictions fit $carried chains $cell $longest states $key]} {
                 ::gf::fail "no prediction of $key at $longest cells"
             }
-            set state [dict get $prediction readings $carried chains $cell $longest states $key]
+            set state [dict get $prediction predictions fit $carried chains $cell $longest states $key]
             set values [list [dict get $state closed value] [dict get $state exact value]]
         } else {
             set name [dict get $kind name]
-            if {![dict exists $prediction readings $carried mixes $name $longest]} {
+            if {![dict exists $prediction predictions fit $carried mixes $name $longest]} {
                 ::gf::fail "no prediction of the mixed kind $name at $longest cells"
             }
-            set values [list [dict get $prediction readings $carried mixes $name $longest exact value]]
+            set values [list [dict get $prediction predictions fit $carried mixes $name $longest exact value]]
         }
         foreach value $values {
             if {$value ne ""} {
@@ -353,6 +355,7 @@ proc ::gf::chains::prepare {build kind_names lengths} {
 # Runs every sample, and the ramp of each sample whose sweep failed. A sample
 # that fails both ways fails the study.
 proc ::gf::chains::study {build kind_names lengths count} {
+    ::gf::spice::configure -label chains
     set prepared [prepare $build $kind_names $lengths]
     dict with prepared {}
 

@@ -30,9 +30,12 @@ proc ::gf::predict::log1p {x} {
 # the lowest supply from which its own transfer curve has gain at every
 # ladder supply above. The paper's reading holds at every fitted supply, and
 # the network reading where the stage's curve has gain.
-proc ::gf::predict::cell_model {extraction description {reading paper}} {
+proc ::gf::predict::cell_model {extraction description {reading paper} {margins fit}} {
     if {$reading ni {paper network}} {
         ::gf::fail "unknown reading '$reading' of the threshold spread"
+    }
+    if {$margins ni {fit curve}} {
+        ::gf::fail "unknown reading '$margins' of the margins"
     }
     set states [dict create]
     dict for {key arc} [dict get $extraction arcs] {
@@ -44,6 +47,7 @@ proc ::gf::predict::cell_model {extraction description {reading paper}} {
             }
             set ladder [dict create]
             set spreads [dict create]
+            set curve [dict create]
             set gain {}
             set paper [::gf::sigma::stage $description $entry]
             dict for {supply result} [dict get $arc stages $index] {
@@ -55,6 +59,10 @@ proc ::gf::predict::cell_model {extraction description {reading paper}} {
                 }
                 dict set ladder $supply $values
                 lappend gain [list $supply [expr {[dict get $result curve gain] eq "yes"}]]
+                if {[dict exists $result margin f_curve]} {
+                    dict set curve $supply [dict create f [dict get $result margin f_curve] \
+                        g [dict get $result margin g_curve]]
+                }
                 # the networks' own spreads, the mean of the two sides, split
                 # the draws of the model chains
                 if {$reading eq "paper"} {
@@ -78,14 +86,26 @@ proc ::gf::predict::cell_model {extraction description {reading paper}} {
                 if {!$working} break
                 set gain_from $supply
             }
-            lappend stages [dict create key $key index $index ladder $ladder spreads $spreads \
-                sigma $paper gain_from $gain_from reading $reading \
+            set stage [dict create key $key index $index ladder $ladder spreads $spreads \
+                sigma $paper gain_from $gain_from reading $reading margins $margins \
                 label "[dict get $entry input] to [dict get $entry output]"]
+
+            # The curve reading holds the margins of the supplies from which
+            # the stage's own curve has gain at every ladder supply above.
+            if {$margins eq "curve"} {
+                if {$gain_from eq ""} {
+                    ::gf::fail "$key: stage $index has no gain at the top of the ladder, so no curve margins"
+                }
+                dict set stage curve [dict filter $curve script {supply values} {
+                    expr {$supply >= $gain_from - 1e-12}
+                }]
+            }
+            lappend stages $stage
             incr index
         }
         dict set states $key $stages
     }
-    return [dict create cell [dict get $extraction cell] reading $reading states $states]
+    return [dict create cell [dict get $extraction cell] reading $reading margins $margins states $states]
 }
 
 # Supplies at which every stage of a set has fitted parameters and a spread,
@@ -95,7 +115,11 @@ proc ::gf::predict::common_range {stages} {
     set highest Inf
     set fitted -Inf
     foreach stage $stages {
-        foreach part {ladder spreads} {
+        set parts {ladder spreads}
+        if {[dict exists $stage curve]} {
+            lappend parts curve
+        }
+        foreach part $parts {
             set supplies [lsort -real [dict keys [dict get $stage $part]]]
             set lowest [expr {max($lowest, [lindex $supplies 0])}]
             set highest [expr {min($highest, [lindex $supplies end])}]
@@ -117,9 +141,14 @@ proc ::gf::predict::below_status {lowest fitted} {
 proc ::gf::predict::parameters {stage supply ut} {
     set values [::gf::fit::lookup [dict get $stage ladder] $supply \
         "[dict get $stage key] stage [dict get $stage index]"]
-    set pull_down [dict create n [dict get $values n_n] eta [dict get $values eta_n] ln_beta [dict get $values ln_beta_n]]
-    set pull_up   [dict create n [dict get $values n_p] eta [dict get $values eta_p] ln_beta [dict get $values ln_beta_p]]
-    set result [::gf::fit::equivalent $pull_down $pull_up $ut]
+    if {[dict exists $stage curve]} {
+        set result [curve_line [dict get $stage curve] $supply "[dict get $stage key] stage [dict get $stage index]"]
+    } else {
+        set pull_down [dict create n [dict get $values n_n] eta [dict get $values eta_n] ln_beta [dict get $values ln_beta_n]]
+        set pull_up   [dict create n [dict get $values n_p] eta [dict get $values eta_p] ln_beta [dict get $values ln_beta_p]]
+        set result [::gf::fit::equivalent $pull_down $pull_up $ut]
+        dict set result dead 0
+    }
 
     # A calibrated stage moves the intercept of its binding side by its shift.
     if {[dict exists $stage shift] && [dict get $stage shift] != 0} {
@@ -136,12 +165,51 @@ proc ::gf::predict::parameters {stage supply ut} {
     return $result
 }
 
+# The curve reading at a supply inside the ladder: a_f, a_g, b and c of the
+# lines f = a_f V + b - c and g = -a_g V + b + c through the curve margins at
+# the two ladder supplies that bracket it, the upper interval at a ladder
+# supply. Below the lowest supply with gain the stage cannot work, which is
+# returned as dead.
+proc ::gf::predict::curve_line {curve supply label} {
+    set supplies [lsort -real [dict keys $curve]]
+    if {[llength $supplies] < 2} {
+        ::gf::fail "$label: curve margins at [llength $supplies] supplies, and a line needs two"
+    }
+    if {$supply < [lindex $supplies 0] - 1e-12} {
+        return [dict create a_f 0.0 a_g 0.0 b 0.0 c 0.0 n {} dead 1]
+    }
+    if {$supply > [lindex $supplies end] + 1e-12} {
+        ::gf::fail [format "%s: %.4g V lies above the curve margins, which end at %.4g V" \
+            $label $supply [lindex $supplies end]]
+    }
+    set upper 1
+    while {$upper < [llength $supplies] - 1 && [lindex $supplies $upper] <= $supply + 1e-12} {
+        incr upper
+    }
+    set low [lindex $supplies [expr {$upper - 1}]]
+    set high [lindex $supplies $upper]
+    foreach name {f g} {
+        foreach end [list $low $high] {
+            if {![string is double -strict [dict get $curve $end $name]]} {
+                ::gf::fail "$label: curve margin $name at $end V is not a number"
+            }
+        }
+        set slope_$name [expr {([dict get $curve $high $name] - [dict get $curve $low $name]) / ($high - $low)}]
+        set offset_$name [expr {[dict get $curve $low $name] - [set slope_$name] * $low}]
+    }
+    return [dict create a_f $slope_f a_g [expr {-$slope_g}] b [expr {0.5 * ($offset_f + $offset_g)}] \
+        c [expr {0.5 * ($offset_g - $offset_f)}] n {} dead 0 bracket [list $low $high]]
+}
+
 # ---- failure probability, eq. (28) -------------------------------------------
 
 # The probability that a stage fails, Q = Phi(-f/sigma_IL) + Phi(g/sigma_IH),
 # so that P_INV = max(0, 1 - Q) keeps the digits of a small Q. In the
 # paper's reading both spreads are sigma_pn.
 proc ::gf::predict::failure {parameters supply} {
+    if {[dict get $parameters dead]} {
+        return 1.0
+    }
     dict with parameters {
         set f [expr {$a_f * $supply + $b - $c}]
         set g [expr {-$a_g * $supply + $b + $c}]
@@ -435,20 +503,22 @@ proc ::gf::predict::mix {models pairs yield ut} {
 
 # The lowest multiple of the step that is at least the factor times the
 # largest prediction at the design point, over every cell and arc state.
-proc ::gf::predict::near_threshold {design factor step highest} {
+proc ::gf::predict::near_threshold {designs factor step highest} {
     set largest {}
     set where {}
-    dict for {cell result} $design {
-        dict for {key state} [dict get $result states] {
-            foreach {kind value status} [list \
-                    closed [dict get $state closed value] [dict get $state closed status] \
-                    exact  [dict get $state exact value]  [dict get $state exact status]] {
-                if {$status ne "ok"} {
-                    ::gf::fail "the near-threshold rule needs the $kind V_DDmin of $key at the design point, which is $status"
-                }
-                if {$largest eq "" || $value > $largest} {
-                    set largest $value
-                    set where [list $key $kind]
+    dict for {margins design} $designs {
+        dict for {cell result} $design {
+            dict for {key state} [dict get $result states] {
+                foreach {kind value status} [list \
+                        closed [dict get $state closed value] [dict get $state closed status] \
+                        exact  [dict get $state exact value]  [dict get $state exact status]] {
+                    if {$status ne "ok"} {
+                        ::gf::fail "the near-threshold rule needs the $kind V_DDmin of $key in the $margins reading at the design point, which is $status"
+                    }
+                    if {$largest eq "" || $value > $largest} {
+                        set largest $value
+                        set where [list $key "$kind value in the $margins reading"]
+                    }
                 }
             }
         }
@@ -483,8 +553,10 @@ proc ::gf::predict::mixed_counts {order count} {
     ::gf::fail "unknown order '$order' of a mixed kind"
 }
 
-# Predictions of both readings of the threshold spread; the configuration
-# names the reading that the results carry and the near-threshold rule uses.
+# Predictions in both readings of the margins (fit and curve) and of the
+# threshold spread (paper and network), at the chains' yield, at the tail
+# yield and at the design point. The configuration names the spread reading
+# that the results carry and the near-threshold rule of this stage uses.
 proc ::gf::predict::run {build {lengths {}}} {
     if {![llength $lengths]} {
         set lengths [::gf::config::get chain_lengths_ci]
@@ -493,6 +565,7 @@ proc ::gf::predict::run {build {lengths {}}} {
     set settings [::gf::config::get vddmin]
     set carried [dict get $settings reading]
     set yield [dict get $settings yield]
+    set tail_yield [dict get $settings tail_yield]
     set gates [dict get $settings design_gates]
     set design_yield [dict get $settings design_yield]
     set extractions [dict create]
@@ -500,37 +573,44 @@ proc ::gf::predict::run {build {lengths {}}} {
         dict set extractions $cell [::gf::data::read [file join $build extract $cell.tcl]]
     }
 
-    set readings [dict create]
-    foreach reading {paper network} {
-        set models [dict create]
-        dict for {cell extraction} $extractions {
-            dict set models $cell [cell_model $extraction [::gf::kit::describe $cell] $reading]
-        }
-        set chains [dict create]
-        set design [dict create]
-        dict for {cell model} $models {
-            foreach count $lengths {
-                dict set chains $cell $count [chain $model $count $yield $ut]
+    set predictions [dict create]
+    foreach margins {fit curve} {
+        foreach reading {paper network} {
+            set models [dict create]
+            dict for {cell extraction} $extractions {
+                dict set models $cell [cell_model $extraction [::gf::kit::describe $cell] $reading $margins]
             }
-            dict set design $cell [chain $model $gates $design_yield $ut]
-        }
-        set mixes [dict create]
-        foreach {name order cells} [dict get $settings mixes] {
-            foreach count $lengths {
-                set pairs {}
-                foreach cell $cells part [mixed_counts $order $count] {
-                    if {$part > 0} {
-                        lappend pairs $cell $part
-                    }
+            set entry [dict create chains {} tail {} design {} mixes {} tail_mixes {}]
+            dict for {cell model} $models {
+                foreach count $lengths {
+                    dict set entry chains $cell $count [chain $model $count $yield $ut]
+                    dict set entry tail $cell $count [chain $model $count $tail_yield $ut]
                 }
-                dict set mixes $name $count [dict create pairs $pairs exact [mix $models $pairs $yield $ut]]
+                dict set entry design $cell [chain $model $gates $design_yield $ut]
             }
+            foreach {name order cells} [dict get $settings mixes] {
+                foreach count $lengths {
+                    set pairs {}
+                    foreach cell $cells part [mixed_counts $order $count] {
+                        if {$part > 0} {
+                            lappend pairs $cell $part
+                        }
+                    }
+                    dict set entry mixes $name $count [dict create pairs $pairs exact [mix $models $pairs $yield $ut]]
+                    dict set entry tail_mixes $name $count [dict create pairs $pairs \
+                        exact [mix $models $pairs $tail_yield $ut]]
+                }
+            }
+            dict set predictions $margins $reading $entry
         }
-        dict set readings $reading [dict create chains $chains design $design mixes $mixes]
     }
 
     set supplies [::gf::config::get vfit]
-    set rule [near_threshold [dict get $readings $carried design] [dict get $settings vnt_factor] \
+    set designs [dict create]
+    foreach margins {fit curve} {
+        dict set designs $margins [dict get $predictions $margins $carried design]
+    }
+    set rule [near_threshold $designs [dict get $settings vnt_factor] \
         [dict get $settings vnt_step] [lindex [lsort -real $supplies] end]]
     set sigmas [dict create]
     dict for {cell extraction} $extractions {
@@ -539,7 +619,16 @@ proc ::gf::predict::run {build {lengths {}}} {
             dict set sigmas $key [lmap entry [dict get $arc chain] {::gf::sigma::stage $description $entry}]
         }
     }
-    return [dict create ut $ut yield $yield design_gates $gates design_yield $design_yield \
-        carried $carried readings $readings near_threshold $rule sigmas $sigmas \
-        sigma_source [::gf::sigma::source]]
+    return [dict create ut $ut yield $yield tail_yield $tail_yield design_gates $gates \
+        design_yield $design_yield carried $carried predictions $predictions near_threshold $rule \
+        sigmas $sigmas sigma_source [::gf::sigma::source]]
+}
+
+# One part of the predictions: margins fit or curve, reading paper or
+# network, part chains, tail, design, mixes or tail_mixes.
+proc ::gf::predict::part {prediction margins reading part} {
+    if {![dict exists $prediction predictions $margins $reading $part]} {
+        ::gf::fail "the predictions hold no $part in the $margins reading of the margins and the $reading reading of the spread"
+    }
+    return [dict get $prediction predictions $margins $reading $part]
 }

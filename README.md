@@ -24,11 +24,11 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Anchor library | NLDM tables of all 16 arc states of the six cells at 1.20 V and 25 C, measured by ngspice's own measure statements, with the grid refined where the between-points bound needs it |
 | Liberty writer and reader | one cell group per file, merged into one library per supply, one table template per cell grid; one timing group per arc state with `when` and `sdf_cond`, and for an input of several side states one more group without them that holds the slowest, point by point (non_unate for xnor2_1); a cell that misses the between-points bound is left out and must stand on the pending list; tables read back for comparison with an earlier build |
 | Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys `synth` and `abc -liberty` onto the nominal library and timed by OpenSTA, which writes SDF and reads it back |
-| V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH, the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin` |
+| V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH; the margins f and g in the fit reading (eqs. (9) to (13) with the fitted eq. (1)) and in the curve reading (each stage's own transfer curve, interpolated between ladder supplies); the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin`, which prints the carried prediction first |
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain of every kind tapped at 3, 9, 27 and 81 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; V_DDmin per tap by the paper's 50 % criterion, medians with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
-| V_DDmin gate | the closed form (or eq. (42) for a mixed kind), the exact eq. (29), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first of the closed form, the model and the calibrated form that meets it, and the near-threshold rule is applied to the carried predictions |
-| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form, exact and model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT); 12 scoring runs per edge table and the first method within 5 % or 2 ps written; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; cells nand3_1, a21oi_1, xnor2_1 and buf_8 follow later |
+| V_DDmin gate | both readings of the margins (each the larger of its closed form and its exact eq. (29), or eq. (42) for a mixed kind), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first device-only prediction that meets it, of the fit reading, the curve reading and the model, and the calibrated intercept is reported and never carried; the carried prediction at a yield of 0.9 beside the chains' 90th percentile; the design point of every cell in both readings |
+| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form and exact value in both readings of the margins and the model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT); 12 scoring runs per edge table and the first method within 5 % or 2 ps written; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; cells nand3_1, a21oi_1, xnor2_1 and buf_8 follow later |
 | Planted faults | four patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each predictor fault |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
@@ -37,11 +37,11 @@ The anchor deck runs one arc state, output edge and slew, and loops over the loa
 
 The extraction splits each cell into channel-connected stages and finds, by a switch-level run of the netlist, the stages that switch with each arc state, with the level of every other gate. Each stage gets one deck per ladder supply, built from the cell's own transistor lines. It forces the stage's input and output over a 41 by 41 grid, takes the pull-down and pull-up currents from sources of their own, and forms inside ngspice the sums of the linear form of eq. (1) over the points with V_DS of at least 0.1 V_fit. The tool solves them for ln beta, n and eta of each network, with the exact (1 - exp(-V_DS/U_T)) factor kept. The same deck sweeps the stage with its output free. One more deck per arc state and supply sweeps the whole cell from -0.5 to 1.5 times the supply, with every gate behind a zero-volt source of its own and the inner stage nets probed. V_IL and V_IH are found in ngspice as the points of unity gain, by central differences and linear interpolation between sweep points. A curve with no unity-gain point is recorded as having no gain, and one with one or three or more is an error of its arc state.
 
-The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Phi(-f/sigma_pn,IL) - Phi(g/sigma_pn,IH)), with the parameters and spreads interpolated to the supply, and a cell of several stages multiplies the P_INV of its stages. The closed form is the larger of eq. (37) and the branch that the sign of b selects, with its parameters taken at its own answer by fixed-point iteration. The exact solution is found by bisection, between the supply where f = g and the top of the ladder, and both ends are checked first. An answer outside the fitted supplies, or below the lowest supply at which a stage has gain, is reported as out of range and never moved.
+The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Phi(-f/sigma_pn,IL) - Phi(g/sigma_pn,IH)), with the parameters and spreads interpolated to the supply, and a cell of several stages multiplies the P_INV of its stages. The margins are read in two ways. The fit reading takes f and g from eqs. (9) to (13) with the fitted parameters, through eq. (24). The curve reading takes f = 2 (V_OH - V_IL) and g = -2 (V_IH - V_OL) of the stage's own transfer curve at each ladder supply, interpolated linearly, with P_INV = 0 below the lowest supply from which the stage has gain, and its closed forms take a_f, a_g, b and c from the lines through the margins at the two ladder supplies that bracket the answer. The closed form is the larger of eq. (37) and the branch that the sign of b selects, with its parameters taken at its own answer by fixed-point iteration. The exact solution is found by bisection, between the supply where f = g and the top of the ladder, and both ends are checked first. An answer outside the fitted supplies, or below the lowest supply at which a stage has gain, is reported as out of range and never moved.
 
-For the network reading, every stage deck sweeps its free stage again with one device at a time stepped by +sigma_VT of threshold, through a zero-volt source in its gate. A device's weight is its shift of V_IL (or V_IH) per volt of threshold over that of its network's switching device, and the networks' spreads combine by eq. (20). The network reading misses its one-point check, 200 fixed-seed draws of every gate source of a lone nand3_1 at 0.15 V, by 10.9 % and 11.9 % against the 10 % asked. The results therefore carry the paper's reading and give the network reading beside it.
+For the network reading, every stage deck sweeps its free stage twice more per device, with its threshold stepped by +sigma_VT/4 and -sigma_VT/4 through a zero-volt source in its gate. A device's weight is the central difference of V_IL (or V_IH) per volt of threshold over that of its network's switching device, and the networks' spreads combine by eq. (20). A supply where a stepped curve loses its gain, or a weight lies below -0.1, has no network reading, which leaves nand3_1 without one at 0.12 V. The network reading misses its one-point check, 200 fixed-seed draws of every gate source of a lone nand3_1 at 0.15 V, by 16.1 % and 16.8 % against the 10 % asked. The results therefore carry the paper's reading and give the network reading beside it.
 
-The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage refits one intercept per cell to the medians at 3 and 9 cells only, reads nothing else of the study for it, and scores every predictor against the medians. CI runs the chain kinds inv_1, nor2_1, nand3_1, buf_8 and the inv_1 / nand3_1 block; the other kinds run in `make full`, which also adds the lengths 243 and 729.
+The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage scores every prediction against the medians and chooses, per chain kind, the first device-only prediction that meets the bound at every length: the fit reading, the curve reading or the model. Only that choice is read from the study, and every carried value is computed from the extraction files. The check stage also refits one intercept per cell to the medians at 3 and 9 cells only, as a reported comparison that is never carried. CI runs the chain kinds inv_1, nor2_1, nand3_1, buf_8 and the inv_1 / nand3_1 block; the other kinds run in `make full`, which also adds the lengths 243 and 729.
 
 The model stage builds every chain kind of the study from the extraction files, with the stages of each cell's arc state, and draws the two offsets of each stage as u = X_n - X_p, with the sigma_pn that eq. (20) gives, and an independent common part. It searches the supplies of the chain study's sweep, in the reading of the threshold spread that the results carry. The stage answer takes one stage with its input at a level of the nominal chain and every other stage nominal, and counts it failed where its output stays on the near side of the next stage's switching threshold. A model whose chains and stage answer both meet the bound carries the kind, and its design-point value is the stage answer.
 
@@ -79,24 +79,26 @@ The figures below come from the runs named in the last column, on this project's
 | closed form against exact | within -0.3 % to +3.2 % at 3 to 81 stages, -2.2 % to -4.2 % at the design point (10^6 gates, 99.9 %) | the same |
 | near-threshold supply by rule | 0.40 V, twice the exact 198.6 mV of nand3_1 (C switching) at the design point | the same, section 6.4 |
 | normal CDF against 25-digit values from -37.5 to 9 | worst relative error 4.4e-16 | test normal-reference |
-| network reading | nand3_1 A at 0.15 V: held-on NMOS weights 0.568 and 0.594 on V_IL and V_IH, sigma_pn,IL 17.5 mV against 13.83 mV; at 81 stages the exact nand3_1 answer rises by 2.96 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests reading-network-nand3 and readings-agree-* |
-| one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.73 and 8.94 mV (+10.9 %, +11.9 %), a listed miss; with doubled held-on weights -23.8 % and -24.7 % | tests network-check and network-check-planted |
+| network reading, central differences of sigma_VT/4 | nand3_1 A at 0.15 V: held-on NMOS weights 0.482 and 0.513 on V_IL and V_IH (0.495 and 0.525 from steps of a whole sigma_VT), sigma_pn,IL 16.7 mV against 13.83 mV; no reading at 0.12 V, where the held-on and off devices weigh -0.74 and -0.60 on V_IH (a listed miss); at 81 stages the exact nand3_1 answer of the fit reading rises by 2.36 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests weight-second-simulation, network-spread-low and readings-agree-* |
+| one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.34 and 8.56 mV (+16.1 %, +16.8 %), a listed miss; with doubled held-on weights -16.6 % and -18.3 % | tests network-check and network-check-planted |
 | Monte Carlo medians at 3 and 81 cells (100 samples) | inv_1 67.1 and 81.8 mV, nor2_1 69.8 and 83.7 mV, nand3_1 138.9 and 145.7 mV, buf_8 69.2 and 72.8 mV, the inv_1 / nand3_1 block 135.6 and 145.5 mV; 1 sample needed the ramp | `make chains`, `doc/results.md` section 7.1 |
-| V_DDmin gate, bound 10 % | the device-only closed form misses every kind, by +8.3 % to +26.2 %, and the exact eq. (29) by +8.4 % to +25.3 % (listed); the chain-calibrated intercept meets it at every scored length, within -0.7 % to +6.6 %; buf_8 carries the model, the other kinds the calibrated intercept | `make check`, `doc/results.md` section 7.1 |
+| V_DDmin gate, bound 10 % | the curve reading meets it for every CI kind at 3 to 81 cells, within -1.5 % to +4.6 % (inv_1 +3.0 % to +4.1 %, nor2_1 -1.5 % to +0.7 %, nand3_1 +0.3 % to +1.5 %, buf_8 +0.2 % to +4.6 %, the block -0.2 % to +3.3 %), and every kind carries it; the fit reading misses every kind by +8.4 % to +26.2 % (listed); the chain-calibrated intercept, reported only, lies within -0.7 % to +6.6 % | `make check`, `doc/results.md` section 7.1 |
+| carried prediction at a yield of 0.9 against the chains' 90th percentile | within -4.4 % (nor2_1 at 9 cells) to +4.8 % (buf_8 at 81 cells); reported, not gated | the same |
+| design point (10^6 gates, 99.9 %), both readings | fit reading inv_1 146.1, nor2_1 147.3, nand3_1 198.6, a21oi_1 184.0, xnor2_1 185.6, buf_8 114.4 mV; curve reading 125.2, 121.8, 169.0, 145.6, 152.4 and 95.9 mV, each the larger of its closed form and exact value | the same |
 | model chains against the Monte Carlo medians (100 samples, seeds 3001 to 3100) | inv_1 +0.5 % to +1.7 %, nor2_1 -0.6 % to +1.3 %, buf_8 -1.4 % to -0.1 %, nand3_1 -9.6 % to -8.9 %, the block -10.5 % to -9.6 % (a miss at 9 and 81 cells, listed) | `make model check`, `doc/results.md` section 7.1 |
 | model chains with every offset zero against ngspice chains without mismatch | inv_1 and buf_8 -0.5 % to -0.7 %, nor2_1 +1.8 % to +2.1 %, nand3_1 -8.6 % to -8.9 %, from the fit of eq. (1) to the three-device stack | test chain-nominal-second, `doc/results.md` section 7.2 |
 | stage answer against the Monte Carlo medians | buf_8 -4.9 % to -0.1 %; inv_1 +3.2 % to -11.0 %, nor2_1 +5.9 % to -11.1 %, nand3_1 -9.7 % to -13.9 %, the block -7.5 % to -13.8 % (listed); against the model chains' own medians it misses for inv_1 at 27 and 81 cells and nor2_1 at 81 (a listed miss) | `make check`, test stage-vs-chains |
 | stage answer at the design point (10^6 gates, 99.9 %) | inv_1 123.6 mV, nor2_1 115.2 mV, nand3_1 164.9 mV, a21oi_1 141.3 mV, xnor2_1 153.8 mV, buf_8 86.0 mV | `make model` |
-| near-threshold supply of the carried predictions | 0.40 V, twice the calibrated 178.4 mV of nand3_1 (C switching) at the design point; a21oi_1 and xnor2_1 have no chain kind in CI and are left out | `make check`, `doc/results.md` section 7.1 |
+| near-threshold supply of the carried predictions | 0.35 V, twice the curve reading's 169.0 mV of nand3_1 (B switching) at the design point; a21oi_1 and xnor2_1 have no chain kind in CI and are left out; the library's own supply follows the rule over every prediction | `make check`, `doc/results.md` section 7.1 |
 | stage probability against the strip's exact Gaussian probability | within 1e-6 relative at 0.08 and 0.15 V (inv_1) | test stage-probability-strip |
 | CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
-| near-threshold supply | 0.40 V, twice the exact 199.9 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
+| near-threshold supply | 0.40 V, twice the fit reading's exact 199.6 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
 | near-threshold methods, worst error over the scoring runs (delay and transition) | inv_1 rise: A has no value past its range, B -19.2 %, E0 -3.2 %, E2 -0.5 %; inv_1 fall: B -20.6 %, E0 +4.9 %, E2 +0.8 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %; nor2_1 A: no method within the bound (E0 +22.7 %, E2 +44.0 % rise), so nor2_1 is left out (listed) | `make nt`, `doc/results.md` section 9 |
 | near-threshold library | inv_1, written by E0 on a 19 x 22 grid (slew 2.39 to 598 ns), SIGNOFF PASS (logic, liberty, arcs 9 of 9, rebuilt; reference not applicable) | `signoff run signoff/near_threshold.toml` |
 | E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay +0.74 %, transition -1.42 % | test liberty-second-simulation |
 | E model numerics | halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 % | tests transient-step-halving and grid-step-halving |
-| planted faults | all four fail the tests under signoff's faults check; closed-form move on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); the sigma_p + sigma_n patch moves the model answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
+| planted faults | all four fail the tests under signoff's faults check; move of the fit reading's closed form on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); move of the carried curve reading there: +0.0 %, +0.0 % and +9.2 % (listed), because the curve margins hold no U_T and its exact value lies above its closed form; the sigma_p + sigma_n patch moves the stage answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 1467 s, 2 s and 19 s (24.9 minutes in all); the tests include every stage, the chains stage 637 s with 3121 s of ngspice CPU, the anchor stages 255 s, the nt stage 80 s | `bash .ci/run` on a clean clone at 4f310e2, while the two-core run below shared the machine |
 | the same on 2 cores | 2792 s, 1 s and 28 s (47.1 minutes in all); the chains stage 1580 s, the nt stage 162 s | `taskset -c 0,1 bash .ci/run` on a clean clone at 4f310e2, HOME empty |
 
@@ -109,10 +111,11 @@ make
 make test
 ```
 
-The predictor answers a user from the extraction of the build. A chain of one cell kind is given by its cell, gate count and yield, and a block by its cell and count pairs, which eq. (42) combines. Every method is printed, each labelled, unless `-method closed`, `exact` or `model` names one; the model method is the stage answer.
+The predictor answers a user from the extraction of the build. A chain of one cell kind is given by its cell, gate count and yield, and a block by its cell and count pairs, which eq. (42) combines. The carried prediction is printed first, labelled with its reading, where the check stage has chosen one for the cell's chain kind, and then every other prediction, each labelled. `-margins fit` or `curve` prints one reading of the margins, `-reading paper` or `network` chooses the spread, and `-method closed`, `exact` or `model` prints one method; the model method is the stage answer.
 
 ```sh
-tclsh bin/gist-floor vddmin -cells sg13g2_inv_1 -gates 81 -yield 0.5
+tclsh bin/gist-floor vddmin -cells sg13g2_inv_1 -gates 45 -yield 0.5
+tclsh bin/gist-floor vddmin -cells sg13g2_nand3_1 -gates 81 -yield 0.5 -margins curve
 tclsh bin/gist-floor vddmin -mix {sg13g2_inv_1 40 sg13g2_nand3_1 41} -yield 0.5
 tclsh bin/gist-floor vddmin -cells sg13g2_buf_8 -gates 1000000 -yield 0.999 -method model
 ```
