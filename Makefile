@@ -127,9 +127,10 @@ sample: $(NOMINAL_LIB) $(BUILD)/report/results.md $(BUILD)/nt/results.tcl
 # ---- checks ------------------------------------------------------------------
 
 # The tests read the extraction, the predictions, the chain study, the model
-# chains, the anchor library and the near-threshold stage of the build, and
+# chains, the check stage, the anchor library and the near-threshold stage of
+# the build, and
 # share its cache.
-test: setup extract predict chains model lib nt
+test: setup extract predict chains model check lib nt
 	$(TCLSH) tests/all.tcl
 
 signoff: $(NOMINAL_LIB) $(BUILD)/nt/results.tcl

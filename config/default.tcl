@@ -133,21 +133,22 @@ dict set config chain_kinds {
     inv_nand3_alternating {cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order alternating}
     inv_nand3_block       {cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order block}
 }
-# CI runs the kinds below, about 20 to 80 s of ngspice CPU a sample with
-# eight runs at once. With the xnor2_1 kinds and a21oi_1 a sample took 280 to
-# 770 s, so they run in make full, and so does the alternating mixed kind,
-# which the two-core budget has no room for; the block kind holds eq. (42)
-# to the chains in CI.
-dict set config chains kinds_ci   {inv_1 nor2_1 nand3_1 buf_8 inv_nand3_block}
+# CI runs a chain kind of every cell, each tapped at 3, 9 and 27 cells: one
+# sample deck with all eight kinds took 24 to 25 s of ngspice CPU with three
+# runs at once, against 33 to 36 s for the five kinds tapped to 81 cells of
+# the build before. make full adds the taps at 81, 243 and 729 cells and the
+# alternating mixed kind.
+dict set config chains kinds_ci   {inv_1 nor2_1 nand3_1 a21oi_1 xnor2_1 xnor2_1_b1 buf_8 inv_nand3_block}
 dict set config chains kinds_full {inv_1 nor2_1 nand3_1 a21oi_1 xnor2_1 xnor2_1_b1 buf_8
                                    inv_nand3_alternating inv_nand3_block}
-dict set config chains start       0.040
-dict set config chains top_floor   0.160
-# The sweep's top is the larger of top_floor and top_factor times the
-# largest prediction at the longest length. At 1.25 times (207 mV) a nand3_1
-# chain of the first study (seed 1002) had no crossing at 81 cells, and its
-# 3-cell tap crossed at 206 mV.
-dict set config chains top_factor  1.5
+# The sweep runs from start_factor times the smallest curve-reading
+# prediction of any kind at the shortest length to top_factor times the
+# largest at the longest length, on the step grid. A tap that crosses
+# outside fails its sample. At 1.25 times the largest prediction (207 mV) a
+# nand3_1 chain of the first study (seed 1002) had no crossing at 81 cells,
+# and its 3-cell tap crossed at 206 mV.
+dict set config chains start_factor 0.7
+dict set config chains top_factor   1.5
 dict set config chains step        0.001
 # A sample whose sweep fails is run as a ramp of the chain supply over ramp_s
 # in ramp_points steps, and once more in four times as many when the ramp
@@ -162,10 +163,10 @@ dict set config chains resamples   1000
 dict set config chains band_seed   77
 # Samples of the study run again at a quarter of the sweep step.
 dict set config chains finer_samples {0 1}
-dict set config chain_lengths_ci   {3 9 27 81}
+dict set config chain_lengths_ci   {3 9 27}
 dict set config chain_lengths_full {3 9 27 81 243 729}
 dict set config training_lengths   {3 9}
-dict set config check_lengths      {27 81}
+dict set config check_lengths      {27 81 243 729}
 
 # ---- model Monte Carlo -------------------------------------------------------
 # Model chains of equivalent inverters, sample i drawn from seed seed_base + i

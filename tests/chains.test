@@ -41,13 +41,15 @@ test kinds-unknown {an unknown chain kind fails} -body {
     error_of {::gf::chains::kinds nokit_kind}
 } -result {unknown chain kind 'nokit_kind'}
 
-test training-disjoint {training and check lengths are disjoint and both are chain lengths} -body {
+test training-disjoint {training and check lengths are disjoint; training lengths run in CI, and every other length is a check length} -body {
     set training [::gf::config::get training_lengths]
     set checking [::gf::config::get check_lengths]
-    set lengths [::gf::config::get chain_lengths_ci]
+    set ci [::gf::config::get chain_lengths_ci]
+    set full [::gf::config::get chain_lengths_full]
     list [llength [lmap length $training {if {$length in $checking} {set length} else continue}]] \
-         [expr {[llength [lmap length [concat $training $checking] {if {$length ni $lengths} {set length} else continue}]] == 0}]
-} -result {0 1}
+         [llength [lmap length $training {if {$length ni $ci} {set length} else continue}]] \
+         [lsort -integer [concat $training $checking]] [lsort -integer $full]
+} -result {0 0 {3 9 27 81 243 729} {3 9 27 81 243 729}}
 
 # The written netlist, read back: for every tap, the cells upstream of its
 # node by walking the instance lines from the tap to the chain's input.
@@ -185,13 +187,59 @@ test one-deck-per-sample {the study writes exactly one deck per sample index} -b
     list [llength [lsort -unique $names]] [lindex $names 1]
 } -result {3 chains-s001-1002}
 
-test sweep-top {the top is 1.25 times the largest prediction at the longest length, or 160 mV} -body {
-    set prediction {carried paper predictions {fit {paper {chains {sg13g2_inv_1 {81 {states {sg13g2_inv_1/A/none {closed {value 0.1013} exact {value 0.1009}}}}}}
-        mixes {}}}}}
-    set kinds [::gf::chains::kinds inv_1]
-    list [::gf::chains::sweep_top $kinds $prediction 81 {top_floor 0.160 top_factor 1.25 step 0.001}] \
-         [::gf::chains::sweep_top $kinds $prediction 81 {top_floor 0.100 top_factor 1.25 step 0.001}]
-} -result {0.16 0.127}
+# Curve-reading predictions of inv_1 at 3 cells (closed form a, exact b) and
+# of nand3_1 at 27 cells (closed form c, exact d), in V.
+proc window_prediction {a b c d} {
+    set chains [dict create \
+        sg13g2_inv_1 [dict create 3 [dict create states [dict create sg13g2_inv_1/A/none \
+            [dict create closed [dict create value $a] exact [dict create value $b]]]] \
+            27 [dict create states [dict create sg13g2_inv_1/A/none \
+            [dict create closed [dict create value 0.0808] exact [dict create value 0.0801]]]]] \
+        sg13g2_nand3_1 [dict create 3 [dict create states [dict create sg13g2_nand3_1/A/B1C1 \
+            [dict create closed [dict create value 0.1410] exact [dict create value 0.1410]]]] \
+            27 [dict create states [dict create sg13g2_nand3_1/A/B1C1 \
+            [dict create closed [dict create value $c] exact [dict create value $d]]]]]]
+    dict create carried paper predictions [dict create curve [dict create paper [dict create chains $chains mixes {}]]]
+}
+
+test window-hand {the window runs from 0.7 times the smallest prediction at the shortest length to 1.5 times the largest at the longest, on the step grid} -body {
+    set kinds [::gf::chains::kinds {inv_1 nand3_1}]
+    set settings {start_factor 0.7 top_factor 1.5 step 0.001}
+    list [::gf::chains::window $kinds [window_prediction 0.0696 0.0698 0.1449 0.1447] {3 9 27} $settings] \
+         [::gf::chains::window [lreverse $kinds] [window_prediction 0.0698 0.0696 0.1447 0.1449] {27 3 9} $settings]
+} -result {{0.048 0.218} {0.048 0.218}}
+
+test window-edge {a prediction whose top falls on the grid keeps it, one just past moves it a step up} -body {
+    set kinds [::gf::chains::kinds {inv_1 nand3_1}]
+    set settings {start_factor 0.7 top_factor 1.5 step 0.001}
+    list [lindex [::gf::chains::window $kinds [window_prediction 0.0696 0.0698 0.1460 0.1450] {3 27} $settings] 1] \
+         [lindex [::gf::chains::window $kinds [window_prediction 0.0696 0.0698 0.14601 0.1450] {3 27} $settings] 1] \
+         [lindex [::gf::chains::window $kinds [window_prediction 0.07 0.06857 0.1460 0.1450] {3 27} $settings] 0] \
+         [lindex [::gf::chains::window $kinds [window_prediction 0.06857 0.06857 0.1460 0.1450] {3 27} $settings] 0]
+} -result {0.219 0.22 0.049 0.047}
+
+test window-missing {a kind without a curve-reading prediction fails} -body {
+    set prediction [window_prediction 0.0696 {} 0.1449 0.1447]
+    dict set prediction predictions curve paper chains sg13g2_inv_1 3 states sg13g2_inv_1/A/none exact value {}
+    error_of {::gf::chains::window [::gf::chains::kinds {inv_1 nand3_1}] $prediction {3 27} {start_factor 0.7 top_factor 1.5 step 0.001}}
+} -result {no curve-reading prediction of chain kind inv_1 at 3 cells}
+
+test window-past-top {a tap that crosses just inside the top of its sweep is measured, one just past fails its sample, never clamped} -body {
+    set inside [crossing_run top-inside {0.0 0.0 0.1995 0.0 0.1999 0.2 0.3 0.2}]
+    set past [crossing_run top-past {0.0 0.0 0.2003 0.0 0.2013 0.2 0.3 0.2}]
+    list [expr {[dict get $inside measures tap_ctest] > 0.199}] [dict exists $past failed] \
+        [string match "*tap_ctest*" [dict get $past failed]]
+} -result {1 1 1}
+
+test deck-cost-orders {the median and largest CPU of the sample decks, with the values in both orders} -body {
+    list [::gf::chains::deck_cost {20.5 31.0 24.2}] [::gf::chains::deck_cost {24.2 31.0 20.5}] \
+        [::gf::chains::deck_cost {31.0 20.5 24.2 22.0}]
+} -result {{median 24.2 largest 31.0 count 3} {median 24.2 largest 31.0 count 3} {median 23.1 largest 31.0 count 4}}
+
+test deck-cost-bad {no sample deck, or a garbled or negative CPU figure, fails} -body {
+    list [error_of {::gf::chains::deck_cost {}}] [error_of {::gf::chains::deck_cost {20.5 nokit}}] \
+        [error_of {::gf::chains::deck_cost {20.5 -1.0}}]
+} -result {{no sample deck to take the cost of} {a sample deck's CPU of 'nokit' s is not a time} {a sample deck's CPU of '-1.0' s is not a time}}
 
 # ---- statistics ------------------------------------------------------------------
 

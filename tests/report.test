@@ -211,5 +211,34 @@ test count-step-limits {the count axis steps in whole numbers, just inside and j
     lmap highest {0 8 9 16 17 40 41 80 81} {::gf::report::count_step $highest}
 } -result {1 1 2 2 5 5 10 10 20}
 
+# ---- full run ------------------------------------------------------------------
+
+test full-run-none {a build without a full run says so} -body {
+    set lines [::gf::report::full_run [file join $work no-full] 7.5]
+    list [lindex $lines 0] [string match "No full run is in the build's folder*" [lindex $lines 2]]
+} -result {{### 7.5 Full run} 1}
+
+test full-run-table {a full run gives every kind and length with its carried error, and names its commit} -body {
+    set build [file join $work with-full]
+    ::gf::data::write [file join $build full mc chains.tcl] test [dict create samples 100 commit abc1234 \
+        summary [dict create kinds [dict create inv_1 [dict create 81 {median 0.0818 low 0.0807 high 0.0836} \
+            243 {median 0.0860 low 0.0850 high 0.0870}]]] \
+        alone [dict create inv_1 {cpu_seconds 12.5 failed {}}]]
+    ::gf::data::write [file join $build full vddmin check.tcl] test [dict create kinds [dict create inv_1 \
+        [dict create carried curve curve [dict create 81 {value 0.0847 error 3.5} 243 {value 0.0890 error 3.49}]]]]
+    set text [join [::gf::report::full_run $build 7.5] \n]
+    list [string match "*commit abc1234 with 100 samples*" $text] \
+        [string match "*| inv_1 | 81 | 81.8 | 80.7 to 83.6 | 84.7 | curve | +3.5 % |*" $text] \
+        [string match "*| inv_1 | 243 | 86.0 | 85.0 to 87.0 | 89.0 | curve | +3.5 % |*" $text] \
+        [string match "*| inv_1 | 12.5 | sweep |*" $text]
+} -result {1 1 1 1}
+
+test full-run-garbled {a garbled file of the full run fails} -body {
+    set build [file join $work garbled-full]
+    ::gf::write_text [file join $build full mc chains.tcl] "nokit \{\n"
+    ::gf::write_text [file join $build full vddmin check.tcl] "nokit\n"
+    string match "garbled data file*" [error_of {::gf::report::full_run $build 7.5}]
+} -result 1
+
 file delete -force $work
 cleanupTests

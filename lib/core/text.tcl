@@ -1,6 +1,6 @@
 # =============================================================================
 # text.tcl
-# Whole-file text reading and writing
+# Whole-file text reading and writing, and the source commit
 # =============================================================================
 
 namespace eval ::gf {}
@@ -20,4 +20,13 @@ proc ::gf::write_text {path text} {
     puts -nonewline $channel $text
     close $channel
     return $path
+}
+
+# The short hash of the commit that the tool runs from, or "unknown" outside
+# a git work tree; it names a build in the report and nothing depends on it.
+proc ::gf::source_commit {} {
+    if {[catch {exec git -C $::gf::root rev-parse --short HEAD 2>@1} hash] || ![regexp {^[0-9a-f]{7,}$} $hash]} {
+        return unknown
+    }
+    return $hash
 }

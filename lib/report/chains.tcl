@@ -127,6 +127,50 @@ proc ::gf::report::mark_lines {marks lengths span} {
     return $lines
 }
 
+# The longer lengths, the alternating kind and the cost of each kind alone,
+# from the full run in the build's full folder, which make full writes.
+proc ::gf::report::full_run {build number} {
+    set folder [file join $build full]
+    set lines [list "### $number Full run" ""]
+    set paths [list [file join $folder mc chains.tcl] [file join $folder vddmin check.tcl]]
+    if {![file isfile [lindex $paths 0]] || ![file isfile [lindex $paths 1]]} {
+        lappend lines "No full run is in the build's folder \`full\`, so the lengths of 81, 243 and 729\
+            cells and the alternating kind are not reported here. \`make full\` writes that folder." ""
+        return $lines
+    }
+    set study [::gf::data::read [lindex $paths 0]]
+    set check [::gf::data::read [lindex $paths 1]]
+    set commit [expr {[dict exists $study commit] ? [dict get $study commit] : "unknown"}]
+    lappend lines [format "The table below comes from the full run in the build's folder \`full\`, made by\
+        \`make full\` at commit %s with %d samples of every kind: the median of every kind and\
+        length with its bootstrap band, and the carried prediction with its error, in mV." \
+        $commit [dict get $study samples]] ""
+    lappend lines "| Kind | N | Median | Band | Carried | Prediction | Error |" "|---|---|---|---|---|---|---|"
+    dict for {name kind} [dict get $check kinds] {
+        set carried [dict get $kind carried]
+        dict for {length stats} [dict get $study summary kinds $name] {
+            set value [expr {$carried eq "" ? "" : [dict get $kind $carried $length value]}]
+            set error [expr {$carried eq "" ? "" : [dict get $kind $carried $length error]}]
+            lappend lines [format "| %s | %s | %s | %s to %s | %s | %s | %s |" $name $length [mv [dict get $stats median]] \
+                [mv [dict get $stats low]] [mv [dict get $stats high]] [mv $value] \
+                [expr {$carried eq "" ? "none" : $carried}] \
+                [expr {$error eq "" ? "n/a" : [format "%+.1f %%" $error]}]]
+        }
+    }
+    lappend lines ""
+    if {[dict exists $study alone] && [dict size [dict get $study alone]]} {
+        lappend lines "The table below gives the ngspice CPU of one sample deck (the first seed) that holds\
+            each kind alone, at every length of the full run, in the same run." ""
+        lappend lines "| Kind | ngspice CPU (s) | Run |" "|---|---|---|"
+        dict for {name entry} [dict get $study alone] {
+            lappend lines [format "| %s | %.1f | %s |" $name [dict get $entry cpu_seconds] \
+                [expr {[dict get $entry failed] eq "" ? "sweep" : "failed"}]]
+        }
+        lappend lines ""
+    }
+    return $lines
+}
+
 # Step of the count axis, a whole number so that no tic falls between two
 # counts.
 proc ::gf::report::count_step {highest} {
@@ -155,6 +199,19 @@ proc ::gf::report::draw {path lines} {
     return $path
 }
 
+# The lengths of a study outside the training lengths.
+proc ::gf::report::scored_lengths {summary} {
+    set lengths {}
+    dict for {kind entries} [dict get $summary kinds] {
+        foreach length [dict keys $entries] {
+            if {$length ni [::gf::config::get training_lengths] && $length ni $lengths} {
+                lappend lengths $length
+            }
+        }
+    }
+    return [lsort -integer $lengths]
+}
+
 proc ::gf::report::chains {build number} {
     set study [::gf::data::read [file join $build mc chains.tcl]]
     set check [::gf::data::read [file join $build vddmin check.tcl]]
@@ -168,12 +225,20 @@ proc ::gf::report::chains {build number} {
         that wrote this file (\`make chains check\`). Each of the %d samples is one deck that\
         loads the kit's mismatch section with a seed of its own and holds a chain of every\
         kind with taps at every length, the block kind as one chain per length, and a lone\
-        copy of every arc state. Two DC sweeps of the chain supply from %.0f mV to %.0f mV in\
-        %.0f mV steps, with the chain input at 0 and at the supply, give each tap's V_DDmin as\
-        the supply of the last upward crossing of |dV_out| = V_DD/2. %d samples needed the ramp\
-        of the chain supply in place of the sweep." \
-        [dict get $study samples] [expr {1e3 * [dict get $settings start]}] [expr {1e3 * [dict get $settings top]}] \
-        [expr {1e3 * [dict get $settings step]}] [expr {[llength [dict get $study failed]] / 2}]] ""
+        copy of every arc state. Two DC sweeps of the chain supply in %.0f mV steps, with the\
+        chain input at 0 and at the supply, give each tap's V_DDmin as the supply of the last\
+        upward crossing of |dV_out| = V_DD/2. The sweep runs from %s times the smallest\
+        curve-reading prediction of any kind at the shortest length to %s times the largest\
+        at the longest length, %.0f mV to %.0f mV in this build, and a tap with no crossing\
+        in it fails its sample. Of the %d samples, %d needed the ramp of the chain supply in\
+        place of the sweep. A sample deck took %.1f s of ngspice CPU at the median and %.1f s\
+        at the largest on %s workers." \
+        [dict get $study samples] [expr {1e3 * [dict get $settings step]}] \
+        [dict get $settings start_factor] [dict get $settings top_factor] \
+        [expr {1e3 * [dict get $settings start]}] [expr {1e3 * [dict get $settings top]}] \
+        [dict get $study samples] [expr {[llength [dict get $study failed]] / 2}] \
+        [dict get $study cost sample_seconds median] [dict get $study cost sample_seconds largest] \
+        [dict get $study cost workers]] ""
 
     # gate
     set model [::gf::data::read [file join $build vddmin model.tcl]]
@@ -185,11 +250,11 @@ proc ::gf::report::chains {build number} {
         median of the model chains, the stage answer and the calibrated closed form. No\
         prediction but the calibrated one reads a chain result. The bound is the specification's\
         %.0f %%, whose stated reason is the bootstrap spread of a 100-sample median; the paper's\
-        %.0f %% is given for comparison only. The calibrated intercept of each cell is fitted at\
-        %s cells, so its single-cell kinds are scored at %s cells only, and the fitted lengths\
-        are marked. It is reported and never carried." \
+        %.0f %% is given for comparison only. The calibrated intercept of the arc state of each\
+        single-cell kind is fitted at %s cells, so those kinds are scored at %s cells only, and\
+        the fitted lengths are marked. It is reported and never carried." \
         $bound [::gf::config::get vddmin paper_pct] [join [::gf::config::get training_lengths] { and }] \
-        [join [::gf::config::get check_lengths] { and }]] ""
+        [join [scored_lengths $summary] { and }]] ""
     set methods {fit curve model stage calibrated}
     lappend lines "| Kind | N | Median | Band | Fit reading | Error | Curve reading | Error | Model chains | Error | Stage answer | Error | Calibrated | Error |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
@@ -417,5 +482,6 @@ proc ::gf::report::chains {build number} {
     lappend lines [format "The chain study took %d decks and %.0f s of ngspice CPU on %s workers, with a\
         peak memory of %.1f MB in the stage itself." [dict get $cost decks] [dict get $cost cpu_seconds] \
         [dict get $cost workers] [dict get $cost peak_memory_mb]] ""
+    lappend lines {*}[full_run $build $number.5]
     return $lines
 }

@@ -291,42 +291,39 @@ proc ::gf::chains::band {values resamples seed {statistic ::gf::stats::median}} 
 
 # ---- study -------------------------------------------------------------------
 
-# The top of the chain sweep: the larger of the floor and the factor times
-# the largest prediction of any chain kind at the longest length in the fit
-# reading of the margins, each taken as the larger of its closed form and
-# exact value.
-proc ::gf::chains::sweep_top {kinds prediction longest settings} {
+# A kind's curve-reading prediction at a length in the spread reading that
+# the results carry: the larger of its closed form and exact value, or eq.
+# (42) solved exactly for a mixed kind. A prediction out of range fails.
+proc ::gf::chains::prediction_of {kind prediction length} {
     set carried [dict get $prediction carried]
-    set largest 0.0
-    foreach kind $kinds {
-        if {[dict get $kind order] eq "single"} {
-            set cell [lindex [dict get $kind cells] 0]
-            set key $cell/[lindex [dict get $kind arcs] 0]
-            if {![dict exists $prediction predictions fit $carried chains $cell $longest states $key]} {
-                ::gf::fail "no prediction of $key at $longest cells"
-            }
-            set state [dict get $prediction predictions fit $carried chains $cell $longest states $key]
-            set values [list [dict get $state closed value] [dict get $state exact value]]
-        } else {
-            set name [dict get $kind name]
-            if {![dict exists $prediction predictions fit $carried mixes $name $longest]} {
-                ::gf::fail "no prediction of the mixed kind $name at $longest cells"
-            }
-            set values [list [dict get $prediction predictions fit $carried mixes $name $longest exact value]]
-        }
-        foreach value $values {
-            if {$value ne ""} {
-                set largest [expr {max($largest, $value)}]
-            }
-        }
+    set values [::gf::check::kind_prediction $prediction curve $carried $kind $length chains]
+    if {[dict get $values value] eq ""} {
+        ::gf::fail "no curve-reading prediction of chain kind [dict get $kind name] at $length cells"
     }
-    set top [expr {max([dict get $settings top_floor], [dict get $settings top_factor] * $largest)}]
-    return [expr {ceil($top / [dict get $settings step] - 1e-9) * [dict get $settings step]}]
+    return [dict get $values value]
 }
 
-# The settings of the study, with the top of its sweep, and the netlist, taps
-# and lone copies that every sample shares.
-proc ::gf::chains::prepare {build kind_names lengths} {
+# The sweep window on the step grid: start_factor times the smallest
+# prediction of any kind at the shortest length, rounded down, to top_factor
+# times the largest at the longest length, rounded up.
+proc ::gf::chains::window {kinds prediction lengths settings} {
+    set sorted [lsort -integer $lengths]
+    set smallest Inf
+    set largest 0.0
+    foreach kind $kinds {
+        set smallest [expr {min($smallest, [prediction_of $kind $prediction [lindex $sorted 0]])}]
+        set largest [expr {max($largest, [prediction_of $kind $prediction [lindex $sorted end]])}]
+    }
+    set step [dict get $settings step]
+    set start [expr {floor([dict get $settings start_factor] * $smallest / $step + 1e-9) * $step}]
+    set top [expr {ceil([dict get $settings top_factor] * $largest / $step - 1e-9) * $step}]
+    return [list [format %.6g $start] [format %.6g $top]]
+}
+
+# The settings of the study, with the window of its sweep (from the
+# predictions, unless one is given), and the netlist, taps and lone copies
+# that every sample shares.
+proc ::gf::chains::prepare {build kind_names lengths {window {}}} {
     set settings [::gf::config::get chains]
     set kinds [kinds $kind_names]
     set functions [dict create]
@@ -344,9 +341,14 @@ proc ::gf::chains::prepare {build kind_names lengths} {
             lappend lone [list $key $supply]
         }
     }
-    set prediction [::gf::data::read [file join $build vddmin predict.tcl]]
-    set longest [lindex [lsort -integer $lengths] end]
-    dict set settings top [sweep_top $kinds $prediction $longest $settings]
+    if {[llength $window]} {
+        lassign $window start top
+    } else {
+        set prediction [::gf::data::read [file join $build vddmin predict.tcl]]
+        lassign [window $kinds $prediction $lengths $settings] start top
+    }
+    dict set settings start $start
+    dict set settings top $top
     lassign [circuit $kinds $lengths $lone $functions $descriptions \
         [dict get $settings start] [dict get $settings top]] netlist taps copies
     return [dict create settings $settings netlist $netlist taps $taps copies $copies]
@@ -370,8 +372,10 @@ proc ::gf::chains::study {build kind_names lengths count} {
     set decks [llength $jobs]
     set runs [dict get $::gf::spice::last_counts runs]
     set seconds 0.0
+    set sample_seconds {}
     foreach outcome $outcomes {
         set seconds [expr {$seconds + [dict get $outcome cpu_seconds]}]
+        lappend sample_seconds [dict get $outcome cpu_seconds]
     }
 
     # ramps of the failed sweeps
@@ -433,7 +437,39 @@ proc ::gf::chains::study {build kind_names lengths count} {
         incr sample
     }
     return [dict create settings $settings taps $taps copies $copies samples $samples \
-        nominal [dict get $nominal taps] failed $failed cost [dict create decks $decks runs $runs cpu_seconds $seconds]]
+        nominal [dict get $nominal taps] failed $failed cost [dict create decks $decks runs $runs cpu_seconds $seconds \
+            sample_seconds [deck_cost $sample_seconds] ramps [dict size $ramped]]]
+}
+
+# The median and the largest ngspice CPU seconds of the sample decks.
+proc ::gf::chains::deck_cost {seconds} {
+    if {![llength $seconds]} {
+        ::gf::fail "no sample deck to take the cost of"
+    }
+    foreach value $seconds {
+        if {![string is double -strict $value] || $value < 0} {
+            ::gf::fail "a sample deck's CPU of '$value' s is not a time"
+        }
+    }
+    return [dict create median [::gf::stats::median $seconds] largest [::tcl::mathfunc::max {*}$seconds] \
+        count [llength $seconds]]
+}
+
+# The ngspice CPU seconds of one sample deck per kind holding that kind
+# alone, at the first sample's seed, for the cost of each kind.
+proc ::gf::chains::alone {build kind_names lengths} {
+    set jobs {}
+    foreach name $kind_names {
+        set prepared [prepare $build [list $name] $lengths]
+        dict with prepared {}
+        lappend jobs [deck alone-$name [::gf::config::get seed_base] $netlist $taps $copies $settings]
+    }
+    set result [dict create]
+    foreach name $kind_names outcome [::gf::spice::run $jobs -tolerant 1] {
+        dict set result $name [dict create cpu_seconds [dict get $outcome cpu_seconds] \
+            failed [expr {[dict exists $outcome failed] ? [dict get $outcome failed] : ""}]]
+    }
+    return $result
 }
 
 # Medians and bands per kind and length, and the spreads of the lone copies.

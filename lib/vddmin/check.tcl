@@ -191,7 +191,8 @@ proc ::gf::check::run {build kind_names} {
         ::gf::fail "the model chains took the [dict get $modelled reading] reading, and the results carry the $reading reading"
     }
 
-    # per-cell shifts from the training rows of the single-cell kinds
+    # shifts per arc state from the training rows of the single-cell kinds,
+    # so that the two kinds of xnor2_1 keep shifts of their own
     set training_medians [medians [rows $path $training]]
     set kinds [::gf::chains::kinds $kind_names]
     set models [dict create]
@@ -205,7 +206,7 @@ proc ::gf::check::run {build kind_names} {
         set cell [lindex [dict get $kind cells] 0]
         set key $cell/[lindex [dict get $kind arcs] 0]
         set medians [dict get $training_medians [dict get $kind name]]
-        dict set shifts $cell [calibrate [dict get $models $cell states $key] $medians $yield $ut]
+        dict set shifts $key [calibrate [dict get $models $cell states $key] $medians $yield $ut]
     }
 
     set result [dict create bound $bound reading $reading shifts $shifts tail_yield $tail_yield kinds {}]
@@ -233,7 +234,7 @@ proc ::gf::check::run {build kind_names} {
             if {[dict get $kind order] eq "single"} {
                 set cell [lindex [dict get $kind cells] 0]
                 set key $cell/[lindex [dict get $kind arcs] 0]
-                set stages [shifted [dict get $models $cell states $key] [dict get $shifts $cell]]
+                set stages [shifted [dict get $models $cell states $key] [dict get $shifts $key]]
                 set calibrated [::gf::predict::closed $stages $length $yield $ut]
                 set scored [expr {$length ni $training}]
             } else {
@@ -241,7 +242,7 @@ proc ::gf::check::run {build kind_names} {
                 foreach cell [dict get $kind cells] count [::gf::predict::mixed_counts [dict get $kind order] $length] {
                     if {$count < 1} continue
                     set key $cell/[lindex [dict get $kind arcs] [lsearch -exact [dict get $kind cells] $cell]]
-                    set shift [expr {[dict exists $shifts $cell] ? [dict get $shifts $cell] : 0.0}]
+                    set shift [expr {[dict exists $shifts $key] ? [dict get $shifts $key] : 0.0}]
                     lappend groups [list [list [shifted [dict get $models $cell states $key] $shift]] $count]
                 }
                 set calibrated [::gf::predict::exact $groups $yield $ut]

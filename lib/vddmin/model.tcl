@@ -710,8 +710,7 @@ proc ::gf::model::run {build kind_names lengths} {
     set chain_settings [::gf::config::get chains]
     set kinds [::gf::chains::kinds $kind_names]
     set prediction [::gf::data::read [file join $build vddmin predict.tcl]]
-    set top [::gf::chains::sweep_top $kinds $prediction [lindex [lsort -integer $lengths] end] $chain_settings]
-    set start [dict get $chain_settings start]
+    lassign [::gf::chains::window $kinds $prediction $lengths $chain_settings] start top
 
     set models [dict create]
     foreach cell [::gf::config::get cells] {
