@@ -131,7 +131,20 @@ sample: $(NOMINAL_LIB) $(BUILD)/report/results.md $(BUILD)/nt/results.tcl
 # the build, and
 # share its cache.
 test: setup extract predict chains model check lib nt
-	$(TCLSH) tests/all.tcl
+	$(MAKE) -j2 -Otarget test-first test-rest
+
+# Most tests run one deck or none at a time, so the test files run in two
+# processes at once: the first group named here, and every other file.
+TEST_FILES := $(notdir $(wildcard tests/*.test))
+TEST_FIRST := chains_runs.test vddmin.test nt.test extract.test report.test usage.test data.test \
+              pending.test kit.test logic.test function.test design.test liberty.test
+TEST_REST   = $(filter-out $(TEST_FIRST),$(TEST_FILES))
+
+.PHONY: test-first test-rest
+test-first:
+	$(TCLSH) tests/all.tcl -file "$(TEST_FIRST)"
+test-rest:
+	$(TCLSH) tests/all.tcl -file "$(TEST_REST)"
 
 signoff: $(NOMINAL_LIB) $(BUILD)/nt/results.tcl
 	signoff run signoff/nominal.toml

@@ -133,12 +133,14 @@ dict set config chain_kinds {
     inv_nand3_alternating {cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order alternating}
     inv_nand3_block       {cells {sg13g2_inv_1 sg13g2_nand3_1} arcs {A/none A/B1C1} order block}
 }
-# CI runs a chain kind of every cell, each tapped at 3, 9 and 27 cells: one
+# CI runs a chain kind of every cell, each tapped at 3, 9 and 27 cells. One
 # sample deck with all eight kinds took 24 to 25 s of ngspice CPU with three
 # runs at once, against 33 to 36 s for the five kinds tapped to 81 cells of
-# the build before. make full adds the taps at 81, 243 and 729 cells and the
-# alternating mixed kind.
-dict set config chains kinds_ci   {inv_1 nor2_1 nand3_1 a21oi_1 xnor2_1 xnor2_1_b1 buf_8 inv_nand3_block}
+# the build before, and the chains stage 1149 s of a 3038 s two-core CI run.
+# xnor2_1 with B = 1 alone took 4.5 s of a deck's 24.3 s, the most of any
+# kind, so it runs in make full with the taps at 81, 243 and 729 cells and
+# the alternating mixed kind; buf_8 keeps a two-stage kind in CI.
+dict set config chains kinds_ci   {inv_1 nor2_1 nand3_1 a21oi_1 xnor2_1 buf_8 inv_nand3_block}
 dict set config chains kinds_full {inv_1 nor2_1 nand3_1 a21oi_1 xnor2_1 xnor2_1_b1 buf_8
                                    inv_nand3_alternating inv_nand3_block}
 # The sweep runs from start_factor times the smallest curve-reading

@@ -35,7 +35,7 @@ proc largest_b {} {
 # no value, fails the test.
 proc answers {tree cell count yield} {
     set output [exec [info nameofexecutable] [file join $tree bin gist-floor] vddmin \
-        -cells $cell -gates $count -yield $yield -build $::build 2>@1]
+        -cells $cell -gates $count -yield $yield -method closed -build $::build 2>@1]
     if {![regexp {fit closed form +([0-9.eE+-]+) mV} $output -> closed]} {
         error "no fit closed form in: $output"
     }

@@ -25,7 +25,7 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Liberty writer and reader | one cell group per file, merged into one library per supply, one table template per cell grid; one timing group per arc state with `when` and `sdf_cond`, and for an input of several side states one more group without them that holds the slowest, point by point (non_unate for xnor2_1); a cell that misses the between-points bound is left out and must stand on the pending list; tables read back for comparison with an earlier build |
 | Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys `synth` and `abc -liberty` onto the nominal library and timed by OpenSTA, which writes SDF and reads it back |
 | V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH; the margins f and g in the fit reading (eqs. (9) to (13) with the fitted eq. (1)) and in the curve reading (each stage's own transfer curve, interpolated between ladder supplies); the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin`, which prints the carried prediction first |
-| Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain of every kind tapped at 3, 9, 27 and 81 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; V_DDmin per tap by the paper's 50 % criterion, medians with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails |
+| Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain kind of every cell tapped at 3, 9 and 27 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; a sweep window from the curve-reading predictions; V_DDmin per tap by the paper's 50 % criterion, medians and 90th percentiles with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails, and the CPU of every sample deck |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
 | V_DDmin gate | both readings of the margins (each the larger of its closed form and its exact eq. (29), or eq. (42) for a mixed kind), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first device-only prediction that meets it, of the fit reading, the curve reading and the model, and the calibrated intercept is reported and never carried; the carried prediction at a yield of 0.9 beside the chains' 90th percentile; the design point of every cell in both readings |
 | Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form and exact value in both readings of the margins and the model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT); 12 scoring runs per edge table and the first method within 5 % or 2 ps written; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; cells nand3_1, a21oi_1, xnor2_1 and buf_8 follow later |
@@ -41,7 +41,7 @@ The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Ph
 
 For the network reading, every stage deck sweeps its free stage twice more per device, with its threshold stepped by +sigma_VT/4 and -sigma_VT/4 through a zero-volt source in its gate. A device's weight is the central difference of V_IL (or V_IH) per volt of threshold over that of its network's switching device, and the networks' spreads combine by eq. (20). A supply where a stepped curve loses its gain, or a weight lies below -0.1, has no network reading, which leaves nand3_1 without one at 0.12 V. The network reading misses its one-point check, 200 fixed-seed draws of every gate source of a lone nand3_1 at 0.15 V, by 16.1 % and 16.8 % against the 10 % asked. The results therefore carry the paper's reading and give the network reading beside it.
 
-The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage scores every prediction against the medians and chooses, per chain kind, the first device-only prediction that meets the bound at every length: the fit reading, the curve reading or the model. Only that choice is read from the study, and every carried value is computed from the extraction files. The check stage also refits one intercept per cell to the medians at 3 and 9 cells only, as a reported comparison that is never carried. CI runs the chain kinds inv_1, nor2_1, nand3_1, buf_8 and the inv_1 / nand3_1 block; the other kinds run in `make full`, which also adds the lengths 243 and 729.
+The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage scores every prediction against the medians and chooses, per chain kind, the first device-only prediction that meets the bound at every length: the fit reading, the curve reading or the model. Only that choice is read from the study, and every carried value is computed from the extraction files. The check stage also refits one intercept per cell to the medians at 3 and 9 cells only, as a reported comparison that is never carried. CI runs a chain kind of every cell (inv_1, nor2_1, nand3_1, a21oi_1, xnor2_1 with B = 0 and with B = 1, buf_8 and the inv_1 / nand3_1 block), tapped at 3, 9 and 27 cells, and sweeps from 0.7 times the smallest curve-reading prediction at 3 cells to 1.5 times the largest at 27 cells in 1 mV steps. `make full` adds the lengths 81, 243 and 729, the alternating kind, and one deck per kind alone for its cost; the report shows that run when it finds it in the build's folder `full`.
 
 The model stage builds every chain kind of the study from the extraction files, with the stages of each cell's arc state, and draws the two offsets of each stage as u = X_n - X_p, with the sigma_pn that eq. (20) gives, and an independent common part. It searches the supplies of the chain study's sweep, in the reading of the threshold spread that the results carry. The stage answer takes one stage with its input at a level of the nominal chain and every other stage nominal, and counts it failed where its output stays on the near side of the next stage's switching threshold. A model whose chains and stage answer both meet the bound carries the kind, and its design-point value is the stage answer.
 
@@ -81,15 +81,16 @@ The figures below come from the runs named in the last column, on this project's
 | normal CDF against 25-digit values from -37.5 to 9 | worst relative error 4.4e-16 | test normal-reference |
 | network reading, central differences of sigma_VT/4 | nand3_1 A at 0.15 V: held-on NMOS weights 0.482 and 0.513 on V_IL and V_IH (0.495 and 0.525 from steps of a whole sigma_VT), sigma_pn,IL 16.7 mV against 13.83 mV; no reading at 0.12 V, where the held-on and off devices weigh -0.74 and -0.60 on V_IH (a listed miss); at 81 stages the exact nand3_1 answer of the fit reading rises by 2.36 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests weight-second-simulation, network-spread-low and readings-agree-* |
 | one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.34 and 8.56 mV (+16.1 %, +16.8 %), a listed miss; with doubled held-on weights -16.6 % and -18.3 % | tests network-check and network-check-planted |
-| Monte Carlo medians at 3 and 81 cells (100 samples) | inv_1 67.1 and 81.8 mV, nor2_1 69.8 and 83.7 mV, nand3_1 138.9 and 145.7 mV, buf_8 69.2 and 72.8 mV, the inv_1 / nand3_1 block 135.6 and 145.5 mV; 1 sample needed the ramp | `make chains`, `doc/results.md` section 7.1 |
-| V_DDmin gate, bound 10 % | the curve reading meets it for every CI kind at 3 to 81 cells, within -1.5 % to +4.6 % (inv_1 +3.0 % to +4.1 %, nor2_1 -1.5 % to +0.7 %, nand3_1 +0.3 % to +1.5 %, buf_8 +0.2 % to +4.6 %, the block -0.2 % to +3.3 %), and every kind carries it; the fit reading misses every kind by +8.4 % to +26.2 % (listed); the chain-calibrated intercept, reported only, lies within -0.7 % to +6.6 % | `make check`, `doc/results.md` section 7.1 |
-| carried prediction at a yield of 0.9 against the chains' 90th percentile | within -4.4 % (nor2_1 at 9 cells) to +4.8 % (buf_8 at 81 cells); reported, not gated | the same |
+| Monte Carlo medians at 3 and 27 cells (100 samples) | inv_1 67.1 and 77.6 mV, nor2_1 69.3 and 79.8 mV, nand3_1 139.2 and 143.8 mV, a21oi_1 105.5 and 113.4 mV, xnor2_1 110.3 and 117.8 mV, xnor2_1 with B = 1 111.2 and 119.8 mV, buf_8 69.3 and 71.6 mV, the inv_1 / nand3_1 block 138.2 and 142.6 mV; sweep 48 to 218 mV; 1 sample needed the ramp | `make chains`, `doc/results.md` section 7.1 |
+| CPU of a sample deck (all eight kinds) | 21.3 s of ngspice CPU at the median and 38.1 s at the largest on four workers, against 33 to 36 s for a deck of the five kinds tapped to 81 cells of the build before | `make chains` |
+| V_DDmin gate, bound 10 % | the curve reading meets it for every kind at 3 to 27 cells, within -1.2 % to +4.1 % (inv_1 +3.0 % to +4.1 %, nor2_1 -1.0 % to +1.4 %, nand3_1 +0.3 % to +1.3 %, a21oi_1 -0.5 % to -0.4 %, xnor2_1 -0.8 % to +0.1 %, xnor2_1 with B = 1 -1.2 % to +0.8 %, buf_8 +0.0 % to +3.6 %, the block +0.5 % to +1.4 %), and every kind carries it; the fit reading misses every kind by +8.1 % to +28.2 % (listed); the chain-calibrated intercept, reported only, lies within -1.7 % to +4.9 % | `make check`, `doc/results.md` section 7.1 |
+| carried prediction at a yield of 0.9 against the chains' 90th percentile | within -4.2 % (xnor2_1 with B = 1 at 9 cells) to +3.0 % (inv_1 at 3 cells); reported, not gated | the same |
 | design point (10^6 gates, 99.9 %), both readings | fit reading inv_1 146.1, nor2_1 147.3, nand3_1 198.6, a21oi_1 184.0, xnor2_1 185.6, buf_8 114.4 mV; curve reading 125.2, 121.8, 169.0, 145.6, 152.4 and 95.9 mV, each the larger of its closed form and exact value | the same |
-| model chains against the Monte Carlo medians (100 samples, seeds 3001 to 3100) | inv_1 +0.5 % to +1.7 %, nor2_1 -0.6 % to +1.3 %, buf_8 -1.4 % to -0.1 %, nand3_1 -9.6 % to -8.9 %, the block -10.5 % to -9.6 % (a miss at 9 and 81 cells, listed) | `make model check`, `doc/results.md` section 7.1 |
-| model chains with every offset zero against ngspice chains without mismatch | inv_1 and buf_8 -0.5 % to -0.7 %, nor2_1 +1.8 % to +2.1 %, nand3_1 -8.6 % to -8.9 %, from the fit of eq. (1) to the three-device stack | test chain-nominal-second, `doc/results.md` section 7.2 |
-| stage answer against the Monte Carlo medians | buf_8 -4.9 % to -0.1 %; inv_1 +3.2 % to -11.0 %, nor2_1 +5.9 % to -11.1 %, nand3_1 -9.7 % to -13.9 %, the block -7.5 % to -13.8 % (listed); against the model chains' own medians it misses for inv_1 at 27 and 81 cells and nor2_1 at 81 (a listed miss) | `make check`, test stage-vs-chains |
+| model chains against the Monte Carlo medians (100 samples, seeds 3001 to 3100) | inv_1 +0.5 % to +1.7 %, nor2_1 +0.5 % to +1.4 %, buf_8 -0.6 % to -0.2 %, a21oi_1 -3.6 % to -2.8 %, xnor2_1 -3.5 % to -1.8 %, xnor2_1 with B = 1 -8.3 % to -6.1 %; nand3_1 -10.6 % to -9.5 % and the block -11.3 % to -10.1 % (misses, listed) | `make model check`, `doc/results.md` section 7.1 |
+| model chains with every offset zero against ngspice chains without mismatch | inv_1 and buf_8 -0.6 % to -0.7 %, nor2_1 +1.8 % to +2.2 %, a21oi_1 and xnor2_1 -0.9 % to -1.5 %, xnor2_1 with B = 1 -5.0 % to -6.3 %, nand3_1 -8.7 % to -8.9 %, from the fit of eq. (1) to the stacks | test chain-nominal-second, `doc/results.md` section 7.2 |
+| stage answer against the Monte Carlo medians | buf_8, a21oi_1, xnor2_1 and nor2_1 within -7.5 % to +6.6 %; inv_1 +3.2 % to -10.8 %, nand3_1 -9.9 % to -12.8 %, xnor2_1 with B = 1 -9.1 % to -15.4 %, the block -9.3 % to -12.1 % (listed); against the model chains' own medians it misses for inv_1 at 27 cells (a listed miss) | `make check`, test stage-vs-chains |
 | stage answer at the design point (10^6 gates, 99.9 %) | inv_1 123.6 mV, nor2_1 115.2 mV, nand3_1 164.9 mV, a21oi_1 141.3 mV, xnor2_1 153.8 mV, buf_8 86.0 mV | `make model` |
-| near-threshold supply of the carried predictions | 0.35 V, twice the curve reading's 169.0 mV of nand3_1 (B switching) at the design point; a21oi_1 and xnor2_1 have no chain kind in CI and are left out; the library's own supply follows the rule over every prediction | `make check`, `doc/results.md` section 7.1 |
+| near-threshold supply of the carried predictions | 0.35 V, twice the curve reading's 169.0 mV of nand3_1 (B switching) at the design point, with every cell carried; the library's own supply follows the rule over every prediction | `make check`, `doc/results.md` section 7.1 |
 | stage probability against the strip's exact Gaussian probability | within 1e-6 relative at 0.08 and 0.15 V (inv_1) | test stage-probability-strip |
 | CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
@@ -104,7 +105,7 @@ The figures below come from the runs named in the last column, on this project's
 
 ## 4 Operation
 
-The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 243 and 729 in `build/full`, outside CI.
+The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, check, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 81, 243 and 729 in `build/full`, outside CI. Every stage prints its decks, ngspice CPU seconds, own CPU seconds and peak memory when done, and the chains, anchor and nt stages print the runs done of their total about every tenth while they run.
 
 ```sh
 make
