@@ -397,8 +397,13 @@ of them comes from a run of this release.
      - High
      - CI's taps are cut rather than its samples, and a kind that does not
        fit is checked in ``make full`` and listed.
-     - Open. The chain study is unchanged in this release, and the
-       two-core CI time stands on signoff/pending.
+     - Built. CI's sample deck holds a chain kind of every cell tapped at
+       3, 9 and 27 cells, and its sweep runs from the curve-reading
+       predictions. With xnor2_1 (B = 1) as well the two-core CI took
+       3038 s, so that kind, the costliest, moved to ``make full`` and
+       stands on signoff/pending with its cost; the two-core CI then took
+       2475 s at 3e1bc7a. Tests window-hand, window-edge, window-past-top,
+       deck-cost-orders and ramp-agrees-xnor2-b1.
    * - R28
      - At the design point the curve reading's closed form lies 2 % to 5 %
        below its exact value (inv_1 119.3 against 125.2 mV).

@@ -41,7 +41,7 @@ The predictor reads the extraction files only. P_INV of a stage is max(0, 1 - Ph
 
 For the network reading, every stage deck sweeps its free stage twice more per device, with its threshold stepped by +sigma_VT/4 and -sigma_VT/4 through a zero-volt source in its gate. A device's weight is the central difference of V_IL (or V_IH) per volt of threshold over that of its network's switching device, and the networks' spreads combine by eq. (20). A supply where a stepped curve loses its gain, or a weight lies below -0.1, has no network reading, which leaves nand3_1 without one at 0.12 V. The network reading misses its one-point check, 200 fixed-seed draws of every gate source of a lone nand3_1 at 0.15 V, by 16.1 % and 16.8 % against the 10 % asked. The results therefore carry the paper's reading and give the network reading beside it.
 
-The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage scores every prediction against the medians and chooses, per chain kind, the first device-only prediction that meets the bound at every length: the fit reading, the curve reading or the model. Only that choice is read from the study, and every carried value is computed from the extraction files. The check stage also refits one intercept per cell to the medians at 3 and 9 cells only, as a reported comparison that is never carried. CI runs a chain kind of every cell (inv_1, nor2_1, nand3_1, a21oi_1, xnor2_1 with B = 0 and with B = 1, buf_8 and the inv_1 / nand3_1 block), tapped at 3, 9 and 27 cells, and sweeps from 0.7 times the smallest curve-reading prediction at 3 cells to 1.5 times the largest at 27 cells in 1 mV steps. `make full` adds the lengths 81, 243 and 729, the alternating kind, and one deck per kind alone for its cost; the report shows that run when it finds it in the build's folder `full`.
+The Monte Carlo reference sweeps the chain supply twice per sample deck, with the chain inputs at 0 and at the supply, and measures the last upward crossing of |dV_out| = V_DD/2 at every tap. The chain decks use KLU and stop a failing sweep after fifty iterations, one gmin step, no source stepping and no transient operating point; such a sample is run again as a ramp of the chain supply over 1 s, retried once at a quarter of the step. The check stage scores every prediction against the medians and chooses, per chain kind, the first device-only prediction that meets the bound at every length: the fit reading, the curve reading or the model. Only that choice is read from the study, and every carried value is computed from the extraction files. The check stage also refits one intercept per cell to the medians at 3 and 9 cells only, as a reported comparison that is never carried. CI runs a chain kind of every cell (inv_1, nor2_1, nand3_1, a21oi_1, xnor2_1 with B = 0, buf_8 and the inv_1 / nand3_1 block), tapped at 3, 9 and 27 cells, and sweeps from 0.7 times the smallest curve-reading prediction at 3 cells to 1.5 times the largest at 27 cells in 1 mV steps. `make full` adds the lengths 81, 243 and 729, xnor2_1 with B = 1, the alternating kind, and one deck per kind alone for its cost; the report shows that run when it finds it in the build's folder `full`.
 
 The model stage builds every chain kind of the study from the extraction files, with the stages of each cell's arc state, and draws the two offsets of each stage as u = X_n - X_p, with the sigma_pn that eq. (20) gives, and an independent common part. It searches the supplies of the chain study's sweep, in the reading of the threshold spread that the results carry. The stage answer takes one stage with its input at a level of the nominal chain and every other stage nominal, and counts it failed where its output stays on the near side of the next stage's switching threshold. A model whose chains and stage answer both meet the bound carries the kind, and its design-point value is the stage answer.
 
@@ -51,7 +51,7 @@ The nt stage sweeps each stage's input over the rails and its output from -0.6 t
 
 ## 3 Results of this release
 
-The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` is the one that the six-core CI run on a clean clone at 4f310e2 built from an empty cache on 6 workers (`build/report/results.md` of that run), and `doc/liberty/` holds the committed Liberty samples of both libraries, which signoff's rebuilt checks hold to the built ones.
+The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` was written by `gist-floor report` from the build of the four-core CI run on a clean clone at 3e1bc7a, made from an empty cache on 4 workers, and `doc/liberty/` holds the committed Liberty samples of both libraries, which signoff's rebuilt checks hold to the built ones.
 
 | Figure | Value | Made by |
 |---|---|---|
@@ -68,7 +68,7 @@ The figures below come from the runs named in the last column, on this project's
 | cache per arc state | 206 kB (buf_8) to 652 kB (a21oi_1), against 343 MB for inv_1 at 1363c0d | the same |
 | inv_1 table entries against 1363c0d | 774 of 780 within 0.5 %; the other six are 0.6 % to 1.5 % off a ten times finer step at 1363c0d and within 0.11 % of it now | `doc/results.md` section 4, test anchor-previous-entries |
 | finer-step check at the four grid corners, both edges | every delay, transition and capacitance within 0.08 % of a ten times finer step | test anchor-finer-step |
-| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies, each stage deck with one more sweep per device for the network reading), 282.1 s of ngspice CPU, at most 21.8 MB per stage; no fit or curve failed | `doc/results.md` section 5.7 |
+| extraction of all six cells | 560 decks (16 arc states and 19 stage fits at 16 supplies, each stage deck with two more sweeps per device for the network reading), 424.9 s of ngspice CPU on four workers beside two other CI runs, at most 25.9 MB per stage; no fit or curve failed | `doc/results.md` section 5.7 |
 | inv_1 fit at 0.10 V | n_n 1.460, eta_n 0.085, n_p 1.519, eta_p 0.071, beta_p/beta_n 3.86, b -51.7 mV, RMS of ln I 0.0022 and 0.0055 | `doc/results.md` sections 5.2 and 5.4 |
 | lowest ladder supply with gain | inv_1 and nor2_1 0.06 V, buf_8 0.07 V, a21oi_1 0.09 V (A1, A2) and 0.06 V (B1), xnor2_1 0.09 V (one stage) and 0.10 V (two stages), nand3_1 0.12 V | `doc/results.md` section 5.1 |
 | eqs. (9), (10), (12), (13) against the stage curves | worst error over the ladder from -10.0 mV (inv_1, V_IH at 0.50 V) to -33.8 mV (nand3_1, V_OL at 0.12 V) | `doc/results.md` section 5.3 |
@@ -81,27 +81,28 @@ The figures below come from the runs named in the last column, on this project's
 | normal CDF against 25-digit values from -37.5 to 9 | worst relative error 4.4e-16 | test normal-reference |
 | network reading, central differences of sigma_VT/4 | nand3_1 A at 0.15 V: held-on NMOS weights 0.482 and 0.513 on V_IL and V_IH (0.495 and 0.525 from steps of a whole sigma_VT), sigma_pn,IL 16.7 mV against 13.83 mV; no reading at 0.12 V, where the held-on and off devices weigh -0.74 and -0.60 on V_IH (a listed miss); at 81 stages the exact nand3_1 answer of the fit reading rises by 2.36 mV, inv_1 and buf_8 do not move | `doc/results.md` section 5.5, tests weight-second-simulation, network-spread-low and readings-agree-* |
 | one-point check of the network reading | V_IL and V_IH spreads of 200 draws 9.68 and 10.00 mV against sigma_pn/2 of 8.34 and 8.56 mV (+16.1 %, +16.8 %), a listed miss; with doubled held-on weights -16.6 % and -18.3 % | tests network-check and network-check-planted |
-| Monte Carlo medians at 3 and 27 cells (100 samples) | inv_1 67.1 and 77.6 mV, nor2_1 69.3 and 79.8 mV, nand3_1 139.2 and 143.8 mV, a21oi_1 105.5 and 113.4 mV, xnor2_1 110.3 and 117.8 mV, xnor2_1 with B = 1 111.2 and 119.8 mV, buf_8 69.3 and 71.6 mV, the inv_1 / nand3_1 block 138.2 and 142.6 mV; sweep 48 to 218 mV; 1 sample needed the ramp | `make chains`, `doc/results.md` section 7.1 |
-| CPU of a sample deck (all eight kinds) | 21.3 s of ngspice CPU at the median and 38.1 s at the largest on four workers, against 33 to 36 s for a deck of the five kinds tapped to 81 cells of the build before | `make chains` |
-| V_DDmin gate, bound 10 % | the curve reading meets it for every kind at 3 to 27 cells, within -1.2 % to +4.1 % (inv_1 +3.0 % to +4.1 %, nor2_1 -1.0 % to +1.4 %, nand3_1 +0.3 % to +1.3 %, a21oi_1 -0.5 % to -0.4 %, xnor2_1 -0.8 % to +0.1 %, xnor2_1 with B = 1 -1.2 % to +0.8 %, buf_8 +0.0 % to +3.6 %, the block +0.5 % to +1.4 %), and every kind carries it; the fit reading misses every kind by +8.1 % to +28.2 % (listed); the chain-calibrated intercept, reported only, lies within -1.7 % to +4.9 % | `make check`, `doc/results.md` section 7.1 |
-| carried prediction at a yield of 0.9 against the chains' 90th percentile | within -4.2 % (xnor2_1 with B = 1 at 9 cells) to +3.0 % (inv_1 at 3 cells); reported, not gated | the same |
+| Monte Carlo medians at 3 and 27 cells (100 samples) | inv_1 67.1 and 77.6 mV, nor2_1 69.3 and 79.8 mV, nand3_1 139.2 and 143.8 mV, a21oi_1 105.5 and 113.4 mV, xnor2_1 110.3 and 117.8 mV, buf_8 69.5 and 71.7 mV, the inv_1 / nand3_1 block 134.9 and 142.8 mV; sweep 48 to 218 mV; no sample needed the ramp; xnor2_1 with B = 1, in make full only since 6378403, gave 111.2 and 119.8 mV at 8d4844b | `make chains`, `doc/results.md` section 7.1 |
+| CPU of a sample deck | 13.0 s of ngspice CPU at the median and 17.8 s at the largest on four workers (seven kinds tapped to 27 cells), against 21.3 and 38.1 s with xnor2_1 with B = 1 as well, and 33 to 36 s for the five kinds tapped to 81 cells of b17f490 | `make chains`, `doc/results.md` section 7 |
+| V_DDmin gate, bound 10 % | the curve reading meets it for every CI kind at 3 to 27 cells, within -1.0 % to +4.1 % (inv_1 +3.0 % to +4.1 %, nor2_1 -1.0 % to +1.4 %, nand3_1 +0.3 % to +1.3 %, a21oi_1 -0.5 % to -0.4 %, xnor2_1 -0.8 % to +0.1 %, buf_8 -0.2 % to +3.5 %, the block +0.7 % to +3.9 %), and every kind carries it; the fit reading misses every kind by +8.1 % to +28.2 % (listed); the chain-calibrated intercept, reported only, lies within -1.8 % to +5.0 % | `make check`, `doc/results.md` section 7.1 |
+| carried prediction at a yield of 0.9 against the chains' 90th percentile | within -3.4 % (xnor2_1 at 3 cells) to +3.3 % (buf_8 at 27 cells); reported, not gated | the same |
 | design point (10^6 gates, 99.9 %), both readings | fit reading inv_1 146.1, nor2_1 147.3, nand3_1 198.6, a21oi_1 184.0, xnor2_1 185.6, buf_8 114.4 mV; curve reading 125.2, 121.8, 169.0, 145.6, 152.4 and 95.9 mV, each the larger of its closed form and exact value | the same |
-| model chains against the Monte Carlo medians (100 samples, seeds 3001 to 3100) | inv_1 +0.5 % to +1.7 %, nor2_1 +0.5 % to +1.4 %, buf_8 -0.6 % to -0.2 %, a21oi_1 -3.6 % to -2.8 %, xnor2_1 -3.5 % to -1.8 %, xnor2_1 with B = 1 -8.3 % to -6.1 %; nand3_1 -10.6 % to -9.5 % and the block -11.3 % to -10.1 % (misses, listed) | `make model check`, `doc/results.md` section 7.1 |
-| model chains with every offset zero against ngspice chains without mismatch | inv_1 and buf_8 -0.6 % to -0.7 %, nor2_1 +1.8 % to +2.2 %, a21oi_1 and xnor2_1 -0.9 % to -1.5 %, xnor2_1 with B = 1 -5.0 % to -6.3 %, nand3_1 -8.7 % to -8.9 %, from the fit of eq. (1) to the stacks | test chain-nominal-second, `doc/results.md` section 7.2 |
-| stage answer against the Monte Carlo medians | buf_8, a21oi_1, xnor2_1 and nor2_1 within -7.5 % to +6.6 %; inv_1 +3.2 % to -10.8 %, nand3_1 -9.9 % to -12.8 %, xnor2_1 with B = 1 -9.1 % to -15.4 %, the block -9.3 % to -12.1 % (listed); against the model chains' own medians it misses for inv_1 at 27 cells (a listed miss) | `make check`, test stage-vs-chains |
+| model chains against the Monte Carlo medians (100 samples, seeds 3001 to 3100) | inv_1 +0.5 % to +1.7 %, nor2_1 +0.5 % to +1.4 %, buf_8 -0.7 % to -0.5 %, a21oi_1 -3.6 % to -2.8 %, xnor2_1 -3.5 % to -1.8 %; nand3_1 -10.6 % to -9.5 % and the block -10.5 % to -9.1 % (misses, listed) | `make model check`, `doc/results.md` section 7.1 |
+| model chains with every offset zero against ngspice chains without mismatch | inv_1 and buf_8 -0.6 % to -0.7 %, nor2_1 +1.8 % to +2.2 %, a21oi_1 and xnor2_1 -0.9 % to -1.5 %, nand3_1 -8.7 % to -8.9 %, from the fit of eq. (1) to the stacks | test chain-nominal-second, `doc/results.md` section 7.2 |
+| stage answer against the Monte Carlo medians | buf_8, a21oi_1, xnor2_1 and nor2_1 within -7.5 % to +6.6 %; inv_1 +3.2 % to -10.8 %, nand3_1 -9.9 % to -12.8 %, the block -7.0 % to -12.2 % (listed); against the model chains' own medians it misses for inv_1 at 27 cells (a listed miss) | `make check`, test stage-vs-chains |
 | stage answer at the design point (10^6 gates, 99.9 %) | inv_1 123.6 mV, nor2_1 115.2 mV, nand3_1 164.9 mV, a21oi_1 141.3 mV, xnor2_1 153.8 mV, buf_8 86.0 mV | `make model` |
 | near-threshold supply of the carried predictions | 0.35 V, twice the curve reading's 169.0 mV of nand3_1 (B switching) at the design point, with every cell carried; the library's own supply follows the rule over every prediction | `make check`, `doc/results.md` section 7.1 |
 | stage probability against the strip's exact Gaussian probability | within 1e-6 relative at 0.08 and 0.15 V (inv_1) | test stage-probability-strip |
 | CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
-| lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.80 mV and nand3_1 A 9.20 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.73 mV (network) | `doc/results.md` section 7.2 |
+| lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.05 mV and nand3_1 A 8.72 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.34 mV (network) | `doc/results.md` section 7.3 |
 | near-threshold supply | 0.40 V, twice the fit reading's exact 199.6 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
 | near-threshold methods, worst error over the scoring runs (delay and transition) | inv_1 rise: A has no value past its range, B -19.2 %, E0 -3.2 %, E2 -0.5 %; inv_1 fall: B -20.6 %, E0 +4.9 %, E2 +0.8 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %; nor2_1 A: no method within the bound (E0 +22.7 %, E2 +44.0 % rise), so nor2_1 is left out (listed) | `make nt`, `doc/results.md` section 9 |
 | near-threshold library | inv_1, written by E0 on a 19 x 22 grid (slew 2.39 to 598 ns), SIGNOFF PASS (logic, liberty, arcs 9 of 9, rebuilt; reference not applicable) | `signoff run signoff/near_threshold.toml` |
 | E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay +0.74 %, transition -1.42 % | test liberty-second-simulation |
 | E model numerics | halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 % | tests transient-step-halving and grid-step-halving |
 | planted faults | all four fail the tests under signoff's faults check; move of the fit reading's closed form on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); move of the carried curve reading there: +0.0 %, +0.0 % and +9.2 % (listed), because the curve margins hold no U_T and its exact value lies above its closed form; the sigma_p + sigma_n patch moves the stage answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
-| wall time of tests, flow and sign-off on 6 cores (`taskset -c 2-7`), HOME empty | 1467 s, 2 s and 19 s (24.9 minutes in all); the tests include every stage, the chains stage 637 s with 3121 s of ngspice CPU, the anchor stages 255 s, the nt stage 80 s | `bash .ci/run` on a clean clone at 4f310e2, while the two-core run below shared the machine |
-| the same on 2 cores | 2792 s, 1 s and 28 s (47.1 minutes in all); the chains stage 1580 s, the nt stage 162 s | `taskset -c 0,1 bash .ci/run` on a clean clone at 4f310e2, HOME empty |
+| wall time of tests, flow and sign-off on 4 cores (`taskset -c 4-7`), HOME empty | 1462 s, 4 s and 115 s (26.4 minutes in all); the tests include every stage, the chains stage 369 s, the anchor stages 418 s, the nt stage 155 s | `bash .ci/run` on a clean clone at 3e1bc7a, beside the two-core run below |
+| the same on 2 cores (`taskset -c 2,3`) | 2392 s, 3 s and 76 s (41.3 minutes in all); the chains stage 704 s, the anchor stages 904 s, the extract stages 234 s, the nt stage 209 s, the test files about 260 s in two processes | `bash .ci/run` on a clean clone at 3e1bc7a, HOME empty |
+| two-core CI before the cuts of the chain study | 3038 s (50.6 minutes) at 8d4844b, with the chains stage 1149 s for eight kinds; 3487 s for set-up and tests at bc80346, with the chains stage 1780 s for five kinds tapped to 81 cells | `bash .ci/run` on clean clones, `taskset -c 2,3` and `0,1` |
 
 ## 4 Operation
 
