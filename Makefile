@@ -142,6 +142,9 @@ TEST_REST   = $(filter-out $(TEST_FIRST),$(TEST_FILES))
 
 .PHONY: test-first test-rest
 test-first:
+	@for file in $(TEST_FIRST); do \
+	    test -f tests/$$file || { echo "missing test file tests/$$file"; exit 1; }; \
+	done
 	$(TCLSH) tests/all.tcl -file "$(TEST_FIRST)"
 test-rest:
 	$(TCLSH) tests/all.tcl -file "$(TEST_REST)"

@@ -209,6 +209,7 @@ proc ::gf::check::run {build kind_names} {
         dict set shifts $key [calibrate [dict get $models $cell states $key] $medians $yield $ut]
     }
 
+    set samples [rows $path [::gf::config::get chain_lengths_full]]
     set result [dict create bound $bound reading $reading shifts $shifts tail_yield $tail_yield kinds {}]
     foreach kind $kinds {
         set name [dict get $kind name]
@@ -261,7 +262,7 @@ proc ::gf::check::run {build kind_names} {
         dict set entry calibrated_pass [passes [dict map {length item} $scored {dict get $item error}] $bound]
         dict set entry worst_calibrated [worst $scored]
         dict set entry carried [carried $entry]
-        dict set entry tail [tail $path $kind $lengths $prediction $modelled $reading \
+        dict set entry tail [tail $samples $kind $lengths $prediction $modelled $reading \
             [dict get $entry carried] [::gf::config::get chains]]
         dict set result kinds $name $entry
     }
@@ -307,13 +308,12 @@ proc ::gf::check::carried {entry} {
 
 # ---- beyond the median -------------------------------------------------------
 
-# Per length, the quantile of the samples at the tail yield with its
-# bootstrap band, beside both readings of the margins at that yield and the
-# model chains' own quantile, and the carried prediction's error. Reported,
-# not gated.
-proc ::gf::check::tail {path kind lengths prediction model reading carried settings} {
+# Per length, the quantile of the samples (rows of the chain study) at the
+# tail yield with its bootstrap band, beside both readings of the margins at
+# that yield and the model chains' own quantile, and the carried
+# prediction's error. Reported, not gated.
+proc ::gf::check::tail {rows kind lengths prediction model reading carried settings} {
     set fraction [::gf::config::get vddmin tail_yield]
-    set rows [rows $path $lengths]
     set name [dict get $kind name]
     set result [dict create]
     foreach length $lengths {
