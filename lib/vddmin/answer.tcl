@@ -6,6 +6,8 @@
 namespace eval ::gf::answer {
     variable methods  {closed exact model}
     variable readings {fit curve}
+    variable solved
+    array set solved {}
 }
 
 proc ::gf::answer::millivolts {value} {
@@ -68,6 +70,29 @@ proc ::gf::answer::label {method} {
 
 # ---- one chain or block ------------------------------------------------------
 
+# A chain or a block of the predictor, solved once for the carried line and
+# the lines of its reading.
+proc ::gf::answer::solve {kind models subject yield ut} {
+    variable solved
+    set key [list $kind $subject $yield]
+    if {$kind eq "chain"} {
+        lappend key [dict get $models reading] [dict get $models margins] [dict get $models cell]
+    } else {
+        dict for {cell model} $models {
+            lappend key [dict get $model reading] [dict get $model margins] $cell
+        }
+    }
+    if {[info exists solved($key)]} {
+        return $solved($key)
+    }
+    if {$kind eq "chain"} {
+        set solved($key) [::gf::predict::chain $models $subject $yield $ut]
+    } else {
+        set solved($key) [::gf::predict::mix $models $subject $yield $ut]
+    }
+    return $solved($key)
+}
+
 # The larger of a reading's closed form and exact value, as the gate scores
 # and the results carry it.
 proc ::gf::answer::reading_value {chain} {
@@ -83,7 +108,7 @@ proc ::gf::answer::chain_lines {models cell count yield ut margins methods memor
     upvar 1 $memory known
     set lines {}
     foreach reading $margins {
-        set chain [::gf::predict::chain [dict get $models $reading $cell] $count $yield $ut]
+        set chain [solve chain [dict get $models $reading $cell] $count $yield $ut]
         set worst [dict get $chain worst]
         if {"closed" in $methods} {
             if {$worst eq ""} {
@@ -124,7 +149,7 @@ proc ::gf::answer::block_lines {models pairs yield ut margins methods memory} {
         lappend lines [format "  %-22s not defined for a block; eq. (42) is solved exactly" "closed form"]
     }
     foreach reading $margins {
-        set exact [::gf::predict::mix [dict get $models $reading] $pairs $yield $ut]
+        set exact [solve mix [dict get $models $reading] $pairs $yield $ut]
         if {"exact" in $methods} {
             lappend lines [format "  %-22s %s (%s)" "$reading exact" [millivolts [dict get $exact value]] [dict get $exact status]]
             if {[dict get $exact value] ne ""} {
@@ -267,9 +292,9 @@ proc ::gf::answer::carried_value {models method pairs yield ut memory} {
     }
     if {[llength $pairs] == 1} {
         lassign [lindex $pairs 0] cell count
-        return [reading_value [::gf::predict::chain [dict get $models $method $cell] $count $yield $ut]]
+        return [reading_value [solve chain [dict get $models $method $cell] $count $yield $ut]]
     }
-    return [dict get [::gf::predict::mix [dict get $models $method] [concat {*}$pairs] $yield $ut] value]
+    return [dict get [solve mix [dict get $models $method] [concat {*}$pairs] $yield $ut] value]
 }
 
 proc ::gf::answer::carried_line {method reason value} {

@@ -525,3 +525,50 @@ proc ::gf::chains::rows {study} {
     }
     return [join $lines \n]\n
 }
+
+# ---- command -----------------------------------------------------------------
+
+# The chains stage: the study, with each kind alone in the full run, its
+# files and its printed summary.
+proc ::gf::chains::command {build full} {
+    set start [clock milliseconds]
+    set kinds [::gf::config::get chains [expr {$full ? "kinds_full" : "kinds_ci"}]]
+    set lengths [::gf::config::get [expr {$full ? "chain_lengths_full" : "chain_lengths_ci"}]]
+    set study [study $build $kinds $lengths [::gf::config::get seeds_ci]]
+    set alone {}
+    set extra [dict create decks 0 runs 0 cpu_seconds 0.0]
+    if {$full} {
+        set alone [alone $build $kinds $lengths]
+        set extra [dict create decks [dict size $alone] runs [dict get $::gf::spice::last_counts runs] \
+            cpu_seconds [::tcl::mathop::+ 0.0 {*}[lmap entry [dict values $alone] {dict get $entry cpu_seconds}]]]
+    }
+    set summary [summary $study]
+    set folder [file join $build mc]
+    ::gf::write_text [file join $folder chains.csv] [rows $study]
+    ::gf::data::write [file join $folder chains.tcl] "gist-floor chains" [dict create \
+        settings [dict get $study settings] taps [dict get $study taps] failed [dict get $study failed] \
+        nominal [dict get $study nominal] kinds $kinds lengths $lengths alone $alone \
+        commit [::gf::source_commit] \
+        summary $summary cost [dict merge [dict get $study cost] \
+            [dict create peak_memory_mb [::gf::usage::peak_memory_mb] workers [::gf::spice::setting jobs]]] \
+        samples [llength [dict get $study samples]]]
+    dict for {kind entries} [dict get $summary kinds] {
+        puts [format "chains: %-24s %s" $kind [join [lmap {length entry} $entries {
+            format "N=%s %.1f mV (%.1f to %.1f)" $length [expr {1e3 * [dict get $entry median]}] \
+                [expr {1e3 * [dict get $entry low]}] [expr {1e3 * [dict get $entry high]}]}] {, }]]
+    }
+
+    # cost
+    set cost [dict get $study cost]
+    puts [format "chains: sweep %.0f to %.0f mV; sample decks %.1f s of ngspice CPU at the median, %.1f s at the largest; %d of %d samples needed the ramp" \
+        [expr {1e3 * [dict get $study settings start]}] [expr {1e3 * [dict get $study settings top]}] \
+        [dict get $cost sample_seconds median] [dict get $cost sample_seconds largest] \
+        [dict get $cost ramps] [llength [dict get $study samples]]]
+    dict for {kind entry} $alone {
+        puts [format "chains: %-24s alone, one sample deck %.1f s of ngspice CPU%s" $kind [dict get $entry cpu_seconds] \
+            [expr {[dict get $entry failed] eq "" ? "" : ", failed"}]]
+    }
+    ::gf::usage::report_stage chains $start [expr {[dict get $cost runs] + [dict get $extra runs]}] \
+        [expr {[dict get $cost decks] + [dict get $extra decks]}] 0 \
+        [expr {[dict get $cost cpu_seconds] + [dict get $extra cpu_seconds]}]
+}

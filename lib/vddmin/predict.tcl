@@ -139,6 +139,8 @@ proc ::gf::predict::below_status {lowest fitted} {
 # Parameters of a stage at a supply: a_f, a_g, b and c, with n, the ratio
 # and sigma_pn.
 proc ::gf::predict::parameters {stage supply ut} {
+    # The look-up in the fitted ladder also fails a supply outside it, in
+    # either reading of the margins.
     set values [::gf::fit::lookup [dict get $stage ladder] $supply \
         "[dict get $stage key] stage [dict get $stage index]"]
     if {[dict exists $stage curve]} {
