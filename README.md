@@ -102,6 +102,7 @@ The figures below come from the runs named in the last column, on this project's
 | planted faults | all four fail the tests under signoff's faults check; move of the fit reading's closed form on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); move of the carried curve reading there: +0.0 %, +0.0 % and +9.2 % (listed), because the curve margins hold no U_T and its exact value lies above its closed form; the sigma_p + sigma_n patch moves the stage answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 4 cores (`taskset -c 4-7`), HOME empty | 1462 s, 4 s and 115 s (26.4 minutes in all); the tests include every stage, the chains stage 369 s, the anchor stages 418 s, the nt stage 155 s | `bash .ci/run` on a clean clone at 3e1bc7a, beside the two-core run below |
 | the same on 2 cores (`taskset -c 2,3`) | 2392 s, 3 s and 76 s (41.3 minutes in all); the chains stage 704 s, the anchor stages 904 s, the extract stages 234 s, the nt stage 209 s, the test files about 260 s in two processes | `bash .ci/run` on a clean clone at 3e1bc7a, HOME empty |
+| the same on 2 cores at the final review commit | 2263 s, 2 s and 74 s (39.1 minutes in all); the chains stage 831 s, the anchor stages 715 s, the extract stages 200 s, the nt stage 203 s | `taskset -c 0,1 bash .ci/run` on a clean clone at 74e0f92, HOME empty, beside a six-core run that was green in 1195 s |
 | two-core CI before the cuts of the chain study | 3038 s (50.6 minutes) at 8d4844b, with the chains stage 1149 s for eight kinds; 3487 s for set-up and tests at bc80346, with the chains stage 1780 s for five kinds tapped to 81 cells | `bash .ci/run` on clean clones, `taskset -c 2,3` and `0,1` |
 
 ## 4 Operation
