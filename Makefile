@@ -101,8 +101,9 @@ $(NOMINAL_LIB): $(foreach cell,$(ANCHOR_CELLS),$(BUILD)/anchor/$(cell).tcl) lib/
 nt: $(BUILD)/nt/results.tcl
 $(BUILD)/nt/results.tcl: $(foreach cell,$(ANCHOR_CELLS),$(BUILD)/anchor/$(cell).tcl) \
 		$(BUILD)/vddmin/predict.tcl $(BUILD)/vddmin/model.tcl decks/grid.sp.tpl \
-		lib/nt/supply.tcl lib/nt/grid.tcl lib/nt/emodel.tcl lib/nt/tables.tcl lib/nt/stage.tcl lib/nt/pool.tcl
-	$(GF) nt $(GF_FLAGS)
+		lib/nt/supply.tcl lib/nt/grid.tcl lib/nt/emodel.tcl lib/nt/tables.tcl lib/nt/stage.tcl lib/nt/pool.tcl \
+		lib/nt/nodes.tcl lib/nt/devices.tcl decks/device.sp.tpl decks/capacitance.sp.tpl
+	$(GF) nt $(GF_FLAGS) $(FULL_FLAG)
 
 design: $(BUILD)/design/nominal/result.tcl
 $(BUILD)/design/nominal/result.tcl: $(NOMINAL_LIB) designs/adder4.v sta/timing.tcl

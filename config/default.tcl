@@ -180,14 +180,30 @@ dict set config model seed_base  3001
 # Current grids of a stage: the input over the rails in grid_in_steps steps,
 # the output from grid_out_low to grid_out_high times the supply in
 # grid_out_steps steps.
-dict set config nt cells          {sg13g2_inv_1 sg13g2_nor2_1}
+# Cells of the library written in CI, and in make full. Each cell brings
+# all its arc states. nand3_1 and a21oi_1 add eight arc states and about
+# 1800 E-model integrations an edge table (2538 s of CPU for all four
+# cells against 383 s for the first two), so they are written in make full
+# only.
+dict set config nt cells_ci       {sg13g2_inv_1 sg13g2_nor2_1}
+dict set config nt cells_full     {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_a21oi_1}
 dict set config nt grid_in_steps  80
 dict set config nt grid_out_steps 176
 dict set config nt grid_out_low   -0.6
 dict set config nt grid_out_high  1.6
+# A device grid over three voltages takes its third axis, the drain, in
+# steps this many times the output step. Halving the step of four moved M2
+# of nor2_1 B by up to 0.37 %, that of two by up to 0.10 %.
+dict set config nt grid_third_factor 2
+# Drain levels of one run of a grid over three voltages, so that no run's
+# log holds more than some 160 000 currents.
+dict set config nt grid_part_levels 12
 # Bound of a method on its scoring runs, the specification's 5 % or 2 ps.
 dict set config nt bound_pct      5.0
 dict set config nt bound_ps       2.0
+# Scoring runs added to an edge table's fixed ones, {slew load} in ns and
+# pF: the point where a random draw found the first inv_1 table 5.05 % low.
+dict set config nt extra_scoring  {sg13g2_inv_1/A/none {rise {{92.67 0.0011}}}}
 # A method's own table is refined, at most refine_rounds times, where its
 # bilinear look-up misses the method at a midpoint by more than refine_pct.
 dict set config nt refine_pct     2.5

@@ -10,8 +10,8 @@ the extraction of all six cells (stage split, fits of eq. (1) and transfer
 curves over the supply ladder), the V_DDmin predictor in both readings of
 the margins with its planted faults, the Monte Carlo reference on gate
 chains with the V_DDmin gate, the model Monte Carlo and stage failure
-probability, the anchor library of all six cells at 1.20 V, the first
-near-threshold tables, the Liberty writer and reader, the Yosys and OpenSTA
+probability, the anchor library of all six cells at 1.20 V, the near-threshold
+tables of the single-stage cells, the Liberty writer and reader, the Yosys and OpenSTA
 design check and CI. A finding whose test belongs to a later stage is marked
 open, and the stage that will build the test is named.
 
@@ -319,8 +319,13 @@ of them comes from a run of this release.
        grids simulated at V_NT and two capacitances fitted at 1.20 V (E0)
        or to two direct runs at V_NT (E2).
      - Built (``make nt``). At 0.40 V, B misses inv_1 by -19.2 % and
-       -20.6 %; E0 meets the bound on inv_1 and nor2_1 B, E2 within 1.1 %
-       there; nor2_1 A misses with every method and is left out (listed).
+       -20.6 %, and the one-node E0 and E2 miss nor2_1 A (B = 0) by up to
+       +38.0 % and +44.0 %. The multi-node model of Section 12 keeps every
+       stack node as a state on per-device current grids: M0, with node
+       capacitances from an AC analysis at V_NT, lies within 1.23 % and M2
+       within 0.72 % on every edge table of inv_1, nor2_1, nand3_1 and
+       a21oi_1 (nand3_1 and a21oi_1 in ``make full``) (tests two-node-hand, device-lookup-three-off,
+       third-axis-halving, stack-node-second-simulation).
    * - R21
      - E0 was chosen on the points that E2 left unfitted, and missed at
        E2's fitting runs, which it never saw.
@@ -419,8 +424,10 @@ of them comes from a run of this release.
      - High
      - Each table is written with the method of least worst error among
        those that meet the bound.
-     - Open. The near-threshold stage still writes the first method that
-       meets the bound, and the row stands on signoff/pending.
+     - Built. The cheaper method is written on a tie within 0.1 % (tests
+       choose-least-orders, choose-bound-limits, choose-tie). inv_1 rise
+       is scored at 92.67 ns and 1.10 fF as well, where E0 now misses by
+       -5.03 %, and both inv_1 tables are written by M2 (test draw-point).
 
 R15 was found by a planning run after the review rounds, not by the review
 itself. R16 was found by a probe after the foundation landed, and R17 to R19
@@ -499,5 +506,5 @@ for the plan and is handled by the Liberty writer for the nominal library.
      - When any table of any arc state of a cell misses its bound, the whole
        cell is left out of the library and listed by name with its measured
        error.
-     - Already handled for the nominal library, whose writer passes or
-       leaves out a cell as a whole. The near-threshold writer is not built.
+     - Handled for both libraries, whose writers pass or leave out a cell
+       as a whole.

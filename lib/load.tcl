@@ -38,7 +38,9 @@ foreach ::gf::part {
     vddmin/answer.tcl
     nt/supply.tcl
     nt/grid.tcl
+    nt/devices.tcl
     nt/emodel.tcl
+    nt/nodes.tcl
     nt/tables.tcl
     nt/pool.tcl
     nt/stage.tcl

@@ -203,12 +203,30 @@ test choose-r21 {inv_1 rise at 0.35 V: E0 misses at E2's fitting run, so E2 is w
 } -result E2
 
 test choose-limits {4.9 % passes and 5.1 % fails above the floor; 1.9 ps passes and 2.1 ps fails at 10 %} -body {
-    list [::gf::nt::choose {A B} {A {{4.9 0.1}} B {{1.0 0.01}}} 5.0 0.002] \
-        [::gf::nt::choose {A B} {A {{5.1 0.1}} B {{1.0 0.01}}} 5.0 0.002] \
-        [::gf::nt::choose {A B} {A {{10.0 0.0019}} B {{1.0 0.01}}} 5.0 0.002] \
-        [::gf::nt::choose {A B} {A {{10.0 0.0021}} B {{1.0 0.01}}} 5.0 0.002] \
+    list [::gf::nt::choose {A B} {A {{4.9 0.1}} B {{6.0 0.01}}} 5.0 0.002] \
+        [::gf::nt::choose {A B} {A {{5.1 0.1}} B {{6.0 0.01}}} 5.0 0.002] \
+        [::gf::nt::choose {A B} {A {{10.0 0.0019}} B {{6.0 0.01}}} 5.0 0.002] \
+        [::gf::nt::choose {A B} {A {{10.0 0.0021}} B {{6.0 0.01}}} 5.0 0.002] \
         [::gf::nt::choose {A B} {A {{-5.1 -0.1}} B {{-6.0 -0.01}}} 5.0 0.002]
-} -result {A B A B {}}
+} -result {A {} A {} {}}
+
+test choose-least-orders {of two methods within the bound the one of least worst error is written, in both orders} -body {
+    list [::gf::nt::choose {E0 E2} {E0 {{4.9 0.1} {1.0 0.01}} E2 {{0.8 0.05} {-0.5 -0.01}}} 5.0 0.002] \
+        [::gf::nt::choose {E2 E0} {E0 {{4.9 0.1} {1.0 0.01}} E2 {{0.8 0.05} {-0.5 -0.01}}} 5.0 0.002] \
+        [::gf::nt::choose {E0 E2} {E0 {{0.8 0.05}} E2 {{-4.9 -0.1}}} 5.0 0.002] \
+        [::gf::nt::choose {E2 E0} {E0 {{0.8 0.05}} E2 {{-4.9 -0.1}}} 5.0 0.002]
+} -result {E2 E2 E0 E0}
+
+test choose-bound-limits {a method at 4.9 % is written and one at 5.1 % is not, though the latter comes first} -body {
+    list [::gf::nt::choose {M0 E2} {M0 {{5.1 0.1}} E2 {{4.9 0.1}}} 5.0 0.002] \
+        [::gf::nt::choose {M0 E2} {M0 {{4.9 0.1}} E2 {{5.1 0.1}}} 5.0 0.002]
+} -result {E2 M0}
+
+test choose-tie {within 0.1 % of the least worst error the cheaper method is written, past it the better one} -body {
+    list [::gf::nt::choose {E0 M2} {E0 {{1.09 0.1}} M2 {{1.0 0.1}}} 5.0 0.002] \
+        [::gf::nt::choose {E0 M2} {E0 {{1.11 0.1}} M2 {{1.0 0.1}}} 5.0 0.002] \
+        [::gf::nt::choose {E0 M2} {E0 {{10.0 0.0009}} M2 {{2.0 0.1}}} 5.0 0.002]
+} -result {E0 M2 M2}
 
 test choose-missing {a method without a scored run fails, and one with no run never passes} -body {
     list [error_of {::gf::nt::choose {A E2} {A {{9.0 1.0}}} 5.0 0.002}] [::gf::nt::within {} 5.0 0.002]
@@ -219,6 +237,16 @@ test worst-orders {the worst error is the one furthest past its allowance, in bo
 } -result {{4.0 0.5} {4.0 0.5}}
 
 # ---- slew axis and supply ----------------------------------------------------
+
+test grid-batches {jobs run in batches of one per worker, every job once in order, and no worker fails} -body {
+    list [::gf::nt::grid_batches 5 2] [::gf::nt::grid_batches 3 8] [::gf::nt::grid_batches 0 2] \
+        [string match "*below one*" [error_of {::gf::nt::grid_batches 3 0}]]
+} -result {{{0 1} {2 3} 4} {{0 1 2}} {} 1}
+
+test significant-up {a top is rounded up to three digits, a value just past a step to the next one, a value on it kept} -body {
+    list [::gf::nt::significant_up 1081.86 3] [::gf::nt::significant_up 1080.0001 3] [::gf::nt::significant_up 1080.0 3] \
+        [::gf::nt::significant_up 999.95 3] [string match "*not positive*" [error_of {::gf::nt::significant_up 0.0 3}]]
+} -result {1090.0 1090.0 1080.0 1000.0 1}
 
 test slew-cover {a transition at max_capacitance just past the top of index_1 fails, one just inside passes} -body {
     list [error_of {::gf::nt::check_cover {1.0 10.0 100.0} {50.0 99.99}}] \
@@ -306,6 +334,30 @@ test liberty-second-simulation {inv_1 fall at the largest input slew and 1 fF: a
     }
     set results_list
 } -result {1 1}
+
+test draw-point {inv_1 rise at 92.67 ns and 1.10 fF is a scoring run, and the written table meets the bound there} -body {
+    set key sg13g2_inv_1/A/none
+    set point {92.67 0.0011}
+    set score [dict get $results sg13g2_inv_1 scores $key rise]
+    set scored 0
+    foreach row [dict get $score rows] {
+        if {[lindex $row 0] eq [dict get $score chosen] && [lrange $row 1 2] eq $point} {
+            incr scored
+        }
+    }
+    set library [::gf::liberty::read_timing [file join $build lib near_threshold [dict get $results library].lib]]
+    set timing [lindex [dict get $library sg13g2_inv_1] 0]
+    set direct [dict get $results direct $key rise $point]
+    set within {}
+    foreach name {delay transition} table {cell_rise rise_transition} {
+        set values [dict get $timing tables $table]
+        set written [::gf::table::lookup [dict get $values index_1] [dict get $values index_2] [dict get $values values] {*}$point]
+        puts [format "draw point: written %s %.4f ns against the direct run's %.4f ns, %+.2f %% (%s)" $name $written \
+            [dict get $direct $name] [expr {100.0 * ($written / [dict get $direct $name] - 1.0)}] [dict get $score chosen]]
+        lappend within [::gf::nt::within [list [::gf::nt::error_of $written [dict get $direct $name]]] 5.0 0.002]
+    }
+    list $scored {*}$within
+} -result {1 1 1}
 
 file delete -force $work
 cleanupTests

@@ -7,9 +7,10 @@ namespace eval ::gf::nt {}
 
 # Runs the stage on a build folder, prints its rule, scores and library, and
 # writes the near-threshold library, results and sign-off configuration.
-proc ::gf::nt::command {build} {
+proc ::gf::nt::command {build full} {
     set start [clock milliseconds]
-    set results [run $build]
+    set results [run $build $full]
+    set cells [dict get $results cells]
     set rule [dict get $results rule]
     set supply [dict get $rule supply]
     puts [format "nt: near-threshold supply %s V, twice or more the largest V_DDmin at the design point in the network reading, %.1f mV (%s of %s)" \
@@ -25,7 +26,7 @@ proc ::gf::nt::command {build} {
     # scores
     set written {}
     set misses [dict create]
-    foreach cell [::gf::config::get nt cells] {
+    foreach cell $cells {
         dict for {key edges} [dict get $results $cell scores] {
             dict for {edge score} $edges {
                 set parts [lmap {method worst} [dict get $score worst] {
@@ -35,24 +36,27 @@ proc ::gf::nt::command {build} {
                 set fitting {}
                 foreach row [dict get $score rows] {
                     lassign $row method slew load delay measured error
-                    if {$method ne "E2" && [lsearch -exact [dict get [dict get $results cases] $key inputs points $edge fitting] [list $slew $load]] >= 0} {
+                    if {$method ni {E2 M2} && [lsearch -exact [dict get [dict get $results cases] $key inputs points $edge fitting] [list $slew $load]] >= 0} {
                         lappend fitting [format "%s %s" $method [expr {$error == Inf ? "n/a" : [format "%+.2f %%" $error]}]]
                     }
                 }
                 puts "nt: $key $edge at E2's fitting runs, delay error: [join $fitting {, }]"
+                set inputs [dict get $results cases $key inputs]
+                foreach method $::gf::nt::methods {
+                    if {[dict exists $inputs fit_failures $method $edge]} {
+                        puts "nt: $key $edge: the fit of $method found no capacitances, so $method has no value: [dict get $inputs fit_failures $method $edge]"
+                    }
+                }
             }
         }
         if {[llength [dict get $results $cell misses]]} {
             set worst {}
             foreach miss [dict get $results $cell misses] {
                 lassign $miss key edge
-                set best ""
-                dict for {method error} [dict get $results $cell scores $key $edge worst] {
-                    if {[lindex $error 0] != Inf && ($best eq "" || abs([lindex $error 0]) < abs([lindex $best 1]))} {
-                        set best [list $method [lindex $error 0]]
-                    }
-                }
-                lappend worst [format "%s %s best %s %+.1f %%" $key $edge {*}$best]
+                set errors [lmap {method error} [dict get $results $cell scores $key $edge worst] {
+                    format "%s %s" $method [expr {[lindex $error 0] == Inf ? "n/a" : [format "%+.1f %%" [lindex $error 0]]}]
+                }]
+                lappend worst "$key $edge worst [join $errors {, }]"
             }
             dict set misses $cell [join $worst "; "]
             continue
@@ -104,7 +108,7 @@ proc ::gf::nt::command {build} {
     ::gf::write_text [file join $build nt near_threshold.toml] [signoff_config $supply $written]
 
     set listed [lmap row [::gf::pending::read_rows [file join $::gf::root signoff pending]] {lindex $row 0}]
-    foreach cell [::gf::config::get nt cells] {
+    foreach cell $cells {
         set key gist-floor:nt:$cell
         if {[dict exists $misses $cell] && $key ni $listed} {
             ::gf::fail "$cell is left out of the near-threshold library, and signoff/pending does not list $key"
@@ -114,6 +118,9 @@ proc ::gf::nt::command {build} {
         }
     }
     set count [dict get $results count]
+    puts [format "nt: %d network grids, %d device grids (%d over three voltages), %d capacitance decks, %d transients at V_NT" \
+        [dict get $count network_grids] [dict get $count device_grids] [dict get $count three_voltage_grids] \
+        [dict get $count capacitance_decks] [dict get $count transients]]
     puts [format "nt: %d E-model integrations, %.1f s of CPU in the worker pool" [dict get $count integrations] \
         [dict get $count emodel_cpu_seconds]]
     ::gf::usage::report_stage nt $start [dict get $count runs] [dict get $count decks] [dict get $count transients] \

@@ -6,6 +6,13 @@
 namespace eval ::gf::nt {
     variable pool
 
+    # multi-node models and device grids read in this process
+    variable node_models
+    variable device_grids
+    variable predicted [dict create]
+    array set node_models {}
+    array set device_grids {}
+
     # CPU seconds of the work items run since the interpreter started
     variable work_seconds 0.0
 }
@@ -90,15 +97,31 @@ proc ::gf::nt::pool_drain {index channel} {
 # ---- work items --------------------------------------------------------------
 
 # One work item: a capacitance fit {type fit grid sense edge runs supply
-# levels label}, or predictions {type points supply levels cases requests},
-# each request {key method edge slew load}, answered in order.
+# levels label} or {type node_fit inputs edge runs supply levels label},
+# answered by {capacitances ...} or by {failed message} when the fit finds
+# none, or predictions {type points supply levels cases requests}, each
+# request {key method edge slew load}, answered in order.
 proc ::gf::nt::work {item} {
     variable integrations
     set before $integrations
     switch -- [dict get $item type] {
         fit {
             dict with item {}
-            set result [fit_capacitances $grid $sense $edge $runs $supply $levels $label]
+            if {[catch {fit_capacitances $grid $sense $edge $runs $supply $levels $label} message]} {
+                set result [dict create failed $message]
+            } else {
+                set result [dict create capacitances $message]
+            }
+        }
+        node_fit {
+            set inputs [dict get $item inputs]
+            if {[catch {fit_nodes [node_model_of $inputs] [dict get $inputs arc sense] [dict get $item edge] \
+                    [dict get $item runs] [dict get $inputs capacitances M0 [dict get $item edge]] \
+                    [dict get $item supply] [dict get $item levels] [dict get $item label]} message]} {
+                set result [dict create failed $message]
+            } else {
+                set result [dict create capacitances $message]
+            }
         }
         points {
             set cases [dict get $item cases]
@@ -128,12 +151,18 @@ proc ::gf::nt::pool_results {items folder} {
 
 # Predictions of many requests {key method edge slew load}, split into
 # chunks of one arc state each, over the pool. Each chunk carries only its
-# arc state's inputs.
-proc ::gf::nt::predict_many {cases requests supply levels folder} {
+# arc state's inputs. With memo 1, a request predicted before since the
+# memo was last cleared is taken from it, and the new ones are kept.
+proc ::gf::nt::predict_many {cases requests supply levels folder {memo 0}} {
+    variable predicted
     set chunks [dict create]
     set order {}
     set index 0
     foreach request $requests {
+        if {$memo && [dict exists $predicted $request]} {
+            lappend order [list memo $request]
+            continue
+        }
         set key [lindex $request 0]
         set chunk [expr {$index % [::gf::spice::setting jobs]}]
         dict lappend chunks [list $key $chunk] $request
@@ -143,16 +172,52 @@ proc ::gf::nt::predict_many {cases requests supply levels folder} {
     set items {}
     dict for {name list} $chunks {
         set key [lindex $name 0]
-        set inputs [dict remove [dict get $cases $key inputs] nominal fit points]
+        set inputs [work_inputs [dict get $cases $key inputs]]
         lappend items [dict create type points supply $supply levels $levels \
             cases [dict create $key $inputs] requests $list]
     }
     set outputs [dict create]
     foreach name [dict keys $chunks] output [pool_results $items $folder] {
         dict set outputs $name $output
+        if {$memo} {
+            foreach request [dict get $chunks $name] prediction $output {
+                dict set predicted $request $prediction
+            }
+        }
     }
     return [lmap place $order {
         lassign $place name position
-        lindex [dict get $outputs $name] $position
+        if {$name eq "memo"} {
+            dict get $predicted $position
+        } else {
+            lindex [dict get $outputs $name] $position
+        }
     }]
+}
+
+# The inputs of an arc state that a work item needs.
+proc ::gf::nt::work_inputs {inputs} {
+    dict remove $inputs nominal fit points
+}
+
+# The multi-node model of an arc state, its device grids read from their
+# files once per process.
+proc ::gf::nt::node_model_of {inputs} {
+    variable node_models
+    set key [dict get $inputs key]
+    if {![info exists node_models($key)]} {
+        set grids [dict map {device path} [dict get $inputs device_files] {
+            device_grid_file $path
+        }]
+        set node_models($key) [dict merge [node_model [dict get $inputs network] $grids] [dict create name $key]]
+    }
+    return $node_models($key)
+}
+
+proc ::gf::nt::device_grid_file {path} {
+    variable device_grids
+    if {![info exists device_grids($path)]} {
+        set device_grids($path) [::gf::data::read $path]
+    }
+    return $device_grids($path)
 }

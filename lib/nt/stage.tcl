@@ -15,6 +15,16 @@ proc ::gf::nt::significant {value digits} {
     return [expr {round($value / 10.0 ** $exponent) * 10.0 ** $exponent}]
 }
 
+# A value rounded up to digits significant digits.
+proc ::gf::nt::significant_up {value digits} {
+    if {$value <= 0} {
+        ::gf::fail "a grid value of $value is not positive"
+    }
+    set unit [expr {10.0 ** (int(floor(log10($value))) - $digits + 1)}]
+    set rounded [expr {ceil($value / $unit - 1e-9) * $unit}]
+    return [significant $rounded $digits]
+}
+
 # A value at a position of an axis: 0 and 1 are its ends, in log space.
 proc ::gf::nt::axis_value {axis position} {
     set low [lindex $axis 0]
@@ -71,7 +81,19 @@ proc ::gf::nt::predict {inputs method edge slew load supply levels} {
                 [dict get $anchor tables ${edge}_transition] [expr {$slew / $k}] $load]
             return [list [expr {$delay * $k}] [expr {$transition * $k}]]
         }
+        M0 - M2 {
+            if {![llength [dict get $inputs capacitances $method $edge]]} {
+                return {}
+            }
+            set model [node_model_of $inputs]
+            set point [node_point $model $sense $edge $slew $load [dict get $inputs capacitances $method $edge] \
+                $supply $levels]
+            return [list [dict get $point delay] [dict get $point transition]]
+        }
         B - E0 - E2 {
+            if {![llength [dict get $inputs capacitances $method $edge]]} {
+                return {}
+            }
             set grid [expr {$method eq "B" ? [dict get $inputs fitted] : [dict get $inputs grid]}]
             lassign [dict get $inputs capacitances $method $edge] c_out c_m
             set point [point $grid $sense $edge $slew $load $c_out $c_m $supply $levels]
@@ -116,7 +138,7 @@ proc ::gf::nt::scoring_positions {} {
 
 # Every cell of the near-threshold library at the supply of the rule. The
 # E model's fits and points run in the worker pool, in folder runs/nt-work.
-proc ::gf::nt::run {build} {
+proc ::gf::nt::run {build {full 0}} {
     variable methods
     set settings [::gf::config::get nt]
     set vnom [::gf::config::get vnom]
@@ -124,15 +146,17 @@ proc ::gf::nt::run {build} {
     set levels [::gf::anchor::thresholds]
     set percent [dict get $settings bound_pct]
     set floor [expr {[dict get $settings bound_ps] * 1e-3}]
-    set cells [dict get $settings cells]
+    set cells [dict get $settings [expr {$full ? "cells_full" : "cells_ci"}]]
     ::gf::spice::configure -label nt
     set work [file join [::gf::spice::setting runs] nt-work]
     set rule [supply [::gf::data::read [file join $build vddmin predict.tcl]] \
         [::gf::data::read [file join $build vddmin model.tcl]] [::gf::config::get vddmin] \
         [lindex [lsort -real [::gf::config::get vfit]] end]]
     set supply [dict get $rule supply]
-    set count [dict create decks 0 runs 0 transients 0 integrations 0 cpu_seconds 0.0]
+    set count [dict create decks 0 runs 0 transients 0 integrations 0 cpu_seconds 0.0 \
+        network_grids 0 device_grids 0 three_voltage_grids 0 capacitance_decks 0]
     set integrations_before $::gf::nt::integrations
+    set ::gf::nt::predicted [dict create]
     set work_before $::gf::nt::work_seconds
 
     # current grids at V_NT and V_nom of every arc state, with inv_1's for k
@@ -152,18 +176,98 @@ proc ::gf::nt::run {build} {
             foreach which {nt nominal} level [list $supply $vnom] {
                 lappend jobs [grid_job $description $arc $entry $level $settings]
                 lappend keys [list $key $which $level]
+                dict incr count network_grids
             }
         }
     }
+
+    # per-device grids and node capacitances of every arc state at V_NT,
+    # each distinct device deck run once
+    set networks [dict create]
+    set device_names [dict create]
+    dict for {cell source} $sources {
+        dict with source {}
+        foreach arc [dict get $function arcs] {
+            set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
+            set entry [lindex [dict get $extraction arcs $key chain] 0]
+            set network [stage_network $description $entry]
+            dict set networks $key $network
+            foreach device [dict get $network devices] {
+                set name [dict get [device_job $device $supply $settings] name]
+                dict set device_names $key [dict get $device name] $name
+                if {[info exists queued($name)]} continue
+                set queued($name) [device_axes $device $supply $settings]
+                dict incr count device_grids
+                if {[llength [dict get $device moving]] == 3} {
+                    dict incr count three_voltage_grids
+                }
+                set parts [device_parts $device $supply $settings]
+                set part_count($name) [llength $parts]
+                foreach part $parts {
+                    lappend jobs [device_job $device $supply $settings $part]
+                    lappend keys [list device $name $supply]
+                }
+            }
+            lappend jobs [capacitance_job $description $entry $network $supply $settings]
+            lappend keys [list $key capacitance $supply]
+            dict incr count capacitance_decks
+        }
+    }
     set grids [dict create]
-    foreach key $keys outcome [::gf::spice::run $jobs] {
-        lassign $key arc_key which level
-        dict set grids $arc_key $which [grid_read [dict get $outcome measures] [grid_axes $level $settings] \
-            "ngspice run in [dict get $outcome folder]"]
-        dict set count cpu_seconds [expr {[dict get $count cpu_seconds] + [dict get $outcome cpu_seconds]}]
+    set device_files [dict create]
+    set node_capacitances [dict create]
+    set grid_folder [file join $build nt grids]
+    file delete -force $grid_folder
+
+    # The decks run in batches of one per worker, so that the stage holds
+    # few outcomes at once, and a device grid's parts are kept as numbers
+    # until its last part is in.
+    set runs 0
+    set parts_in [dict create]
+    foreach batch [grid_batches [llength $jobs] [::gf::spice::setting jobs]] {
+        set outcomes [::gf::spice::run [lmap index $batch {lindex $jobs $index}]]
+        incr runs [dict get $::gf::spice::last_counts runs]
+        foreach index $batch {
+            set outcome [lindex $outcomes 0]
+            set outcomes [lrange $outcomes 1 end]
+            lassign [lindex $keys $index] arc_key which level
+            set label "ngspice run in [dict get $outcome folder]"
+            if {$which eq "capacitance"} {
+                dict set node_capacitances $arc_key [capacitance_read [dict get $outcome measures] \
+                    [dict get $networks $arc_key] $label]
+            } elseif {$arc_key eq "device"} {
+                if {![dict exists [dict get $outcome measures] drain_current]} {
+                    ::gf::fail "$label: no drain current is printed"
+                }
+                dict lappend parts_in $which [lmap block [dict get $outcome measures drain_current] {
+                    lmap value $block {
+                        if {![string is double -strict $value]} {
+                            ::gf::fail "$label: the drain current '$value' is not a number"
+                        }
+                        expr {double($value)}
+                    }
+                }]
+                if {[llength [dict get $parts_in $which]] == $part_count($which)} {
+                    set path [file join $grid_folder $which.tcl]
+                    set blocks [concat {*}[dict get $parts_in $which]]
+                    dict unset parts_in $which
+                    grid_write $path "gist-floor nt" [device_read [dict create drain_current $blocks] \
+                        $queued($which) $label]
+                    unset blocks
+                    dict set device_files $which $path
+                }
+            } else {
+                dict set grids $arc_key $which [grid_read [dict get $outcome measures] [grid_axes $level $settings] $label]
+            }
+            dict set count cpu_seconds [expr {[dict get $count cpu_seconds] + [dict get $outcome cpu_seconds]}]
+            unset outcome
+        }
+    }
+    if {[dict size $parts_in]} {
+        ::gf::fail "device grids [dict keys $parts_in] miss a part"
     }
     dict incr count decks [llength $jobs]
-    dict incr count runs [dict get $::gf::spice::last_counts runs]
+    dict incr count runs $runs
 
     # the inverter's k sets the time-scaled slew axis of every cell
     set inverter [arc_inputs sg13g2_inv_1 [lindex [dict get $sources sg13g2_inv_1 function arcs] 0] \
@@ -189,7 +293,19 @@ proc ::gf::nt::run {build} {
             dict set inputs anchor [dict create index_1 [dict get $anchor index_1] index_2 [dict get $anchor index_2] \
                 tables [dict get $anchor_arc tables]]
             dict set inputs fitted [fitted_grid [dict get $inputs fit] [grid_axes $supply $settings] $supply $ut]
+            dict set inputs network [dict get $networks $key]
+            dict set inputs device_files [dict map {device name} [dict get $device_names $key] {
+                dict get $device_files $name
+            }]
+            set network_capacitances [lmap node [dict get $networks $key nodes] {
+                set figures [dict get $node_capacitances $key $node]
+                list [dict get $figures ground] [dict get $figures coupling]
+            }]
+            dict set inputs node_capacitances [dict get $node_capacitances $key]
             foreach edge {rise fall} {
+                # M0: node capacitances of the AC analysis at V_NT
+                dict set inputs capacitances M0 $edge $network_capacitances
+
                 # B: C_out from the zero-load intercept, no coupling
                 dict set inputs capacitances B $edge [list [intercept_capacitance \
                     [dict get $anchor_arc tables ${edge}_transition] [dict get $anchor index_2]] 0.0]
@@ -213,6 +329,9 @@ proc ::gf::nt::run {build} {
                 }]
                 lassign [::gf::config::get anchor capacitance_point] slew_index load_index
                 set capacitance_point [list [lindex $index_1 $slew_index] [lindex $index_2 $load_index]]
+                if {[dict exists $settings extra_scoring $key $edge]} {
+                    set scoring [concat $scoring [dict get $settings extra_scoring $key $edge]]
+                }
                 set points [concat $fitting $scoring [list $capacitance_point]]
                 # The anchor deck's first step and settling time scale with
                 # twice k: with k itself, nor2_1 B rise at 0.1696 pF ended at
@@ -232,7 +351,7 @@ proc ::gf::nt::run {build} {
     }
     foreach fit_key $fit_keys value [pool_results $fits $work] {
         lassign $fit_key key method edge
-        dict set cases $key inputs capacitances $method $edge $value
+        record_fit cases $key $method $edge $value
     }
 
     # direct runs
@@ -267,11 +386,17 @@ proc ::gf::nt::run {build} {
             lappend fits [dict create type fit grid [dict get $inputs grid] sense [dict get $inputs arc sense] \
                 edge $edge runs $runs supply $supply levels $levels label "$arc_key $edge, E2"]
             lappend fit_keys [list $arc_key E2 $edge]
+            set runs [lmap point [dict get $inputs points $edge fitting] {
+                list {*}$point [dict get $direct $arc_key $edge $point delay] [dict get $direct $arc_key $edge $point transition]
+            }]
+            lappend fits [dict create type node_fit key $arc_key inputs [work_inputs $inputs] edge $edge runs $runs \
+                supply $supply levels $levels label "$arc_key $edge, M2"]
+            lappend fit_keys [list $arc_key M2 $edge]
         }
     }
     foreach fit_key $fit_keys value [pool_results $fits $work] {
         lassign $fit_key key method edge
-        dict set cases $key inputs capacitances $method $edge $value
+        record_fit cases $key $method $edge $value
     }
 
     # every method at every run that its own fit did not use
@@ -282,7 +407,7 @@ proc ::gf::nt::run {build} {
             set points [dict get $inputs points $edge]
             foreach method $methods {
                 set scored [dict get $points scoring]
-                if {$method ne "E2"} {
+                if {$method ni {E2 M2}} {
                     set scored [concat [dict get $points fitting] $scored]
                 }
                 foreach point $scored {
@@ -292,7 +417,7 @@ proc ::gf::nt::run {build} {
         }
     }
     set predictions [dict create]
-    foreach request $requests prediction [predict_many $cases $requests $supply $levels $work] {
+    foreach request $requests prediction [predict_many $cases $requests $supply $levels $work 1] {
         dict set predictions $request $prediction
     }
 
@@ -311,7 +436,7 @@ proc ::gf::nt::run {build} {
             foreach method $methods {
                 dict set errors $method {}
                 set scored [dict get $points scoring]
-                if {$method ne "E2"} {
+                if {$method ni {E2 M2}} {
                     set scored [concat [dict get $points fitting] $scored]
                 }
                 foreach point $scored {
@@ -365,13 +490,37 @@ proc ::gf::nt::run {build} {
                     [lindex $index_1 end] [lindex $index_2 end]]
             }
         }
-        foreach prediction [predict_many $cases $requests $supply $levels $work] {
+        foreach prediction [predict_many $cases $requests $supply $levels $work 1] {
             set top [expr {max($top, [lindex $prediction 1])}]
         }
     }
 
-    # every slew axis reaches the largest transition at max_capacitance
-    set top [significant [expr {$top * 1.001}] 3]
+    # Every slew axis reaches the largest transition at max_capacitance. The
+    # transition at the new top slew can itself lie above the top, so the
+    # top is raised until it covers its own row, at most five times.
+    set top [significant_up [expr {$top * 1.001}] 3]
+    for {set round 0} {1} {incr round} {
+        set requests {}
+        foreach cell $cells {
+            if {![dict exists $results $cell index_1] || $top <= [lindex [dict get $results $cell index_1] end]} continue
+            foreach key [cell_keys $cases $cell] {
+                foreach edge {rise fall} {
+                    lappend requests [list $key [dict get $cases $key inputs chosen $edge] $edge $top \
+                        [lindex [dict get $results $cell index_2] end]]
+                }
+            }
+        }
+        set largest 0.0
+        foreach prediction [predict_many $cases $requests $supply $levels $work 1] {
+            set largest [expr {max($largest, [lindex $prediction 1])}]
+        }
+        if {$largest <= $top} break
+        if {$round == 5} {
+            ::gf::fail [format "the top of the slew axis, %.6g ns, does not cover the transition of %.6g ns that its own row predicts" \
+                $top $largest]
+        }
+        set top [significant_up [expr {$largest * 1.001}] 3]
+    }
     foreach cell $cells {
         if {![dict exists $results $cell index_1]} continue
         set index_1 [dict get $results $cell index_1]
@@ -417,6 +566,7 @@ proc ::gf::nt::run {build} {
     }
     dict set count integrations [expr {$::gf::nt::integrations - $integrations_before}]
     dict set count emodel_cpu_seconds [expr {$::gf::nt::work_seconds - $work_before}]
+    dict set results cells $cells
     dict set results top_transition $top
     dict set results rule $rule
     dict set results k_grid $k_grid
@@ -424,6 +574,34 @@ proc ::gf::nt::run {build} {
     dict set results cases $cases
     dict set results direct $direct
     return $results
+}
+
+# A fit's capacitances, or, for a fit that failed, no capacitances and its
+# message, so that the method has no prediction on that edge.
+proc ::gf::nt::record_fit {cases_name key method edge value} {
+    upvar 1 $cases_name cases
+    if {[dict exists $value failed]} {
+        dict set cases $key inputs capacitances $method $edge {}
+        dict set cases $key inputs fit_failures $method $edge [dict get $value failed]
+    } else {
+        dict set cases $key inputs capacitances $method $edge [dict get $value capacitances]
+    }
+}
+
+# Batches of job indices, one per worker, in order.
+proc ::gf::nt::grid_batches {count workers} {
+    if {$workers < 1} {
+        ::gf::fail "worker count $workers is below one"
+    }
+    set batches {}
+    for {set first 0} {$first < $count} {incr first $workers} {
+        set batch {}
+        for {set index $first} {$index < min($count, $first + $workers)} {incr index} {
+            lappend batch $index
+        }
+        lappend batches $batch
+    }
+    return $batches
 }
 
 # ---- tables ------------------------------------------------------------------
@@ -436,7 +614,7 @@ proc ::gf::nt::table_values {cases key method edge index_1 index_2 supply levels
             lappend requests [list $key $method $edge $slew $load]
         }
     }
-    set predictions [predict_many $cases $requests $supply $levels $work]
+    set predictions [predict_many $cases $requests $supply $levels $work 1]
     set delays {}
     set transitions {}
     set index 0
@@ -492,7 +670,7 @@ proc ::gf::nt::refined_axes {cases keys index_1 index_2 supply levels percent ro
                 }
             }
         }
-        set predictions [predict_many $cases $requests $supply $levels $work]
+        set predictions [predict_many $cases $requests $supply $levels $work 1]
         set index 0
         foreach key $keys {
             foreach edge {rise fall} {

@@ -1,10 +1,11 @@
 # =============================================================================
 # tables.tcl
-# Near-threshold tables by methods A, B, E0 and E2, scored on direct runs
+# Near-threshold tables by methods A to M2, scored on direct runs
 # =============================================================================
 
 namespace eval ::gf::nt {
-    variable methods {A B E0 E2}
+    # cheapest first: no run at V_NT, then two direct runs; one-node first
+    variable methods {A B E0 M0 E2 M2}
 }
 
 # ---- method A ----------------------------------------------------------------
@@ -101,18 +102,45 @@ proc ::gf::nt::within {errors percent floor_ns} {
     return 1
 }
 
-# The first method in order whose errors all lie within the bound, or "".
-# errors is method -> list of {percent ns}.
-proc ::gf::nt::choose {order errors percent floor_ns} {
+# The method of least worst error among those whose errors all lie within
+# the bound, or "". order runs from the cheapest method; of methods whose
+# worst errors lie within tie per cent of the least, the first in order is
+# taken. A worst error is counted in per cent of the value, or, where the
+# floor allows more, as the same share of the bound. errors is method ->
+# list of {percent ns}.
+proc ::gf::nt::choose {order errors percent floor_ns {tie 0.1}} {
+    set passing {}
     foreach method $order {
         if {![dict exists $errors $method]} {
             ::gf::fail "method $method has no scored run"
         }
         if {[within [dict get $errors $method] $percent $floor_ns]} {
+            lappend passing $method [margin [dict get $errors $method] $percent $floor_ns]
+        }
+    }
+    if {![llength $passing]} {
+        return ""
+    }
+    set least Inf
+    foreach {method value} $passing {
+        set least [expr {min($least, $value)}]
+    }
+    foreach {method value} $passing {
+        if {$value <= $least + $tie} {
             return $method
         }
     }
-    return ""
+}
+
+# The worst error of a list in per cent, each error taken as the smaller of
+# its percentage and its share of the ps floor times the bound.
+proc ::gf::nt::margin {errors percent floor_ns} {
+    set largest 0.0
+    foreach error $errors {
+        lassign $error relative absolute
+        set largest [expr {max($largest, min(abs($relative), abs($absolute) / $floor_ns * $percent))}]
+    }
+    return $largest
 }
 
 # The worst error {percent ns} of a list, by the ratio to its allowance.

@@ -281,10 +281,14 @@ proc ::gf::report::near_threshold {build number} {
         curve) and its stage answer, all in the network reading of the spread: %.1f mV, the %s\
         of %s. The slew axis of every cell is its anchor axis times inv_1's k of\
         method A, %s, and reaches %s ns, the largest output transition predicted at\
-        max_capacitance. Each edge table is scored on 12 direct runs at fixed positions, and\
-        methods A, B and E0 also on the two runs at the fastest and slowest slew and the\
-        smallest load to which E2 fits its capacitances. The bound is the specification's\
-        %.0f %% or %.0f ps." \
+        max_capacitance. Each edge table is scored on 12 direct runs at fixed positions (and\
+        inv_1's rise also at a slew of 92.67 ns and 1.10 fF), and methods A, B, E0 and M0 also\
+        on the two runs at the fastest and slowest slew and the smallest load to which E2 and\
+        M2 fit their capacitances. E0 and E2 integrate the output alone on the network's\
+        currents, M0 and M2 every node of the stage on per-device currents, with M0's\
+        capacitances from an AC analysis at V_NT. Each table is written by the method of least\
+        worst error among those within the bound, the cheaper on a tie within 0.1 %%. The bound\
+        is the specification's %.0f %% or %.0f ps." \
         [dict get $rule supply] [expr {1e3 * [::gf::config::get vddmin vnt_step]}] \
         [::gf::config::get vddmin vnt_factor] [expr {1e3 * [dict get $rule largest]}] [::gf::nt::rule_label [dict get $rule method]] \
         [dict get $rule state] [dict get $results k_grid] [dict get $results top_transition] \
@@ -293,14 +297,15 @@ proc ::gf::report::near_threshold {build number} {
         its scoring runs (delay and transition together, in per cent; n/a where method A has no\
         value because the point lies beyond the anchor grid times its k), the method written and\
         the transients spent at V_NT, against the 64 of a direct 8 x 8 table." ""
-    lappend lines "| Arc state | Edge | k | A worst / median | B worst / median | E0 worst / median | E2 worst / median | Written | Transients |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set methods $::gf::nt::methods
+    lappend lines "| Arc state | Edge | k | [join [lmap method $methods {string cat $method " worst / median"}] { | }] | Written | Transients |"
+    lappend lines "|[string repeat ---| [expr {[llength $methods] + 5}]]"
     set histogram [dict create]
-    foreach cell [dict get $settings cells] {
+    foreach cell [dict get $results cells] {
         dict for {key edges} [dict get $results $cell scores] {
             dict for {edge score} $edges {
                 set cells [list $key $edge [format %.1f [dict get $score k]]]
-                foreach method {A B E0 E2} {
+                foreach method $methods {
                     set values {}
                     foreach row [dict get $score rows] {
                         if {[lindex $row 0] ne $method} continue
@@ -336,11 +341,11 @@ proc ::gf::report::near_threshold {build number} {
     }
     lappend lines ""
     lappend lines "The table below gives every method's error at every direct run, delay and\
-        transition in per cent, with the run's slew (ns) and load (pF); a dash marks E2 at its\
-        own fitting runs, and n/a a point beyond method A's range." ""
-    lappend lines "| Arc state | Edge | Slew | Load | A delay / transition | B delay / transition | E0 delay / transition | E2 delay / transition |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
-    foreach cell [dict get $settings cells] {
+        transition in per cent, with the run's slew (ns) and load (pF); a dash marks E2 and M2 at\
+        their own fitting runs, and n/a a point beyond method A's range." ""
+    lappend lines "| Arc state | Edge | Slew | Load | [join [lmap method $methods {string cat $method " delay / transition"}] { | }] |"
+    lappend lines "|[string repeat ---| [expr {[llength $methods] + 4}]]"
+    foreach cell [dict get $results cells] {
         dict for {key edges} [dict get $results $cell scores] {
             dict for {edge score} $edges {
                 set by_point [dict create]
@@ -355,7 +360,7 @@ proc ::gf::report::near_threshold {build number} {
                 dict for {point entries} $by_point {
                     lassign $point slew load
                     set cells [list $key $edge [format %.4g $slew] [format %.4g $load]]
-                    foreach method {A B E0 E2} {
+                    foreach method $methods {
                         lappend cells [expr {[dict exists $entries $method] ? [dict get $entries $method] : "-"}]
                     }
                     lappend lines "| [join $cells { | }] |"
@@ -364,6 +369,22 @@ proc ::gf::report::near_threshold {build number} {
         }
     }
     lappend lines ""
+    set failures {}
+    foreach cell [dict get $results cells] {
+        dict for {key edges} [dict get $results $cell scores] {
+            set inputs [dict get $results cases $key inputs]
+            if {![dict exists $inputs fit_failures]} continue
+            dict for {method by_edge} [dict get $inputs fit_failures] {
+                dict for {edge message} $by_edge {
+                    lappend failures "| $key | $edge | $method | $message |"
+                }
+            }
+        }
+    }
+    if {[llength $failures]} {
+        lappend lines "The fits below found no capacitances, so their method has no value on that edge\
+            and is shown as n/a." "" "| Arc state | Edge | Method | Fit |" "|---|---|---|---|" {*}$failures ""
+    }
     set misses [dict get $results misses]
     if {[dict size $misses]} {
         lappend lines "The cells below have an edge table that no method brings within the bound, and\

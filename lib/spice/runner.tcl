@@ -125,7 +125,16 @@ proc ::gf::spice::collect {job folder log} {
     scan_log $log $label [expr {[dict exists $job allow] ? [dict get $job allow] : {}}]
     set expected [expr {[dict exists $job expect] ? [dict get $job expect] : {}}]
     set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
-    return [parse_measures $log $expected $label $optional]
+    set measures [parse_measures $log $expected $label $optional]
+    if {[dict exists $job print]} {
+        dict for {vector blocks} [parse_prints $log [dict get $job print] $label] {
+            if {[dict exists $measures $vector]} {
+                ::gf::fail "$label: $vector is both a result and a printed vector"
+            }
+            dict set measures $vector $blocks
+        }
+    }
+    return $measures
 }
 
 proc ::gf::spice::folder {job key} {
@@ -227,12 +236,14 @@ proc ::gf::spice::fill_pool {} {
 
 # Runs a list of jobs, each a dict with name, deck, expect (result names) and
 # optional (names that may be missing), optionally allow (patterns of log
-# lines that are no fault of this run), and returns for each job, in the same
-# order, its measures, the ngspice CPU seconds of the run that made them, its
-# cache key and its run folder. A failed run fails the batch; with -tolerant 1
-# the batch runs on, and a failed job's result holds failed, its message,
-# in place of measures. Progress is printed under the runner's label, with
-# runs read from the cache counted as done.
+# lines that are no fault of this run) and print (pairs of a printed vector
+# and its number of blocks, kept in the measures as lists of blocks), and
+# returns for each job, in the same order, its measures, the ngspice CPU
+# seconds of the run that made them, its cache key and its run folder. A
+# failed run fails the batch; with -tolerant 1 the batch runs on, and a
+# failed job's result holds failed, its message, in place of measures.
+# Progress is printed under the runner's label, with runs read from the
+# cache counted as done.
 proc ::gf::spice::run {jobs args} {
     variable pool
     set limit [setting jobs]

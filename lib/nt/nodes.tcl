@@ -1,0 +1,699 @@
+# =============================================================================
+# nodes.tcl
+# Multi-node table-current transient of one stage, and its fit
+# =============================================================================
+
+namespace eval ::gf::nt {
+    # Rosenbrock constant of the two-stage L-stable scheme
+    variable gamma [expr {1.0 + 1.0 / sqrt(2.0)}]
+
+    # node move a step, in parts of the supply: twice the one-node limit,
+    # which moved no nor2_1 delay or transition by more than 0.005 %
+    variable node_volt_step 0.004
+
+    # DC solutions of a model's nodes, per model name and input level
+    variable settled_nodes
+    array set settled_nodes {}
+}
+
+# ---- device look-up ----------------------------------------------------------
+
+# Current of a device grid {axes values} at its moving voltages, and its
+# slope along each axis, by multilinear look-up; a point outside fails.
+proc ::gf::nt::device_lookup {grid voltages} {
+    set axes [dict get $grid axes]
+    set values [dict get $grid values]
+    set corners {}
+    set fractions {}
+    set steps {}
+    set stride 1
+    set base 0
+    set strides {}
+    foreach axis $axes voltage $voltages {
+        lassign $axis start step count
+        set x [expr {($voltage - $start) / $step}]
+        if {!($x >= -1e-9 && $x <= $count - 1 + 1e-9)} {
+            ::gf::fail [format "device current look-up at %s V lies outside the grid" \
+                [join [lmap value $voltages {format %.6g $value}] {, }]]
+        }
+        set index [expr {min($count - 2, max(0, int(floor($x))))}]
+        lappend fractions [expr {$x - $index}]
+        lappend steps $step
+        incr base [expr {$index * $stride}]
+        lappend strides $stride
+        set stride [expr {$stride * $count}]
+    }
+    switch -- [llength $axes] {
+        1 {
+            lassign $fractions u
+            set a [lindex $values $base]
+            set b [lindex $values [expr {$base + 1}]]
+            return [list [expr {$a + $u * ($b - $a)}] [list [expr {($b - $a) / [lindex $steps 0]}]]]
+        }
+        2 {
+            lassign $fractions u v
+            set s1 [lindex $strides 1]
+            set a [lindex $values $base]
+            set b [lindex $values [expr {$base + 1}]]
+            set c [lindex $values [expr {$base + $s1}]]
+            set d [lindex $values [expr {$base + $s1 + 1}]]
+            set low [expr {$a + $u * ($b - $a)}]
+            set high [expr {$c + $u * ($d - $c)}]
+            return [list [expr {$low + $v * ($high - $low)}] [list \
+                [expr {((1.0 - $v) * ($b - $a) + $v * ($d - $c)) / [lindex $steps 0]}] \
+                [expr {($high - $low) / [lindex $steps 1]}]]]
+        }
+        3 {
+            lassign $fractions u v w
+            lassign $strides -> s1 s2
+            set gradient_u {}
+            set planes {}
+            foreach offset [list $base [expr {$base + $s2}]] {
+                set a [lindex $values $offset]
+                set b [lindex $values [expr {$offset + 1}]]
+                set c [lindex $values [expr {$offset + $s1}]]
+                set d [lindex $values [expr {$offset + $s1 + 1}]]
+                set low [expr {$a + $u * ($b - $a)}]
+                set high [expr {$c + $u * ($d - $c)}]
+                lappend planes [expr {$low + $v * ($high - $low)}] \
+                    [expr {(1.0 - $v) * ($b - $a) + $v * ($d - $c)}] [expr {$high - $low}]
+            }
+            lassign $planes p0 du0 dv0 p1 du1 dv1
+            return [list [expr {$p0 + $w * ($p1 - $p0)}] [list \
+                [expr {((1.0 - $w) * $du0 + $w * $du1) / [lindex $steps 0]}] \
+                [expr {((1.0 - $w) * $dv0 + $w * $dv1) / [lindex $steps 1]}] \
+                [expr {($p1 - $p0) / [lindex $steps 2]}]]]
+        }
+    }
+    ::gf::fail "a device grid over [llength $axes] voltages is not built"
+}
+
+# ---- node equations ----------------------------------------------------------
+
+# The model of a stage: its node names, and per device the node index of
+# its drain and source (-1 for a rail), the source of each grid axis (in,
+# or a node index) and its grid.
+proc ::gf::nt::node_model {network grids} {
+    set nodes [dict get $network nodes]
+    set devices {}
+    foreach device [dict get $network devices] {
+        set terminals {}
+        foreach role [dict get $device moving] {
+            set net [dict get $device $role]
+            lappend terminals [expr {$role eq "gate" ? "in" : [lsearch -exact $nodes $net]}]
+        }
+        set drain [lsearch -exact $nodes [dict get $device drain]]
+        set source [lsearch -exact $nodes [dict get $device source]]
+        if {![dict exists $grids [dict get $device name]]} {
+            ::gf::fail "device [dict get $device name] has no current grid"
+        }
+        lappend devices [list $drain $source $terminals [dict get $grids [dict get $device name]]]
+    }
+    return [dict create nodes $nodes devices $devices]
+}
+
+# The devices of a model in the flat form that node_currents reads: per
+# device its drain, source, axis sources, and per axis start, step and
+# count, then the grid's values.
+proc ::gf::nt::compiled_model {model} {
+    if {[dict exists $model compiled]} {
+        return $model
+    }
+    set compiled {}
+    foreach device [dict get $model devices] {
+        lassign $device drain source terminals grid
+        set axes [dict get $grid axes]
+        if {[llength $axes] != [llength $terminals] || [llength $axes] < 1 || [llength $axes] > 3} {
+            ::gf::fail "a device grid over [llength $axes] voltages for [llength $terminals] moving terminals"
+        }
+        lappend compiled [list $drain $source $terminals [concat {*}$axes] [dict get $grid values]]
+    }
+    dict set model compiled $compiled
+    return $model
+}
+
+# Net current into each node at an input and node voltages, and with
+# gradients 1 its derivatives by every node voltage and by the input. The
+# look-up is that of device_lookup, written out here because it is the
+# inner loop of every transient.
+proc ::gf::nt::node_currents {model input voltages {gradients 0}} {
+    set model [compiled_model $model]
+    set count [llength $voltages]
+    set currents [lrepeat $count 0.0]
+    set by_nodes [lrepeat $count [lrepeat $count 0.0]]
+    set by_input [lrepeat $count 0.0]
+    foreach device [dict get $model compiled] {
+        lassign $device drain source terminals axes values
+        set point {}
+        foreach terminal $terminals {
+            lappend point [expr {$terminal eq "in" ? $input : [lindex $voltages $terminal]}]
+        }
+        switch -- [llength $terminals] {
+            1 {
+                lassign $axes start step size
+                set x [expr {([lindex $point 0] - $start) / $step}]
+                if {!($x >= -1e-9 && $x <= $size - 1 + 1e-9)} {
+                    device_lookup [dict create axes [list $axes] values $values] $point
+                }
+                set i [expr {min($size - 2, max(0, int(floor($x))))}]
+                set u [expr {$x - $i}]
+                set a [lindex $values $i]
+                set b [lindex $values [expr {$i + 1}]]
+                set value [expr {$a + $u * ($b - $a)}]
+                set slopes [list [expr {($b - $a) / $step}]]
+            }
+            2 {
+                lassign $axes start0 step0 size0 start1 step1 size1
+                lassign $point v0 v1
+                set x [expr {($v0 - $start0) / $step0}]
+                set y [expr {($v1 - $start1) / $step1}]
+                if {!($x >= -1e-9 && $x <= $size0 - 1 + 1e-9 && $y >= -1e-9 && $y <= $size1 - 1 + 1e-9)} {
+                    device_lookup [dict create axes [list [lrange $axes 0 2] [lrange $axes 3 5]] values $values] $point
+                }
+                set i [expr {min($size0 - 2, max(0, int(floor($x))))}]
+                set j [expr {min($size1 - 2, max(0, int(floor($y))))}]
+                set u [expr {$x - $i}]
+                set v [expr {$y - $j}]
+                set base [expr {$i + $size0 * $j}]
+                set a [lindex $values $base]
+                set b [lindex $values [expr {$base + 1}]]
+                set c [lindex $values [expr {$base + $size0}]]
+                set d [lindex $values [expr {$base + $size0 + 1}]]
+                set low [expr {$a + $u * ($b - $a)}]
+                set high [expr {$c + $u * ($d - $c)}]
+                set value [expr {$low + $v * ($high - $low)}]
+                set slopes [list [expr {((1.0 - $v) * ($b - $a) + $v * ($d - $c)) / $step0}] \
+                    [expr {($high - $low) / $step1}]]
+            }
+            3 {
+                lassign $axes start0 step0 size0 start1 step1 size1 start2 step2 size2
+                lassign $point v0 v1 v2
+                set x [expr {($v0 - $start0) / $step0}]
+                set y [expr {($v1 - $start1) / $step1}]
+                set z [expr {($v2 - $start2) / $step2}]
+                if {!($x >= -1e-9 && $x <= $size0 - 1 + 1e-9 && $y >= -1e-9 && $y <= $size1 - 1 + 1e-9
+                        && $z >= -1e-9 && $z <= $size2 - 1 + 1e-9)} {
+                    device_lookup [dict create axes [list [lrange $axes 0 2] [lrange $axes 3 5] [lrange $axes 6 8]] \
+                        values $values] $point
+                }
+                set i [expr {min($size0 - 2, max(0, int(floor($x))))}]
+                set j [expr {min($size1 - 2, max(0, int(floor($y))))}]
+                set k [expr {min($size2 - 2, max(0, int(floor($z))))}]
+                set u [expr {$x - $i}]
+                set v [expr {$y - $j}]
+                set w [expr {$z - $k}]
+                set plane [expr {$size0 * $size1}]
+                set base [expr {$i + $size0 * $j + $plane * $k}]
+                set a [lindex $values $base]
+                set b [lindex $values [expr {$base + 1}]]
+                set c [lindex $values [expr {$base + $size0}]]
+                set d [lindex $values [expr {$base + $size0 + 1}]]
+                set low [expr {$a + $u * ($b - $a)}]
+                set high [expr {$c + $u * ($d - $c)}]
+                set p0 [expr {$low + $v * ($high - $low)}]
+                set du0 [expr {(1.0 - $v) * ($b - $a) + $v * ($d - $c)}]
+                set dv0 [expr {$high - $low}]
+                incr base $plane
+                set a [lindex $values $base]
+                set b [lindex $values [expr {$base + 1}]]
+                set c [lindex $values [expr {$base + $size0}]]
+                set d [lindex $values [expr {$base + $size0 + 1}]]
+                set low [expr {$a + $u * ($b - $a)}]
+                set high [expr {$c + $u * ($d - $c)}]
+                set p1 [expr {$low + $v * ($high - $low)}]
+                set du1 [expr {(1.0 - $v) * ($b - $a) + $v * ($d - $c)}]
+                set dv1 [expr {$high - $low}]
+                set value [expr {$p0 + $w * ($p1 - $p0)}]
+                set slopes [list [expr {((1.0 - $w) * $du0 + $w * $du1) / $step0}] \
+                    [expr {((1.0 - $w) * $dv0 + $w * $dv1) / $step1}] [expr {($p1 - $p0) / $step2}]]
+            }
+        }
+        if {$source >= 0} {
+            lset currents $source [expr {[lindex $currents $source] + $value}]
+        }
+        if {$drain >= 0} {
+            lset currents $drain [expr {[lindex $currents $drain] - $value}]
+        }
+        if {!$gradients} continue
+        foreach terminal $terminals slope $slopes {
+            if {$terminal eq "in"} {
+                if {$source >= 0} {
+                    lset by_input $source [expr {[lindex $by_input $source] + $slope}]
+                }
+                if {$drain >= 0} {
+                    lset by_input $drain [expr {[lindex $by_input $drain] - $slope}]
+                }
+            } else {
+                if {$source >= 0} {
+                    lset by_nodes $source $terminal [expr {[lindex $by_nodes $source $terminal] + $slope}]
+                }
+                if {$drain >= 0} {
+                    lset by_nodes $drain $terminal [expr {[lindex $by_nodes $drain $terminal] - $slope}]
+                }
+            }
+        }
+    }
+    return [list $currents $by_nodes $by_input]
+}
+
+# Node voltages at which every node's net current is zero for a fixed
+# input, by damped Newton from mid-supply; fails when it does not settle.
+proc ::gf::nt::settled_nodes {model input supply} {
+    set model [compiled_model $model]
+    set count [llength [dict get $model nodes]]
+    set voltages [lrepeat $count [expr {0.5 * $supply}]]
+    set limit [expr {0.05 * $supply}]
+    for {set round 0} {$round < 400} {incr round} {
+        lassign [node_currents $model $input $voltages 1] currents by_nodes
+        set step [solve_linear $by_nodes [lmap value $currents {expr {-$value}}]]
+        set largest 0.0
+        foreach value $step {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        set scale [expr {$largest > $limit ? $limit / $largest : 1.0}]
+        set voltages [lmap voltage $voltages value $step {expr {$voltage + $scale * $value}}]
+        if {$largest < 1e-9} {
+            return $voltages
+        }
+    }
+    ::gf::fail [format "the stage's node currents do not balance at %.6g V in" $input]
+}
+
+# Solution of a small dense linear system by Gaussian elimination with
+# partial pivoting; a singular matrix fails.
+proc ::gf::nt::solve_linear {matrix vector} {
+    set size [llength $vector]
+
+    # one and two unknowns in closed form, the usual stage sizes
+    if {$size == 1} {
+        set a [lindex $matrix 0 0]
+        if {$a == 0.0} {
+            ::gf::fail "the node equations are singular"
+        }
+        return [list [expr {[lindex $vector 0] / $a}]]
+    }
+    if {$size == 2} {
+        lassign [lindex $matrix 0] a b
+        lassign [lindex $matrix 1] c d
+        lassign $vector e f
+        set determinant [expr {$a * $d - $b * $c}]
+        if {$determinant == 0.0 || abs($determinant) < 1e-14 * max(abs($a * $d), abs($b * $c))} {
+            ::gf::fail "the node equations are singular"
+        }
+        return [list [expr {($e * $d - $b * $f) / $determinant}] [expr {($a * $f - $e * $c) / $determinant}]]
+    }
+    set rows {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend rows [concat [lindex $matrix $row] [list [lindex $vector $row]]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $rows $pivot $column] == 0.0} {
+            ::gf::fail "the node equations are singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $rows $pivot]
+            lset rows $pivot [lindex $rows $column]
+            lset rows $column $swap
+        }
+        set head [lindex $rows $column]
+        set lead [lindex $head $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $rows $row $column] / $lead}]
+            if {$factor == 0.0} continue
+            lset rows $row [lmap value [lindex $rows $row] top $head {expr {$value - $factor * $top}}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rows $row $size]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $rows $row $column] * [lindex $result $column]}]
+        }
+        lset result $row [expr {$sum / [lindex $rows $row $row]}]
+    }
+    return $result
+}
+
+# ---- integration -------------------------------------------------------------
+
+# Node slopes dV/dt for (C_ground + C_coupling) dV/dt = I + C_coupling
+# dV_in/dt, the load added to the output, and with gradients 1 their
+# Jacobian by the node voltages and by the input.
+proc ::gf::nt::node_slopes {model input voltages input_slope totals couplings {gradients 0}} {
+    lassign [node_currents $model $input $voltages $gradients] currents by_nodes by_input
+    set slopes [lmap current $currents total $totals coupling $couplings {
+        expr {($current + $coupling * $input_slope) / $total}
+    }]
+    if {!$gradients} {
+        return [list $slopes]
+    }
+    set jacobian [lmap row $by_nodes total $totals {
+        lmap value $row {expr {$value / $total}}
+    }]
+    set by_input [lmap value $by_input total $totals {expr {$value / $total}}]
+    return [list $slopes $jacobian $by_input]
+}
+
+# The transient of a multi-node stage for an input ramp {start duration
+# from to} (s, V), with capacitances per node {ground coupling} (F) and the
+# load (F) on the output, by the two-stage Rosenbrock scheme of order two
+# (L-stable, so a stack node much faster than the output does not bound the
+# step), from the nodes' DC solution at the ramp's first level. The input
+# is a state of its own with the ramp's slope, and no step crosses a corner
+# of the ramp. Each step moves every node by at most node_volt_step of the
+# supply and the input by at most ramp_step of the ramp. Returns the
+# output's crossing times of levels (in order of travel) by the cubic
+# through each step's end values and slopes, the node voltages at each
+# crossing, and the number of steps.
+proc ::gf::nt::node_transient {model ramp capacitances load supply levels {scale 1.0}} {
+    variable node_volt_step
+    variable ramp_step
+    variable step_limit
+    variable integrations
+    variable gamma
+    incr integrations
+    lassign $ramp start duration from to
+    set totals {}
+    set couplings {}
+    set index 0
+    foreach pair $capacitances {
+        lassign $pair ground coupling
+        set total [expr {$ground + $coupling + ($index == 0 ? $load : 0.0)}]
+        if {$total <= 0 || $ground < 0 || $coupling < 0} {
+            ::gf::fail "node [lindex [dict get $model nodes] $index] has capacitances $ground F and $coupling F"
+        }
+        lappend totals $total
+        lappend couplings $coupling
+        incr index
+    }
+    set count [llength $totals]
+    set model [compiled_model $model]
+    if {$count != [llength [dict get $model nodes]]} {
+        ::gf::fail "the model has [llength [dict get $model nodes]] nodes and $count capacitance pairs"
+    }
+    set move [expr {$node_volt_step * $supply / $scale}]
+    set ramp_move [expr {$ramp_step * $duration / $scale}]
+    set voltages [settled_cached $model $from $supply]
+    set rising [expr {[lindex $levels 0] > [lindex $voltages 0]}]
+    set time 0.0
+    set input $from
+    set crossings {}
+    set at_crossings {}
+    set next 0
+    set steps 0
+    set corners [list $start [expr {$start + $duration}]]
+    set input_slope [piece_slope $ramp $time]
+    lassign [node_slopes $model $input $voltages $input_slope $totals $couplings 1] slopes jacobian by_input
+    while {$next < [llength $levels]} {
+        if {[incr steps] > $step_limit} {
+            ::gf::fail "the stage transient took more than $step_limit steps"
+        }
+
+        # step: bounded by every node's move, the ramp and its corners
+        set fastest 0.0
+        foreach slope $slopes {
+            set fastest [expr {max($fastest, abs($slope))}]
+        }
+        set dt [expr {$fastest > 0 ? $move / $fastest : Inf}]
+        if {$time < $start + $duration} {
+            set dt [expr {min($dt, $ramp_move)}]
+            foreach corner $corners {
+                if {$time < $corner && $time + $dt > $corner} {
+                    set dt [expr {$corner - $time}]
+                }
+            }
+        }
+        if {$dt == Inf} {
+            ::gf::fail "the stage output does not move after the ramp"
+        }
+        while {1} {
+            # (I - gamma dt J) k1 = F, (I - gamma dt J) k2 = F(y + dt k1) - 2 k1
+            set matrix {}
+            for {set row 0} {$row < $count} {incr row} {
+                set line {}
+                for {set column 0} {$column < $count} {incr column} {
+                    lappend line [expr {($row == $column ? 1.0 : 0.0) - $gamma * $dt * [lindex $jacobian $row $column]}]
+                }
+                lappend matrix $line
+            }
+            set right [lmap slope $slopes derivative $by_input {
+                expr {$slope + $gamma * $dt * $derivative * $input_slope}
+            }]
+            set k1 [solve_linear $matrix $right]
+            set probe [lmap voltage $voltages k $k1 {expr {$voltage + $dt * $k}}]
+            set probe_input [expr {$input + $dt * $input_slope}]
+            lassign [node_slopes $model $probe_input $probe $input_slope $totals $couplings] probe_slopes
+            set right [lmap slope $probe_slopes k $k1 derivative $by_input {
+                expr {$slope - 2.0 * $k - $gamma * $dt * $derivative * $input_slope}
+            }]
+            set k2 [solve_linear $matrix $right]
+            set new [lmap voltage $voltages a $k1 b $k2 {expr {$voltage + $dt * (1.5 * $a + 0.5 * $b)}}]
+            set largest 0.0
+            foreach before $voltages after $new {
+                set largest [expr {max($largest, abs($after - $before))}]
+            }
+            if {$largest > 2.0 * $move} {
+                set dt [expr {0.5 * $dt}]
+                continue
+            }
+            break
+        }
+        set end [expr {$time + $dt}]
+        set next_slope [piece_slope $ramp $end]
+        set new_input [expr {$next_slope == 0.0 && $end > $start ? $to : $input + $dt * $input_slope}]
+        lassign [node_slopes $model $new_input $new $next_slope $totals $couplings 1] new_slopes new_jacobian new_by_input
+
+        # crossings inside the step, by the slope at the step's end from its left
+        set left_slope [expr {$next_slope == $input_slope ? [lindex $new_slopes 0] \
+            : [lindex [node_slopes $model $new_input $new $input_slope $totals $couplings] 0 0]}]
+        set output [lindex $voltages 0]
+        set new_output [lindex $new 0]
+        while {$next < [llength $levels]} {
+            set level [lindex $levels $next]
+            if {($rising && $new_output < $level) || (!$rising && $new_output > $level)} break
+            set crossing [hermite_crossing $time $dt $output $new_output [lindex $slopes 0] $left_slope $level]
+            lappend crossings $crossing
+            set fraction [expr {($crossing - $time) / $dt}]
+            lappend at_crossings [lmap before $voltages after $new {expr {$before + $fraction * ($after - $before)}}]
+            incr next
+        }
+        set time $end
+        set input $new_input
+        set input_slope $next_slope
+        set voltages $new
+        set slopes $new_slopes
+        set jacobian $new_jacobian
+        set by_input $new_by_input
+    }
+    return [dict create crossings $crossings nodes $at_crossings steps $steps]
+}
+
+# Slope of the ramp's piece that starts at a time.
+proc ::gf::nt::piece_slope {ramp time} {
+    lassign $ramp start duration from to
+    if {$time < $start - 1e-15 || $time >= $start + $duration * (1.0 - 1e-12)} {
+        return 0.0
+    }
+    return [expr {($to - $from) / $duration}]
+}
+
+# The DC solution of a model's nodes at an input level, once per process.
+proc ::gf::nt::settled_cached {model input supply} {
+    variable settled_nodes
+    if {![dict exists $model name]} {
+        return [settled_nodes $model $input $supply]
+    }
+    set key [list [dict get $model name] $input $supply]
+    if {![info exists settled_nodes($key)]} {
+        set settled_nodes($key) [settled_nodes $model $input $supply]
+    }
+    return $settled_nodes($key)
+}
+
+# ---- table point -------------------------------------------------------------
+
+# Delay and transition (ns) of one table point of the multi-node model: an
+# index slew (ns) and load (pF), capacitances per node {ground coupling}
+# in pF, by the library's thresholds; also the node voltages at the
+# output's middle crossing.
+proc ::gf::nt::node_point {model sense output_edge slew load capacitances supply levels {scale 1.0}} {
+    set edge [::gf::anchor::input_edge $sense $output_edge]
+    set duration [expr {[::gf::anchor::ramp_ns $slew $edge $levels] * 1e-9}]
+    set start 1e-12
+    set from [expr {$edge eq "rise" ? 0.0 : $supply}]
+    set to [expr {$edge eq "rise" ? $supply : 0.0}]
+    set mid [expr {[dict get $levels output_$output_edge] * $supply}]
+    set lower [expr {[dict get $levels lower_$output_edge] * $supply}]
+    set upper [expr {[dict get $levels upper_$output_edge] * $supply}]
+    set order [expr {$output_edge eq "rise" ? [list $lower $mid $upper] : [list $upper $mid $lower]}]
+    set farads [lmap pair $capacitances {lmap value $pair {expr {$value * 1e-12}}}]
+    set run [node_transient $model [list $start $duration $from $to] $farads [expr {$load * 1e-12}] \
+        $supply $order $scale]
+    lassign [dict get $run crossings] first middle last
+    set input_mid [expr {$start + $duration * [dict get $levels input_$edge]}]
+    return [dict create \
+        delay      [expr {($middle - $input_mid) * 1e9}] \
+        transition [expr {abs($last - $first) / [dict get $levels derate] * 1e9}] \
+        nodes      [lindex [dict get $run nodes] 1] \
+        steps      [dict get $run steps]]
+}
+
+# ---- capacitance fit ---------------------------------------------------------
+
+# Capacitances per node {ground coupling} (pF) of the multi-node model fitted
+# to the delay and transition of runs {slew load delay transition}, by
+# damped Gauss-Newton in the logarithms of four parameters: the output's
+# ground and coupling capacitances, and one factor each on the ground and
+# the coupling capacitances of the internal nodes, starting from the
+# capacitances given. A factor whose capacitances are all zero is not
+# fitted. The fit stops when every run matches within 0.1 %, when a step
+# moves no parameter by more than 0.01 %, or when every run matches within
+# 1 % and a step lowers the sum of squared ratios by less than 1 % of itself
+# (the least-squares point, where four ratios cannot all be met), and fails
+# after 40 rounds.
+proc ::gf::nt::fit_nodes {model sense output_edge runs start supply levels {label "node capacitance fit"}} {
+    if {[llength $runs] < 2} {
+        ::gf::fail "$label: the fit takes two runs or more, not [llength $runs]"
+    }
+    foreach run $runs {
+        lassign $run slew load delay transition
+        if {$delay <= 0 || $transition <= 0} {
+            ::gf::fail "$label: a run with delay $delay ns and transition $transition ns cannot be fitted by ratio"
+        }
+    }
+    lassign [lindex $start 0] out_ground out_coupling
+    set internal [lrange $start 1 end]
+    set names {out_ground out_coupling}
+    set parameters [list [expr {log(max($out_ground, 1e-6))}] [expr {log(max($out_coupling, 1e-6))}]]
+    set has_ground 0
+    set has_coupling 0
+    foreach pair $internal {
+        lassign $pair ground coupling
+        if {$ground > 0} { set has_ground 1 }
+        if {$coupling > 0} { set has_coupling 1 }
+    }
+    if {$has_ground} {
+        lappend names ground_factor
+        lappend parameters 0.0
+    }
+    if {$has_coupling} {
+        lappend names coupling_factor
+        lappend parameters 0.0
+    }
+    set residuals [fit_node_residuals $model $sense $output_edge $runs $internal $names $parameters $supply $levels]
+    set damping 1e-3
+    set delta 1e-3
+    for {set round 0} {$round < 40} {incr round} {
+        set matched 1
+        foreach residual $residuals {
+            if {abs($residual) > 1e-3} {
+                set matched 0
+            }
+        }
+        if {$matched} {
+            return [node_capacitances $internal $names $parameters]
+        }
+
+        # Jacobian of the ratios by forward differences in the logarithms
+        set columns {}
+        for {set index 0} {$index < [llength $parameters]} {incr index} {
+            set moved [lreplace $parameters $index $index [expr {[lindex $parameters $index] + $delta}]]
+            set shifted [fit_node_residuals $model $sense $output_edge $runs $internal $names $moved $supply $levels]
+            lappend columns [lmap after $shifted before $residuals {expr {($after - $before) / $delta}}]
+        }
+        set size [llength $parameters]
+        set normal {}
+        set gradient {}
+        for {set row 0} {$row < $size} {incr row} {
+            set line {}
+            for {set column 0} {$column < $size} {incr column} {
+                set sum 0.0
+                foreach a [lindex $columns $row] b [lindex $columns $column] {
+                    set sum [expr {$sum + $a * $b}]
+                }
+                lappend line $sum
+            }
+            lappend normal $line
+            set sum 0.0
+            foreach a [lindex $columns $row] r $residuals {
+                set sum [expr {$sum + $a * $r}]
+            }
+            lappend gradient [expr {-$sum}]
+        }
+        set before [sum_squares $residuals]
+        set taken 0
+        for {set attempt 0} {$attempt < 12} {incr attempt} {
+            set damped $normal
+            for {set row 0} {$row < $size} {incr row} {
+                lset damped $row $row [expr {[lindex $normal $row $row] * (1.0 + $damping) + 1e-12}]
+            }
+            set step [solve_linear $damped $gradient]
+            set trial [lmap value $parameters change $step {expr {$value + max(-1.0, min(1.0, $change))}}]
+            if {![catch {fit_node_residuals $model $sense $output_edge $runs $internal $names $trial $supply $levels} next]
+                    && [sum_squares $next] < $before} {
+                set taken 1
+                break
+            }
+            set damping [expr {$damping * 10.0}]
+        }
+        if {!$taken} {
+            return [node_capacitances $internal $names $parameters]
+        }
+        set damping [expr {max(1e-6, $damping / 10.0)}]
+        set largest 0.0
+        foreach value $parameters other $trial {
+            set largest [expr {max($largest, abs($other - $value))}]
+        }
+        set parameters $trial
+        set residuals $next
+        set worst 0.0
+        foreach residual $next {
+            set worst [expr {max($worst, abs($residual))}]
+        }
+        if {$largest < 1e-4 || ($worst < 1e-2 && [sum_squares $next] > (1.0 - 1e-2) * $before)} {
+            return [node_capacitances $internal $names $parameters]
+        }
+    }
+    ::gf::fail "$label: the fit did not settle in 40 rounds (residuals $residuals)"
+}
+
+proc ::gf::nt::sum_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Capacitances per node of a parameter set of fit_nodes.
+proc ::gf::nt::node_capacitances {internal names parameters} {
+    set values [dict create ground_factor 0.0 coupling_factor 0.0]
+    foreach name $names value $parameters {
+        dict set values $name $value
+    }
+    set result [list [list [expr {exp([dict get $values out_ground])}] [expr {exp([dict get $values out_coupling])}]]]
+    foreach pair $internal {
+        lassign $pair ground coupling
+        lappend result [list [expr {$ground * exp([dict get $values ground_factor])}] \
+            [expr {$coupling * exp([dict get $values coupling_factor])}]]
+    }
+    return $result
+}
+
+# Model over measured delay and transition, less one, of every run.
+proc ::gf::nt::fit_node_residuals {model sense output_edge runs internal names parameters supply levels} {
+    set capacitances [node_capacitances $internal $names $parameters]
+    set result {}
+    foreach run $runs {
+        lassign $run slew load delay transition
+        set point [node_point $model $sense $output_edge $slew $load $capacitances $supply $levels]
+        lappend result [expr {[dict get $point delay] / $delay - 1.0}] [expr {[dict get $point transition] / $transition - 1.0}]
+    }
+    return $result
+}

@@ -13,7 +13,7 @@ All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2
 
 ## 2 This release
 
-This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, the nominal anchor library of all six cells and the first near-threshold tables, listed in the table below.
+This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, the nominal anchor library of all six cells and the near-threshold tables of the four single-stage cells, listed in the table below.
 
 | Part | Contents |
 |---|---|
@@ -28,7 +28,7 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain kind of every cell tapped at 3, 9 and 27 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; a sweep window from the curve-reading predictions; V_DDmin per tap by the paper's 50 % criterion, medians and 90th percentiles with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails, and the CPU of every sample deck |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
 | V_DDmin gate | both readings of the margins (each the larger of its closed form and its exact eq. (29), or eq. (42) for a mixed kind), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first device-only prediction that meets it, of the fit reading, the curve reading and the model, and the calibrated intercept is reported and never carried; the carried prediction at a yield of 0.9 beside the chains' 90th percentile; the design point of every cell in both readings |
-| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form and exact value in both readings of the margins and the model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT); 12 scoring runs per edge table and the first method within 5 % or 2 ps written; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; cells nand3_1, a21oi_1, xnor2_1 and buf_8 follow later |
+| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form and exact value in both readings of the margins and the model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V, and of each transistor over its moving terminals at V_NT; node capacitances from an AC analysis with every node forced; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the one-node table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT), M0 and M2 (every node of the stage integrated on per-device currents, with the AC capacitances or four capacitances fitted to the delay and transition of the same two runs); 12 scoring runs per edge table (13 for inv_1 rise) and the method of least worst error within 5 % or 2 ps written, the cheaper on a tie within 0.1 %; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; inv_1 and nor2_1 in CI, nand3_1 and a21oi_1 as well in `make full`; cells xnor2_1 and buf_8 follow later |
 | Planted faults | four patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each predictor fault |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
@@ -47,7 +47,7 @@ The model stage builds every chain kind of the study from the extraction files, 
 
 OpenSTA writes an SDF COND entry only for a timing group with `sdf_cond`, and without one it read every IOPATH of an input back onto all of that input's arcs, so that the last and fastest side state of a21oi_1 B1 replaced the slowest and cut the adder's arrival from 0.7793 to 0.6969 ns. Each conditional group therefore carries `sdf_cond` in the kit's form (for example `A1 == 1'b1 && A2 == 1'b0`).
 
-The nt stage sweeps each stage's input over the rails and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. The E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. Its fits and points run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The nt stage sweeps each stage's input over the rails and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the stage as a state of its own, each with a ground capacitance and a coupling to the switching input, and reads each transistor's drain current from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, the third terminal of a transistor with three in steps four times longer). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -95,10 +95,13 @@ The figures below come from the runs named in the last column, on this project's
 | CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.05 mV and nand3_1 A 8.72 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.34 mV (network) | `doc/results.md` section 7.3 |
 | near-threshold supply | 0.40 V, twice the fit reading's exact 199.6 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
-| near-threshold methods, worst error over the scoring runs (delay and transition) | inv_1 rise: A has no value past its range, B -19.2 %, E0 -3.2 %, E2 -0.5 %; inv_1 fall: B -20.6 %, E0 +4.9 %, E2 +0.8 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %; nor2_1 A: no method within the bound (E0 +22.7 %, E2 +44.0 % rise), so nor2_1 is left out (listed) | `make nt`, `doc/results.md` section 9 |
-| near-threshold library | inv_1, written by E0 on a 19 x 22 grid (slew 2.39 to 598 ns), SIGNOFF PASS (logic, liberty, arcs 9 of 9, rebuilt; reference not applicable) | `signoff run signoff/near_threshold.toml` |
-| E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay +0.74 %, transition -1.42 % | test liberty-second-simulation |
-| E model numerics | halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 % | tests transient-step-halving and grid-step-halving |
+| near-threshold methods, worst error over the scoring runs (delay and transition), CI cells | inv_1 rise (13 runs, with the draw's point): B +23.4 %, E0 -5.0 %, M0 -0.6 %, E2 -0.5 %, M2 +0.1 %; inv_1 fall: B -20.6 %, E0 +4.9 %, M0 +0.9 %, E2 +0.8 %, M2 +0.2 %; nor2_1 A rise and fall: E0 +22.7 % and +38.0 %, E2 +44.0 % and +31.4 %, M0 +1.2 % and +1.1 %, M2 -0.1 % and +0.1 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %, M0 +0.5 % and +0.8 %, M2 -0.3 % and -0.1 %; written by M2, nor2_1 B fall by E2 (tie within 0.1 %) | `gist-floor nt` on the upstream stages of the CI build at 4e7b688, `doc/results.md` section 9 |
+| near-threshold methods, make full cells | nand3_1 (A, B, C) and a21oi_1 (A1, A2, B1 in three states): no one-node method meets the bound on 10 of the 16 edge tables (E0 up to +52.3 %, E2 up to +85.7 %, and E2 finds no capacitances for nand3_1 C rise); M0 lies within 1.22 % and M2 within 0.72 % on every table; the tables written lie within 0.81 % (nand3_1 A fall by E2); 39251 E-model integrations, 2538 s of CPU in the worker pool and 411 s of ngspice CPU for all four cells | `gist-floor nt -full 1` on the same stages |
+| near-threshold library | CI: inv_1 and nor2_1, SIGNOFF PASS (logic 2 of 2, liberty 10 of 10, arcs 27 of 27, rebuilt; reference not applicable); make full: inv_1, nor2_1, nand3_1 and a21oi_1, SIGNOFF PASS (logic 4 of 4, liberty 16 of 16, arcs 105 of 105; rebuilt against a copy of the same file) | `signoff run signoff/near_threshold.toml`, the full library in a copy of the tree |
+| the draw's point, inv_1 rise at 92.67 ns and 1.10 fF | written table against the direct run: delay -0.21 %, transition -0.05 % (the E0 table of the last release: -5.05 % in transition) | test draw-point |
+| E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay -0.19 %, transition +0.19 % (M2) | test liberty-second-simulation |
+| E model numerics | one-node: halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 %; multi-node: halving the node step moves nor2_1 A by at most 0.049 %, halving the third axis of the three-voltage grid moves nor2_1 B by at most 0.101 %; the two-node hand case within 0.146 % | tests transient-step-halving, grid-step-halving, node-step-halving, third-axis-halving, two-node-hand |
+| stack node against a direct run, nor2_1 A rise at the fastest slew and 1 fF | net1 at the output's 50 % crossing 372.78 mV (M2) against 372.87 mV | test stack-node-second-simulation |
 | planted faults | all four fail the tests under signoff's faults check; move of the fit reading's closed form on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); move of the carried curve reading there: +0.0 %, +0.0 % and +9.2 % (listed), because the curve margins hold no U_T and its exact value lies above its closed form; the sigma_p + sigma_n patch moves the stage answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 4 cores (`taskset -c 4-7`), HOME empty | 1462 s, 4 s and 115 s (26.4 minutes in all); the tests include every stage, the chains stage 369 s, the anchor stages 418 s, the nt stage 155 s | `bash .ci/run` on a clean clone at 3e1bc7a, beside the two-core run below |
 | the same on 2 cores (`taskset -c 2,3`) | 2392 s, 3 s and 76 s (41.3 minutes in all); the chains stage 704 s, the anchor stages 904 s, the extract stages 234 s, the nt stage 209 s, the test files about 260 s in two processes | `bash .ci/run` on a clean clone at 3e1bc7a, HOME empty |
@@ -162,7 +165,7 @@ The repository is laid out as shown below. The folders under `lib/` follow the s
 | `lib/variation` | threshold spread of each stage's networks in both readings, eq. (20), fixed-seed normal draws |
 | `lib/vddmin` | normal CDF, P_INV, closed forms, exact and mixed V_DDmin, near-threshold supply rule, chain Monte Carlo, model chains and stage failure probability, calibrated intercept and the V_DDmin gate |
 | `lib/timing` | anchor tables, table lookup and refinement |
-| `lib/nt` | near-threshold supply rule, current grids, the table-current transient and its capacitance fit, methods A, B, E0 and E2, scoring and tables |
+| `lib/nt` | near-threshold supply rule, network and device current grids, node capacitances, the one-node and multi-node table-current transients and their capacitance fits, methods A, B, E0, M0, E2 and M2, scoring and tables |
 | `lib/liberty` | Liberty writer and merge, table reader |
 | `lib/report` | results report and its extraction section |
 | `lib/design` | Yosys and OpenSTA design check |
