@@ -4,6 +4,9 @@
 * Network currents of one stage over its input and output
 * =============================================================================
 .options num_threads=1
+* The sweep runs as the device decks' do, whose currents lay up to 1 % off a
+* lone operating point at the default tolerances, so they are tightened.
+.options reltol=1e-7 abstol=1e-15
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
 

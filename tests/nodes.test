@@ -82,6 +82,30 @@ test device-lookup-outside {a point just outside a grid of one, two or three vol
         [error_of {::gf::nt::device_lookup $three {0.4 0.64 0.64}}]
 } -result {1 1 1 {no error}}
 
+test node-currents-lookup {the look-up written out in node_currents gives device_lookup's currents and slopes, off the grid in every axis and in the last interval} -body {
+    set three [synthetic_device {{0.0 0.1 5} {-0.24 0.11 9} {-0.24 0.22 5}} trilinear]
+    set two [synthetic_device {{0.0 0.1 5} {-0.24 0.11 9}} {trilinear 0.05}]
+    set one [synthetic_device {{-0.24 0.11 9}} {trilinear 0.05 0.03}]
+    set model [dict create nodes {out n} devices [list \
+        [list 0 1 {in 1 0} $three] [list 0 -1 {in 0} $two] [list 1 -1 {1} $one]]]
+    set results {}
+    foreach {input out node} {0.137 0.59 0.031 0.371 0.05 0.61 0.05 0.6 -0.2} {
+        lassign [::gf::nt::node_currents $model $input [list $out $node] 1] currents by_nodes by_input
+        lassign [::gf::nt::device_lookup $three [list $input $node $out]] i3 g3
+        lassign [::gf::nt::device_lookup $two [list $input $out]] i2 g2
+        lassign [::gf::nt::device_lookup $one [list $node]] i1 g1
+        set expected_out [expr {-$i3 - $i2}]
+        set expected_node [expr {$i3 - $i1}]
+        set expected_by_input [expr {-[lindex $g3 0] - [lindex $g2 0]}]
+        set expected_out_by_node [expr {-[lindex $g3 1]}]
+        set expected_node_by_node [expr {[lindex $g3 1] - [lindex $g1 0]}]
+        lappend results [close_to [lindex $currents 0] $expected_out 1e-12] [close_to [lindex $currents 1] $expected_node 1e-12] \
+            [close_to [lindex $by_input 0] $expected_by_input 1e-9] [close_to [lindex $by_nodes 0 1] $expected_out_by_node 1e-9] \
+            [close_to [lindex $by_nodes 1 1] $expected_node_by_node 1e-9]
+    }
+    list [lsort -unique $results] [string match "*outside the grid*" [error_of {::gf::nt::node_currents $model 0.2 {0.65 0.1} 1}]]
+} -result {1 1}
+
 # ---- two-node network --------------------------------------------------------
 
 # out (node 0) is fed from the input through g_in and joined to node 1

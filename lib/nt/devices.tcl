@@ -28,6 +28,8 @@ proc ::gf::nt::net_role {cell device net entry} {
     ::gf::fail "$cell: $device joins net $net, which is neither a rail, the output nor an internal net of stage [dict get $entry stage]"
 }
 
+# The moving nodes of a stage (its output, then its internal nets) and per
+# transistor its terminals' roles and the terminals that move.
 proc ::gf::nt::stage_network {description entry} {
     set cell [dict get $description name]
     set nodes [list out {*}[dict get $entry internal]]
@@ -84,6 +86,8 @@ proc ::gf::nt::stage_network {description entry} {
 
 # ---- device grids ------------------------------------------------------------
 
+# Axes {start step count} of a device grid, one per moving terminal in the
+# order gate, source, drain.
 proc ::gf::nt::device_axes {device supply settings} {
     set moving [dict get $device moving]
     set keys {grid_in_steps grid_out_steps grid_out_low grid_out_high}
@@ -217,7 +221,7 @@ proc ::gf::nt::device_job {device supply settings {part ""}} {
 }
 
 # The parts {first count} of a device's grid, one run each: drain levels
-# in runs of at most part_levels for a grid over three voltages, and one
+# in runs of at most grid_part_levels for a grid over three voltages, and one
 # whole run, "", for any other.
 proc ::gf::nt::device_parts {device supply settings} {
     set axes [device_axes $device $supply $settings]

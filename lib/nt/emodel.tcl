@@ -176,24 +176,36 @@ proc ::gf::nt::hermite_crossing {time dt first second first_slope second_slope l
 # (pF), for the output edge of an arc of the given sense, with capacitances
 # C_out and C_m in pF, by the library's thresholds.
 proc ::gf::nt::point {grid sense output_edge slew load c_out c_m supply levels {scale 1.0}} {
+    lassign [point_ramp $sense $output_edge $slew $supply $levels] edge ramp order
+    set run [transient $grid $ramp [list [expr {$load * 1e-12}] [expr {$c_out * 1e-12}] [expr {$c_m * 1e-12}]] \
+        $supply $order $scale]
+    return [dict merge [point_figures [dict get $run crossings] $ramp $edge $levels] \
+        [dict create steps [dict get $run steps]]]
+}
+
+# The input edge, the ramp {start duration from to} (s, V) of an index slew
+# (ns) and the output levels in order of travel of a table point.
+proc ::gf::nt::point_ramp {sense output_edge slew supply levels} {
     set edge [::gf::anchor::input_edge $sense $output_edge]
     set duration [expr {[::gf::anchor::ramp_ns $slew $edge $levels] * 1e-9}]
-    set start 1e-12
     set from [expr {$edge eq "rise" ? 0.0 : $supply}]
     set to [expr {$edge eq "rise" ? $supply : 0.0}]
-    set ramp [list $start $duration $from $to]
     set mid [expr {[dict get $levels output_$output_edge] * $supply}]
     set lower [expr {[dict get $levels lower_$output_edge] * $supply}]
     set upper [expr {[dict get $levels upper_$output_edge] * $supply}]
     set order [expr {$output_edge eq "rise" ? [list $lower $mid $upper] : [list $upper $mid $lower]}]
-    set run [transient $grid $ramp [list [expr {$load * 1e-12}] [expr {$c_out * 1e-12}] [expr {$c_m * 1e-12}]] \
-        $supply $order $scale]
-    lassign [dict get $run crossings] first middle last
+    return [list $edge [list 1e-12 $duration $from $to] $order]
+}
+
+# Delay and transition (ns) of a table point from the output's crossings of
+# its three levels.
+proc ::gf::nt::point_figures {crossings ramp edge levels} {
+    lassign $crossings first middle last
+    lassign $ramp start duration
     set input_mid [expr {$start + $duration * [dict get $levels input_$edge]}]
     return [dict create \
         delay      [expr {($middle - $input_mid) * 1e9}] \
-        transition [expr {abs($last - $first) / [dict get $levels derate] * 1e9}] \
-        steps      [dict get $run steps]]
+        transition [expr {abs($last - $first) / [dict get $levels derate] * 1e9}]]
 }
 
 # ---- capacitance fit ---------------------------------------------------------

@@ -7,8 +7,8 @@ namespace eval ::gf::nt {
     # Rosenbrock constant of the two-stage L-stable scheme
     variable gamma [expr {1.0 + 1.0 / sqrt(2.0)}]
 
-    # node move a step, in parts of the supply: twice the one-node limit,
-    # which moved no nor2_1 delay or transition by more than 0.005 %
+    # node move a step, in parts of the supply: twice the one-node limit;
+    # halving it moved nor2_1 A by at most 0.049 %
     variable node_volt_step 0.004
 
     # DC solutions of a model's nodes, per model name and input level
@@ -21,16 +21,18 @@ namespace eval ::gf::nt {
 # Current of a device grid {axes values} at its moving voltages, and its
 # slope along each axis, by multilinear look-up; a point outside fails.
 proc ::gf::nt::device_lookup {grid voltages} {
-    set axes [dict get $grid axes]
-    set values [dict get $grid values]
-    set corners {}
+    lookup_flat [concat {*}[dict get $grid axes]] [dict get $grid values] $voltages
+}
+
+# The look-up of device_lookup on axes given flat, start step count of each
+# axis in turn, as node_currents keeps them.
+proc ::gf::nt::lookup_flat {axes values voltages} {
     set fractions {}
     set steps {}
+    set strides {}
     set stride 1
     set base 0
-    set strides {}
-    foreach axis $axes voltage $voltages {
-        lassign $axis start step count
+    foreach {start step count} $axes voltage $voltages {
         set x [expr {($voltage - $start) / $step}]
         if {!($x >= -1e-9 && $x <= $count - 1 + 1e-9)} {
             ::gf::fail [format "device current look-up at %s V lies outside the grid" \
@@ -39,53 +41,45 @@ proc ::gf::nt::device_lookup {grid voltages} {
         set index [expr {min($count - 2, max(0, int(floor($x))))}]
         lappend fractions [expr {$x - $index}]
         lappend steps $step
-        incr base [expr {$index * $stride}]
         lappend strides $stride
+        incr base [expr {$index * $stride}]
         set stride [expr {$stride * $count}]
     }
-    switch -- [llength $axes] {
+    switch -- [llength $steps] {
         1 {
             lassign $fractions u
             set a [lindex $values $base]
             set b [lindex $values [expr {$base + 1}]]
             return [list [expr {$a + $u * ($b - $a)}] [list [expr {($b - $a) / [lindex $steps 0]}]]]
         }
-        2 {
-            lassign $fractions u v
-            set s1 [lindex $strides 1]
-            set a [lindex $values $base]
-            set b [lindex $values [expr {$base + 1}]]
-            set c [lindex $values [expr {$base + $s1}]]
-            set d [lindex $values [expr {$base + $s1 + 1}]]
-            set low [expr {$a + $u * ($b - $a)}]
-            set high [expr {$c + $u * ($d - $c)}]
-            return [list [expr {$low + $v * ($high - $low)}] [list \
-                [expr {((1.0 - $v) * ($b - $a) + $v * ($d - $c)) / [lindex $steps 0]}] \
-                [expr {($high - $low) / [lindex $steps 1]}]]]
-        }
-        3 {
+        2 - 3 {
+            # bilinear in the first two axes on each plane of the third
             lassign $fractions u v w
-            lassign $strides -> s1 s2
-            set gradient_u {}
+            set row [lindex $strides 1]
             set planes {}
-            foreach offset [list $base [expr {$base + $s2}]] {
+            foreach offset [expr {[llength $steps] == 2 ? [list $base] : [list $base [expr {$base + [lindex $strides 2]}]]}] {
                 set a [lindex $values $offset]
                 set b [lindex $values [expr {$offset + 1}]]
-                set c [lindex $values [expr {$offset + $s1}]]
-                set d [lindex $values [expr {$offset + $s1 + 1}]]
+                set c [lindex $values [expr {$offset + $row}]]
+                set d [lindex $values [expr {$offset + $row + 1}]]
                 set low [expr {$a + $u * ($b - $a)}]
                 set high [expr {$c + $u * ($d - $c)}]
                 lappend planes [expr {$low + $v * ($high - $low)}] \
                     [expr {(1.0 - $v) * ($b - $a) + $v * ($d - $c)}] [expr {$high - $low}]
             }
+            lassign $steps step_u step_v step_w
+            if {[llength $steps] == 2} {
+                lassign $planes value du dv
+                return [list $value [list [expr {$du / $step_u}] [expr {$dv / $step_v}]]]
+            }
             lassign $planes p0 du0 dv0 p1 du1 dv1
             return [list [expr {$p0 + $w * ($p1 - $p0)}] [list \
-                [expr {((1.0 - $w) * $du0 + $w * $du1) / [lindex $steps 0]}] \
-                [expr {((1.0 - $w) * $dv0 + $w * $dv1) / [lindex $steps 1]}] \
-                [expr {($p1 - $p0) / [lindex $steps 2]}]]]
+                [expr {((1.0 - $w) * $du0 + $w * $du1) / $step_u}] \
+                [expr {((1.0 - $w) * $dv0 + $w * $dv1) / $step_v}] \
+                [expr {($p1 - $p0) / $step_w}]]]
         }
     }
-    ::gf::fail "a device grid over [llength $axes] voltages is not built"
+    ::gf::fail "a device grid over [llength $steps] voltages is not built"
 }
 
 # ---- node equations ----------------------------------------------------------
@@ -133,9 +127,7 @@ proc ::gf::nt::compiled_model {model} {
 }
 
 # Net current into each node at an input and node voltages, and with
-# gradients 1 its derivatives by every node voltage and by the input. The
-# look-up is that of device_lookup, written out here because it is the
-# inner loop of every transient.
+# gradients 1 its derivatives by every node voltage and by the input.
 proc ::gf::nt::node_currents {model input voltages {gradients 0}} {
     set model [compiled_model $model]
     set count [llength $voltages]
@@ -148,86 +140,7 @@ proc ::gf::nt::node_currents {model input voltages {gradients 0}} {
         foreach terminal $terminals {
             lappend point [expr {$terminal eq "in" ? $input : [lindex $voltages $terminal]}]
         }
-        switch -- [llength $terminals] {
-            1 {
-                lassign $axes start step size
-                set x [expr {([lindex $point 0] - $start) / $step}]
-                if {!($x >= -1e-9 && $x <= $size - 1 + 1e-9)} {
-                    device_lookup [dict create axes [list $axes] values $values] $point
-                }
-                set i [expr {min($size - 2, max(0, int(floor($x))))}]
-                set u [expr {$x - $i}]
-                set a [lindex $values $i]
-                set b [lindex $values [expr {$i + 1}]]
-                set value [expr {$a + $u * ($b - $a)}]
-                set slopes [list [expr {($b - $a) / $step}]]
-            }
-            2 {
-                lassign $axes start0 step0 size0 start1 step1 size1
-                lassign $point v0 v1
-                set x [expr {($v0 - $start0) / $step0}]
-                set y [expr {($v1 - $start1) / $step1}]
-                if {!($x >= -1e-9 && $x <= $size0 - 1 + 1e-9 && $y >= -1e-9 && $y <= $size1 - 1 + 1e-9)} {
-                    device_lookup [dict create axes [list [lrange $axes 0 2] [lrange $axes 3 5]] values $values] $point
-                }
-                set i [expr {min($size0 - 2, max(0, int(floor($x))))}]
-                set j [expr {min($size1 - 2, max(0, int(floor($y))))}]
-                set u [expr {$x - $i}]
-                set v [expr {$y - $j}]
-                set base [expr {$i + $size0 * $j}]
-                set a [lindex $values $base]
-                set b [lindex $values [expr {$base + 1}]]
-                set c [lindex $values [expr {$base + $size0}]]
-                set d [lindex $values [expr {$base + $size0 + 1}]]
-                set low [expr {$a + $u * ($b - $a)}]
-                set high [expr {$c + $u * ($d - $c)}]
-                set value [expr {$low + $v * ($high - $low)}]
-                set slopes [list [expr {((1.0 - $v) * ($b - $a) + $v * ($d - $c)) / $step0}] \
-                    [expr {($high - $low) / $step1}]]
-            }
-            3 {
-                lassign $axes start0 step0 size0 start1 step1 size1 start2 step2 size2
-                lassign $point v0 v1 v2
-                set x [expr {($v0 - $start0) / $step0}]
-                set y [expr {($v1 - $start1) / $step1}]
-                set z [expr {($v2 - $start2) / $step2}]
-                if {!($x >= -1e-9 && $x <= $size0 - 1 + 1e-9 && $y >= -1e-9 && $y <= $size1 - 1 + 1e-9
-                        && $z >= -1e-9 && $z <= $size2 - 1 + 1e-9)} {
-                    device_lookup [dict create axes [list [lrange $axes 0 2] [lrange $axes 3 5] [lrange $axes 6 8]] \
-                        values $values] $point
-                }
-                set i [expr {min($size0 - 2, max(0, int(floor($x))))}]
-                set j [expr {min($size1 - 2, max(0, int(floor($y))))}]
-                set k [expr {min($size2 - 2, max(0, int(floor($z))))}]
-                set u [expr {$x - $i}]
-                set v [expr {$y - $j}]
-                set w [expr {$z - $k}]
-                set plane [expr {$size0 * $size1}]
-                set base [expr {$i + $size0 * $j + $plane * $k}]
-                set a [lindex $values $base]
-                set b [lindex $values [expr {$base + 1}]]
-                set c [lindex $values [expr {$base + $size0}]]
-                set d [lindex $values [expr {$base + $size0 + 1}]]
-                set low [expr {$a + $u * ($b - $a)}]
-                set high [expr {$c + $u * ($d - $c)}]
-                set p0 [expr {$low + $v * ($high - $low)}]
-                set du0 [expr {(1.0 - $v) * ($b - $a) + $v * ($d - $c)}]
-                set dv0 [expr {$high - $low}]
-                incr base $plane
-                set a [lindex $values $base]
-                set b [lindex $values [expr {$base + 1}]]
-                set c [lindex $values [expr {$base + $size0}]]
-                set d [lindex $values [expr {$base + $size0 + 1}]]
-                set low [expr {$a + $u * ($b - $a)}]
-                set high [expr {$c + $u * ($d - $c)}]
-                set p1 [expr {$low + $v * ($high - $low)}]
-                set du1 [expr {(1.0 - $v) * ($b - $a) + $v * ($d - $c)}]
-                set dv1 [expr {$high - $low}]
-                set value [expr {$p0 + $w * ($p1 - $p0)}]
-                set slopes [list [expr {((1.0 - $w) * $du0 + $w * $du1) / $step0}] \
-                    [expr {((1.0 - $w) * $dv0 + $w * $dv1) / $step1}] [expr {($p1 - $p0) / $step2}]]
-            }
-        }
+        lassign [lookup_flat $axes $values $point] value slopes
         if {$source >= 0} {
             lset currents $source [expr {[lindex $currents $source] + $value}]
         }
@@ -523,25 +436,11 @@ proc ::gf::nt::settled_cached {model input supply} {
 # in pF, by the library's thresholds; also the node voltages at the
 # output's middle crossing.
 proc ::gf::nt::node_point {model sense output_edge slew load capacitances supply levels {scale 1.0}} {
-    set edge [::gf::anchor::input_edge $sense $output_edge]
-    set duration [expr {[::gf::anchor::ramp_ns $slew $edge $levels] * 1e-9}]
-    set start 1e-12
-    set from [expr {$edge eq "rise" ? 0.0 : $supply}]
-    set to [expr {$edge eq "rise" ? $supply : 0.0}]
-    set mid [expr {[dict get $levels output_$output_edge] * $supply}]
-    set lower [expr {[dict get $levels lower_$output_edge] * $supply}]
-    set upper [expr {[dict get $levels upper_$output_edge] * $supply}]
-    set order [expr {$output_edge eq "rise" ? [list $lower $mid $upper] : [list $upper $mid $lower]}]
+    lassign [point_ramp $sense $output_edge $slew $supply $levels] edge ramp order
     set farads [lmap pair $capacitances {lmap value $pair {expr {$value * 1e-12}}}]
-    set run [node_transient $model [list $start $duration $from $to] $farads [expr {$load * 1e-12}] \
-        $supply $order $scale]
-    lassign [dict get $run crossings] first middle last
-    set input_mid [expr {$start + $duration * [dict get $levels input_$edge]}]
-    return [dict create \
-        delay      [expr {($middle - $input_mid) * 1e9}] \
-        transition [expr {abs($last - $first) / [dict get $levels derate] * 1e9}] \
-        nodes      [lindex [dict get $run nodes] 1] \
-        steps      [dict get $run steps]]
+    set run [node_transient $model $ramp $farads [expr {$load * 1e-12}] $supply $order $scale]
+    return [dict merge [point_figures [dict get $run crossings] $ramp $edge $levels] \
+        [dict create nodes [lindex [dict get $run nodes] 1] steps [dict get $run steps]]]
 }
 
 # ---- capacitance fit ---------------------------------------------------------
