@@ -51,7 +51,7 @@ The nt stage sweeps each stage's input over the rails and its output from -0.6 t
 
 ## 3 Results of this release
 
-The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` was written by `gist-floor report` from the build of the four-core CI run on a clean clone at 3e1bc7a, made from an empty cache on 4 workers, and `doc/liberty/` holds the committed Liberty samples of both libraries, which signoff's rebuilt checks hold to the built ones.
+The figures below come from the runs named in the last column, on this project's 8-core machine. The generated report `doc/results.md` was written by `gist-floor report` from the build of the six-core CI run on a clean clone at 8f56d70, made from an empty cache on 6 workers, and `doc/liberty/` holds the committed Liberty samples of both libraries, which signoff's rebuilt checks hold to the built ones.
 
 | Figure | Value | Made by |
 |---|---|---|
@@ -95,8 +95,8 @@ The figures below come from the runs named in the last column, on this project's
 | CPU of the model chains of every CI kind at 100 samples against one ngspice sample deck | 14.5 s against 24.5 s, ratio 0.59 | test model-cost, `make test` on 8 cores |
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.05 mV and nand3_1 A 8.72 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.34 mV (network) | `doc/results.md` section 7.3 |
 | near-threshold supply | 0.40 V, twice the fit reading's exact 199.6 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
-| near-threshold methods, worst error over the scoring runs (delay and transition), CI cells | inv_1 rise (13 runs, with the draw's point): B +23.4 %, E0 -5.0 %, M0 -0.6 %, E2 -0.5 %, M2 +0.1 %; inv_1 fall: B -20.6 %, E0 +4.9 %, M0 +0.9 %, E2 +0.8 %, M2 +0.2 %; nor2_1 A rise and fall: E0 +22.7 % and +38.0 %, E2 +44.0 % and +31.4 %, M0 +1.2 % and +1.1 %, M2 -0.1 % and +0.1 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %, M0 +0.5 % and +0.8 %, M2 -0.3 % and -0.1 %; written by M2, nor2_1 B fall by E2 (tie within 0.1 %) | `gist-floor nt` on the upstream stages of the CI build at 4e7b688, `doc/results.md` section 9 |
-| near-threshold methods, make full cells | nand3_1 (A, B, C) and a21oi_1 (A1, A2, B1 in three states): no one-node method meets the bound on 10 of the 16 edge tables (E0 up to +52.3 %, E2 up to +85.7 %, and E2 finds no capacitances for nand3_1 C rise); M0 lies within 1.22 % and M2 within 0.72 % on every table; the tables written lie within 0.81 % (nand3_1 A fall by E2); 39251 E-model integrations, 2538 s of CPU in the worker pool and 411 s of ngspice CPU for all four cells | `gist-floor nt -full 1` on the same stages |
+| near-threshold methods, worst error over the scoring runs (delay and transition), CI cells | inv_1 rise (13 runs, with the draw's point): B +23.4 %, E0 -5.0 %, M0 -0.6 %, E2 -0.5 %, M2 +0.1 %; inv_1 fall: B -20.6 %, E0 +4.9 %, M0 +0.9 %, E2 +0.8 %, M2 +0.2 %; nor2_1 A rise and fall: E0 +22.7 % and +38.0 %, E2 +44.0 % and +31.4 %, M0 +1.2 % and +1.1 %, M2 -0.1 % and +0.1 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %, M0 +0.5 % and +0.8 %, M2 -0.3 % and -0.1 %; written by M2, nor2_1 B fall by E2 (tie within 0.1 %) | `make nt` in the six-core CI build at 8f56d70, `doc/results.md` section 9 |
+| near-threshold methods, make full cells | nand3_1 (A, B, C) and a21oi_1 (A1, A2, B1 in three states): no one-node method meets the bound on 10 of the 16 edge tables (E0 up to +52.3 %, E2 up to +85.7 %, and E2 finds no capacitances for nand3_1 C rise); M0 lies within 1.22 % and M2 within 0.72 % on every table; the tables written lie within 0.81 % (nand3_1 A fall by E2); 39251 E-model integrations, 2538 s of CPU in the worker pool and 411 s of ngspice CPU for all four cells | `gist-floor nt -full 1` at 3f525e9 on the upstream stages of the CI build at 4e7b688 |
 | near-threshold library | CI: inv_1 and nor2_1, SIGNOFF PASS (logic 2 of 2, liberty 10 of 10, arcs 27 of 27, rebuilt; reference not applicable); make full: inv_1, nor2_1, nand3_1 and a21oi_1, SIGNOFF PASS (logic 4 of 4, liberty 16 of 16, arcs 105 of 105; rebuilt against a copy of the same file) | `signoff run signoff/near_threshold.toml`, the full library in a copy of the tree |
 | the draw's point, inv_1 rise at 92.67 ns and 1.10 fF | written table against the direct run: delay -0.21 %, transition -0.05 % (the E0 table of the last release: -5.05 % in transition) | test draw-point |
 | E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay -0.19 %, transition +0.19 % (M2) | test liberty-second-simulation |
@@ -106,6 +106,8 @@ The figures below come from the runs named in the last column, on this project's
 | wall time of tests, flow and sign-off on 4 cores (`taskset -c 4-7`), HOME empty | 1462 s, 4 s and 115 s (26.4 minutes in all); the tests include every stage, the chains stage 369 s, the anchor stages 418 s, the nt stage 155 s | `bash .ci/run` on a clean clone at 3e1bc7a, beside the two-core run below |
 | the same on 2 cores (`taskset -c 2,3`) | 2392 s, 3 s and 76 s (41.3 minutes in all); the chains stage 704 s, the anchor stages 904 s, the extract stages 234 s, the nt stage 209 s, the test files about 260 s in two processes | `bash .ci/run` on a clean clone at 3e1bc7a, HOME empty |
 | the same on 2 cores at the final review commit | 2263 s, 2 s and 74 s (39.1 minutes in all); the chains stage 831 s, the anchor stages 715 s, the extract stages 200 s, the nt stage 203 s | `taskset -c 0,1 bash .ci/run` on a clean clone at 74e0f92, HOME empty, beside a six-core run that was green in 1195 s |
+| wall time of tests, flow and sign-off on 2 cores (`taskset -c 0,1`), HOME empty, with the multi-node model | 2416 s, 2 s and 116 s (42.3 minutes in all, 2538 s with set-up); the chains stage 779 s, the anchor stages 763 s, the extract stages 261 s, the nt stage 252 s (peak memory 270.9 MB) | `bash .ci/run` on a clean clone at 3f525e9, beside the six-core run below |
+| the same on 6 cores (`taskset -c 2-7`) | 1276 s, 3 s and 83 s (22.8 minutes in all); the chains stage 307 s, the anchor stages 362 s, the nt stage 165 s (peak memory 377.7 MB) | `bash .ci/run` on a clean clone at 3f525e9 |
 | two-core CI before the cuts of the chain study | 3038 s (50.6 minutes) at 8d4844b, with the chains stage 1149 s for eight kinds; 3487 s for set-up and tests at bc80346, with the chains stage 1780 s for five kinds tapped to 81 cells | `bash .ci/run` on clean clones, `taskset -c 2,3` and `0,1` |
 
 ## 4 Operation
