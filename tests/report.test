@@ -241,4 +241,10 @@ test full-run-garbled {a garbled file of the full run fails} -body {
 } -result 1
 
 file delete -force $work
+test extra-scoring-words {added scoring runs are named with their cell, edge, slew and load, and none give no words} -body {
+    list [::gf::report::extra_scoring_text {}] \
+        [::gf::report::extra_scoring_text {sg13g2_inv_1/A/none {rise {{92.67 0.0011}}}}] \
+        [::gf::report::extra_scoring_text {sg13g2_nor2_1/A/B0 {fall {{5.0 0.02} {40.0 0.1}}}}]
+} -result {{} { (and inv_1's rise also at a slew of 92.67 ns and 1.10 fF)} { (and nor2_1's fall also at a slew of 5 ns and 20.00 fF and a slew of 40 ns and 100.00 fF)}}
+
 cleanupTests

@@ -281,8 +281,7 @@ proc ::gf::report::near_threshold {build number} {
         curve) and its stage answer, all in the network reading of the spread: %.1f mV, the %s\
         of %s. The slew axis of every cell is its anchor axis times inv_1's k of\
         method A, %s, and reaches %s ns, the largest output transition predicted at\
-        max_capacitance. Each edge table is scored on 12 direct runs at fixed positions (and\
-        inv_1's rise also at a slew of 92.67 ns and 1.10 fF), and methods A, B, E0 and M0 also\
+        max_capacitance. Each edge table is scored on 12 direct runs at fixed positions%s, and methods A, B, E0 and M0 also\
         on the two runs at the fastest and slowest slew and the smallest load to which E2 and\
         M2 fit their capacitances. E0 and E2 integrate the output alone on the network's\
         currents, M0 and M2 every node of the stage on per-device currents, with M0's\
@@ -292,7 +291,7 @@ proc ::gf::report::near_threshold {build number} {
         [dict get $rule supply] [expr {1e3 * [::gf::config::get vddmin vnt_step]}] \
         [::gf::config::get vddmin vnt_factor] [expr {1e3 * [dict get $rule largest]}] [::gf::nt::rule_label [dict get $rule method]] \
         [dict get $rule state] [dict get $results k_grid] [dict get $results top_transition] \
-        [dict get $settings bound_pct] [dict get $settings bound_ps]] ""
+        [extra_scoring_text [dict get $settings extra_scoring]] [dict get $settings bound_pct] [dict get $settings bound_ps]] ""
     lappend lines "The table below gives, per edge table, each method's worst and median error over\
         its scoring runs (delay and transition together, in per cent; n/a where method A has no\
         value because the point lies beyond the anchor grid times its k), the method written and\
@@ -423,6 +422,26 @@ proc ::gf::report::near_threshold {build number} {
         [join $drawn {, }] [dict get $count decks] [dict get $count transients] [dict get $count cpu_seconds] \
         [dict get $count integrations] [dict get $count emodel_cpu_seconds] [dict get $count peak_memory_mb]] ""
     return $lines
+}
+
+# The scoring runs added to fixed ones, as words: " (and inv_1's rise also
+# at a slew of 92.67 ns and 1.10 fF)", or nothing.
+proc ::gf::report::extra_scoring_text {extra} {
+    set parts {}
+    dict for {key edges} $extra {
+        set cell [string map {sg13g2_ {}} [lindex [split $key /] 0]]
+        dict for {edge points} $edges {
+            set at [lmap point $points {
+                lassign $point slew load
+                format "a slew of %s ns and %.2f fF" [format %.4g $slew] [expr {$load * 1e3}]
+            }]
+            lappend parts "${cell}'s $edge also at [join $at { and }]"
+        }
+    }
+    if {![llength $parts]} {
+        return ""
+    }
+    return " (and [join $parts {, }])"
 }
 
 # A histogram of delay errors in 0.25 % bins, counted here and drawn by
