@@ -112,7 +112,7 @@ The figures below come from the runs named in the last column, on this project's
 
 ## 4 Operation
 
-The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, check, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind and the lengths 81, 243 and 729 in `build/full`, outside CI. Every stage prints its decks, ngspice CPU seconds, own CPU seconds and peak memory when done, and the chains, anchor and nt stages print the runs done of their total about every tenth while they run.
+The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, check, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind, the lengths 81, 243 and 729 and the near-threshold tables of nand3_1 and a21oi_1 as well in `build/full`, outside CI. Every stage prints its decks, ngspice CPU seconds, own CPU seconds and peak memory when done, and the chains, anchor and nt stages print the runs done of their total about every tenth while they run.
 
 ```sh
 make
