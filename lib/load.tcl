@@ -17,6 +17,7 @@ foreach ::gf::part {
     core/pending.tcl
     core/usage.tcl
     core/stats.tcl
+    core/linear.tcl
     spice/template.tcl
     spice/measure.tcl
     spice/cache.tcl

@@ -140,6 +140,11 @@ test device-parts {a grid over three voltages runs in parts of at most grid_part
         [error_of {::gf::nt::device_parts [device_of $network XP1] $supply [dict replace $five grid_part_levels 0]}]
 } -result {{{0 20} {20 20} {40 5}} 45 {{}} {drain levels 40 to 45 lie outside the 45 of the grid} 3 {nt grid_part_levels '0' is not a positive whole number}}
 
+test device-blocks {a run's blocks become numbers; a missing vector or a value that is no number fails} -body {
+    list [::gf::nt::device_blocks {drain_current {{1 2.5e-9} {-3 4}}} run] \
+        [error_of {::gf::nt::device_blocks {} run}] [error_of {::gf::nt::device_blocks {drain_current {{1 x}}} run}]
+} -result {{{1.0 2.5e-9} {-3.0 4.0}} {run: no drain current is printed} {run: the drain current 'x' is not a number}}
+
 test grid-write-read {a device grid written a chunk at a time reads back exactly, over more than one chunk} -body {
     set values {}
     for {set index 0} {$index < 25003} {incr index} {

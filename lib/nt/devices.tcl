@@ -240,6 +240,22 @@ proc ::gf::nt::device_parts {device supply settings} {
     return $parts
 }
 
+# The printed blocks of one run of a device grid as numbers, so that the
+# strings of the log are not kept while the other parts run.
+proc ::gf::nt::device_blocks {measures label} {
+    if {![dict exists $measures drain_current]} {
+        ::gf::fail "$label: no drain current is printed"
+    }
+    lmap block [dict get $measures drain_current] {
+        lmap value $block {
+            if {![string is double -strict $value]} {
+                ::gf::fail "$label: the drain current '$value' is not a number"
+            }
+            expr {double($value)}
+        }
+    }
+}
+
 # A device grid from its run's printed blocks, the first axis fastest.
 proc ::gf::nt::device_read {measures axes label} {
     set counts [lmap axis $axes {lindex $axis 2}]

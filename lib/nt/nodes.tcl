@@ -192,8 +192,8 @@ proc ::gf::nt::settled_nodes {model input supply} {
     ::gf::fail [format "the stage's node currents do not balance at %.6g V in" $input]
 }
 
-# Solution of a small dense linear system by Gaussian elimination with
-# partial pivoting; a singular matrix fails.
+# Solution of a small dense linear system, one and two unknowns in closed
+# form and more by Gaussian elimination; a singular matrix fails.
 proc ::gf::nt::solve_linear {matrix vector} {
     set size [llength $vector]
 
@@ -215,42 +215,7 @@ proc ::gf::nt::solve_linear {matrix vector} {
         }
         return [list [expr {($e * $d - $b * $f) / $determinant}] [expr {($a * $f - $e * $c) / $determinant}]]
     }
-    set rows {}
-    for {set row 0} {$row < $size} {incr row} {
-        lappend rows [concat [lindex $matrix $row] [list [lindex $vector $row]]]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $rows $pivot $column] == 0.0} {
-            ::gf::fail "the node equations are singular"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $rows $pivot]
-            lset rows $pivot [lindex $rows $column]
-            lset rows $column $swap
-        }
-        set head [lindex $rows $column]
-        set lead [lindex $head $column]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $rows $row $column] / $lead}]
-            if {$factor == 0.0} continue
-            lset rows $row [lmap value [lindex $rows $row] top $head {expr {$value - $factor * $top}}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $rows $row $size]
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set sum [expr {$sum - [lindex $rows $row $column] * [lindex $result $column]}]
-        }
-        lset result $row [expr {$sum / [lindex $rows $row $row]}]
-    }
-    return $result
+    ::gf::linear::solve $matrix $vector 0.0 "the node equations are singular"
 }
 
 # ---- integration -------------------------------------------------------------

@@ -236,17 +236,7 @@ proc ::gf::nt::run {build {full 0}} {
                 dict set node_capacitances $arc_key [capacitance_read [dict get $outcome measures] \
                     [dict get $networks $arc_key] $label]
             } elseif {$arc_key eq "device"} {
-                if {![dict exists [dict get $outcome measures] drain_current]} {
-                    ::gf::fail "$label: no drain current is printed"
-                }
-                dict lappend parts_in $which [lmap block [dict get $outcome measures drain_current] {
-                    lmap value $block {
-                        if {![string is double -strict $value]} {
-                            ::gf::fail "$label: the drain current '$value' is not a number"
-                        }
-                        expr {double($value)}
-                    }
-                }]
+                dict lappend parts_in $which [device_blocks [dict get $outcome measures] $label]
                 if {[llength [dict get $parts_in $which]] == $part_count($which)} {
                     set path [file join $grid_folder $which.tcl]
                     set blocks [concat {*}[dict get $parts_in $which]]
@@ -301,7 +291,6 @@ proc ::gf::nt::run {build {full 0}} {
                 set figures [dict get $node_capacitances $key $node]
                 list [dict get $figures ground] [dict get $figures coupling]
             }]
-            dict set inputs node_capacitances [dict get $node_capacitances $key]
             foreach edge {rise fall} {
                 # M0: node capacitances of the AC analysis at V_NT
                 dict set inputs capacitances M0 $edge $network_capacitances
