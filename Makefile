@@ -18,14 +18,14 @@ ANCHOR_CELLS := $(shell $(GF) config -config $(CONFIG) -key anchor_cells)
 NOMINAL_LIB   = $(BUILD)/lib/nominal/gist_floor_tt_1p20V_25C.lib
 SAMPLE_LIB    = doc/liberty/gist_floor_tt_1p20V_25C.lib
 
-.PHONY: all setup flow kit function extract predict chains model check full anchor lib nt design report sample test signoff clean
+.PHONY: all setup flow kit function extract predict chains model check full anchor lib nt design design-nt report sample test signoff clean
 .DELETE_ON_ERROR:
 
 # The flow runs in a second make, so that the cell list is read after set-up.
 all: setup
 	$(MAKE) flow
 
-flow: design nt report
+flow: design nt design-nt report
 
 # ---- set-up ------------------------------------------------------------------
 # Tcl, tcllib and gnuplot come from Debian's packages; ngspice, Yosys,
@@ -105,14 +105,22 @@ $(BUILD)/nt/results.tcl: $(foreach cell,$(ANCHOR_CELLS),$(BUILD)/anchor/$(cell).
 		lib/nt/nodes.tcl lib/nt/devices.tcl decks/device.sp.tpl decks/capacitance.sp.tpl
 	$(GF) nt $(GF_FLAGS) $(FULL_FLAG)
 
+DESIGN_FILES = designs/adder4.v sta/timing.tcl sta/map.ys.tpl lib/design/design.tcl
+
 design: $(BUILD)/design/nominal/result.tcl
-$(BUILD)/design/nominal/result.tcl: $(NOMINAL_LIB) designs/adder4.v sta/timing.tcl
+$(BUILD)/design/nominal/result.tcl: $(NOMINAL_LIB) $(DESIGN_FILES)
 	$(GF) design -corner nominal $(GF_FLAGS)
+
+# The near-threshold stage writes the library and the k_grid that scales the
+# design's input slew.
+design-nt: $(BUILD)/design/near_threshold/result.tcl
+$(BUILD)/design/near_threshold/result.tcl: $(BUILD)/nt/results.tcl $(DESIGN_FILES)
+	$(GF) design -corner near_threshold $(GF_FLAGS)
 
 report: $(BUILD)/report/results.md
 $(BUILD)/report/results.md: $(NOMINAL_LIB) $(foreach cell,$(CELLS),$(BUILD)/extract/$(cell).tcl) \
 		$(BUILD)/vddmin/predict.tcl $(BUILD)/vddmin/model.tcl $(BUILD)/vddmin/check.tcl \
-		$(BUILD)/design/nominal/result.tcl $(BUILD)/nt/results.tcl \
+		$(BUILD)/design/nominal/result.tcl $(BUILD)/design/near_threshold/result.tcl $(BUILD)/nt/results.tcl \
 		lib/report/results.tcl lib/report/extraction.tcl lib/report/vddmin.tcl lib/report/chains.tcl
 	$(GF) report $(GF_FLAGS)
 

@@ -177,20 +177,31 @@ dict set config model samples    100
 dict set config model seed_base  3001
 
 # ---- near-threshold tables ---------------------------------------------------
+# Cells of the library written in CI, and in make full. Each cell brings
+# all its arc states. nand3_1, a21oi_1 and xnor2_1 add twelve arc states,
+# most with three to five nodes, and about 2000 E-model integrations an edge
+# table (3188 s of CPU for inv_1, buf_8 and xnor2_1 against 383 s for inv_1
+# and nor2_1), so they are written in make full only; buf_8 is the arc of
+# two stages that CI writes.
+dict set config nt cells_ci       {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_buf_8}
+dict set config nt cells_full     {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_xnor2_1}
 # Current grids of a stage: the input over the rails in grid_in_steps steps,
 # the output from grid_out_low to grid_out_high times the supply in
 # grid_out_steps steps.
-# Cells of the library written in CI, and in make full. Each cell brings
-# all its arc states. nand3_1 and a21oi_1 add eight arc states and about
-# 1800 E-model integrations an edge table (2538 s of CPU for all four
-# cells against 383 s for the first two), so they are written in make full
-# only.
-dict set config nt cells_ci       {sg13g2_inv_1 sg13g2_nor2_1}
-dict set config nt cells_full     {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_nand3_1 sg13g2_a21oi_1}
 dict set config nt grid_in_steps  80
 dict set config nt grid_out_steps 176
 dict set config nt grid_out_low   -0.6
 dict set config nt grid_out_high  1.6
+# Absolute current tolerance of the network grid decks at V_NT and at the
+# nominal supply, where buf_8's output stage did not converge at 1e-15 A
+# without source stepping.
+dict set config nt grid_abstol         1e-15
+dict set config nt grid_abstol_nominal 1e-13
+# A gate driven by an earlier stage's node (buf_8, xnor2_1 with the other
+# input at 1) runs from grid_gate_low to grid_gate_high times the supply in
+# the input's step, because that node swings past the rails.
+dict set config nt grid_gate_low  -0.25
+dict set config nt grid_gate_high 1.25
 # A device grid over three voltages takes its third axis, the drain, in
 # steps this many times the output step. Halving the step of four moved M2
 # of nor2_1 B by up to 0.37 %, that of two by up to 0.10 %.

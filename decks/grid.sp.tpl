@@ -6,7 +6,9 @@
 .options num_threads=1
 * The sweep runs as the device decks' do, whose currents lay up to 1 % off a
 * lone operating point at the default tolerances, so they are tightened.
-.options reltol=1e-7 abstol=1e-15
+* At the nominal supply abstol is larger, because buf_8's output stage fell
+* back to source stepping at 1e-15 A.
+.options reltol=1e-7 abstol=@ABSTOL@
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
 
@@ -29,8 +31,8 @@ xforced fin fout fdd fss supply 0 supply 0 finb stage
 .control
 set numdgt=15
 * The first source of a nested sweep is the inner one, so point k holds
-* input index mod (@IN_STEPS@ + 1) and output index div (@IN_STEPS@ + 1).
-dc vfin 0 @VDD@ @IN_STEP@ vfout @OUT_START@ @OUT_STOP@ @OUT_STEP@
+* input index mod @IN_COUNT@ and output index div @IN_COUNT@.
+dc vfin @IN_START@ @IN_STOP@ @IN_STEP@ vfout @OUT_START@ @OUT_STOP@ @OUT_STEP@
 let cur_n = i(vfss)
 let cur_p = -i(vfdd)
 let count = length(cur_n)

@@ -52,6 +52,7 @@ foreach ::gf::part {
     liberty/reader.tcl
     design/design.tcl
     report/results.tcl
+    report/near_threshold.tcl
     report/extraction.tcl
     report/vddmin.tcl
     report/chains.tcl

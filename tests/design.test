@@ -3,14 +3,11 @@
 # Tests of Yosys mapping and OpenSTA timing
 # =============================================================================
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root lib load.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set inv_lib [file join $root tests cases design_inv.lib]
 set inv_chain [file join $root designs inv_chain.v]
+set adder [file join $root designs adder4.v]
 # A short folder, because abc can hang under a long TMPDIR.
 set work /tmp/gf-design-test-[pid]
 file delete -force $work
@@ -47,6 +44,31 @@ proc class_lib {classes} {
         return [spit design_two.lib "[string range $text 0 [expr {$end - 1}]]$buffer\}\n"]
     }
     return [spit design_three.lib "[string range $text 0 [expr {$end - 1}]]$buffer$nand\}\n"]
+}
+
+# design_inv.lib with a two-input cell made from the inverter's text for each
+# entry of CELLS: {name function timing_sense}
+proc gate_lib {name cells} {
+    set text [slurp $::inv_lib]
+    set start [string first "  cell (sg13g2_inv_1)" $text]
+    set end [string last "\}" $text]
+    set inverter [string range $text $start [expr {$end - 1}]]
+    set body [string range $text 0 [expr {$end - 1}]]
+    foreach entry $cells {
+        lassign $entry cell function sense
+        append body [string map [list sg13g2_inv_1 $cell {"!A"} "\"$function\"" negative_unate $sense \
+            {related_pin : "A";} {related_pin : "A B";} \
+            "    pin (Y) \{" "    pin (B) \{\n      direction : input;\n      capacitance : 0.0031;\n    \}\n    pin (Y) \{"] \
+            $inverter]
+    }
+    return [spit $name "$body\}\n"]
+}
+
+# warnings and errors of both tools' logs of a run
+proc scan_logs {result} {
+    set files [dict get $result files]
+    list [::gf::design::scan_log [slurp [dict get $files yosys_log]]] \
+        [::gf::design::scan_log [slurp [dict get $files sta_log]]]
 }
 
 # one cell and one table per entry of TABLES: {template index_1 index_2}
@@ -94,10 +116,38 @@ test design-1.3 {a library with three cell classes is mapped by abc} -body {
         [expr {[llength [dict get $r path]] >= 4}] [dict get $r input_slew_ns]
 } -result {abc 1 1 0.05}
 
-test design-1.4 {a library with two cell classes is mapped by techmap} -body {
+test design-1.4 {a library of an inverter and a buffer, two cell classes, is mapped by techmap} -body {
     set r [::gf::design::run [class_lib 2] $inv_chain inv_chain [file join $work two]]
-    list [dict get $r mapping] [dict get $r cells]
-} -result {techmap {sg13g2_inv_1 40}}
+    list [dict get $r mapping] [dict get $r cells] [dict get $r gate_types] [dict get $r library_cells]
+} -result {techmap {sg13g2_inv_1 40} {} {sg13g2_inv_1 sg13g2_buf_1}}
+
+test design-1.5 {a library of an inverter and a nor2 is mapped by abc onto NOR gates, then by techmap} -body {
+    set library [gate_lib design_nor.lib {{sg13g2_nor2_1 !(A|B) negative_unate}}]
+    set design [spit and4.v "module and4 (input wire \[3:0\] a, input wire \[3:0\] b, output wire \[3:0\] y);\n  assign y = a & b;\nendmodule\n"]
+    set r [::gf::design::run $library $design and4 [file join $work nor] {input_slew_ns 0.05 load_pf 0.01}]
+    list [dict get $r mapping] [dict get $r gate_types] [dict get $r classes] [dict get $r library_cells] \
+        [dict get $r cells] [scan_logs $r]
+} -result {gates NOR 2 {sg13g2_inv_1 sg13g2_nor2_1} {sg13g2_inv_1 8 sg13g2_nor2_1 4} {{} {}}}
+
+test design-1.6 {the adder on the build's nominal cells: abc -g with two classes, abc -liberty with three and four} -body {
+    set folder [file join $build lib nominal]
+    lmap cells {{inv_1 nor2_1} {inv_1 nor2_1 buf_8} {inv_1 nor2_1 buf_8 xnor2_1}} {
+        set text [::gf::read_text [file join $folder header.lib]]
+        foreach cell $cells {
+            append text [::gf::read_text [file join $folder cells sg13g2_$cell.lib]]
+        }
+        set library [spit nominal_[llength $cells].lib "$text\}\n"]
+        set r [::gf::design::run $library $adder adder4 [file join $work nominal_[llength $cells]] \
+            {input_slew_ns 0.107 load_pf 0.0115}]
+        list [dict get $r classes] [dict get $r mapping] [dict get $r gate_types] [dict keys [dict get $r cells]] \
+            [scan_logs $r]
+    }
+} -result {{2 gates NOR {sg13g2_inv_1 sg13g2_nor2_1} {{} {}}} {3 abc {} {sg13g2_inv_1 sg13g2_nor2_1} {{} {}}} {4 abc {} {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_xnor2_1} {{} {}}}}
+
+test design-1.7 {two classes that cannot make the adder, an inverter and an xnor2, fail in abc} -body {
+    set library [gate_lib design_xnor.lib {{sg13g2_xnor2_1 !(A^B) non_unate}}]
+    ::gf::design::run $library $adder adder4 [file join $work xnor]
+} -returnCodes error -match glob -result {design: yosys exited with code 1 *ABC failed*}
 
 test design-2.1 {a Liberty with a syntax error fails} -body {
     set bad [spit design_syntax.lib [string map {{direction : input;} {direction input;}} [slurp $inv_lib]]]
@@ -284,6 +334,126 @@ test design-5.5 {the techmap takes the smallest inverter, whichever comes first}
         regexp -inline {\S+ _TECHMAP_REPLACE_} [::gf::design::cell_map [dict create cells $cells classes 1] x.lib]
     }
 } -result {{{inv_s _TECHMAP_REPLACE_}} {{inv_s _TECHMAP_REPLACE_}}}
+
+proc cell_entry {area inputs function} {
+    dict create area $area inputs $inputs output Y function $function \
+        truth [::gf::design::truth $function $inputs]
+}
+
+test design-5.6 {gates are matched under any pin order, each onto its smallest cell whichever comes first} -body {
+    set common [list inv [cell_entry 1 A !A] andnot [cell_entry 3 {A B} !A&B] aoi [cell_entry 4 {B1 A1 A2} {!((A1&A2)|B1)}]]
+    set small [cell_entry 2 {A B} !(A|B)]
+    set large [cell_entry 5 {A B} !(A|B)]
+    lmap nors [list [list nor_s $small nor_l $large] [list nor_l $large nor_s $small]] {
+        set library [dict create cells [dict create {*}$common {*}$nors] classes 4]
+        set gates [::gf::design::gate_cells $library]
+        list [lsort [dict keys $gates]] [dict get $gates {$_NOR_}] [dict get $gates {$_ANDNOT_}] [dict get $gates {$_AOI3_}] \
+            [regexp -all -inline {\S+ _TECHMAP_REPLACE_ [^;]+} [::gf::design::cell_map $library x.lib {$_ANDNOT_ $_AOI3_}]]
+    }
+} -result [lrepeat 2 [list [list {$_ANDNOT_} {$_AOI3_} {$_NOR_} {$_NOT_}] {cell nor_s pins {A B}} {cell andnot pins {B A}} \
+    {cell aoi pins {A1 A2 B1}} {{andnot _TECHMAP_REPLACE_ (.B(A), .A(B), .Y(Y))} {aoi _TECHMAP_REPLACE_ (.A1(A), .A2(B), .B1(C), .Y(Y))}}]]
+
+test design-5.7 {a gate map of a library without an inverter fails} -body {
+    set library [dict create cells [dict create nor [cell_entry 2 {A B} !(A|B)]] classes 1]
+    ::gf::design::cell_map $library x.lib {$_NOR_}
+} -returnCodes error -result {design: x.lib has 1 cell classes, too few for ABC (at least 3), and no inverter}
+
+# ---- corners -----------------------------------------------------------------
+
+# A build folder holding nt/results.tcl with RESULTS, and LIBRARY, when given,
+# as the near-threshold library of the supply 0.40 V.
+proc corner_build {name results {library {}}} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    ::gf::write_text [file join $folder nt results.tcl] "# results.tcl: test input\n[list $results]\n"
+    if {$library ne ""} {
+        file mkdir [file join $folder lib near_threshold]
+        file copy $library [file join $folder lib near_threshold gist_floor_tt_0p40V_25C.lib]
+    }
+    return $folder
+}
+
+# The configuration's input slew is 0.107 ns and its load 0.0115 pF.
+test design-6.1 {the near-threshold slew is the nominal one times k_grid by hand, and the load is kept} -body {
+    lmap k {239.0 120.5} {
+        set inputs [::gf::design::corner_inputs [corner_build hand [list rule {supply 0.40} k_grid $k]] near_threshold]
+        list [dict get $inputs input_slew_ns] [dict get $inputs load_pf] [dict get $inputs slew_scale] \
+            [dict get $inputs supply] [lrange [file split [dict get $inputs library_file]] end-2 end]
+    }
+} -result {{25.573 0.0115 239.0 0.40 {lib near_threshold gist_floor_tt_0p40V_25C.lib}} {12.8935 0.0115 120.5 0.40 {lib near_threshold gist_floor_tt_0p40V_25C.lib}}}
+
+test design-6.2 {the nominal corner keeps the configured slew and load on the nominal library} -body {
+    set inputs [::gf::design::corner_inputs [file join $work no_build] nominal]
+    list [dict get $inputs input_slew_ns] [dict get $inputs load_pf] [dict get $inputs slew_scale] \
+        [dict get $inputs supply] [file tail [dict get $inputs library_file]]
+} -result {0.107 0.0115 1 1.20 gist_floor_tt_1p20V_25C.lib}
+
+test design-6.3 {a missing or garbled near-threshold results file, or an unknown corner, fails} -body {
+    set missing [file join $work no_results]
+    file delete -force $missing
+    set garbled [file join $work garbled_results]
+    ::gf::write_text [file join $garbled nt results.tcl] "rule {supply 0.40} k_grid\n"
+    set messages [list [error_of {::gf::design::corner_inputs $missing near_threshold}] \
+        [error_of {::gf::design::corner_inputs $garbled near_threshold}]]
+    foreach results {{k_grid 239.0} {rule {supply 0.40}} {rule {supply x} k_grid 239.0} {rule {supply 0.40} k_grid 0}} {
+        set message [error_of {::gf::design::corner_inputs [corner_build garbled_keys $results] near_threshold}]
+        lappend messages [regsub {/\S+/} $message {/}]
+    }
+    lappend messages [error_of {::gf::design::corner_inputs $missing hot}]
+    set messages
+} -match glob -result [list "missing data file */no_results/nt/results.tcl" "garbled data file */garbled_results/nt/results.tcl: not one dictionary" \
+    {design: /results.tcl holds no rule supply} \
+    {design: /results.tcl holds no k_grid} \
+    {design: rule supply in /results.tcl is not a positive number: x} \
+    {design: k_grid in /results.tcl is not a positive number: 0} \
+    {design: corner hot is not built (nominal or near_threshold)}]
+
+test design-6.4 {a missing near-threshold library fails} -body {
+    ::gf::design::corner_run [corner_build no_library {rule {supply 0.40} k_grid 239.0}] near_threshold [file join $work no_library out]
+} -returnCodes error -match glob -result {design: missing Liberty file */no_library/lib/near_threshold/gist_floor_tt_0p40V_25C.lib}
+
+# The library's slew grid runs from 0.01 to 2.5 ns, so k_grid may run from
+# 0.01 / 0.107 = 0.09346 to 2.5 / 0.107 = 23.364.
+test design-6.5 {a slew scaled just past either end of the grid fails, and just inside it maps and times the adder} -body {
+    set library [gate_lib design_nt.lib {{sg13g2_nor2_1 !(A|B) negative_unate}}]
+    lmap k {23.37 23.36 0.0934 0.0935} {
+        set folder [corner_build edge_$k [list rule {supply 0.40} k_grid $k] $library]
+        if {[catch {::gf::design::corner_run $folder near_threshold [file join $folder out]} r]} {
+            set r
+        } else {
+            list [dict get $r input_slew_ns] [dict get $r mapping] [expr {[dict get $r arrival_ns] > 0}]
+        }
+    }
+} -result [list \
+    {design: input_slew_ns 2.50059 ns lies outside the library's slew grid (0.01 to 2.5 ns)} \
+    {2.49952 gates 1} \
+    {design: input_slew_ns 0.0099938 ns lies outside the library's slew grid (0.01 to 2.5 ns)} \
+    {0.0100045 gates 1}]
+
+test design-6.6 {the near-threshold stage writes its result in the build folder} -body {
+    set library [gate_lib design_nt.lib {{sg13g2_nor2_1 !(A|B) negative_unate}}]
+    set folder [corner_build stage {rule {supply 0.40} k_grid 2.0} $library]
+    set printed [::gf::design::command $folder near_threshold]
+    set r [::gf::data::read [file join $folder design near_threshold result.tcl]]
+    list [expr {$r eq $printed}] [dict get $r corner] [dict get $r supply] [dict get $r input_slew_ns] \
+        [dict get $r nominal_input_slew_ns] [dict get $r slew_scale] [dict get $r library_cells]
+} -result {1 near_threshold 0.40 0.214 0.107 2.0 {sg13g2_inv_1 sg13g2_nor2_1}}
+
+# The build's own near-threshold library and results; the run writes into a
+# scratch folder only.
+test design-6.7 {the adder mapped and timed at V_NT on the build's near-threshold library} -body {
+    set results [::gf::data::read [file join $build nt results.tcl]]
+    set r [::gf::design::corner_run $build near_threshold [file join $work nt_build]]
+    set k [dict get $results k_grid]
+    set mapped [dict keys [dict get $r cells]]
+    list [dict get $r supply] [expr {[dict get $r library_cells] eq [dict get $results written]}] \
+        [expr {[dict get $r mapping] eq ([dict get $r classes] >= 3 ? "abc" : "gates")}] \
+        [expr {[llength $mapped] > 0 && [llength [lmap cell $mapped {expr {$cell in [dict get $r library_cells] ? [continue] : $cell}}]] == 0}] \
+        [expr {[dict get $r input_slew_ns] == [format %.6g [expr {0.107 * $k}]]}] [dict get $r load_pf] \
+        [dict get $r startpoint] [dict get $r endpoint] \
+        [expr {[dict get $r arrival_ns] > 0}] [expr {[dict get $r arrival_sdf_ns] == [dict get $r arrival_ns]}] \
+        [scan_logs $r]
+} -result [list [dict get [::gf::data::read [file join $build nt results.tcl]] rule supply] 1 1 1 1 0.0115 {a[0]} cout 1 1 {{} {}}]
 
 file delete -force $work
 cleanupTests

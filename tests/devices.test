@@ -73,6 +73,46 @@ test network-unheld-gate {a gate with no level fails} -body {
     error_of {::gf::nt::stage_network $nor2 [dict replace $nor2B sides {}]}
 } -result {sg13g2_nor2_1: gate A of XP0 is held with no level, neither the input nor a side input at 0 or 1}
 
+# Every stage entry of an arc state's chain in the build's extraction.
+proc chain_of {cell key} {
+    set extraction [::gf::data::read [file join $::build extract $cell.tcl]]
+    dict get $extraction arcs $cell/$key chain
+}
+
+set buf8 [::gf::kit::describe sg13g2_buf_8]
+set xnor2 [::gf::kit::describe sg13g2_xnor2_1]
+
+test network-buf8 {buf_8 A: net1 is a node, the output stage's gates move with it, out couples to net1 and net1 to the input} -body {
+    set network [::gf::nt::arc_network $buf8 [chain_of sg13g2_buf_8 A/none]]
+    list [dict get $network nodes] [moving_of $network] \
+        [lmap name {XP0 XP1} {dict get [device_of $network $name] gate}] [dict get $network couplings]
+} -result {{out net1} {XP0 {gate drain} XN0 {gate drain} XP1 {gate drain} XN1 {gate drain}} {in net1} {net1 in}}
+
+test network-xnor2-b1 {xnor2_1 A (B = 1): both stages, A at the gates of the output stage as the input, net3 coupled to the input and to net1} -body {
+    set network [::gf::nt::arc_network $xnor2 [chain_of sg13g2_xnor2_1 A/B1]]
+    list [dict get $network nodes] [moving_of $network] \
+        [lmap name {XP2 XN3 XP3} {lmap role {gate source drain} {dict get [device_of $network $name] $role}}] \
+        [dict get $network couplings]
+} -result {{out net1 net2 net3 net4} {XP0 {gate drain} XP1 drain XN0 {source drain} XN1 {gate drain} XP2 {gate drain} XP3 {source drain} XP4 {gate drain} XN2 {gate drain} XN3 {gate source drain} XN4 drain} {{in dd net4} {net1 net3 out} {hi net4 out}} {net1 in in {in net1} in}}
+
+test network-xnor2-b1-lines {the capacitance deck's lines of xnor2_1 A (B = 1) put net1 on its node at the output stage's gates and A on the input} -body {
+    set network [::gf::nt::arc_network $xnor2 [chain_of sg13g2_xnor2_1 A/B1]]
+    lmap line [split [::gf::nt::network_lines $network] \n] {lrange $line 0 4}
+} -result {{XP0 node_net1 input supply supply} {XP1 node_net1 supply supply supply} {XN0 node_net1 supply node_net2 0} {XN1 node_net2 input 0 0} {XP2 node_net4 input supply supply} {XP3 node_out supply node_net4 supply} {XP4 node_out node_net1 supply supply} {XN2 node_net3 input 0 0} {XN3 node_out node_net1 node_net3 0} {XN4 node_net3 supply 0 0}}
+
+test network-one-stage-lines {the lines of a one-stage network are those of the stage's own netlist lines} -body {
+    set network [::gf::nt::stage_network $nor2 $nor2A]
+    set nets [dict create in input out node_out dd supply ss 0 bp supply bn 0 hi supply lo 0 inb input_inverted internal node_]
+    expr {[::gf::nt::network_lines $network] eq [::gf::extract::stage_lines $nor2 $nor2A $nets]}
+} -result 1
+
+test network-unknown-driver {a later stage driven by a net that no earlier stage drives fails at its gates} -body {
+    set chain [chain_of sg13g2_buf_8 A/none]
+    lset chain 1 [dict replace [lindex $chain 1] input net9]
+    set chain [lreplace $chain 0 0 [dict replace [lindex $chain 0] output net9]]
+    error_of {::gf::nt::arc_network $buf8 $chain}
+} -result {sg13g2_buf_8: XP0 joins net net1, which is neither a rail, the output nor an internal net of stage net1}
+
 # The description with one netlist line rewritten.
 proc rewritten {description device from to} {
     set lines [lmap line [dict get $description lines] {
@@ -153,10 +193,31 @@ test grid-write-read {a device grid written a chunk at a time reads back exactly
     set grid [dict create axes {{0.0 0.1 25003}} values $values]
     set path [file join $work written.tcl]
     ::gf::nt::grid_write $path "devices.test" $grid
-    set back [::gf::data::read $path]
-    list [dict get $back axes] [llength [dict get $back values]] \
-        [expr {[lmap value [dict get $back values] {expr {double($value)}}] eq $values}]
+    set back [::gf::nt::grid_file_read $path]
+    binary scan [dict get $back packed] d* read
+    list [dict get $back axes] [llength $read] [expr {$read eq $values}]
 } -result {{{0.0 0.1 25003}} 25003 1}
+
+test grid-file-garbled {a values file short of its count, a missing values file or a header with no count fails} -body {
+    set path [file join $work short.tcl]
+    ::gf::nt::grid_write $path "devices.test" [dict create axes {{0.0 0.1 4}} values {1.0 2.0 3.0 4.0}]
+    set channel [open [file rootname $path].bin ab]
+    puts -nonewline $channel [binary format d 5.0]
+    close $channel
+    set results [list [string match "*holds 5 values for a count of 4*" [error_of {::gf::nt::grid_file_read $path}]]]
+    file delete [file rootname $path].bin
+    lappend results [string match "*has no values file*" [error_of {::gf::nt::grid_file_read $path}]]
+    ::gf::data::write $path "devices.test" {axes {{0.0 0.1 4}} packed_file short.bin}
+    lappend results [error_of {::gf::nt::grid_file_read $path}]
+} -result [list 1 1 "device grid [file join $work short.tcl] holds no count"]
+
+test device-pack {packed blocks of a grid over three voltages join in order; a block short of its rows or a missing block fails} -body {
+    set axes {{0.0 0.1 2} {0.0 0.1 2} {0.0 0.1 2}}
+    set blocks [list [binary format d* {1 2 3 4}] [binary format d* {5 6 7 8}]]
+    binary scan [dict get [::gf::nt::device_pack $blocks $axes grid] packed] d* values
+    list $values [error_of {::gf::nt::device_pack [list [lindex $blocks 0]] $axes grid}] \
+        [error_of {::gf::nt::device_pack [list [lindex $blocks 0] [binary format d* {5 6 7}]] $axes grid}]
+} -result {{1.0 2.0 3.0 4.0 5.0 6.0 7.0 8.0} {grid: 1 blocks of drain current, not 2} {grid: block 1 holds 3 drain currents, not 4}}
 
 # ---- printed vectors ---------------------------------------------------------
 
@@ -355,7 +416,7 @@ test grid-same-deck {XN0 of nand3_1 A and XN1 of a21oi_1 A1 (A2 = 1, B1 = 0) giv
 # ---- capacitances ------------------------------------------------------------
 
 set nor2Network [::gf::nt::stage_network $nor2 $nor2A]
-set capacitanceJob [::gf::nt::capacitance_job $nor2 $nor2A $nor2Network $supply $settings]
+set capacitanceJob [::gf::nt::capacitance_job $nor2 [list $nor2A] $nor2Network $supply $settings]
 set loadedJob [dict replace $capacitanceJob name [dict get $capacitanceJob name]-loaded \
     deck [string map [list "\nvsupply " "\ncextra node_net1 0 1f\nvsupply "] [dict get $capacitanceJob deck]]]
 with_runner [file join $work capacitance] {
@@ -368,7 +429,7 @@ test capacitance-range {nor2_1 A at 0.40 V: every node's self, coupling and grou
     set results {}
     dict for {node parts} $capacitances {
         puts [format "capacitance %s: self %.4f fF, coupling %.4f fF, ground %.4f fF" $node \
-            [expr {1e3 * [dict get $parts self]}] [expr {1e3 * [dict get $parts coupling]}] [expr {1e3 * [dict get $parts ground]}]]
+            [expr {1e3 * [dict get $parts self]}] [expr {1e3 * [lindex [dict get $parts couplings] 0]}] [expr {1e3 * [dict get $parts ground]}]]
         dict for {part value} $parts {
             lappend results [expr {$value > 0 && $value < 0.010}]
         }
@@ -406,7 +467,7 @@ test capacitance-read-missing {a missing value fails, naming the node} -body {
 } -result {{nor2: no capacitance c_26_2_2 of node net1} {nor2: no capacitance c_0_0_1 of node out}}
 
 test capacitance-network-mismatch {a network whose nodes are not the entry's fails} -body {
-    error_of {::gf::nt::capacitance_job $nor2 $nor2A {nodes {out} devices {}} $supply $settings}
+    error_of {::gf::nt::capacitance_job $nor2 [list $nor2A] {nodes {out} devices {}} $supply $settings}
 } -result {sg13g2_nor2_1: the network's nodes out are not those of stage Y}
 
 file delete -force $work

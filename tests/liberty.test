@@ -79,6 +79,52 @@ test slowest-shape {tables of different shapes fail} -body {
     error_of {::gf::liberty::slowest [list {{1 2} {3 4}} {{1 2 3} {3 4 5}}]}
 } -result {tables of different shape}
 
+# ---- default group at V_NT ---------------------------------------------------
+
+# Tables of xnor2_1's A at B = 0 (negative_unate) and B = 1 (positive_unate),
+# each state the slower at some points of every table, and the point-by-point
+# slowest of the two.
+set negative_tables [dict create cell_rise {{1.0 4.0} {2.0 8.0}} rise_transition {{2.5 1.5} {9.0 7.0}} \
+    cell_fall {{5.0 1.0} {2.0 7.0}} fall_transition {{0.5 0.9} {1.1 1.3}}]
+set positive_tables [dict create cell_rise {{3.0 3.0} {5.0 6.0}} rise_transition {{2.0 2.0} {8.0 7.5}} \
+    cell_fall {{1.5 6.0} {4.0 3.0}} fall_transition {{0.6 0.8} {1.2 1.25}}]
+set slowest_tables {cell_rise {{3 4} {5 8}} rise_transition {{2.5 2} {9 7.5}} \
+    cell_fall {{5 6} {4 7}} fall_transition {{0.6 0.9} {1.2 1.3}}}
+
+# The nt results of xnor2_1 with the given arcs of A, written by M2 and E2,
+# and B's two states on equal tables.
+proc nt_xnor_results {a_arcs} {
+    set flat [tables_of {{1 1} {1 1}} {{1 1} {1 1}}]
+    set arcs $a_arcs
+    foreach side {{A 0} {A 1}} sense {negative_unate positive_unate} {
+        lappend arcs [dict create pin B side $side sense $sense tables $flat methods {rise M2 fall M2}]
+    }
+    dict create sg13g2_xnor2_1 [dict create index_1 {1 2} index_2 {1 2} arcs $arcs \
+        pins {A {rise_capacitance 0.002 fall_capacitance 0.002} B {rise_capacitance 0.002 fall_capacitance 0.002}}]
+}
+
+test nt-non-unate-default {xnor2_1's A at V_NT: the group without when is non_unate and holds the slowest of both states at every point, in both orders} -body {
+    set negative [dict create pin A side {B 0} sense negative_unate tables $negative_tables methods {rise M2 fall E2}]
+    set positive [dict create pin A side {B 1} sense positive_unate tables $positive_tables methods {rise E2 fall M2}]
+    set results {}
+    foreach order [list [list $negative $positive] [list $positive $negative]] {
+        set result [::gf::nt::cell_result sg13g2_xnor2_1 [nt_xnor_results $order] $build]
+        set text "[::gf::liberty::header tt 0.40 25 test [dict create sg13g2_xnor2_1 {{1 2} {1 2}}]][::gf::liberty::cell_group $result]\}\n"
+        set groups {}
+        foreach timing [dict get [::gf::liberty::read_timing [::gf::write_text [file join $work nt_xnor.lib] $text]] sg13g2_xnor2_1] {
+            if {[dict get $timing related_pin] ne "A"} continue
+            set tables [dict map {name table} [dict get $timing tables] {
+                lmap row [dict get $table values] {lmap value $row {format %g $value}}
+            }]
+            lappend groups [list [dict get $timing when] [dict get $timing timing_sense] $tables]
+        }
+        set default [lsearch -inline -index 0 -exact $groups {}]
+        lappend results [lsort [lmap group $groups {lrange $group 0 1}]] [lindex $default 1] \
+            [dict map {name values} $slowest_tables {expr {[dict get [lindex $default 2] $name] eq $values}}]
+    }
+    set results
+} -result [lrepeat 2 {{!B negative_unate} {B positive_unate} {{} non_unate}} non_unate {cell_rise 1 rise_transition 1 cell_fall 1 fall_transition 1}]
+
 # ---- when strings ------------------------------------------------------------
 
 # The when conditions written by hand in tests/cases, keyed by arc state.

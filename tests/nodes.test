@@ -202,6 +202,149 @@ test node-capacitances-negative {a negative capacitance or a pair per node that 
             {{1e-14 0.0}} 0.0 1.0 {0.2}}]]
 } -result {1 1}
 
+# ---- two stages in series ---------------------------------------------------
+
+# A network grid {in_start ... n p} of a linear inverting stage: the
+# current g (1 - V_in - V_out) into its output, pulled up only.
+proc linear_stage_grid {g in_axis} {
+    lassign $in_axis in_start in_step in_count
+    set rows {}
+    set zeros {}
+    for {set row 0} {$row < 31} {incr row} {
+        set output [expr {-1.0 + 0.1 * $row}]
+        lappend rows [lmap column [lseq_count $in_count] {
+            expr {$g * (1.0 - ($in_start + $column * $in_step) - $output)}
+        }]
+        lappend zeros [lrepeat $in_count 0.0]
+    }
+    dict create in_start $in_start in_step $in_step in_count $in_count \
+        out_start -1.0 out_step 0.1 out_count 31 p $rows n $zeros
+}
+
+proc lseq_count {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+set seriesChain {{stage n1 input A output n1 sides {} internal {}} {stage Y input n1 output Y sides {} internal {}}}
+
+# Times at which the output of x' = K x + f, from x0, crosses each level on
+# its way up, with K 2 x 2 of real distinct eigenvalues and x_inf its rest.
+proc linear_pair_crossings {matrix settled start levels} {
+    lassign [lindex $matrix 0] a b
+    lassign [lindex $matrix 1] c d
+    set half [expr {($a + $d) / 2.0}]
+    set root [expr {sqrt($half * $half - ($a * $d - $b * $c))}]
+    set roots [list [expr {$half + $root}] [expr {$half - $root}]]
+    set vectors [lmap lambda $roots {list $b [expr {$lambda - $a}]}]
+    lassign $vectors e1 e2
+    lassign [lmap x $start y $settled {expr {$x - $y}}] r0 r1
+    set m [expr {[lindex $e1 0] * [lindex $e2 1] - [lindex $e2 0] * [lindex $e1 1]}]
+    set k1 [expr {($r0 * [lindex $e2 1] - $r1 * [lindex $e2 0]) / $m}]
+    set k2 [expr {([lindex $e1 0] * $r1 - [lindex $e1 1] * $r0) / $m}]
+    set times {}
+    foreach level $levels {
+        set low 0.0
+        set high 1e-6
+        for {set step 0} {$step < 200} {incr step} {
+            set middle [expr {0.5 * ($low + $high)}]
+            set value [expr {[lindex $settled 0] + $k1 * [lindex $e1 0] * exp([lindex $roots 0] * $middle) \
+                + $k2 * [lindex $e2 0] * exp([lindex $roots 1] * $middle)}]
+            if {$value < $level} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend times $low
+    }
+    return $times
+}
+
+test two-stage-hand {two linear inverting stages in series under a step: the output's crossings within 0.2 %, the grids' own bound, of the closed form without coupling, and of the exact solution with 3 fF between the stages} -body {
+    set g1 1e-6
+    set g2 2e-6
+    set c1 1e-14
+    set c2 3e-14
+    set levels {0.2 0.5 0.8}
+    set model [::gf::nt::stage_model $::seriesChain [list [linear_stage_grid $g1 {0.0 0.1 11}] \
+        [linear_stage_grid $g2 {-1.0 0.1 31}]]]
+    set results {}
+
+    # no coupling: v_out = 1 - (t1 e^(-t/t1) - t2 e^(-t/t2)) / (t1 - t2)
+    set t1 [expr {$c1 / $g1}]
+    set t2 [expr {$c2 / $g2}]
+    set exact {}
+    foreach level $levels {
+        set low 0.0
+        set high 1e-6
+        for {set step 0} {$step < 200} {incr step} {
+            set middle [expr {0.5 * ($low + $high)}]
+            set value [expr {1.0 - ($t1 * exp(-$middle / $t1) - $t2 * exp(-$middle / $t2)) / ($t1 - $t2)}]
+            if {$value < $level} { set low $middle } else { set high $middle }
+        }
+        lappend exact $low
+    }
+    set run [::gf::nt::node_transient $model {1e-15 1e-15 0.0 1.0} [list [list $c2 0.0] [list $c1 0.0]] 0.0 1.0 $levels]
+    set worst 0.0
+    foreach time [dict get $run crossings] reference $exact {
+        set worst [expr {max($worst, [relative [expr {$time - 1e-15}] $reference])}]
+    }
+    puts [format "two linear stages, no coupling: worst crossing error %.4f %%, %d steps" [expr {100.0 * $worst}] [dict get $run steps]]
+    lappend results [expr {$worst < 2e-3}]
+
+    # 3 fF from the output to n1: C dv/dt = A v + b with C = [c2+c -c; -c c1+c]
+    set c 3e-15
+    set mass [list [list [expr {$c2 + $c}] [expr {-$c}]] [list [expr {-$c}] [expr {$c1 + $c}]]]
+    set determinant [expr {($c2 + $c) * ($c1 + $c) - $c * $c}]
+    set inverse [list [list [expr {($c1 + $c) / $determinant}] [expr {$c / $determinant}]] \
+        [list [expr {$c / $determinant}] [expr {($c2 + $c) / $determinant}]]]
+    set conductance [list [list [expr {-$g2}] [expr {-$g2}]] [list 0.0 [expr {-$g1}]]]
+    set matrix [lmap row $inverse {
+        lmap column {0 1} {
+            expr {[lindex $row 0] * [lindex $conductance 0 $column] + [lindex $row 1] * [lindex $conductance 1 $column]}
+        }
+    }]
+    set exact [linear_pair_crossings $matrix {1.0 0.0} {0.0 1.0} $levels]
+    set run [::gf::nt::node_transient $model {1e-15 1e-15 0.0 1.0} [list [list $c2 $c] [list $c1 0.0]] 0.0 1.0 $levels]
+    set worst 0.0
+    foreach time [dict get $run crossings] reference $exact {
+        set worst [expr {max($worst, [relative [expr {$time - 1e-15}] $reference])}]
+    }
+    puts [format "two linear stages, 3 fF between them: worst crossing error %.4f %%, %d steps" [expr {100.0 * $worst}] [dict get $run steps]]
+    lappend results [expr {$worst < 2e-3}] [expr {[lindex $exact 1] > [lindex [linear_pair_crossings \
+        [list [list [expr {-$g2 / $c2}] [expr {-$g2 / $c2}]] [list 0.0 [expr {-$g1 / $c1}]]] {1.0 0.0} {0.0 1.0} $levels] 1]}]
+} -result {1 1 1}
+
+test stage-model-garbled {a stage driven by a net that no earlier stage drives, or a grid short of the stages, fails} -body {
+    set grid [linear_stage_grid 1e-6 {0.0 0.1 11}]
+    list [error_of {::gf::nt::stage_model [list [lindex $::seriesChain 0] [dict replace [lindex $::seriesChain 1] input n9]] \
+            [list $grid $grid]}] \
+        [error_of {::gf::nt::stage_model $::seriesChain [list $grid]}]
+} -result {{stage Y is driven by n9, which no earlier stage drives} {1 network grids for 2 stages}}
+
+test mass-matrix {a coupling to the input enters the diagonal and the injection, one between nodes both diagonals and the entries between; the load sits on the output; a negative or a miscounted coupling fails} -body {
+    set model [dict create nodes {out n1 n2} devices {} couplings {{1} {in} {in 1}}]
+    set mass [::gf::nt::mass_matrix $model {{1.0 0.5} {2.0 0.25} {3.0 0.125 0.75}} 10.0]
+    set inverse [dict get $mass inverse]
+    set product [lmap row {{11.5 -0.5 0.0} {-0.5 3.5 -0.75} {0.0 -0.75 3.875}} {
+        lmap column {0 1 2} {
+            set sum 0.0
+            foreach a $row k {0 1 2} {
+                set sum [expr {$sum + $a * [lindex $inverse $k $column]}]
+            }
+            format %.12f $sum
+        }
+    }]
+    list [dict get $mass diagonal] [dict get $mass totals] [dict get $mass injection] $product \
+        [string match "*has capacitances*" [error_of {::gf::nt::mass_matrix $model {{1.0 0.5} {2.0 -0.25} {3.0 0.1 0.7}} 0.0}]] \
+        [string match "*coupling terminals*" [error_of {::gf::nt::mass_matrix $model {{1.0 0.5} {2.0 0.25} {3.0 0.1}} 0.0}]] \
+        [dict get [::gf::nt::mass_matrix [dict create nodes {out n1} devices {}] {{1.0 0.5} {2.0 0.25}} 1.0] diagonal]
+} -result {0 {11.5 3.5 3.875} {0.0 0.25 0.125} {{1.000000000000 0.000000000000 0.000000000000} {0.000000000000 1.000000000000 0.000000000000} {0.000000000000 0.000000000000 1.000000000000}} 1 1 1}
+
 test linear-solve {a 3 x 3 system that needs a row swap is solved, and a singular one fails} -body {
     set x [::gf::nt::solve_linear {{0.0 2.0 1.0} {1.0 1.0 0.0} {2.0 0.0 3.0}} {7.0 3.0 11.0}]
     list [lmap value $x expected {1.0 2.0 3.0} {close_to $value $expected 1e-12}] \

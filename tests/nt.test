@@ -141,7 +141,7 @@ test grid-step-halving {inv_1 at V_NT: grids of half the step move no E-model de
 # ---- worker pool -------------------------------------------------------------
 
 test pool-order {points predicted in the pool, over more chunks than workers, equal the same predictions made here, in order} -body {
-    set inputs [dict create key sg13g2_inv_1/A/none arc $arc grid $grid \
+    set inputs [dict create key sg13g2_inv_1/A/none arc $arc grid $grid chain [list {}] \
         capacitances [dict create E0 [dict create fall {0.0007 0.001} rise {0.0007 0.001}]]]
     set cases [dict create sg13g2_inv_1/A/none [dict create inputs $inputs]]
     set requests {}
@@ -334,6 +334,52 @@ test liberty-second-simulation {inv_1 fall at the largest input slew and 1 fF: a
     }
     set results_list
 } -result {1 1}
+
+test buf8-inner-net-nt {buf_8 rise at V_NT off the grid: the direct stage delays through net1 add up to the written cell_rise within 5 % or 2 ps, and the written method's net1 at the output's 50 % crossing lies within 5 mV of the direct run's} -body {
+    set cell sg13g2_buf_8
+    set key $cell/A/none
+    set library [::gf::liberty::read_timing [file join $build lib near_threshold [dict get $results library].lib]]
+    set values [dict get [lindex [dict get $library $cell] 0] tables cell_rise]
+    set slew [::gf::nt::significant [::gf::nt::axis_value [dict get $values index_1] 0.4] 4]
+    set load [::gf::nt::significant [::gf::nt::axis_value [dict get $values index_2] 0.6] 4]
+    set written [::gf::table::lookup [dict get $values index_1] [dict get $values index_2] [dict get $values values] $slew $load]
+    set ramp [::gf::anchor::ramp_ns $slew rise $levels]
+    set half [expr {0.5 * $supply}]
+    set deck [::gf::spice::fill [::gf::read_text [file join $root tests cases buf8_internal.sp.tpl]] [dict create \
+        SLEW_NS $slew LOAD_PF $load SECTION [::gf::config::get model_section] TEMP [::gf::config::get temperature] \
+        VDD $supply T_START 1n T_END [format %.6gn [expr {1.0 + $ramp}]] LOAD_F [format %.6gp $load] \
+        STEP [format %.6gn [expr {$written / 2000.0}]] STOP [format %.6gn [expr {1.0 + $ramp + 20.0 * $written}]] \
+        HALF $half] buf8_internal.sp.tpl]
+    set deck [string map [list "meas tran t_out" "meas tran v_inner find v(xdut.net1) when v(x)=$half rise=1\nmeas tran t_out"] $deck]
+    set saved $::gf::spice::settings
+    ::gf::spice::configure -runs [file join $build runs] -cache [file join $build cache]
+    try {
+        set outcome [lindex [::gf::spice::run [list [dict create name buf8-inner-net-nt deck $deck \
+            expect {t_in t_inner t_out v_inner}]]] 0]
+    } finally {
+        set ::gf::spice::settings $saved
+    }
+    set measures [dict get $outcome measures]
+    set first [expr {([dict get $measures t_inner] - [dict get $measures t_in]) * 1e9}]
+    set second [expr {([dict get $measures t_out] - [dict get $measures t_inner]) * 1e9}]
+    set inputs [dict get $results cases $key inputs]
+    set method [dict get $inputs chosen rise]
+    if {$method in {M0 M2}} {
+        set model [::gf::nt::node_model_of $inputs]
+    } else {
+        set model [::gf::nt::stage_model_of $inputs nt [dict get $inputs stage_grids]]
+    }
+    set point [::gf::nt::node_point $model positive_unate rise $slew $load [dict get $inputs capacitances $method rise] \
+        $supply $levels]
+    set modelled [lindex [dict get $point nodes] 1]
+    puts [format "buf_8 at V_NT, %.4g ns and %.4g pF: %.4f ns to net1, %.4f ns to X, sum %.4f ns against the written %.4f ns (%s, %+.2f %%); net1 at X's 50 %% crossing %.2f mV direct, %.2f mV by %s" \
+        $slew $load $first $second [expr {$first + $second}] $written $method \
+        [expr {100.0 * ($written / ($first + $second) - 1.0)}] [expr {1e3 * [dict get $measures v_inner]}] \
+        [expr {1e3 * $modelled}] $method]
+    list [expr {$first > 0 && $second > 0}] \
+        [::gf::nt::within [list [::gf::nt::error_of $written [expr {$first + $second}]]] 5.0 0.002] \
+        [expr {abs($modelled - [dict get $measures v_inner]) <= 0.005}]
+} -result {1 1 1}
 
 test draw-point {inv_1 rise at 92.67 ns and 1.10 fF is a scoring run, and the written table meets the bound there} -body {
     set key sg13g2_inv_1/A/none

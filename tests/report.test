@@ -240,6 +240,145 @@ test full-run-garbled {a garbled file of the full run fails} -body {
     string match "garbled data file*" [error_of {::gf::report::full_run $build 7.5}]
 } -result 1
 
+# ---- near-threshold summary --------------------------------------------------
+
+set bound [dict create bound_pct 5.0 bound_ps 2.0]
+
+# A score row of a method: slew, then the delay and transition errors in %
+# and ns; the predicted and measured values are not read.
+proc score_row {method slew delay_pct delay_ns transition_pct transition_ns} {
+    list $method $slew 0.001 1.0 1.0 $delay_pct $delay_ns 1.0 1.0 $transition_pct $transition_ns
+}
+
+proc edge_score {chosen rows transients {worst {}}} {
+    set worsts [dict create A {Inf Inf} B {20.0 1.0} E0 {4.0 0.1} M0 {1.0 0.05} E2 {-2.0 -0.1} M2 {0.5 0.01}]
+    dict create chosen $chosen rows $rows transients $transients capacitances {} k 100.0 \
+        worst [dict merge $worsts $worst]
+}
+
+# Written delay errors +1.0, -3.0, +2.4 and +0.5 %: the worst is -3.0 and
+# the median of the magnitudes 1.7. Written transition errors +0.5, -2.0,
+# +4.5 and +1.0 %: the +4.5 % is 0.0005 ns, a quarter of the 2 ps floor,
+# so -2.0 (0.4 of the bound) is the worst, and the median is 1.5. The B
+# row and the M2 row of the E2 edge are not written and not counted.
+set nand_rise [list [score_row M2 1.0 +1.0 0.01 +0.5 0.005] [score_row M2 2.0 -3.0 -0.03 -2.0 -0.02] \
+    [score_row B 1.0 +30.0 0.3 -40.0 -0.4]]
+set nand_fall [list [score_row E2 1.0 +2.4 0.024 +4.5 0.0005] [score_row E2 2.0 +0.5 0.005 +1.0 0.01] \
+    [score_row M2 1.0 -4.9 -0.049 +0.1 0.001]]
+
+proc nand_entry {rise fall {order {rise fall}}} {
+    set edges [dict create]
+    foreach edge $order {
+        dict set edges $edge [edge_score [expr {$edge eq "rise" ? "M2" : "E2"}] [set $edge] \
+            [expr {$edge eq "rise" ? 15 : 14}]]
+    }
+    dict create scores [dict create case_nand/A/B1 $edges] misses {}
+}
+
+proc summary_figures {summary} {
+    list [::gf::report::written_text [dict get $summary written] 0] [dict get $summary delay] [dict get $summary transition] \
+        [dict get $summary transients] [dict get $summary tables] [dict get $summary left_out]
+}
+
+test nt-summary-hand {worst and median of the methods written by hand, rows and edges in both orders} -body {
+    set forward  [::gf::report::cell_summary case_nand [nand_entry $nand_rise $nand_fall] 5.0 0.002]
+    set backward [::gf::report::cell_summary case_nand [nand_entry [lreverse $nand_rise] [lreverse $nand_fall] {fall rise}] 5.0 0.002]
+    list [summary_figures $forward] [expr {[summary_figures $forward] eq [summary_figures $backward]}] \
+        [lmap error [lsort -real [dict get $backward delay_errors]] {expr {double($error)}}]
+} -result {{{E2 x1, M2 x1} {worst -3.0 median 1.7} {worst -2.0 median 1.5} 29 2 0} 1 {-3.0 0.5 1.0 2.4}}
+
+# -2.0 % is 0.4 of the bound; +4.5 % at 0.00079 ns is 0.395 of it and at
+# 0.00081 ns 0.405.
+test nt-summary-floor {an error covered by the ps floor is the worst just past 0.4 of the bound and not just inside it} -body {
+    lmap ns {0.00079 0.00081} {
+        set fall [list [score_row E2 1.0 +2.4 0.024 +4.5 $ns] [score_row E2 2.0 +0.5 0.005 +1.0 0.01]]
+        dict get [::gf::report::cell_summary case_nand [nand_entry $nand_rise $fall] 5.0 0.002] transition worst
+    }
+} -result {-2.0 +4.5}
+
+test nt-written-text {methods written by count, most first and cheaper first on a tie, in both orders} -body {
+    list [::gf::report::written_text {M2 3 E2 1} 0] [::gf::report::written_text {E2 1 M2 3} 0] \
+        [::gf::report::written_text {M2 1 E2 1} 0] [::gf::report::written_text {E2 1 M2 1} 1] \
+        [::gf::report::written_text {} 2]
+} -result {{M2 x3, E2 x1} {M2 x3, E2 x1} {E2 x1, M2 x1} {E2 x1, M2 x1, none x1} {none x2}}
+
+# The entry of case_nand with one field of its rise score replaced.
+proc with_field {entry value args} {
+    dict set entry scores case_nand/A/B1 rise {*}$args $value
+    return $entry
+}
+
+# The entry of case_nand with its first rise row, or one field of it,
+# replaced.
+proc with_row {entry value {position {}}} {
+    set rows [dict get $entry scores case_nand/A/B1 rise rows]
+    lset rows 0 {*}$position $value
+    dict set entry scores case_nand/A/B1 rise rows $rows
+    return $entry
+}
+
+test nt-summary-garbled {a missing or garbled scores entry fails} -body {
+    set entry [nand_entry $nand_rise $nand_fall]
+    set cases [list \
+        [dict remove $entry scores] \
+        [dict remove $entry misses] \
+        [dict create scores {} misses {}] \
+        [dict create scores {case_nand/A/B1 {rise {chosen M2}}} misses {}] \
+        [dict create scores {case_nand/A/B1 {rise not a dictionary}} misses {}] \
+        [dict create scores {case_nand/A/B1 {sideways {}}} misses {}] \
+        [with_row $entry 1.O 5] \
+        [with_row $entry Inf 10] \
+        [with_row $entry {M2 1.0 0.001}] \
+        [with_field $entry M7 chosen] \
+        [with_field $entry M0 chosen] \
+        [with_field $entry 1x5 transients] \
+        [with_field $entry {4.0} worst E0] \
+        [dict replace $entry misses {{case_nand/A/B1 rise}}]]
+    lmap case $cases {
+        string map {case_nand/A/B1 K} [error_of {::gf::report::cell_summary case_nand $case 5.0 0.002}]
+    }
+} -result {{case_nand: nt results entry has no scores} {case_nand: nt results entry has no misses} {case_nand: no scored edge table} {case_nand K rise: scores entry has no rows} {case_nand K rise: scores entry is not a dictionary} {case_nand K: scores entry names edge 'sideways', not rise or fall} {case_nand K rise: error '1.O' of method M2 at 1.0 ns, 0.001 pF is not a finite number} {case_nand K rise: error 'Inf' of method M2 at 1.0 ns, 0.001 pF is not a finite number} {case_nand K rise: score row 'M2 1.0 0.001' does not hold 11 fields} {case_nand K rise: method written 'M7' is not one of A B E0 M0 E2 M2} {case_nand K rise: method written M0 has no score row} {case_nand K rise: transient count '1x5' is not a positive whole number} {case_nand K rise: worst error '4.0' of method E0 is not {percent ns}} {case_nand: misses {{K rise}} are not the edge tables without a method {}}}
+
+# case_nor's fall table has no method: the cell is left out, its row counts
+# M2's rise alone, and every method's worst is the larger of its two edges.
+set nor_entry [dict create scores [dict create case_nor/A/B0 [dict create \
+    rise [edge_score M2 [list [score_row M2 1.0 -0.8 -0.008 +0.3 0.003]] 15] \
+    fall [edge_score {} [list [score_row M2 1.0 -7.0 -0.07 +1.0 0.01]] 15 \
+        {B {-25.0 -1.0} E0 {3.0 0.2} E2 {6.0 0.3} M2 {-7.0 -0.07}}]]] \
+    misses {{case_nor/A/B0 fall}}]
+
+test nt-cell-lines {the section's cell rows, the left-out cell's every method's worst, and one histogram per cell written} -body {
+    set results [dict create cells {case_nand case_nor} case_nand [nand_entry $nand_rise $nand_fall] case_nor $nor_entry]
+    set lines [::gf::report::nt_cell_lines $results $bound [file join $work nt-cells]]
+    list [lsearch -inline -all -glob $lines "| case_*"] \
+        [lsort [glob -tails -directory [file join $work nt-cells] *.png]] \
+        [string match "*nt_delay_error_case_nand.png, nt_delay_error_case_nor.png. They are not committed." [lindex $lines end-1]]
+} -result {{{| case_nand | E2 x1, M2 x1 | -3.00 / 1.70 | -2.00 / 1.50 | 29 | 128 |} {| case_nor | left out (M2 x1, none x1) | -0.80 / 0.80 | +0.30 / 0.30 | 30 | 128 |} {| case_nor | n/a | -25.00 | +4.00 | +1.00 | +6.00 | -7.00 | 1 |}} {nt_delay_error_case_nand.png nt_delay_error_case_nor.png} 1}
+
+test nt-left-out-orders {every method's worst over the edges of a cell left out, edges in both orders} -body {
+    set edges [dict get $nor_entry scores case_nor/A/B0]
+    set reversed [dict replace $nor_entry scores [dict create case_nor/A/B0 \
+        [dict create fall [dict get $edges fall] rise [dict get $edges rise]]]]
+    lmap entry [list $nor_entry $reversed] {
+        dict get [::gf::report::cell_summary case_nor $entry 5.0 0.002] method_worst
+    }
+} -result [lrepeat 2 {A Inf B -25.0 E0 4.0 M0 1.0 E2 6.0 M2 -7.0}]
+
+test nt-cell-lines-none {nt results that name no cell, or a cell they hold no entry for, fail} -body {
+    list [error_of {::gf::report::nt_cell_lines {cells {}} $bound [file join $work nt-none]}] \
+        [error_of {::gf::report::nt_cell_lines {cells case_nand} $bound [file join $work nt-none]}]
+} -result {{nt results name no scored cell} {case_nand: nt results hold no entry}}
+
+# Bins of 0.25 % by their centres: -0.3 in the bin below -0.25, -0.25 and
+# -0.2499 in the one above it, 0.25 in the bin above 0.2499.
+test error-histogram-bins {the bin counts of a known list of delay errors, in both orders} -body {
+    set errors {-0.3 -0.25 -0.2499 0.0 0.1 0.2499 0.25 1.0}
+    lmap list [list $errors [lreverse $errors]] {
+        set path [::gf::report::error_histogram [file join $work bins.png] case_nand $list]
+        ::gf::read_text $path.dat
+    }
+} -result [lrepeat 2 "-0.375 1\n-0.125 2\n0.125 3\n0.375 1\n1.125 1\n"]
+
 file delete -force $work
 test extra-scoring-words {added scoring runs are named with their cell, edge, slew and load, and none give no words} -body {
     list [::gf::report::extra_scoring_text {}] \
@@ -247,4 +386,66 @@ test extra-scoring-words {added scoring runs are named with their cell, edge, sl
         [::gf::report::extra_scoring_text {sg13g2_nor2_1/A/B0 {fall {{5.0 0.02} {40.0 0.1}}}}]
 } -result {{} { (and inv_1's rise also at a slew of 92.67 ns and 1.10 fF)} { (and nor2_1's fall also at a slew of 5 ns and 20.00 fF and a slew of 40 ns and 100.00 fF)}}
 
+# ---- design check ------------------------------------------------------------
+
+set designWork [scratch report-design]
+
+# A path of two cells from a[0] to cout through instances u1 and u2
+proc design_points {delay} {
+    list [dict create pin {a[0]} cell in] [dict create pin u1/A cell c1] [dict create pin u1/Y cell c1] \
+        [dict create pin u2/A cell c2] [dict create pin u2/Y cell c2] [dict create pin cout cell out time_ns $delay]
+}
+
+set designResults [dict create \
+    nominal [dict create supply 1.20 library lib_nominal library_cells {c1 c2 c3} classes 3 mapping abc \
+        gate_types {} cells {c1 2 c2 3} input_slew_ns 0.107 nominal_input_slew_ns 0.107 slew_scale 1 \
+        load_pf 0.0115 startpoint {a[0]} endpoint cout points [design_points 0.5] arrival_ns 0.5 arrival_sdf_ns 0.5001] \
+    near_threshold [dict create supply 0.40 library lib_nt library_cells {c1 c2} classes 2 mapping gates \
+        gate_types NOR cells {c2 5 c1 1} input_slew_ns 25.573 nominal_input_slew_ns 0.107 slew_scale 239.0 \
+        load_pf 0.0115 startpoint {b[1]} endpoint {s[3]} points [design_points 120.0] arrival_ns 120.0 arrival_sdf_ns 120.0002]]
+
+# A build folder holding the design results of RESULTS by corner
+proc design_build {name results} {
+    set folder [file join $::designWork $name]
+    file delete -force $folder
+    dict for {corner result} $results {
+        ::gf::data::write [file join $folder design $corner result.tcl] test $result
+    }
+    return $folder
+}
+
+test design-report-tables {the design section gives both supplies' library, scaled slew, cells and worst path} -body {
+    set lines [::gf::report::design [design_build both $designResults] 8]
+    set text [join $lines \n]
+    list [string match "*The near-threshold library offers c1 and c2.*" $text] \
+        [string match "*(\\`abc -g\\`)*" $text] \
+        [lsearch -all -inline -glob $lines {| 0.40 V *}] \
+        [lsearch -all -inline -glob $lines {| 1.20 V *}] \
+        [lsearch -all -inline -glob $lines {| c? *}] [lsearch -inline -glob $lines {| all *}]
+} -result [list 1 1 \
+    [list {| 0.40 V | lib_nt | 2 | `synth`, `abc -g NOR`, techmap onto the cells | 25.573 (0.107 times k_grid 239.0) | 0.0115 |} \
+        {| 0.40 V | b[1] | s[3] | 2 | 120.0000 | 120.0002 |}] \
+    [list {| 1.20 V | lib_nominal | 3 | `synth`, `abc -liberty` | 0.107 | 0.0115 |} \
+        {| 1.20 V | a[0] | cout | 2 | 0.5000 | 0.5001 |}] \
+    {{| c1 | 2 | 1 |} {| c2 | 3 | 5 |}} {| all | 5 | 6 |}]
+
+test design-report-plain {without a gate mapping the section has no word on abc -g} -body {
+    set results $designResults
+    dict set results near_threshold mapping abc
+    dict set results near_threshold gate_types {}
+    string match "*abc -g*" [join [::gf::report::design [design_build plain $results] 8] \n]
+} -result 0
+
+test design-report-missing {a missing near-threshold result, a result without a key or with an unknown mapping fails} -body {
+    set without [dict remove $designResults near_threshold]
+    set keyless $designResults
+    dict unset keyless near_threshold slew_scale
+    set unknown $designResults
+    dict set unknown nominal mapping other
+    lmap {name results} [list without $without keyless $keyless unknown $unknown] {
+        regsub {/\S+/design/} [error_of {::gf::report::design [design_build $name $results] 8}] {/design/}
+    }
+} -result {{missing data file /design/near_threshold/result.tcl} {report: /design/near_threshold/result.tcl holds no slew_scale} {report: design mapping other is not known}}
+
+file delete -force $designWork
 cleanupTests

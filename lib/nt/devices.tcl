@@ -13,10 +13,10 @@ namespace eval ::gf::nt {
 # ---- stage network -----------------------------------------------------------
 
 # Role of one drain or source net of a stage's device: a moving node name,
-# dd or ss.
-proc ::gf::nt::net_role {cell device net entry} {
+# dd or ss. The last stage's output is the node out.
+proc ::gf::nt::net_role {cell device net entry last} {
     if {$net eq [dict get $entry output]} {
-        return out
+        return [expr {$last ? "out" : $net}]
     }
     if {$net in [dict get $entry internal]} {
         return $net
@@ -28,13 +28,27 @@ proc ::gf::nt::net_role {cell device net entry} {
     ::gf::fail "$cell: $device joins net $net, which is neither a rail, the output nor an internal net of stage [dict get $entry stage]"
 }
 
-# The moving nodes of a stage (its output, then its internal nets) and per
+# The moving nodes of one stage (its output, then its internal nets) and per
 # transistor its terminals' roles and the terminals that move.
 proc ::gf::nt::stage_network {description entry} {
+    arc_network $description [list $entry]
+}
+
+# The moving nodes of an arc state's stages (the output, the outputs of the
+# earlier stages, then every internal net), per transistor its terminals'
+# roles and the terminals that move, and per node the moving gates that
+# couple into it. A gate is the arc's input (in), an earlier stage's output
+# (its node) or held at a side level (lo or hi).
+proc ::gf::nt::arc_network {description chain} {
     set cell [dict get $description name]
-    set nodes [list out {*}[dict get $entry internal]]
+    set pin [dict get [lindex $chain 0] input]
+    set outputs [lmap entry [lrange $chain 0 end-1] {dict get $entry output}]
+    set nodes [list out {*}$outputs]
+    foreach entry $chain {
+        lappend nodes {*}[dict get $entry internal]
+    }
     if {[llength [lsort -unique $nodes]] != [llength $nodes]} {
-        ::gf::fail "$cell: stage [dict get $entry stage] names an internal net twice or as out"
+        ::gf::fail "$cell: stage [dict get [lindex $chain end] stage] names an internal net twice or as out"
     }
     set kinds [dict create]
     foreach transistor [dict get $description transistors] {
@@ -42,46 +56,83 @@ proc ::gf::nt::stage_network {description entry} {
     }
 
     set devices {}
-    foreach name [concat [dict get $entry pull_up] [dict get $entry pull_down]] {
-        set words [regexp -all -inline {\S+} [::gf::extract::line_of $description $name]]
-        lassign [lrange $words 1 5] drain gate source body model
-        if {![dict exists $kinds $name]} {
-            ::gf::fail "$cell: $name is not a core transistor"
-        }
-        set kind [dict get $kinds $name]
+    set last [expr {[llength $chain] - 1}]
+    set index 0
+    foreach entry $chain {
+        set earlier [lrange $outputs 0 [expr {$index - 1}]]
+        foreach name [concat [dict get $entry pull_up] [dict get $entry pull_down]] {
+            set words [regexp -all -inline {\S+} [::gf::extract::line_of $description $name]]
+            lassign [lrange $words 1 5] drain gate source body model
+            if {![dict exists $kinds $name]} {
+                ::gf::fail "$cell: $name is not a core transistor"
+            }
+            set kind [dict get $kinds $name]
 
-        # gate level
-        if {$gate eq [dict get $entry input]} {
-            set gate_role in
-        } elseif {[dict exists $entry sides $gate] && [dict get $entry sides $gate] in {0 1}} {
-            set gate_role [dict get {0 lo 1 hi} [dict get $entry sides $gate]]
-        } else {
-            set level [expr {[dict exists $entry sides $gate] ? "at [dict get $entry sides $gate]" : "with no level"}]
-            ::gf::fail "$cell: gate $gate of $name is held $level, neither the input nor a side input at 0 or 1"
-        }
+            # gate level
+            if {$gate eq $pin} {
+                set gate_role in
+            } elseif {$gate in $earlier} {
+                set gate_role $gate
+            } elseif {[dict exists $entry sides $gate] && [dict get $entry sides $gate] in {0 1}} {
+                set gate_role [dict get {0 lo 1 hi} [dict get $entry sides $gate]]
+            } else {
+                set level [expr {[dict exists $entry sides $gate] ? "at [dict get $entry sides $gate]" : "with no level"}]
+                ::gf::fail "$cell: gate $gate of $name is held $level, neither the input nor a side input at 0 or 1"
+            }
 
-        # body on its rail
-        set rail [dict get {nmos VSS pmos VDD} $kind]
-        if {$body ne $rail} {
-            ::gf::fail "$cell: the body of $kind $name is on $body, not on $rail"
-        }
+            # body on its rail
+            set rail [dict get {nmos VSS pmos VDD} $kind]
+            if {$body ne $rail} {
+                ::gf::fail "$cell: the body of $kind $name is on $body, not on $rail"
+            }
 
-        set drain_role [net_role $cell $name $drain $entry]
-        set source_role [net_role $cell $name $source $entry]
-        set moving {}
-        foreach terminal {gate source drain} role [list $gate_role $source_role $drain_role] {
-            if {$role in $nodes || ($terminal eq "gate" && $role eq "in")} {
-                lappend moving $terminal
+            set drain_role [net_role $cell $name $drain $entry [expr {$index == $last}]]
+            set source_role [net_role $cell $name $source $entry [expr {$index == $last}]]
+            set moving {}
+            foreach terminal {gate source drain} role [list $gate_role $source_role $drain_role] {
+                if {$role in $nodes || ($terminal eq "gate" && $role eq "in")} {
+                    lappend moving $terminal
+                }
+            }
+            if {![llength $moving]} {
+                ::gf::fail "$cell: $name has no moving terminal in stage [dict get $entry stage]"
+            }
+            lappend devices [dict create name $name type [string index $kind 0] model $model \
+                geometry [lrange $words 6 end] drain $drain_role gate $gate_role source $source_role \
+                moving $moving]
+        }
+        incr index
+    }
+
+    # couplings: the moving gates of the devices on each node, the input first
+    set couplings {}
+    foreach node $nodes {
+        set gates {}
+        foreach device $devices {
+            set gate [dict get $device gate]
+            if {$node ni [list [dict get $device drain] [dict get $device source]] || $gate eq $node} continue
+            if {$gate eq "in" || $gate in $nodes} {
+                lappend gates $gate
             }
         }
-        if {![llength $moving]} {
-            ::gf::fail "$cell: $name has no moving terminal in stage [dict get $entry stage]"
+        set ordered [expr {"in" in $gates ? {in} : {}}]
+        foreach other $nodes {
+            if {$other in $gates} {
+                lappend ordered $other
+            }
         }
-        lappend devices [dict create name $name type [string index $kind 0] model $model \
-            geometry [lrange $words 6 end] drain $drain_role gate $gate_role source $source_role \
-            moving $moving]
+        lappend couplings [expr {[llength $ordered] ? $ordered : {in}}]
     }
-    return [dict create nodes $nodes devices $devices]
+    return [dict create nodes $nodes devices $devices couplings $couplings]
+}
+
+# The coupling terminals of every node of a network, {in} for each where
+# the network names none.
+proc ::gf::nt::network_couplings {network} {
+    if {[dict exists $network couplings]} {
+        return [dict get $network couplings]
+    }
+    lrepeat [llength [dict get $network nodes]] {in}
 }
 
 # ---- device grids ------------------------------------------------------------
@@ -131,8 +182,10 @@ proc ::gf::nt::device_axes {device supply settings} {
 
     set axes {}
     foreach terminal $moving {
-        if {$terminal eq "gate"} {
+        if {$terminal eq "gate" && [dict get $device gate] eq "in"} {
             lappend axes [list 0.0 [expr {double($supply) / $in_steps}] [expr {$in_steps + 1}]]
+        } elseif {$terminal eq "gate"} {
+            lappend axes [gate_node_axis $supply $settings]
         } elseif {[llength $axes] == 2} {
             lappend axes [list $low $third_step $third_count]
         } else {
@@ -142,11 +195,32 @@ proc ::gf::nt::device_axes {device supply settings} {
     return $axes
 }
 
+# The axis {start step count} of a gate driven by an earlier stage's node:
+# the input's step, from grid_gate_low to grid_gate_high times the supply,
+# because such a node swings past the rails by its coupling.
+proc ::gf::nt::gate_node_axis {supply settings} {
+    foreach key {grid_in_steps grid_gate_low grid_gate_high} {
+        if {![dict exists $settings $key]} {
+            ::gf::fail "nt setting $key is missing"
+        }
+    }
+    set in_steps [dict get $settings grid_in_steps]
+    set low [dict get $settings grid_gate_low]
+    set high [dict get $settings grid_gate_high]
+    if {!($low <= 0.0 && $high >= 1.0)} {
+        ::gf::fail "nt grid_gate_low $low and grid_gate_high $high do not span the rails"
+    }
+    set below [expr {int(round(-$low * $in_steps))}]
+    set above [expr {int(round(($high - 1.0) * $in_steps))}]
+    set step [expr {double($supply) / $in_steps}]
+    return [list [expr {-$below * $step}] $step [expr {$below + $in_steps + $above + 1}]]
+}
+
 # Role of a terminal in a device deck: the gate's in, lo or hi, a rail, or
 # moving for a stage node, so that every node gives the same deck.
 proc ::gf::nt::deck_role {device terminal} {
     set role [dict get $device $terminal]
-    if {$terminal ne "gate" && $role ni {dd ss}} {
+    if {($terminal ne "gate" && $role ni {dd ss}) || ($terminal eq "gate" && $role ni {in lo hi})} {
         return moving
     }
     return $role
@@ -285,49 +359,94 @@ proc ::gf::nt::device_read {measures axes label} {
     return [dict create axes $axes values $values]
 }
 
-# Writes a device grid as a data file that ::gf::data::read takes, its
-# values formatted a chunk at a time, so that no string of the whole grid
-# and no string of each value is kept in memory.
+# A device grid {axes packed} from the packed blocks of its runs, in order,
+# the first axis fastest; a block count or length off the axes fails.
+proc ::gf::nt::device_pack {blocks axes label} {
+    set counts [lmap axis $axes {lindex $axis 2}]
+    set rows [expr {[lindex $counts 0] * ([llength $counts] > 1 ? [lindex $counts 1] : 1)}]
+    set expected [expr {[llength $counts] > 2 ? [lindex $counts 2] : 1}]
+    if {[llength $blocks] != $expected} {
+        ::gf::fail "$label: [llength $blocks] blocks of drain current, not $expected"
+    }
+    set packed {}
+    set index 0
+    foreach block $blocks {
+        if {[string length $block] != 8 * $rows} {
+            ::gf::fail "$label: block $index holds [expr {[string length $block] / 8}] drain currents, not $rows"
+        }
+        append packed $block
+        incr index
+    }
+    return [dict create axes $axes packed $packed]
+}
+
+# Writes a device grid as a data file that ::gf::data::read takes, holding
+# its axes and count, and its values as packed doubles in a file beside it
+# (the same name ending in .bin), so that no text of the values is held.
 proc ::gf::nt::grid_write {path generator grid} {
     file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
+    set packed [packed_values $grid]
+    set count [expr {[string length $packed] / 8}]
+    set binary [file rootname $path].bin
+    set temporary $binary.[pid].tmp
+    set channel [open $temporary wb]
     try {
-        puts $channel "# [file tail $path]: generated by $generator; do not edit"
-        puts -nonewline $channel "{axes [list [dict get $grid axes]] values {"
-        set values [dict get $grid values]
-        set count [llength $values]
-        for {set first 0} {$first < $count} {incr first 10000} {
-            set chunk [lrange $values $first [expr {$first + 9999}]]
-            if {$first} {
-                puts -nonewline $channel " "
-            }
-            puts -nonewline $channel [join [lmap value $chunk {format %.17g $value}] " "]
-        }
-        puts $channel "}}"
+        puts -nonewline $channel $packed
     } finally {
         close $channel
     }
-    file rename -force $temporary $path
+    file rename -force $temporary $binary
+    ::gf::data::write $path $generator [dict create axes [dict get $grid axes] count $count \
+        packed_file [file tail $binary]]
     return $path
+}
+
+# A device grid {axes packed} from the files of grid_write; a values file
+# of another length than its count fails.
+proc ::gf::nt::grid_file_read {path} {
+    set header [::gf::data::read $path]
+    foreach key {axes count packed_file} {
+        if {![dict exists $header $key]} {
+            ::gf::fail "device grid $path holds no $key"
+        }
+    }
+    set binary [file join [file dirname $path] [dict get $header packed_file]]
+    if {![file exists $binary]} {
+        ::gf::fail "device grid $path has no values file $binary"
+    }
+    set channel [open $binary rb]
+    try {
+        set packed [read $channel]
+    } finally {
+        close $channel
+    }
+    set expected 1
+    foreach axis [dict get $header axes] {
+        set expected [expr {$expected * [lindex $axis 2]}]
+    }
+    if {[string length $packed] != 8 * [dict get $header count] || [dict get $header count] != $expected} {
+        ::gf::fail "device grid $path holds [expr {[string length $packed] / 8}] values for a count of\
+            [dict get $header count] and axes of $expected points"
+    }
+    return [dict create axes [dict get $header axes] packed $packed]
 }
 
 # ---- capacitances ------------------------------------------------------------
 
-# The stage's lines with every moving node and the input forced, and an AC
-# run at every bias point of the factorial of the levels, once per driven
-# terminal. Terminal 0 is the input and terminal k the network's node k - 1;
+# The arc state's transistor lines with every moving node and the input
+# forced, and an AC run at every bias point of the factorial of the levels,
+# once per driven terminal. Terminal 0 is the input and terminal k the network's node k - 1;
 # the last node's level runs fastest in the bias index. Settings are taken as
 # for the grid decks, and this deck reads none of them.
-proc ::gf::nt::capacitance_job {description entry network supply settings} {
+proc ::gf::nt::capacitance_job {description chain network supply settings} {
     variable capacitance_levels
     set cell [dict get $description name]
     set nodes [dict get $network nodes]
-    if {[dict get [stage_network $description $entry] nodes] ne $nodes} {
-        ::gf::fail "$cell: the network's nodes $nodes are not those of stage [dict get $entry stage]"
+    set entry [lindex $chain 0]
+    set stages [join [lmap stage $chain {dict get $stage stage}] _]
+    if {[dict get [arc_network $description $chain] nodes] ne $nodes} {
+        ::gf::fail "$cell: the network's nodes $nodes are not those of stage $stages"
     }
-    set nets [dict create in input out node_out dd supply ss 0 bp supply bn 0 \
-        hi supply lo 0 inb input_inverted internal node_]
     set sources [list vinput {*}[lmap node $nodes {string cat vnode_ $node}]]
 
     set node_lines {}
@@ -363,13 +482,13 @@ proc ::gf::nt::capacitance_job {description entry network supply settings} {
 
     set deck [::gf::spice::deck capacitance [dict create \
         CELL         $cell \
-        STAGE        [dict get $entry stage] \
+        STAGE        $stages \
         INPUT        [dict get $entry input] \
         SIDE         [::gf::anchor::side_label [dict get $entry sides]] \
         VDD          $supply \
         SECTION      [::gf::config::get model_section] \
         TEMP         [::gf::config::get temperature] \
-        TRANSISTORS  [::gf::extract::stage_lines $description $entry $nets] \
+        TRANSISTORS  [network_lines $network] \
         NODE_SOURCES [join $node_lines \n] \
         SWEEPS       [join $lines \n]]]
 
@@ -383,22 +502,45 @@ proc ::gf::nt::capacitance_job {description entry network supply settings} {
         }
     }
     set name [format "capacitance-%s-%s-%s-%s-%s" $cell [dict get $entry input] \
-        [::gf::anchor::side_label [dict get $entry sides]] [dict get $entry stage] \
+        [::gf::anchor::side_label [dict get $entry sides]] $stages \
         [::gf::extract::supply_label $supply]]
     return [dict create name $name deck $deck expect $expect]
 }
 
+# The transistor lines of a network with its nodes on nets node_<name>,
+# the input on input, and rails, held gates and bodies on supply and 0.
+proc ::gf::nt::network_lines {network} {
+    set nets [dict create in input dd supply ss 0 hi supply lo 0]
+    foreach node [dict get $network nodes] {
+        dict set nets $node node_$node
+    }
+    set lines {}
+    foreach device [dict get $network devices] {
+        set terminals [lmap terminal {drain gate source} {dict get $nets [dict get $device $terminal]}]
+        set body [expr {[dict get $device type] eq "p" ? "supply" : 0}]
+        lappend lines [join [list [dict get $device name] {*}$terminals $body [dict get $device model] \
+            {*}[dict get $device geometry]]]
+    }
+    return [join $lines \n]
+}
+
 # Per moving node, in pF: the mean magnitude with the node driven (self),
-# with the input driven (coupling), and their difference (ground).
+# with each of its coupling terminals driven (couplings, in the network's
+# order), and the rest (ground): self less its own couplings and less the
+# couplings to it that later nodes name.
 proc ::gf::nt::capacitance_read {measures network label} {
     variable capacitance_levels
     set nodes [dict get $network nodes]
+    set couplings [network_couplings $network]
     set points [expr {int(pow([llength $capacitance_levels], [llength $nodes] + 1))}]
-    set result [dict create]
+    set figures [dict create]
     set index 0
-    foreach node $nodes {
+    foreach node $nodes terminals $couplings {
         incr index
-        foreach part {self coupling} driven [list $index 0] {
+        set values {}
+        foreach driven [list $index {*}[lmap terminal $terminals {
+                expr {$terminal eq "in" ? 0 : [lsearch -exact $nodes $terminal] + 1}
+            }]] {
             set sum 0.0
             for {set bias 0} {$bias < $points} {incr bias} {
                 set name c_${bias}_${driven}_$index
@@ -407,13 +549,27 @@ proc ::gf::nt::capacitance_read {measures network label} {
                 }
                 set sum [expr {$sum + abs([dict get $measures $name])}]
             }
-            set $part [expr {1e12 * $sum / $points}]
+            lappend values [expr {1e12 * $sum / $points}]
         }
-        set ground [expr {$self - $coupling}]
+        dict set figures $node [dict create self [lindex $values 0] couplings [lrange $values 1 end]]
+    }
+    set result [dict create]
+    foreach node $nodes terminals $couplings {
+        set ground [dict get $figures $node self]
+        foreach value [dict get $figures $node couplings] {
+            set ground [expr {$ground - $value}]
+        }
+        foreach other $nodes others $couplings {
+            foreach terminal $others value [dict get $figures $other couplings] {
+                if {$terminal eq $node} {
+                    set ground [expr {$ground - $value}]
+                }
+            }
+        }
         if {$ground < 0} {
             ::gf::fail [format "%s: node %s has a ground capacitance of %.6g pF, below zero" $label $node $ground]
         }
-        dict set result $node [dict create self $self coupling $coupling ground $ground]
+        dict set result $node [dict merge [dict get $figures $node] [dict create ground $ground]]
     }
     return $result
 }

@@ -5,22 +5,30 @@
 
 namespace eval ::gf::nt {}
 
-# Steps of a grid: the input over the rails, the output from out_low to
-# out_high times the supply.
-proc ::gf::nt::grid_axes {supply settings} {
+# Steps of a grid: the input over the rails, or for a stage driven by an
+# earlier stage's node over that node's gate axis, and the output from
+# out_low to out_high times the supply.
+proc ::gf::nt::grid_axes {supply settings {driven 0}} {
     set in_steps [dict get $settings grid_in_steps]
     set out_steps [dict get $settings grid_out_steps]
     set low [expr {[dict get $settings grid_out_low] * $supply}]
     set high [expr {[dict get $settings grid_out_high] * $supply}]
-    return [dict create in_start 0.0 in_step [expr {double($supply) / $in_steps}] in_count [expr {$in_steps + 1}] \
+    set input [list 0.0 [expr {double($supply) / $in_steps}] [expr {$in_steps + 1}]]
+    if {$driven} {
+        set input [gate_node_axis $supply $settings]
+    }
+    lassign $input in_start in_step in_count
+    return [dict create in_start $in_start in_step $in_step in_count $in_count \
         out_start $low out_step [expr {($high - $low) / $out_steps}] out_count [expr {$out_steps + 1}]]
 }
 
 # The grid deck of one stage of an arc state at a supply.
-proc ::gf::nt::grid_job {description arc entry supply settings} {
-    set axes [grid_axes $supply $settings]
+proc ::gf::nt::grid_job {description arc entry supply settings {driven 0}} {
+    set axes [grid_axes $supply $settings $driven]
     set count [expr {[dict get $axes in_count] * [dict get $axes out_count]}]
+    set abstol [dict get $settings [expr {abs($supply - [::gf::config::get vnom]) < 1e-9 ? "grid_abstol_nominal" : "grid_abstol"}]]
     set deck [::gf::spice::deck grid [dict create \
+        ABSTOL      $abstol \
         CELL        [dict get $description name] \
         STAGE       [dict get $entry stage] \
         INPUT       [dict get $entry input] \
@@ -29,7 +37,9 @@ proc ::gf::nt::grid_job {description arc entry supply settings} {
         SECTION     [::gf::config::get model_section] \
         TEMP        [::gf::config::get temperature] \
         TRANSISTORS [::gf::extract::stage_lines $description $entry] \
-        IN_STEPS    [dict get $settings grid_in_steps] \
+        IN_COUNT    [dict get $axes in_count] \
+        IN_START    [format %.9g [dict get $axes in_start]] \
+        IN_STOP     [format %.9g [expr {[dict get $axes in_start] + ([dict get $axes in_count] - 1) * [dict get $axes in_step]}]] \
         IN_STEP     [format %.9g [dict get $axes in_step]] \
         OUT_START   [format %.9g [dict get $axes out_start]] \
         OUT_STOP    [format %.9g [expr {[dict get $axes out_start] + ([dict get $axes out_count] - 1) * [dict get $axes out_step]}]] \

@@ -18,14 +18,23 @@ namespace eval ::gf::nt {
 
 # ---- device look-up ----------------------------------------------------------
 
-# Current of a device grid {axes values} at its moving voltages, and its
-# slope along each axis, by multilinear look-up; a point outside fails.
+# Current of a device grid {axes values} or {axes packed} at its moving
+# voltages, and its slope along each axis, by multilinear look-up; a point
+# outside fails.
 proc ::gf::nt::device_lookup {grid voltages} {
-    lookup_flat [concat {*}[dict get $grid axes]] [dict get $grid values] $voltages
+    lookup_flat [concat {*}[dict get $grid axes]] [packed_values $grid] $voltages
+}
+
+# The values of a device grid as packed doubles, 8 bytes a value.
+proc ::gf::nt::packed_values {grid} {
+    if {[dict exists $grid packed]} {
+        return [dict get $grid packed]
+    }
+    binary format d* [dict get $grid values]
 }
 
 # The look-up of device_lookup on axes given flat, start step count of each
-# axis in turn, as node_currents keeps them.
+# axis in turn, and on packed values, as node_currents keeps them.
 proc ::gf::nt::lookup_flat {axes values voltages} {
     set fractions {}
     set steps {}
@@ -48,8 +57,7 @@ proc ::gf::nt::lookup_flat {axes values voltages} {
     switch -- [llength $steps] {
         1 {
             lassign $fractions u
-            set a [lindex $values $base]
-            set b [lindex $values [expr {$base + 1}]]
+            binary scan $values @[expr {8 * $base}]dd a b
             return [list [expr {$a + $u * ($b - $a)}] [list [expr {($b - $a) / [lindex $steps 0]}]]]
         }
         2 - 3 {
@@ -58,10 +66,8 @@ proc ::gf::nt::lookup_flat {axes values voltages} {
             set row [lindex $strides 1]
             set planes {}
             foreach offset [expr {[llength $steps] == 2 ? [list $base] : [list $base [expr {$base + [lindex $strides 2]}]]}] {
-                set a [lindex $values $offset]
-                set b [lindex $values [expr {$offset + 1}]]
-                set c [lindex $values [expr {$offset + $row}]]
-                set d [lindex $values [expr {$offset + $row + 1}]]
+                binary scan $values @[expr {8 * $offset}]dd a b
+                binary scan $values @[expr {8 * ($offset + $row)}]dd c d
                 set low [expr {$a + $u * ($b - $a)}]
                 set high [expr {$c + $u * ($d - $c)}]
                 lappend planes [expr {$low + $v * ($high - $low)}] \
@@ -84,9 +90,10 @@ proc ::gf::nt::lookup_flat {axes values voltages} {
 
 # ---- node equations ----------------------------------------------------------
 
-# The model of a stage: its node names, and per device the node index of
-# its drain and source (-1 for a rail), the source of each grid axis (in,
-# or a node index) and its grid.
+# The model of an arc state's stages: its node names, per device the node
+# index of its drain and source (-1 for a rail), the source of each grid
+# axis (in, or a node index) and its grid, and per node its coupling
+# terminals (in, or a node index).
 proc ::gf::nt::node_model {network grids} {
     set nodes [dict get $network nodes]
     set devices {}
@@ -94,7 +101,7 @@ proc ::gf::nt::node_model {network grids} {
         set terminals {}
         foreach role [dict get $device moving] {
             set net [dict get $device $role]
-            lappend terminals [expr {$role eq "gate" ? "in" : [lsearch -exact $nodes $net]}]
+            lappend terminals [expr {$net eq "in" ? "in" : [lsearch -exact $nodes $net]}]
         }
         set drain [lsearch -exact $nodes [dict get $device drain]]
         set source [lsearch -exact $nodes [dict get $device source]]
@@ -103,7 +110,10 @@ proc ::gf::nt::node_model {network grids} {
         }
         lappend devices [list $drain $source $terminals [dict get $grids [dict get $device name]]]
     }
-    return [dict create nodes $nodes devices $devices]
+    set couplings [lmap terminals [network_couplings $network] {
+        lmap terminal $terminals {expr {$terminal eq "in" ? "in" : [lsearch -exact $nodes $terminal]}}
+    }]
+    return [dict create nodes $nodes devices $devices couplings $couplings]
 }
 
 # The devices of a model in the flat form that node_currents reads: per
@@ -120,7 +130,7 @@ proc ::gf::nt::compiled_model {model} {
         if {[llength $axes] != [llength $terminals] || [llength $axes] < 1 || [llength $axes] > 3} {
             ::gf::fail "a device grid over [llength $axes] voltages for [llength $terminals] moving terminals"
         }
-        lappend compiled [list $drain $source $terminals [concat {*}$axes] [dict get $grid values]]
+        lappend compiled [list $drain $source $terminals [concat {*}$axes] [packed_values $grid]]
     }
     dict set model compiled $compiled
     return $model
@@ -220,22 +230,122 @@ proc ::gf::nt::solve_linear {matrix vector} {
 
 # ---- integration -------------------------------------------------------------
 
-# Node slopes dV/dt for (C_ground + C_coupling) dV/dt = I + C_coupling
-# dV_in/dt, the load added to the output, and with gradients 1 their
-# Jacobian by the node voltages and by the input.
-proc ::gf::nt::node_slopes {model input voltages input_slope totals couplings {gradients 0}} {
+# Node slopes dV/dt for C dV/dt = I + c_in dV_in/dt, with C the capacitance
+# matrix and c_in the couplings to the input (mass_matrix), and with
+# gradients 1 their Jacobian by the node voltages and by the input. A
+# diagonal C is divided out directly.
+proc ::gf::nt::node_slopes {model input voltages input_slope mass {gradients 0}} {
     lassign [node_currents $model $input $voltages $gradients] currents by_nodes by_input
-    set slopes [lmap current $currents total $totals coupling $couplings {
-        expr {($current + $coupling * $input_slope) / $total}
-    }]
+    set injection [dict get $mass injection]
+    if {[dict get $mass diagonal]} {
+        set totals [dict get $mass totals]
+        set slopes [lmap current $currents total $totals coupling $injection {
+            expr {($current + $coupling * $input_slope) / $total}
+        }]
+        if {!$gradients} {
+            return [list $slopes]
+        }
+        set jacobian [lmap row $by_nodes total $totals {
+            lmap value $row {expr {$value / $total}}
+        }]
+        set by_input [lmap value $by_input total $totals {expr {$value / $total}}]
+        return [list $slopes $jacobian $by_input]
+    }
+    set inverse [dict get $mass inverse]
+    set slopes [matrix_vector $inverse [lmap current $currents coupling $injection {
+        expr {$current + $coupling * $input_slope}
+    }]]
     if {!$gradients} {
         return [list $slopes]
     }
-    set jacobian [lmap row $by_nodes total $totals {
-        lmap value $row {expr {$value / $total}}
-    }]
-    set by_input [lmap value $by_input total $totals {expr {$value / $total}}]
-    return [list $slopes $jacobian $by_input]
+    set jacobian {}
+    foreach row $inverse {
+        set line [lrepeat [llength $row] 0.0]
+        foreach weight $row other $by_nodes {
+            if {$weight == 0.0} continue
+            set line [lmap value $line entry $other {expr {$value + $weight * $entry}}]
+        }
+        lappend jacobian $line
+    }
+    return [list $slopes $jacobian [matrix_vector $inverse $by_input]]
+}
+
+proc ::gf::nt::matrix_vector {matrix vector} {
+    lmap row $matrix {
+        set sum 0.0
+        foreach a $row b $vector {
+            set sum [expr {$sum + $a * $b}]
+        }
+        set sum
+    }
+}
+
+# The capacitance matrix of a model's nodes from capacitances per node
+# {ground coupling...} (F), one coupling per coupling terminal of the node,
+# with the load (F) on the output: a coupling to the input enters the node's
+# diagonal and its injection, one to another node both diagonals and the
+# two entries between them. Returns {diagonal totals injection inverse}.
+proc ::gf::nt::mass_matrix {model capacitances load} {
+    set nodes [dict get $model nodes]
+    set count [llength $nodes]
+    if {$count != [llength $capacitances]} {
+        ::gf::fail "the model has $count nodes and [llength $capacitances] capacitance pairs"
+    }
+    set couplings [expr {[dict exists $model couplings] ? [dict get $model couplings] : [lrepeat $count {in}]}]
+    set matrix [lrepeat $count [lrepeat $count 0.0]]
+    set injection [lrepeat $count 0.0]
+    set index 0
+    foreach values $capacitances terminals $couplings {
+        set node [lindex $nodes $index]
+        set values [lassign $values ground]
+        if {[llength $values] != [llength $terminals]} {
+            ::gf::fail "node $node has [llength $values] coupling capacitances for [llength $terminals] coupling terminals"
+        }
+        foreach value [list $ground {*}$values] {
+            if {$value < 0} {
+                ::gf::fail "node $node has capacitances $ground F and [join $values { F and }] F"
+            }
+        }
+        lset matrix $index $index [expr {[lindex $matrix $index $index] + $ground + ($index == 0 ? $load : 0.0)}]
+        foreach value $values terminal $terminals {
+            lset matrix $index $index [expr {[lindex $matrix $index $index] + $value}]
+            if {$terminal eq "in"} {
+                lset injection $index [expr {[lindex $injection $index] + $value}]
+            } else {
+                lset matrix $terminal $terminal [expr {[lindex $matrix $terminal $terminal] + $value}]
+                lset matrix $index $terminal [expr {[lindex $matrix $index $terminal] - $value}]
+                lset matrix $terminal $index [expr {[lindex $matrix $terminal $index] - $value}]
+            }
+        }
+        incr index
+    }
+    set diagonal 1
+    set totals {}
+    for {set row 0} {$row < $count} {incr row} {
+        set total [lindex $matrix $row $row]
+        if {!($total > 0)} {
+            ::gf::fail "node [lindex $nodes $row] has capacitances [lindex $capacitances $row] F, adding to no capacitance"
+        }
+        lappend totals $total
+        for {set column 0} {$column < $count} {incr column} {
+            if {$column != $row && [lindex $matrix $row $column] != 0.0} {
+                set diagonal 0
+            }
+        }
+    }
+    set inverse {}
+    if {!$diagonal} {
+        set columns {}
+        for {set column 0} {$column < $count} {incr column} {
+            set unit [lrepeat $count 0.0]
+            lset unit $column 1.0
+            lappend columns [solve_linear $matrix $unit]
+        }
+        for {set row 0} {$row < $count} {incr row} {
+            lappend inverse [lmap column $columns {lindex $column $row}]
+        }
+    }
+    return [dict create diagonal $diagonal totals $totals injection $injection inverse $inverse]
 }
 
 # The transient of a multi-node stage for an input ramp {start duration
@@ -257,24 +367,9 @@ proc ::gf::nt::node_transient {model ramp capacitances load supply levels {scale
     variable gamma
     incr integrations
     lassign $ramp start duration from to
-    set totals {}
-    set couplings {}
-    set index 0
-    foreach pair $capacitances {
-        lassign $pair ground coupling
-        set total [expr {$ground + $coupling + ($index == 0 ? $load : 0.0)}]
-        if {$total <= 0 || $ground < 0 || $coupling < 0} {
-            ::gf::fail "node [lindex [dict get $model nodes] $index] has capacitances $ground F and $coupling F"
-        }
-        lappend totals $total
-        lappend couplings $coupling
-        incr index
-    }
-    set count [llength $totals]
+    set mass [mass_matrix $model $capacitances $load]
+    set count [llength $capacitances]
     set model [compiled_model $model]
-    if {$count != [llength [dict get $model nodes]]} {
-        ::gf::fail "the model has [llength [dict get $model nodes]] nodes and $count capacitance pairs"
-    }
     set move [expr {$node_volt_step * $supply / $scale}]
     set ramp_move [expr {$ramp_step * $duration / $scale}]
     set voltages [settled_cached $model $from $supply]
@@ -287,7 +382,7 @@ proc ::gf::nt::node_transient {model ramp capacitances load supply levels {scale
     set steps 0
     set corners [list $start [expr {$start + $duration}]]
     set input_slope [piece_slope $ramp $time]
-    lassign [node_slopes $model $input $voltages $input_slope $totals $couplings 1] slopes jacobian by_input
+    lassign [node_slopes $model $input $voltages $input_slope $mass 1] slopes jacobian by_input
     while {$next < [llength $levels]} {
         if {[incr steps] > $step_limit} {
             ::gf::fail "the stage transient took more than $step_limit steps"
@@ -326,7 +421,7 @@ proc ::gf::nt::node_transient {model ramp capacitances load supply levels {scale
             set k1 [solve_linear $matrix $right]
             set probe [lmap voltage $voltages k $k1 {expr {$voltage + $dt * $k}}]
             set probe_input [expr {$input + $dt * $input_slope}]
-            lassign [node_slopes $model $probe_input $probe $input_slope $totals $couplings] probe_slopes
+            lassign [node_slopes $model $probe_input $probe $input_slope $mass] probe_slopes
             set right [lmap slope $probe_slopes k $k1 derivative $by_input {
                 expr {$slope - 2.0 * $k - $gamma * $dt * $derivative * $input_slope}
             }]
@@ -345,11 +440,11 @@ proc ::gf::nt::node_transient {model ramp capacitances load supply levels {scale
         set end [expr {$time + $dt}]
         set next_slope [piece_slope $ramp $end]
         set new_input [expr {$next_slope == 0.0 && $end > $start ? $to : $input + $dt * $input_slope}]
-        lassign [node_slopes $model $new_input $new $next_slope $totals $couplings 1] new_slopes new_jacobian new_by_input
+        lassign [node_slopes $model $new_input $new $next_slope $mass 1] new_slopes new_jacobian new_by_input
 
         # crossings inside the step, by the slope at the step's end from its left
         set left_slope [expr {$next_slope == $input_slope ? [lindex $new_slopes 0] \
-            : [lindex [node_slopes $model $new_input $new $input_slope $totals $couplings] 0 0]}]
+            : [lindex [node_slopes $model $new_input $new $input_slope $mass] 0 0]}]
         set output [lindex $voltages 0]
         set new_output [lindex $new 0]
         while {$next < [llength $levels]} {
@@ -375,7 +470,7 @@ proc ::gf::nt::node_transient {model ramp capacitances load supply levels {scale
 # Slope of the ramp's piece that starts at a time.
 proc ::gf::nt::piece_slope {ramp time} {
     lassign $ramp start duration from to
-    if {$time < $start - 1e-15 || $time >= $start + $duration * (1.0 - 1e-12)} {
+    if {$time < $start - 1e-12 * $duration || $time >= $start + $duration * (1.0 - 1e-12)} {
         return 0.0
     }
     return [expr {($to - $from) / $duration}]
@@ -410,47 +505,47 @@ proc ::gf::nt::node_point {model sense output_edge slew load capacitances supply
 
 # ---- capacitance fit ---------------------------------------------------------
 
-# Capacitances per node {ground coupling} (pF) of the multi-node model fitted
-# to the delay and transition of runs {slew load delay transition}, by
-# damped Gauss-Newton in the logarithms of four parameters: the output's
-# ground and coupling capacitances, and one factor each on the ground and
-# the coupling capacitances of the internal nodes, starting from the
-# capacitances given. A factor whose capacitances are all zero is not
-# fitted. The fit stops when every run matches within 0.1 %, when a step
-# moves no parameter by more than 0.01 %, or when every run matches within
-# 1 % and a step lowers the sum of squared ratios by less than 1 % of itself
-# (the least-squares point, where four ratios cannot all be met), and fails
-# after 40 rounds.
+# Capacitances per node {ground coupling...} (pF) of the multi-node model
+# fitted to the delay and transition of runs {slew load delay transition},
+# or to the delay alone of runs {slew load delay}, by damped Gauss-Newton
+# in the logarithms of four factors, starting from the capacitances given:
+# one on the output's ground capacitance, one on its couplings, and one
+# each on the ground and the coupling capacitances of the other nodes. The
+# output's start values are taken as at least 1e-6 pF, and a factor on the
+# other nodes whose capacitances are all zero is not fitted. The fit stops
+# when every run matches within 0.1 %, when a step moves no parameter by
+# more than 0.01 %, or when every run matches within 1 % and a step lowers
+# the sum of squared ratios by less than 1 % of itself (the least-squares
+# point, where the ratios cannot all be met), and fails after 40 rounds.
 proc ::gf::nt::fit_nodes {model sense output_edge runs start supply levels {label "node capacitance fit"}} {
     if {[llength $runs] < 2} {
         ::gf::fail "$label: the fit takes two runs or more, not [llength $runs]"
     }
     foreach run $runs {
         lassign $run slew load delay transition
-        if {$delay <= 0 || $transition <= 0} {
+        if {$delay <= 0 || ($transition ne "" && $transition <= 0)} {
             ::gf::fail "$label: a run with delay $delay ns and transition $transition ns cannot be fitted by ratio"
         }
     }
-    lassign [lindex $start 0] out_ground out_coupling
-    set internal [lrange $start 1 end]
+    set base [list [lmap value [lindex $start 0] {expr {max($value, 1e-6)}}] {*}[lrange $start 1 end]]
     set names {out_ground out_coupling}
-    set parameters [list [expr {log(max($out_ground, 1e-6))}] [expr {log(max($out_coupling, 1e-6))}]]
     set has_ground 0
     set has_coupling 0
-    foreach pair $internal {
-        lassign $pair ground coupling
+    foreach values [lrange $start 1 end] {
+        set couplings [lassign $values ground]
         if {$ground > 0} { set has_ground 1 }
-        if {$coupling > 0} { set has_coupling 1 }
+        foreach coupling $couplings {
+            if {$coupling > 0} { set has_coupling 1 }
+        }
     }
     if {$has_ground} {
         lappend names ground_factor
-        lappend parameters 0.0
     }
     if {$has_coupling} {
         lappend names coupling_factor
-        lappend parameters 0.0
     }
-    set residuals [fit_node_residuals $model $sense $output_edge $runs $internal $names $parameters $supply $levels]
+    set parameters [lrepeat [llength $names] 0.0]
+    set residuals [fit_node_residuals $model $sense $output_edge $runs $base $names $parameters $supply $levels]
     set damping 1e-3
     set delta 1e-3
     for {set round 0} {$round < 40} {incr round} {
@@ -461,14 +556,14 @@ proc ::gf::nt::fit_nodes {model sense output_edge runs start supply levels {labe
             }
         }
         if {$matched} {
-            return [node_capacitances $internal $names $parameters]
+            return [node_capacitances $base $names $parameters]
         }
 
         # Jacobian of the ratios by forward differences in the logarithms
         set columns {}
         for {set index 0} {$index < [llength $parameters]} {incr index} {
             set moved [lreplace $parameters $index $index [expr {[lindex $parameters $index] + $delta}]]
-            set shifted [fit_node_residuals $model $sense $output_edge $runs $internal $names $moved $supply $levels]
+            set shifted [fit_node_residuals $model $sense $output_edge $runs $base $names $moved $supply $levels]
             lappend columns [lmap after $shifted before $residuals {expr {($after - $before) / $delta}}]
         }
         set size [llength $parameters]
@@ -499,7 +594,7 @@ proc ::gf::nt::fit_nodes {model sense output_edge runs start supply levels {labe
             }
             set step [solve_linear $damped $gradient]
             set trial [lmap value $parameters change $step {expr {$value + max(-1.0, min(1.0, $change))}}]
-            if {![catch {fit_node_residuals $model $sense $output_edge $runs $internal $names $trial $supply $levels} next]
+            if {![catch {fit_node_residuals $model $sense $output_edge $runs $base $names $trial $supply $levels} next]
                     && [sum_squares $next] < $before} {
                 set taken 1
                 break
@@ -507,7 +602,7 @@ proc ::gf::nt::fit_nodes {model sense output_edge runs start supply levels {labe
             set damping [expr {$damping * 10.0}]
         }
         if {!$taken} {
-            return [node_capacitances $internal $names $parameters]
+            return [node_capacitances $base $names $parameters]
         }
         set damping [expr {max(1e-6, $damping / 10.0)}]
         set largest 0.0
@@ -521,7 +616,7 @@ proc ::gf::nt::fit_nodes {model sense output_edge runs start supply levels {labe
             set worst [expr {max($worst, abs($residual))}]
         }
         if {$largest < 1e-4 || ($worst < 1e-2 && [sum_squares $next] > (1.0 - 1e-2) * $before)} {
-            return [node_capacitances $internal $names $parameters]
+            return [node_capacitances $base $names $parameters]
         }
     }
     ::gf::fail "$label: the fit did not settle in 40 rounds (residuals $residuals)"
@@ -535,29 +630,85 @@ proc ::gf::nt::sum_squares {values} {
     return $sum
 }
 
-# Capacitances per node of a parameter set of fit_nodes.
-proc ::gf::nt::node_capacitances {internal names parameters} {
-    set values [dict create ground_factor 0.0 coupling_factor 0.0]
+# Capacitances per node of a parameter set of fit_nodes: the output's
+# ground and couplings and the other nodes' grounds and couplings, each
+# group times the exponential of its parameter.
+proc ::gf::nt::node_capacitances {base names parameters} {
+    set values [dict create out_ground 0.0 out_coupling 0.0 ground_factor 0.0 coupling_factor 0.0]
     foreach name $names value $parameters {
         dict set values $name $value
     }
-    set result [list [list [expr {exp([dict get $values out_ground])}] [expr {exp([dict get $values out_coupling])}]]]
-    foreach pair $internal {
-        lassign $pair ground coupling
-        lappend result [list [expr {$ground * exp([dict get $values ground_factor])}] \
-            [expr {$coupling * exp([dict get $values coupling_factor])}]]
+    set result {}
+    set index 0
+    foreach capacitances $base {
+        set ground_scale [expr {exp([dict get $values [expr {$index ? "ground_factor" : "out_ground"}]])}]
+        set coupling_scale [expr {exp([dict get $values [expr {$index ? "coupling_factor" : "out_coupling"}]])}]
+        set couplings [lassign $capacitances ground]
+        lappend result [list [expr {$ground * $ground_scale}] {*}[lmap coupling $couplings {
+            expr {$coupling * $coupling_scale}
+        }]]
+        incr index
     }
     return $result
 }
 
-# Model over measured delay and transition, less one, of every run.
-proc ::gf::nt::fit_node_residuals {model sense output_edge runs internal names parameters supply levels} {
-    set capacitances [node_capacitances $internal $names $parameters]
+# Model over measured delay and transition, less one, of every run; a run
+# {slew load delay} gives its delay's ratio only.
+proc ::gf::nt::fit_node_residuals {model sense output_edge runs base names parameters supply levels} {
+    set capacitances [node_capacitances $base $names $parameters]
     set result {}
     foreach run $runs {
         lassign $run slew load delay transition
         set point [node_point $model $sense $output_edge $slew $load $capacitances $supply $levels]
-        lappend result [expr {[dict get $point delay] / $delay - 1.0}] [expr {[dict get $point transition] / $transition - 1.0}]
+        lappend result [expr {[dict get $point delay] / $delay - 1.0}]
+        if {$transition ne ""} {
+            lappend result [expr {[dict get $point transition] / $transition - 1.0}]
+        }
     }
     return $result
+}
+
+# ---- stage model -------------------------------------------------------------
+
+# The model of an arc state with one node a stage, for E0 and E2 over two
+# stages: each stage's network grid {in_start ... n p} is one current
+# source into its output, driven by the arc's input or by the earlier
+# stage's output, and each output couples to the node that drives it.
+proc ::gf::nt::stage_model {chain grids} {
+    if {[llength $grids] != [llength $chain]} {
+        ::gf::fail "[llength $grids] network grids for [llength $chain] stages"
+    }
+    set pin [dict get [lindex $chain 0] input]
+    set nodes [list out {*}[lmap entry [lrange $chain 0 end-1] {dict get $entry output}]]
+    set devices {}
+    set couplings [lrepeat [llength $nodes] {}]
+    set last [expr {[llength $chain] - 1}]
+    set index 0
+    foreach entry $chain grid $grids {
+        set node [expr {$index == $last ? 0 : $index + 1}]
+        set input [dict get $entry input]
+        set gate [expr {$input eq $pin ? "in" : [lsearch -exact $nodes $input]}]
+        if {$gate eq "-1"} {
+            ::gf::fail "stage [dict get $entry stage] is driven by $input, which no earlier stage drives"
+        }
+        set packed {}
+        foreach up [dict get $grid p] down [dict get $grid n] {
+            append packed [binary format d* [lmap p $up n $down {expr {$p - $n}}]]
+        }
+        set axes [list [list [dict get $grid in_start] [dict get $grid in_step] [dict get $grid in_count]] \
+            [list [dict get $grid out_start] [dict get $grid out_step] [dict get $grid out_count]]]
+        lappend devices [list -1 $node [list $gate $node] [dict create axes $axes packed $packed]]
+        lset couplings $node [list $gate]
+        incr index
+    }
+    return [dict create nodes $nodes devices $devices couplings $couplings]
+}
+
+# Start capacitances of the stage model: per stage output, its ground
+# capacitance and the sum of its couplings from the AC analysis at V_NT.
+proc ::gf::nt::stage_start {capacitances stages} {
+    lmap values [lrange $capacitances 0 [expr {$stages - 1}]] {
+        set couplings [lassign $values ground]
+        list $ground [::tcl::mathop::+ 0.0 {*}$couplings]
+    }
 }

@@ -10,7 +10,9 @@ namespace eval ::gf::nt {
     variable node_models
     variable device_grids
     variable predicted [dict create]
+    variable stage_models
     array set node_models {}
+    array set stage_models {}
     array set device_grids {}
 
     # CPU seconds of the work items run since the interpreter started
@@ -97,7 +99,9 @@ proc ::gf::nt::pool_drain {index channel} {
 # ---- work items --------------------------------------------------------------
 
 # One work item: a capacitance fit {type fit grid sense edge runs supply
-# levels label} or {type node_fit inputs edge runs supply levels label},
+# levels label} or {type node_fit model grids inputs start edge runs supply
+# levels label} (model nodes, nt for the stage model at V_NT, or nominal
+# for the stage model on the grids given),
 # answered by {capacitances ...} or by {failed message} when the fit finds
 # none, or predictions {type points supply levels cases requests}, each
 # request {key method edge slew load}, answered in order.
@@ -115,8 +119,14 @@ proc ::gf::nt::work {item} {
         }
         node_fit {
             set inputs [dict get $item inputs]
-            if {[catch {fit_nodes [node_model_of $inputs] [dict get $inputs arc sense] [dict get $item edge] \
-                    [dict get $item runs] [dict get $inputs capacitances M0 [dict get $item edge]] \
+            switch -- [dict get $item model] {
+                nodes   { set model [node_model_of $inputs] }
+                nt      { set model [stage_model_of $inputs nt [dict get $inputs stage_grids]] }
+                nominal { set model [stage_model [dict get $inputs chain] [dict get $item grids]] }
+                default { ::gf::fail "unknown model [dict get $item model] of a node fit" }
+            }
+            if {[catch {fit_nodes $model [dict get $inputs arc sense] [dict get $item edge] \
+                    [dict get $item runs] [dict get $item start] \
                     [dict get $item supply] [dict get $item levels] [dict get $item label]} message]} {
                 set result [dict create failed $message]
             } else {
@@ -197,7 +207,7 @@ proc ::gf::nt::predict_many {cases requests supply levels folder {memo 0}} {
 
 # The inputs of an arc state that a work item needs.
 proc ::gf::nt::work_inputs {inputs} {
-    dict remove $inputs nominal fit points
+    dict remove $inputs nominal nominal_stages fit points
 }
 
 # The multi-node model of an arc state, its device grids read from their
@@ -214,10 +224,20 @@ proc ::gf::nt::node_model_of {inputs} {
     return $node_models($key)
 }
 
+# The stage model of an arc state on its grids at V_NT, once per process.
+proc ::gf::nt::stage_model_of {inputs which grids} {
+    variable stage_models
+    set key [list [dict get $inputs key] $which]
+    if {![info exists stage_models($key)]} {
+        set stage_models($key) [dict merge [stage_model [dict get $inputs chain] $grids] [dict create name $key]]
+    }
+    return $stage_models($key)
+}
+
 proc ::gf::nt::device_grid_file {path} {
     variable device_grids
     if {![info exists device_grids($path)]} {
-        set device_grids($path) [::gf::data::read $path]
+        set device_grids($path) [grid_file_read $path]
     }
     return $device_grids($path)
 }

@@ -43,22 +43,35 @@ proc ::gf::nt::midpoints {axis} {
 
 # ---- per arc state -----------------------------------------------------------
 
-# The parts of one arc state that every method needs: its stage, its fit at
-# V_NT, the grids at V_NT and V_nom, and k per output edge.
+# The parts of one arc state that every method needs: its stages, the fit
+# at V_NT of the stage that drives the output, the first stage's grids at
+# V_NT and V_nom, every stage's grids, and k per output edge.
 proc ::gf::nt::arc_inputs {cell arc extraction grids supply vnom ut} {
     set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
     set chain [dict get $extraction arcs $key chain]
-    if {[llength $chain] != 1} {
-        ::gf::fail "$key passes [llength $chain] stages; near-threshold tables of such arc states are not built"
-    }
+    set last [expr {[llength $chain] - 1}]
     set label [format %.2f $supply]
-    if {![dict exists $extraction arcs $key stages 0 $label]} {
-        ::gf::fail "$key has no fit at $label V"
+    if {![dict exists $extraction arcs $key stages $last $label]} {
+        ::gf::fail "$key has no fit of its stage $last at $label V"
     }
-    set fit [dict get $extraction arcs $key stages 0 $label]
-    set result [dict create key $key arc $arc fit $fit grid [dict get $grids $key nt] nominal [dict get $grids $key nominal]]
+    set fit [dict get $extraction arcs $key stages $last $label]
+    set stage_grids [dict create]
+    foreach which {nt nominal} {
+        dict set stage_grids $which [lmap index [lsort -integer [dict keys [dict get $grids $key $which]]] {
+            dict get $grids $key $which $index
+        }]
+        if {[llength [dict get $stage_grids $which]] != [llength $chain]} {
+            ::gf::fail "$key has [llength [dict get $stage_grids $which]] $which grids for [llength $chain] stages"
+        }
+    }
+    set result [dict create key $key arc $arc chain $chain fit $fit \
+        grid [lindex [dict get $stage_grids nt] 0] nominal [lindex [dict get $stage_grids nominal] 0]]
+    if {[llength $chain] > 1} {
+        dict set result stage_grids [dict get $stage_grids nt]
+        dict set result nominal_stages [dict get $stage_grids nominal]
+    }
     foreach edge {rise fall} {
-        dict set result k $edge [scale_factor $fit [dict get $grids $key nominal] $edge $supply $vnom $ut]
+        dict set result k $edge [scale_factor $fit [lindex [dict get $stage_grids nominal] end] $edge $supply $vnom $ut]
     }
     return $result
 }
@@ -93,6 +106,12 @@ proc ::gf::nt::predict {inputs method edge slew load supply levels} {
         B - E0 - E2 {
             if {![llength [dict get $inputs capacitances $method $edge]]} {
                 return {}
+            }
+            if {[llength [dict get $inputs chain]] > 1} {
+                set model [stage_model_of $inputs nt [dict get $inputs stage_grids]]
+                set point [node_point $model $sense $edge $slew $load [dict get $inputs capacitances $method $edge] \
+                    $supply $levels]
+                return [list [dict get $point delay] [dict get $point transition]]
             }
             set grid [expr {$method eq "B" ? [dict get $inputs fitted] : [dict get $inputs grid]}]
             lassign [dict get $inputs capacitances $method $edge] c_out c_m
@@ -172,11 +191,14 @@ proc ::gf::nt::run {build {full 0}} {
         dict with source {}
         foreach arc [dict get $function arcs] {
             set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
-            set entry [lindex [dict get $extraction arcs $key chain] 0]
-            foreach which {nt nominal} level [list $supply $vnom] {
-                lappend jobs [grid_job $description $arc $entry $level $settings]
-                lappend keys [list $key $which $level]
-                dict incr count network_grids
+            set stage 0
+            foreach entry [dict get $extraction arcs $key chain] {
+                foreach which {nt nominal} level [list $supply $vnom] {
+                    lappend jobs [grid_job $description $arc $entry $level $settings [expr {$stage > 0}]]
+                    lappend keys [list $key $which $level $stage]
+                    dict incr count network_grids
+                }
+                incr stage
             }
         }
     }
@@ -189,8 +211,8 @@ proc ::gf::nt::run {build {full 0}} {
         dict with source {}
         foreach arc [dict get $function arcs] {
             set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
-            set entry [lindex [dict get $extraction arcs $key chain] 0]
-            set network [stage_network $description $entry]
+            set chain [dict get $extraction arcs $key chain]
+            set network [arc_network $description $chain]
             dict set networks $key $network
             foreach device [dict get $network devices] {
                 set name [dict get [device_job $device $supply $settings] name]
@@ -208,7 +230,7 @@ proc ::gf::nt::run {build {full 0}} {
                     lappend keys [list device $name $supply]
                 }
             }
-            lappend jobs [capacitance_job $description $entry $network $supply $settings]
+            lappend jobs [capacitance_job $description $chain $network $supply $settings]
             lappend keys [list $key capacitance $supply]
             dict incr count capacitance_decks
         }
@@ -220,8 +242,8 @@ proc ::gf::nt::run {build {full 0}} {
     file delete -force $grid_folder
 
     # The decks run in batches of one per worker, so that the stage holds
-    # few outcomes at once, and a device grid's parts are kept as numbers
-    # until its last part is in.
+    # few outcomes at once, and a device grid's parts are kept as packed
+    # doubles until its last part is in.
     set runs 0
     set parts_in [dict create]
     foreach batch [grid_batches [llength $jobs] [::gf::spice::setting jobs]] {
@@ -230,24 +252,26 @@ proc ::gf::nt::run {build {full 0}} {
         foreach index $batch {
             set outcome [lindex $outcomes 0]
             set outcomes [lrange $outcomes 1 end]
-            lassign [lindex $keys $index] arc_key which level
+            lassign [lindex $keys $index] arc_key which level stage
             set label "ngspice run in [dict get $outcome folder]"
             if {$which eq "capacitance"} {
                 dict set node_capacitances $arc_key [capacitance_read [dict get $outcome measures] \
                     [dict get $networks $arc_key] $label]
             } elseif {$arc_key eq "device"} {
-                dict lappend parts_in $which [device_blocks [dict get $outcome measures] $label]
+                dict lappend parts_in $which [lmap block [device_blocks [dict get $outcome measures] $label] {
+                    binary format d* $block
+                }]
                 if {[llength [dict get $parts_in $which]] == $part_count($which)} {
                     set path [file join $grid_folder $which.tcl]
                     set blocks [concat {*}[dict get $parts_in $which]]
                     dict unset parts_in $which
-                    grid_write $path "gist-floor nt" [device_read [dict create drain_current $blocks] \
-                        $queued($which) $label]
+                    grid_write $path "gist-floor nt" [device_pack $blocks $queued($which) $label]
                     unset blocks
                     dict set device_files $which $path
                 }
             } else {
-                dict set grids $arc_key $which [grid_read [dict get $outcome measures] [grid_axes $level $settings] $label]
+                dict set grids $arc_key $which $stage [grid_read [dict get $outcome measures] \
+                    [grid_axes $level $settings [expr {$stage > 0}]] $label]
             }
             dict set count cpu_seconds [expr {[dict get $count cpu_seconds] + [dict get $outcome cpu_seconds]}]
             unset outcome
@@ -283,35 +307,60 @@ proc ::gf::nt::run {build {full 0}} {
             dict set inputs anchor [dict create index_1 [dict get $anchor index_1] index_2 [dict get $anchor index_2] \
                 tables [dict get $anchor_arc tables]]
             dict set inputs fitted [fitted_grid [dict get $inputs fit] [grid_axes $supply $settings] $supply $ut]
+            set stages [llength [dict get $inputs chain]]
             dict set inputs network [dict get $networks $key]
             dict set inputs device_files [dict map {device name} [dict get $device_names $key] {
                 dict get $device_files $name
             }]
             set network_capacitances [lmap node [dict get $networks $key nodes] {
                 set figures [dict get $node_capacitances $key $node]
-                list [dict get $figures ground] [dict get $figures coupling]
+                list [dict get $figures ground] {*}[dict get $figures couplings]
             }]
+            set stage_start [stage_start $network_capacitances $stages]
+            dict set inputs stage_start $stage_start
+
+            # the fitting corners: the fastest and slowest slew at the
+            # smallest load, and at the largest too for two stages
+            set corners {{0 0} {end 0}}
+            if {$stages > 1} {
+                lappend corners {0 end} {end end}
+            }
             foreach edge {rise fall} {
                 # M0: node capacitances of the AC analysis at V_NT
                 dict set inputs capacitances M0 $edge $network_capacitances
 
-                # B: C_out from the zero-load intercept, no coupling
-                dict set inputs capacitances B $edge [list [intercept_capacitance \
-                    [dict get $anchor_arc tables ${edge}_transition] [dict get $anchor index_2]] 0.0]
-
-                # E0: both capacitances fitted to the anchor points at V_nom
-                set anchor_runs {}
-                foreach row [list 0 end] {
-                    lappend anchor_runs [list [lindex [dict get $anchor index_1] $row] [lindex $index_2 0] \
-                        [lindex [dict get $anchor_arc tables cell_$edge] $row 0]]
+                # B: C_out from the zero-load intercept, no coupling; an arc of
+                # two stages has no value by B
+                set capacitances {}
+                if {$stages == 1} {
+                    set capacitances [list [intercept_capacitance \
+                        [dict get $anchor_arc tables ${edge}_transition] [dict get $anchor index_2]] 0.0]
                 }
-                lappend fits [dict create type fit grid [dict get $inputs nominal] sense [dict get $arc sense] \
-                    edge $edge runs $anchor_runs supply $vnom levels $levels label "$key $edge, E0"]
+                dict set inputs capacitances B $edge $capacitances
+
+                # E0: the capacitances fitted to the anchor points at V_nom
+                set anchor_runs {}
+                foreach corner $corners {
+                    lassign $corner row column
+                    lappend anchor_runs [list [lindex [dict get $anchor index_1] $row] [lindex $index_2 $column] \
+                        [lindex [dict get $anchor_arc tables cell_$edge] $row $column]]
+                }
+                if {$stages == 1} {
+                    lappend fits [dict create type fit grid [dict get $inputs nominal] sense [dict get $arc sense] \
+                        edge $edge runs $anchor_runs supply $vnom levels $levels label "$key $edge, E0"]
+                } else {
+                    lappend fits [dict create type node_fit model nominal grids [dict get $inputs nominal_stages] \
+                        inputs [work_inputs $inputs] start $stage_start edge $edge runs $anchor_runs \
+                        supply $vnom levels $levels label "$key $edge, E0"]
+                }
                 lappend fit_keys [list $key E0 $edge]
 
-                # direct runs: E2's two fitting runs, the scoring runs and the
+                # direct runs: E2's fitting runs, the scoring runs and the
                 # capacitance point
-                set fitting [list [list [lindex $index_1 0] [lindex $index_2 0]] [list [lindex $index_1 end] [lindex $index_2 0]]]
+                set fitting [lmap corner $corners {
+                    lassign $corner row column
+                    list [lindex $index_1 $row] [lindex $index_2 $column]
+                }]
                 set scoring [lmap position [scoring_positions] {
                     lassign $position x y
                     list [significant [axis_value $index_1 $x] 4] [significant [axis_value $index_2 $y] 4]
@@ -372,13 +421,20 @@ proc ::gf::nt::run {build {full 0}} {
             set runs [lmap point [dict get $inputs points $edge fitting] {
                 list {*}$point [dict get $direct $arc_key $edge $point delay]
             }]
-            lappend fits [dict create type fit grid [dict get $inputs grid] sense [dict get $inputs arc sense] \
-                edge $edge runs $runs supply $supply levels $levels label "$arc_key $edge, E2"]
+            if {[llength [dict get $inputs chain]] == 1} {
+                lappend fits [dict create type fit grid [dict get $inputs grid] sense [dict get $inputs arc sense] \
+                    edge $edge runs $runs supply $supply levels $levels label "$arc_key $edge, E2"]
+            } else {
+                lappend fits [dict create type node_fit model nt grids {} \
+                    inputs [work_inputs $inputs] start [dict get $inputs stage_start] edge $edge runs $runs \
+                    supply $supply levels $levels label "$arc_key $edge, E2"]
+            }
             lappend fit_keys [list $arc_key E2 $edge]
             set runs [lmap point [dict get $inputs points $edge fitting] {
                 list {*}$point [dict get $direct $arc_key $edge $point delay] [dict get $direct $arc_key $edge $point transition]
             }]
-            lappend fits [dict create type node_fit key $arc_key inputs [work_inputs $inputs] edge $edge runs $runs \
+            lappend fits [dict create type node_fit model nodes grids {} inputs [work_inputs $inputs] \
+                start [dict get $inputs capacitances M0 $edge] edge $edge runs $runs \
                 supply $supply levels $levels label "$arc_key $edge, M2"]
             lappend fit_keys [list $arc_key M2 $edge]
         }

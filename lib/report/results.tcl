@@ -292,14 +292,15 @@ proc ::gf::report::near_threshold {build number} {
         [::gf::config::get vddmin vnt_factor] [expr {1e3 * [dict get $rule largest]}] [::gf::nt::rule_label [dict get $rule method]] \
         [dict get $rule state] [dict get $results k_grid] [dict get $results top_transition] \
         [extra_scoring_text [dict get $settings extra_scoring]] [dict get $settings bound_pct] [dict get $settings bound_ps]] ""
+    lappend lines {*}[nt_cell_lines $results $settings [file join $build report]]
     lappend lines "The table below gives, per edge table, each method's worst and median error over\
         its scoring runs (delay and transition together, in per cent; n/a where method A has no\
-        value because the point lies beyond the anchor grid times its k), the method written and\
-        the transients spent at V_NT, against the 64 of a direct 8 x 8 table." ""
+        value because the point lies beyond the anchor grid times its k, and for method B on an\
+        arc of two stages, which B does not model), the method written and the transients spent\
+        at V_NT, against the 64 of a direct 8 x 8 table." ""
     set methods $::gf::nt::methods
     lappend lines "| Arc state | Edge | k | [join [lmap method $methods {string cat $method " worst / median"}] { | }] | Written | Transients |"
     lappend lines "|[string repeat ---| [expr {[llength $methods] + 5}]]"
-    set histogram [dict create]
     foreach cell [dict get $results cells] {
         dict for {key edges} [dict get $results $cell scores] {
             dict for {edge score} $edges {
@@ -315,9 +316,6 @@ proc ::gf::report::near_threshold {build number} {
                             } else {
                                 lappend values Inf
                             }
-                        }
-                        if {[lindex $row 5] != Inf && $method eq [dict get $score chosen]} {
-                            dict lappend histogram $cell [lindex $row 5]
                         }
                     }
                     set finite [lmap value $values {expr {$value == Inf ? [continue] : $value}}]
@@ -341,7 +339,8 @@ proc ::gf::report::near_threshold {build number} {
     lappend lines ""
     lappend lines "The table below gives every method's error at every direct run, delay and\
         transition in per cent, with the run's slew (ns) and load (pF); a dash marks E2 and M2 at\
-        their own fitting runs, and n/a a point beyond method A's range." ""
+        their own fitting runs, and n/a a point beyond method A's range or method B on an arc\
+        of two stages." ""
     lappend lines "| Arc state | Edge | Slew | Load | [join [lmap method $methods {string cat $method " delay / transition"}] { | }] |"
     lappend lines "|[string repeat ---| [expr {[llength $methods] + 4}]]"
     foreach cell [dict get $results cells] {
@@ -407,19 +406,11 @@ proc ::gf::report::near_threshold {build number} {
             [llength [dict get $results $cell index_2]] [join $rounds {; }]]
     }
     lappend lines ""
-    set drawn {}
-    set folder [file join $build report]
-    file mkdir $folder
-    dict for {cell errors} $histogram {
-        lappend drawn [file tail [error_histogram [file join $folder nt_delay_error_$cell.png] $cell $errors]]
-    }
     set count [dict get $results count]
-    lappend lines [format "Histograms of the delay error of the method written, per cell, are drawn beside\
-        the built report as %s and are not committed. The stage took %d decks (%d transients at\
-        V_NT, the current grids and the direct runs), %.0f s of ngspice CPU and %d E-model\
-        integrations, which took %.0f s of CPU in the worker pool, with a peak memory of %.1f MB\
-        in the stage itself." \
-        [join $drawn {, }] [dict get $count decks] [dict get $count transients] [dict get $count cpu_seconds] \
+    lappend lines [format "The stage took %d decks (%d transients at V_NT, the current grids and the\
+        direct runs), %.0f s of ngspice CPU and %d E-model integrations, which took %.0f s of CPU in\
+        the worker pool, with a peak memory of %.1f MB in the stage itself." \
+        [dict get $count decks] [dict get $count transients] [dict get $count cpu_seconds] \
         [dict get $count integrations] [dict get $count emodel_cpu_seconds] [dict get $count peak_memory_mb]] ""
     return $lines
 }
@@ -472,35 +463,97 @@ proc ::gf::report::error_histogram {path cell errors} {
 # ---- design check ------------------------------------------------------------
 
 proc ::gf::report::design {build number} {
-    set result [::gf::data::read [file join $build design nominal result.tcl]]
     set settings [::gf::config::get design]
+    set corners {nominal near_threshold}
+    foreach corner $corners {
+        set results($corner) [design_result $build $corner]
+    }
+    set offered [dict get $results(near_threshold) library_cells]
+    if {[llength $offered] > 1} {
+        set offered "[join [lrange $offered 0 end-1] {, }] and [lindex $offered end]"
+    }
     set lines {}
     lappend lines "## $number Design check" ""
     lappend lines [format "The figures of this section come from the design stage of the build that wrote\
-        this file (\`make design\`). Yosys maps \`%s\` (top %s) onto the nominal library by\
-        %s, and OpenSTA times it with an input slew of %s ns and an output load of %s pF,\
-        writes SDF and reads it back. Both tools' logs hold no error or warning. The table\
-        below gives the mapped cells." \
-        [dict get $settings verilog] [dict get $settings top] \
-        [expr {[dict get $result mapping] eq "abc" ? "\`synth\` and \`abc -liberty\`" : "techmap"}] \
-        [dict get $result input_slew_ns] [dict get $result load_pf]] ""
-    lappend lines "| Cell | Instances |" "|---|---|"
-    set total 0
-    dict for {cell count} [dict get $result cells] {
-        lappend lines "| $cell | $count |"
-        incr total $count
+        this file (\`make design\` and \`make design-nt\`). Yosys maps \`%s\` (top %s) onto the\
+        library of each supply, and OpenSTA times it, writes SDF and reads it back. Both tools'\
+        logs hold no error or warning. The near-threshold library offers %s. The near-threshold\
+        input slew is the nominal one times k_grid, the factor by which the near-threshold tables\
+        scale every anchor slew axis, and the load is the nominal one, because those tables keep\
+        the anchor loads." \
+        [dict get $settings verilog] [dict get $settings top] $offered] ""
+    if {"gates" in [lmap corner $corners {dict get $results($corner) mapping}]} {
+        lappend lines "ABC's read_lib takes a library of three cell classes or more. A library of fewer\
+            classes is mapped by ABC onto the internal gates of Yosys that its cells match (\`abc -g\`),\
+            and techmap then puts the smallest matching cell in place of each gate." ""
     }
-    lappend lines "| all | $total |" ""
-    set instances {}
-    foreach point [dict get $result points] {
-        if {[dict get $point cell] ni {in out}} {
-            lappend instances [lindex [split [dict get $point pin] /] 0]
+    lappend lines "The table below gives the library, the mapping, the input slew and the output load\
+        at each supply." ""
+    lappend lines "| Supply | Library | Cell classes | Mapping | Input slew (ns) | Load (pF) |" \
+        "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set result $results($corner)
+        set slew [dict get $result input_slew_ns]
+        if {[dict get $result nominal_input_slew_ns] eq ""} {
+            append slew " (geometric mean of the library's slew range)"
+        } elseif {$corner ne "nominal"} {
+            append slew " ([dict get $result nominal_input_slew_ns] times k_grid [dict get $result slew_scale])"
+        }
+        lappend lines [format "| %s V | %s | %d | %s | %s | %s |" [dict get $result supply] [dict get $result library] \
+            [dict get $result classes] [design_mapping $result] $slew [dict get $result load_pf]]
+    }
+    lappend lines ""
+    lappend lines "The table below gives the mapped cells at each supply." ""
+    lappend lines "| Cell | [join [lmap corner $corners {string cat "Instances at " [dict get $results($corner) supply] " V"}] { | }] |" \
+        "|---|[string repeat ---| [llength $corners]]"
+    set names [lsort -unique [concat {*}[lmap corner $corners {dict keys [dict get $results($corner) cells]}]]]
+    set totals [lmap corner $corners {expr 0}]
+    foreach cell $names {
+        set counts {}
+        foreach corner $corners {
+            lappend counts [expr {[dict exists $results($corner) cells $cell] ? [dict get $results($corner) cells $cell] : 0}]
+        }
+        set totals [lmap total $totals count $counts {expr {$total + $count}}]
+        lappend lines "| $cell | [join $counts { | }] |"
+    }
+    lappend lines "| all | [join $totals { | }] |" ""
+    lappend lines "The table below gives the worst path at each supply, the cells it runs through and its\
+        arrival, before and with the SDF read back." ""
+    lappend lines "| Supply | Start | End | Cells | Arrival (ns) | With SDF (ns) |" "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set result $results($corner)
+        set instances {}
+        foreach point [dict get $result points] {
+            if {[dict get $point cell] ni {in out}} {
+                lappend instances [lindex [split [dict get $point pin] /] 0]
+            }
+        }
+        lappend lines [format "| %s V | %s | %s | %d | %.4f | %.4f |" [dict get $result supply] \
+            [dict get $result startpoint] [dict get $result endpoint] [llength [lsort -unique $instances]] \
+            [dict get $result arrival_ns] [dict get $result arrival_sdf_ns]]
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Result of the design stage at one corner, with every key the report reads
+proc ::gf::report::design_result {build corner} {
+    set path [file join $build design $corner result.tcl]
+    set result [::gf::data::read $path]
+    foreach key {supply library library_cells classes mapping gate_types cells input_slew_ns
+            nominal_input_slew_ns slew_scale load_pf startpoint endpoint points arrival_ns arrival_sdf_ns} {
+        if {![dict exists $result $key]} {
+            ::gf::fail "report: $path holds no $key"
         }
     }
-    set stages [llength [lsort -unique $instances]]
-    lappend lines [format "The worst path runs from %s to %s through %d cells and arrives at %.4f ns, and\
-        at %.4f ns with the SDF read back." \
-        [dict get $result startpoint] [dict get $result endpoint] $stages \
-        [dict get $result arrival_ns] [dict get $result arrival_sdf_ns]] ""
-    return $lines
+    return $result
+}
+
+proc ::gf::report::design_mapping {result} {
+    switch -- [dict get $result mapping] {
+        abc     { return "\`synth\`, \`abc -liberty\`" }
+        gates   { return "\`synth\`, \`abc -g [join [dict get $result gate_types] ,]\`, techmap onto the cells" }
+        techmap { return "\`synth\`, techmap onto the inverter and buffer" }
+        default { ::gf::fail "report: design mapping [dict get $result mapping] is not known" }
+    }
 }

@@ -13,7 +13,7 @@ All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2
 
 ## 2 This release
 
-This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, the nominal anchor library of all six cells and the near-threshold tables of the four single-stage cells, listed in the table below.
+This release contains the foundation of the flow, the extraction of all six cells at low supply, the V_DDmin predictor with its Monte Carlo reference and model Monte Carlo, the nominal anchor library of all six cells and the near-threshold tables of all six cells, listed in the table below.
 
 | Part | Contents |
 |---|---|
@@ -23,12 +23,12 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Extraction | channel-connected stages and the stage chain of every arc state, fits of eq. (1) per stage and supply of the ladder (0.04 V to 0.50 V), look-up between ladder supplies, transfer curves with V_IL, V_IH, V_OH and V_OL, and eqs. (9), (10), (12) and (13) against them |
 | Anchor library | NLDM tables of all 16 arc states of the six cells at 1.20 V and 25 C, measured by ngspice's own measure statements, with the grid refined where the between-points bound needs it |
 | Liberty writer and reader | one cell group per file, merged into one library per supply, one table template per cell grid; one timing group per arc state with `when` and `sdf_cond`, and for an input of several side states one more group without them that holds the slowest, point by point (non_unate for xnor2_1); a cell that misses the between-points bound is left out and must stand on the pending list; tables read back for comparison with an earlier build |
-| Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys `synth` and `abc -liberty` onto the nominal library and timed by OpenSTA, which writes SDF and reads it back |
+| Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys onto the nominal library (`synth`, `abc -liberty`) and onto the near-threshold library, and timed by OpenSTA at each supply, which writes SDF and reads it back; at V_NT the input slew is the nominal one times k_grid and the load is the nominal one; a library of fewer than three cell classes, which ABC's read_lib refuses, is mapped by `abc -g` onto the Yosys gates that its cells match and then by techmap onto those cells |
 | V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH; the margins f and g in the fit reading (eqs. (9) to (13) with the fitted eq. (1)) and in the curve reading (each stage's own transfer curve, interpolated between ladder supplies); the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin`, which prints the carried prediction first |
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain kind of every cell tapped at 3, 9 and 27 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; a sweep window from the curve-reading predictions; V_DDmin per tap by the paper's 50 % criterion, medians and 90th percentiles with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails, and the CPU of every sample deck |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
 | V_DDmin gate | both readings of the margins (each the larger of its closed form and its exact eq. (29), or eq. (42) for a mixed kind), the model chains, the stage answer and the chain-calibrated intercept against the medians at every length, with the specification's 10 % bound; each kind carries the first device-only prediction that meets it, of the fit reading, the curve reading and the model, and the calibrated intercept is reported and never carried; the carried prediction at a yield of 0.9 beside the chains' 90th percentile; the design point of every cell in both readings |
-| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form and exact value in both readings of the margins and the model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V, and of each transistor over its moving terminals at V_NT; node capacitances from an AC analysis with every node forced; methods A (eq. (3) scaling), B (eq. (1) transient), E0 and E2 (the one-node table-current transient with C_out and C_m fitted at 1.20 V or to two direct runs at V_NT), M0 and M2 (every node of the stage integrated on per-device currents, with the AC capacitances or four capacitances fitted to the delay and transition of the same two runs); 12 scoring runs per edge table (13 for inv_1 rise) and the method of least worst error within 5 % or 2 ps written, the cheaper on a tie within 0.1 %; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; inv_1 and nor2_1 in CI, nand3_1 and a21oi_1 as well in `make full`; cells xnor2_1 and buf_8 follow later |
+| Near-threshold tables | the supply V_NT by rule (twice the largest design-point V_DDmin over every arc state, closed form and exact value in both readings of the margins and the model, in the network reading, rounded up to 50 mV); DC current grids of each stage at V_NT and 1.20 V, and of each transistor over its moving terminals at V_NT; node capacitances from an AC analysis with every node forced; methods A (eq. (3) scaling), B (eq. (1) transient, one stage only), E0 and E2 (one node a stage on the stage's network grid, with its C_out and C_m fitted at 1.20 V or to the direct runs at V_NT), M0 and M2 (every node of the arc's stages integrated on per-device currents, with the AC capacitances or four capacitances fitted to the delay and transition of the same runs); two fitting runs per edge table of one stage (the fastest and slowest slew at the smallest load) and four of two stages (at the largest load too); 12 scoring runs per edge table (13 for inv_1 rise) and the method of least worst error within 5 % or 2 ps written, the cheaper on a tie within 0.1 %; a time-scaled slew axis refined where the method's own look-up misses by 2.5 % and reaching every transition at max_capacitance; the library `gist_floor_tt_0p40V_25C` and `signoff/near_threshold.toml`, both generated; inv_1, nor2_1 and buf_8 in CI, nand3_1, a21oi_1 and xnor2_1 as well in `make full` |
 | Planted faults | four patches in `tests/faults/` that signoff's faults check plants in a copy, and `tests/faults.test`, which measures the V_DDmin move of each predictor fault |
 | Results report | `doc/results.md`, with the cost of the anchor stage, its comparison with the build at 1363c0d, the extraction and the V_DDmin predictions |
 | CI | `.ci/run`, with the wall time, decks, transients, ngspice CPU seconds and peak memory of every stage |
@@ -47,7 +47,7 @@ The model stage builds every chain kind of the study from the extraction files, 
 
 OpenSTA writes an SDF COND entry only for a timing group with `sdf_cond`, and without one it read every IOPATH of an input back onto all of that input's arcs, so that the last and fastest side state of a21oi_1 B1 replaced the slowest and cut the adder's arrival from 0.7793 to 0.6969 ns. Each conditional group therefore carries `sdf_cond` in the kit's form (for example `A1 == 1'b1 && A2 == 1'b0`).
 
-The nt stage sweeps each stage's input over the rails and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the stage as a state of its own, each with a ground capacitance and a coupling to the switching input, and reads each transistor's drain current from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, the third terminal of a transistor with three in steps twice as long). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, a grid over three voltages runs in parts of 12 drain levels so that no log holds more than about 170 000 currents, and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The nt stage sweeps each stage's input over the rails and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the arc's stages as a state of its own, with the output of an earlier stage (net1 of buf_8 and of xnor2_1 with the other input at 1) among them. Each node has a ground capacitance and a coupling to every moving gate of its transistors, the input or an earlier stage's output, so that the capacitances form a matrix when two nodes couple. Each transistor's drain current is read from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, a gate driven by an earlier node from -0.25 to 1.25 times the supply, the third terminal of a transistor with three in steps twice as long). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, a grid over three voltages runs in parts of 12 drain levels so that no log holds more than about 170 000 currents, and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -62,6 +62,7 @@ The figures below come from the runs named in the last column, on this project's
 | worst between-points error | from -2.42 % (buf_8 cell_fall) to +3.12 % (xnor2_1 fall_transition) against the bound of 5 % or 2 ps | the same |
 | anchor cost of all 16 arc states | 1255 s of ngspice CPU, about 10.5 minutes of wall time on two workers | `doc/results.md` section 3 |
 | adder mapped by abc | 23 cells (a21oi_1 4, inv_1 7, nor2_1 4, xnor2_1 8); worst path a[0] to cout through 10 cells, 0.7793 ns, the same with the SDF read back | `make design`, `doc/results.md` section 8 |
+| adder at V_NT (0.40 V) | 45 cells (inv_1 17, nor2_1 28) by `abc -g NOR`; input slew 25.573 ns (0.107 ns times k_grid 239.0), load 0.0115 pF; worst path a[0] to cout through 13 cells, 171.2603 ns, the same with the SDF read back | `gist-floor design -corner near_threshold` on a copy of the CI build's nt stage, as `make design-nt` runs it |
 | buf_8 through its inner net, second simulation | 61.7 ps to net1 and 26.3 ps to X, 88.05 ps in all against the table's 88.05 ps at 0.107 ns and 11.5 fF | test buf8-inner-net |
 | ngspice CPU of the inv_1 anchor stage, after over before | 0.157 (33.7 s against the median 214.5 s of three runs at 1363c0d) | `doc/results.md`, section 4 |
 | peak memory of the anchor stage | 20.9 MB (inv_1) to 63.9 MB (a21oi_1), against 2950 MB for inv_1 at 1363c0d | `doc/results.md`, sections 3 and 4 |
@@ -112,7 +113,7 @@ The figures below come from the runs named in the last column, on this project's
 
 ## 4 Operation
 
-The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, check, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind, the lengths 81, 243 and 729 and the near-threshold tables of nand3_1 and a21oi_1 as well in `build/full`, outside CI. Every stage prints its decks, ngspice CPU seconds, own CPU seconds and peak memory when done, and the chains, anchor and nt stages print the runs done of their total about every tenth while they run.
+The two commands below do all set-up on a fresh machine. `make` runs the main job on the embedded default configuration (`config/default.tcl`), and `make test` runs the extract, predict, chains, model, check, anchor and nt stages, whose results the tests read, and then the tcltest suite, which must pass. `make full` runs the flow with every chain kind, the lengths 81, 243 and 729 and the near-threshold tables of nand3_1, a21oi_1 and xnor2_1 as well in `build/full`, outside CI. Every stage prints its decks, ngspice CPU seconds, own CPU seconds and peak memory when done, and the chains, anchor and nt stages print the runs done of their total about every tenth while they run.
 
 ```sh
 make
