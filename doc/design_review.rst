@@ -11,8 +11,8 @@ curves over the supply ladder), the V_DDmin predictor in both readings of
 the margins with its planted faults, the Monte Carlo reference on gate
 chains with the V_DDmin gate, the model Monte Carlo and stage failure
 probability, the anchor library of all six cells at 1.20 V, the near-threshold
-tables of the single-stage cells, the Liberty writer and reader, the Yosys and OpenSTA
-design check and CI. A finding whose test belongs to a later stage is marked
+tables of all six cells, the Liberty writer and reader, the Yosys and OpenSTA
+design check at both supplies and CI. A finding whose test belongs to a later stage is marked
 open, and the stage that will build the test is named.
 
 
@@ -325,7 +325,13 @@ of them comes from a run of this release.
        capacitances from an AC analysis at V_NT, lies within 1.23 % and M2
        within 0.72 % on every edge table of inv_1, nor2_1, nand3_1 and
        a21oi_1 (nand3_1 and a21oi_1 in ``make full``) (tests two-node-hand, device-lookup-three-off,
-       third-axis-halving, stack-node-second-simulation).
+       third-axis-halving, stack-node-second-simulation). An arc of two
+       stages (buf_8, xnor2_1 with the other input at 1) integrates both
+       stage outputs and every stack node together, with the couplings
+       between nodes in a capacitance matrix. There M2 lies within 0.56 %
+       and M0 within 3.20 %, where E2 on one node a stage misses xnor2_1 by
+       up to 16.2 % (buf_8 in CI, xnor2_1 in ``make full``; tests
+       two-stage-hand, buf8-inner-net-nt).
    * - R21
      - E0 was chosen on the points that E2 left unfitted, and missed at
        E2's fitting runs, which it never saw.

@@ -73,6 +73,15 @@ test network-unheld-gate {a gate with no level fails} -body {
     error_of {::gf::nt::stage_network $nor2 [dict replace $nor2B sides {}]}
 } -result {sg13g2_nor2_1: gate A of XP0 is held with no level, neither the input nor a side input at 0 or 1}
 
+# A device grid from one run's measures, as the nt stage packs its parts,
+# with its values unpacked beside them.
+proc read_grid {measures axes label} {
+    set grid [::gf::nt::device_pack [lmap block [::gf::nt::device_blocks $measures $label] {binary format d* $block}] \
+        $axes $label]
+    binary scan [dict get $grid packed] d* values
+    dict set grid values $values
+}
+
 # Every stage entry of an arc state's chain in the build's extraction.
 proc chain_of {cell key} {
     set extraction [::gf::data::read [file join $::build extract $cell.tcl]]
@@ -165,6 +174,19 @@ test axes-garbled {a missing or garbled factor, or a step count of zero, fails} 
         [error_of {::gf::nt::device_axes $device $supply [dict replace $settings grid_third_factor 2.5]}] \
         [error_of {::gf::nt::device_axes $device $supply [dict replace $settings grid_in_steps 0]}]
 } -result {{nt setting grid_third_factor is missing} {nt grid_third_factor '2.5' is not a positive whole number} {nt grid_in_steps '0' is not a positive whole number}}
+
+test gate-node-axis {a gate driven by an earlier node runs from -0.25 to 1.25 times the supply in the input's step; limits just inside the rails fail, and a missing one fails} -body {
+    list [axes_text [list [::gf::nt::gate_node_axis $supply $settings]]] \
+        [axes_text [list [::gf::nt::gate_node_axis $supply [dict replace $settings grid_gate_low 0.0 grid_gate_high 1.0]]]] \
+        [error_of {::gf::nt::gate_node_axis $supply [dict replace $settings grid_gate_low 0.001]}] \
+        [error_of {::gf::nt::gate_node_axis $supply [dict replace $settings grid_gate_high 0.999]}] \
+        [error_of {::gf::nt::gate_node_axis $supply [dict remove $settings grid_gate_high]}]
+} -result {{{-0.1 0.005 121}} {{0 0.005 81}} {nt grid_gate_low 0.001 and grid_gate_high 1.25 do not span the rails} {nt grid_gate_low -0.25 and grid_gate_high 0.999 do not span the rails} {nt setting grid_gate_high is missing}}
+
+test axes-gate-node {buf_8's output stage takes its gate over the node axis and its drain over the output's; the input stage's gate over the rails} -body {
+    set network [::gf::nt::arc_network $buf8 [chain_of sg13g2_buf_8 A/none]]
+    lmap name {XP0 XP1} {axes_text [::gf::nt::device_axes [device_of $network $name] $supply $settings]}
+} -result {{{0 0.005 81} {-0.24 0.005 177}} {{-0.1 0.005 121} {-0.24 0.005 177}}}
 
 test device-parts {a grid over three voltages runs in parts of at most grid_part_levels drain levels, each level once; a two-voltage grid in one run; a part past the last level fails} -body {
     set network [::gf::nt::stage_network $nor2 $nor2B]
@@ -290,21 +312,16 @@ test prints-collect {the runner's collect keeps a job's printed blocks under the
 
 # ---- device grid reader --------------------------------------------------------
 
-test device-read-order {blocks join with the first axis fastest} -body {
-    set axes {{0.0 0.1 2} {0.0 0.1 2} {0.0 0.1 2}}
-    set grid [::gf::nt::device_read [dict create drain_current {{1 2 3 4} {5 6 7 8}}] $axes grid]
-    list [dict get $grid values] [dict get $grid axes]
-} -result {{1 2 3 4 5 6 7 8} {{0.0 0.1 2} {0.0 0.1 2} {0.0 0.1 2}}}
-
-test device-read-garbled {a missing vector or block, a block of the wrong length or a value that is no number fails} -body {
+test device-blocks-pack {a run's printed blocks, packed, give the grid with the first axis fastest; a missing vector, a block of the wrong length, or a value that is no number or not finite fails} -body {
     set axes {{0.0 0.1 2} {0.0 0.1 2}}
-    list [error_of {::gf::nt::device_read {} $axes grid}] \
-        [error_of {::gf::nt::device_read {drain_current {}} $axes grid}] \
-        [error_of {::gf::nt::device_read {drain_current {{1 2 3}}} $axes grid}] \
-        [error_of {::gf::nt::device_read {drain_current {{1 2 3 4 5}}} $axes grid}] \
-        [error_of {::gf::nt::device_read {drain_current {{1 2 x 4}}} $axes grid}] \
-        [error_of {::gf::nt::device_read {drain_current {{1 2 3 NaN}}} $axes grid}]
-} -result {{grid: no drain current is printed} {grid: 0 blocks of drain current, not 1} {grid: block 0 holds 3 drain currents, not 4} {grid: block 0 holds 5 drain currents, not 4} {grid: block 0 holds the drain current 'x', which is not a number} {grid: block 0 holds the drain current 'NaN', which is not a number}}
+    list [dict get [read_grid {drain_current {{1 2 3 4}}} $axes grid] values] [error_of {read_grid {} $axes grid}] \
+        [error_of {read_grid {drain_current {}} $axes grid}] \
+        [error_of {read_grid {drain_current {{1 2 3}}} $axes grid}] \
+        [error_of {read_grid {drain_current {{1 2 3 4 5}}} $axes grid}] \
+        [error_of {read_grid {drain_current {{1 2 x 4}}} $axes grid}] \
+        [error_of {read_grid {drain_current {{1 2 3 NaN}}} $axes grid}] \
+        [error_of {read_grid {drain_current {{1 2 3 1e300}}} $axes grid}]
+} -result {{1.0 2.0 3.0 4.0} {grid: no drain current is printed} {grid: 0 blocks of drain current, not 1} {grid: block 0 holds 3 drain currents, not 4} {grid: block 0 holds 5 drain currents, not 4} {grid: the drain current 'x' is not a number} {grid: the drain current 'NaN' is not a number} {grid: the drain current '1e300' is not a number}}
 
 # ---- device grids in ngspice -------------------------------------------------
 
@@ -362,7 +379,7 @@ set grids [dict create]
 set points [dict create]
 foreach {label device options indices} $gridCases {grid point} $outcomes {
     set axes [::gf::nt::device_axes $device $supply $options]
-    dict set grids $label [::gf::nt::device_read [dict get $grid measures] $axes $label]
+    dict set grids $label [read_grid [dict get $grid measures] $axes $label]
     dict set points $label [dict get $point measures point_current]
 }
 
@@ -460,6 +477,33 @@ test capacitance-read-limits {a ground capacitance of zero passes and one just b
         [error_of {::gf::nt::capacitance_read [synthetic_capacitances 2e-15 2.001e-15] $network past}] \
         [format %.4f [dict get [::gf::nt::capacitance_read [synthetic_capacitances 3e-15 1e-15] $network ok] out ground]]
 } -result {0.0 {past: node out has a ground capacitance of -1e-06 pF, below zero} 0.0020}
+
+# Measures of a network of out and n1, out coupled to n1 and n1 to the
+# input: terminal 0 is the input, 1 out and 2 n1.
+proc coupled_capacitances {self_out out_n1 self_n1 n1_in} {
+    set measures [dict create]
+    for {set bias 0} {$bias < 27} {incr bias} {
+        dict set measures c_${bias}_1_1 [expr {-$self_out}]
+        dict set measures c_${bias}_2_1 $out_n1
+        dict set measures c_${bias}_2_2 [expr {-$self_n1}]
+        dict set measures c_${bias}_0_2 $n1_in
+        foreach name {0_1 1_2} {
+            dict set measures c_${bias}_$name 0.0
+        }
+    }
+    return $measures
+}
+
+test capacitance-read-coupled {a coupling between two nodes leaves the ground of both, each node's own coupling its own; a ground just below zero on the node that the other names fails, in both orders of the couplings' sizes} -body {
+    set network {nodes {out n1} devices {} couplings {{n1} {in}}}
+    set read [::gf::nt::capacitance_read [coupled_capacitances 5e-15 1e-15 4e-15 0.5e-15] $network coupled]
+    set swapped [::gf::nt::capacitance_read [coupled_capacitances 5e-15 0.5e-15 4e-15 1e-15] $network swapped]
+    list [lmap node {out n1} {format %.4f [expr {1e3 * [dict get $read $node ground]}]}] \
+        [lmap node {out n1} {format %.4f [expr {1e3 * [dict get $read $node couplings]}]}] \
+        [lmap node {out n1} {format %.4f [expr {1e3 * [dict get $swapped $node ground]}]}] \
+        [format %.4f [expr {1e3 * [dict get [::gf::nt::capacitance_read [coupled_capacitances 5e-15 1e-15 1.5e-15 0.5e-15] $network edge] n1 ground]}]] \
+        [error_of {::gf::nt::capacitance_read [coupled_capacitances 5e-15 1e-15 1.499e-15 0.5e-15] $network past}]
+} -result {{4.0000 2.5000} {1.0000 0.5000} {4.5000 2.5000} 0.0000 {past: node n1 has a ground capacitance of -1e-06 pF, below zero}}
 
 test capacitance-read-missing {a missing value fails, naming the node} -body {
     list [error_of {::gf::nt::capacitance_read [dict remove [dict get $plain measures] c_26_2_2] $nor2Network nor2}] \

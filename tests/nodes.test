@@ -319,6 +319,31 @@ test two-stage-hand {two linear inverting stages in series under a step: the out
         [list [list [expr {-$g2 / $c2}] [expr {-$g2 / $c2}]] [list 0.0 [expr {-$g1 / $c1}]]] {1.0 0.0} {0.0 1.0} $levels] 1]}]
 } -result {1 1 1}
 
+test stage-fit-delays {E2 of two stages: four capacitances fitted to the delays alone of four runs that the integrator made put every delay back within 0.1 %; the start is the stage outputs' AC ground and summed couplings} -body {
+    set model [::gf::nt::stage_model $::seriesChain [list [linear_stage_grid 1e-6 {0.0 0.1 11}] \
+        [linear_stage_grid 2e-6 {-1.0 0.1 31}]]]
+    set levels [::gf::anchor::thresholds]
+    set truth {{0.03 0.004} {0.01 0.002}}
+    set runs {}
+    foreach {slew load} {1.0 0.001 50.0 0.001 1.0 0.03 50.0 0.03} {
+        set point [::gf::nt::node_point $model positive_unate rise $slew $load $truth 1.0 $levels]
+        lappend runs [list $slew $load [dict get $point delay]]
+    }
+    set start [::gf::nt::stage_start {{0.02 0.001 0.002} {0.02 0.001} {0.005 0.001}} 2]
+    if {[catch {::gf::nt::fit_nodes $model positive_unate rise $runs $start 1.0 $levels "stage fit"} fitted]} {
+        puts "stage fit: $fitted"
+        return [list $start fit-failed]
+    }
+    set worst 0.0
+    foreach run $runs {
+        lassign $run slew load delay
+        set point [::gf::nt::node_point $model positive_unate rise $slew $load $fitted 1.0 $levels]
+        set worst [expr {max($worst, abs([dict get $point delay] / $delay - 1.0))}]
+    }
+    puts [format "stage fit: %s pF against %s pF, worst delay ratio off by %.4f %%" $fitted $truth [expr {100.0 * $worst}]]
+    list $start [expr {$worst <= 1e-3}] [llength [lindex $fitted 0]] [llength [lindex $fitted 1]]
+} -result {{{0.02 0.003} {0.02 0.001}} 1 2 2}
+
 test stage-model-garbled {a stage driven by a net that no earlier stage drives, or a grid short of the stages, fails} -body {
     set grid [linear_stage_grid 1e-6 {0.0 0.1 11}]
     list [error_of {::gf::nt::stage_model [list [lindex $::seriesChain 0] [dict replace [lindex $::seriesChain 1] input n9]] \
@@ -450,16 +475,16 @@ test third-axis-halving {nor2_1 B at V_NT: a three-voltage grid at half the thir
             if {[llength [dict get $device moving]] != 3} continue
             incr three
 
-            # part by part, each kept as numbers, as the nt stage reads them
+            # part by part, each packed, as the nt stage reads them
             set blocks {}
             foreach part [::gf::nt::device_parts $device $supply $finer] {
                 set outcome [lindex [::gf::spice::run [list [::gf::nt::device_job $device $supply $finer $part]]] 0]
-                foreach block [dict get $outcome measures drain_current] {
-                    lappend blocks [lmap value $block {expr {double($value)}}]
+                foreach block [::gf::nt::device_blocks [dict get $outcome measures] "finer grid"] {
+                    lappend blocks [binary format d* $block]
                 }
                 unset outcome
             }
-            dict set fine_grids [dict get $device name] [::gf::nt::device_read [dict create drain_current $blocks] \
+            dict set fine_grids [dict get $device name] [::gf::nt::device_pack $blocks \
                 [::gf::nt::device_axes $device $supply $finer] "finer grid"]
             unset blocks
         }

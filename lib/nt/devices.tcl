@@ -322,41 +322,12 @@ proc ::gf::nt::device_blocks {measures label} {
     }
     lmap block [dict get $measures drain_current] {
         lmap value $block {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e30}} finite] || !$finite} {
                 ::gf::fail "$label: the drain current '$value' is not a number"
             }
             expr {double($value)}
         }
     }
-}
-
-# A device grid from its run's printed blocks, the first axis fastest.
-proc ::gf::nt::device_read {measures axes label} {
-    set counts [lmap axis $axes {lindex $axis 2}]
-    set rows [expr {[lindex $counts 0] * ([llength $counts] > 1 ? [lindex $counts 1] : 1)}]
-    set blocks [expr {[llength $counts] > 2 ? [lindex $counts 2] : 1}]
-    if {![dict exists $measures drain_current]} {
-        ::gf::fail "$label: no drain current is printed"
-    }
-    set printed [dict get $measures drain_current]
-    if {[llength $printed] != $blocks} {
-        ::gf::fail "$label: [llength $printed] blocks of drain current, not $blocks"
-    }
-    set values {}
-    set index 0
-    foreach block $printed {
-        if {[llength $block] != $rows} {
-            ::gf::fail "$label: block $index holds [llength $block] drain currents, not $rows"
-        }
-        foreach value $block {
-            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e30}} finite] || !$finite} {
-                ::gf::fail "$label: block $index holds the drain current '$value', which is not a number"
-            }
-        }
-        lappend values {*}$block
-        incr index
-    }
-    return [dict create axes $axes values $values]
 }
 
 # A device grid {axes packed} from the packed blocks of its runs, in order,

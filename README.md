@@ -62,7 +62,7 @@ The figures below come from the runs named in the last column, on this project's
 | worst between-points error | from -2.42 % (buf_8 cell_fall) to +3.12 % (xnor2_1 fall_transition) against the bound of 5 % or 2 ps | the same |
 | anchor cost of all 16 arc states | 1255 s of ngspice CPU, about 10.5 minutes of wall time on two workers | `doc/results.md` section 3 |
 | adder mapped by abc | 23 cells (a21oi_1 4, inv_1 7, nor2_1 4, xnor2_1 8); worst path a[0] to cout through 10 cells, 0.7793 ns, the same with the SDF read back | `make design`, `doc/results.md` section 8 |
-| adder at V_NT (0.40 V) | 45 cells (inv_1 17, nor2_1 28) by `abc -g NOR`; input slew 25.573 ns (0.107 ns times k_grid 239.0), load 0.0115 pF; worst path a[0] to cout through 13 cells, 171.2603 ns, the same with the SDF read back | `gist-floor design -corner near_threshold` on a copy of the CI build's nt stage, as `make design-nt` runs it |
+| adder at V_NT (0.40 V) | CI library (inv_1, nor2_1, buf_8): 45 cells (inv_1 17, nor2_1 28) by `abc -liberty`, worst path a[0] to cout through 13 cells, 171.2603 ns; six-cell library of make full: 23 cells (a21oi_1 4, inv_1 7, nor2_1 4, xnor2_1 8), worst path b[0] to cout, 193.8134 ns; both at an input slew of 25.573 ns (0.107 ns times k_grid 239.0) and 0.0115 pF, the same with the SDF read back | `gist-floor design -corner near_threshold` on the CI build's nt stage at 1665ece and on the make full nt stage above |
 | buf_8 through its inner net, second simulation | 61.7 ps to net1 and 26.3 ps to X, 88.05 ps in all against the table's 88.05 ps at 0.107 ns and 11.5 fF | test buf8-inner-net |
 | ngspice CPU of the inv_1 anchor stage, after over before | 0.157 (33.7 s against the median 214.5 s of three runs at 1363c0d) | `doc/results.md`, section 4 |
 | peak memory of the anchor stage | 20.9 MB (inv_1) to 63.9 MB (a21oi_1), against 2950 MB for inv_1 at 1363c0d | `doc/results.md`, sections 3 and 4 |
@@ -97,11 +97,13 @@ The figures below come from the runs named in the last column, on this project's
 | lone copies against the paper's Fig. 6 | V_IL spreads of inv_1 7.05 mV and nand3_1 A 8.72 mV against sigma_pn/2 of 6.92 mV (paper) and 6.92 and 8.34 mV (network) | `doc/results.md` section 7.3 |
 | near-threshold supply | 0.40 V, twice the fit reading's exact 199.6 mV of nand3_1 (C switching) in the network reading, rounded up | `make nt` |
 | near-threshold methods, worst error over the scoring runs (delay and transition), CI cells | inv_1 rise (13 runs, with the draw's point): B +23.4 %, E0 -5.0 %, M0 -0.6 %, E2 -0.5 %, M2 +0.1 %; inv_1 fall: B -20.6 %, E0 +4.9 %, M0 +0.9 %, E2 +0.8 %, M2 +0.2 %; nor2_1 A rise and fall: E0 +22.7 % and +38.0 %, E2 +44.0 % and +31.4 %, M0 +1.2 % and +1.1 %, M2 -0.1 % and +0.1 %; nor2_1 B: E0 +4.9 % and +4.6 %, E2 -1.0 % and -0.1 %, M0 +0.5 % and +0.8 %, M2 -0.3 % and -0.1 %; written by M2, nor2_1 B fall by E2 (tie within 0.1 %) | `make nt` in the six-core CI build at 8f56d70, `doc/results.md` section 9 |
-| near-threshold methods, make full cells | nand3_1 (A, B, C) and a21oi_1 (A1, A2, B1 in three states): no one-node method meets the bound on 10 of the 16 edge tables (E0 up to +52.3 %, E2 up to +85.7 %, and E2 finds no capacitances for nand3_1 C rise); M0 lies within 1.22 % and M2 within 0.72 % on every table; the tables written lie within 0.81 % (nand3_1 A fall by E2); 39251 E-model integrations, 2538 s of CPU in the worker pool and 411 s of ngspice CPU for all four cells | `gist-floor nt -full 1` at 3f525e9 on the upstream stages of the CI build at 4e7b688 |
-| near-threshold library | CI: inv_1 and nor2_1, SIGNOFF PASS (logic 2 of 2, liberty 10 of 10, arcs 27 of 27, rebuilt; reference not applicable); make full: inv_1, nor2_1, nand3_1 and a21oi_1, SIGNOFF PASS (logic 4 of 4, liberty 16 of 16, arcs 105 of 105; rebuilt against a copy of the same file) | `signoff run signoff/near_threshold.toml`, the full library in a copy of the tree |
+| near-threshold methods, make full cells | nand3_1 (A, B, C), a21oi_1 (A1, A2, B1 in three states) and xnor2_1 (A and B, each with the other input at 0 and 1): no one-node method meets the bound on 18 of the 24 edge tables (E0 up to +58.0 %, E2 up to +85.7 %, and E0 finds no capacitances for xnor2_1 B fall with A = 0); M0 lies within 3.12 % and M2 within 0.72 % on every table; the tables written lie within 0.72 % (nand3_1 A fall by M2); 56187 E-model integrations, 5438 s of CPU in the worker pool and 800 s of ngspice CPU for all six cells | `gist-floor nt -full 1` at 1665ece on the upstream stages of the CI build at 6521a41 |
+| arcs of two stages | buf_8 rise and fall: E0 +15.6 % and +15.4 %, E2 +0.5 % and +3.5 %, M0 +2.5 % and +3.2 %, M2 -0.3 % and -0.2 %; xnor2_1 with the other input at 1 (A and B): E0 up to +58.0 %, E2 -16.0 % to +16.2 % (on the output stage's grid with A at the complement of net1, listed), M0 within 1.66 %, M2 within 0.56 %; every one written by M2; method B has no value on them (listed) | the same |
+| near-threshold library | CI: inv_1, nor2_1 and buf_8, SIGNOFF PASS (logic 3 of 3, liberty 13 of 13, arcs 36 of 36, rebuilt; reference not applicable); make full: all six cells, SIGNOFF PASS (logic 6 of 6, liberty 22 of 22, arcs 164 of 164; rebuilt against a copy of the same file) | `signoff run signoff/near_threshold.toml`, the full library in a copy of the tree |
+| buf_8 through its inner net at V_NT, second simulation | at 21.76 ns and 30.64 fF, 18.92 ns to net1 and 8.79 ns to X, 27.707 ns in all against the written 27.717 ns (+0.04 %, M2); net1 at X's 50 % crossing 28.74 mV direct against 29.05 mV by M2 | test buf8-inner-net-nt |
 | the draw's point, inv_1 rise at 92.67 ns and 1.10 fF | written table against the direct run: delay -0.21 %, transition -0.05 % (the E0 table of the last release: -5.05 % in transition) | test draw-point |
 | E model against a direct run, inv_1 fall at 598 ns and 1 fF | delay -0.19 %, transition +0.19 % (M2) | test liberty-second-simulation |
-| E model numerics | one-node: halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 %; multi-node: halving the node step moves nor2_1 A by at most 0.049 %, halving the third axis of the three-voltage grid moves nor2_1 B by at most 0.101 %; the two-node hand case within 0.146 % | tests transient-step-halving, grid-step-halving, node-step-halving, third-axis-halving, two-node-hand |
+| E model numerics | one-node: halving the step limits moves no result by 0.01 %, halving the grid steps by at most 0.033 %; multi-node: halving the node step moves nor2_1 A by at most 0.049 %, halving the third axis of the three-voltage grid moves nor2_1 B by at most 0.101 %; the two-node hand case within 0.146 %; two linear stages in series against their closed form within 0.0096 %, and with 3 fF between them against the exact solution within 0.0118 % | tests transient-step-halving, grid-step-halving, node-step-halving, third-axis-halving, two-node-hand, two-stage-hand |
 | stack node against a direct run, nor2_1 A rise at the fastest slew and 1 fF | net1 at the output's 50 % crossing 372.78 mV (M2) against 372.87 mV | test stack-node-second-simulation |
 | planted faults | all four fail the tests under signoff's faults check; move of the fit reading's closed form on nand3_1 at the design point: b sign -34.4 %, Celsius -56.8 %, sigma_p + sigma_n +9.2 % (under the 10 % asked, listed); move of the carried curve reading there: +0.0 %, +0.0 % and +9.2 % (listed), because the curve margins hold no U_T and its exact value lies above its closed form; the sigma_p + sigma_n patch moves the stage answer of buf_8 at the design point by +19.2 % | `signoff run signoff/nominal.toml`, tests/faults.test |
 | wall time of tests, flow and sign-off on 4 cores (`taskset -c 4-7`), HOME empty | 1462 s, 4 s and 115 s (26.4 minutes in all); the tests include every stage, the chains stage 369 s, the anchor stages 418 s, the nt stage 155 s | `bash .ci/run` on a clean clone at 3e1bc7a, beside the two-core run below |
