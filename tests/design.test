@@ -289,6 +289,30 @@ test design-4.4 {a path point with a missing column fails} -body {
     ::gf::design::parse_report $text t.rpt
 } -returnCodes error -result {design: t.rpt: path point not understood: 0.0000    0.0000 v _00_/A (sg13g2_inv_1)}
 
+test design-4.5 {every slew and load on the clean run's path lies inside its library's grid; a slew or load just past either end of the grid fails} -body {
+    set report [::gf::design::parse_report [slurp [dict get $::clean_run files report]]]
+    set slews [lmap point [dict get $report points] {
+        expr {[dict get $point cell] in {in out} ? [continue] : [dict get $point slew_ns]}
+    }]
+    set low [::tcl::mathfunc::min {*}$slews]
+    set high [::tcl::mathfunc::max {*}$slews]
+    set caps [lmap point [dict get $report points] {
+        expr {[dict get $point cell] in {in out} || [dict get $point cap_pf] eq "" ? [continue] : [dict get $point cap_pf]}
+    }]
+    set cap_low [::tcl::mathfunc::min {*}$caps]
+    set cap_high [::tcl::mathfunc::max {*}$caps]
+    set inside [list slew [list $low $high] load [list $cap_low $cap_high]]
+    list [::gf::design::check_path_grid $report $inside t.rpt] \
+        [string match "*the slew of $low ns at * lies outside*" [error_of {::gf::design::check_path_grid $report \
+            [dict replace $inside slew [list [expr {$low + 1e-4}] $high]] t.rpt}]] \
+        [string match "*the slew of $high ns at * lies outside*" [error_of {::gf::design::check_path_grid $report \
+            [dict replace $inside slew [list $low [expr {$high - 1e-4}]]] t.rpt}]] \
+        [string match "*the load of $cap_low pF at * lies outside*" [error_of {::gf::design::check_path_grid $report \
+            [dict replace $inside load [list [expr {$cap_low + 1e-4}] $cap_high]] t.rpt}]] \
+        [string match "*the load of $cap_high pF at * lies outside*" [error_of {::gf::design::check_path_grid $report \
+            [dict replace $inside load [list $cap_low [expr {$cap_high - 1e-4}]]] t.rpt}]]
+} -result {{} 1 1 1 1}
+
 test design-5.1 {library summary of the hand-written library: one class, grid, truth table} -body {
     set summary [::gf::design::liberty_summary $inv_lib]
     list [dict get $summary name] [dict get $summary classes] [dict get $summary grid] \

@@ -172,6 +172,7 @@ proc ::gf::design::run {liberty_file verilog_file top out_dir {options {}}} {
     # worst path, before and after the SDF read-back
     set path     [parse_report [::gf::read_text [dict get $files report]] [dict get $files report]]
     set path_sdf [parse_report [::gf::read_text [dict get $files report_sdf]] [dict get $files report_sdf]]
+    check_path_grid $path [dict get $library grid] [dict get $files report]
     set arrival     [dict get $path arrival_ns]
     set arrival_sdf [dict get $path_sdf arrival_ns]
     # The SDF holds six digits and the reports four, so they agree to rounding.
@@ -580,6 +581,23 @@ proc ::gf::design::check_netlist {netlist library_cells {mapping abc} {types {}}
 # ---- timing report -----------------------------------------------------------
 
 # First path of a report_checks report with -fields {slew cap input_pins}
+# Every slew at a cell's input and every load at a cell's output on the
+# path must lie inside the library's grid {slew {low high} load {low high}},
+# to the report's four decimals, so that no table is extrapolated.
+proc ::gf::design::check_path_grid {path grid where} {
+    foreach point [dict get $path points] {
+        if {[dict get $point cell] in {in out}} continue
+        foreach {key axis unit} {slew_ns slew ns cap_pf load pF} {
+            set value [dict get $point $key]
+            if {$value eq ""} continue
+            lassign [dict get $grid $axis] low high
+            if {$value < $low - 5e-5 || $value > $high + 5e-5} {
+                ::gf::fail "design: $where: the $axis of $value $unit at [dict get $point pin] lies outside the library's $axis grid ($low to $high $unit)"
+            }
+        }
+    }
+}
+
 proc ::gf::design::parse_report {text {where report}} {
     if {[regexp -nocase {no paths found} $text]} {
         ::gf::fail "design: $where: no paths found"

@@ -23,7 +23,7 @@ This release contains the foundation of the flow, the extraction of all six cell
 | Extraction | channel-connected stages and the stage chain of every arc state, fits of eq. (1) per stage and supply of the ladder (0.04 V to 0.50 V), look-up between ladder supplies, transfer curves with V_IL, V_IH, V_OH and V_OL, and eqs. (9), (10), (12) and (13) against them |
 | Anchor library | NLDM tables of all 16 arc states of the six cells at 1.20 V and 25 C, measured by ngspice's own measure statements, with the grid refined where the between-points bound needs it |
 | Liberty writer and reader | one cell group per file, merged into one library per supply, one table template per cell grid; one timing group per arc state with `when` and `sdf_cond`, and for an input of several side states one more group without them that holds the slowest, point by point (non_unate for xnor2_1); a cell that misses the between-points bound is left out and must stand on the pending list; tables read back for comparison with an earlier build |
-| Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys onto the nominal library (`synth`, `abc -liberty`) and onto the near-threshold library, and timed by OpenSTA at each supply, which writes SDF and reads it back; at V_NT the input slew is the nominal one times k_grid and the load is the nominal one; a library of fewer than three cell classes, which ABC's read_lib refuses, is mapped by `abc -g` onto the Yosys gates that its cells match and then by techmap onto those cells |
+| Design check | the 4-bit ripple-carry adder of `designs/` mapped by Yosys onto the nominal library (`synth`, `abc -liberty`) and onto the near-threshold library, and timed by OpenSTA at each supply, which writes SDF and reads it back; at V_NT the input slew is the nominal one times k_grid and the load is the nominal one, and every slew and load on the worst path must lie inside the library's grid; a library of fewer than three cell classes, which ABC's read_lib refuses, is mapped by `abc -g` onto the Yosys gates that its cells match and then by techmap onto those cells |
 | V_DDmin predictor | sigma_pn of every stage by eq. (20) in the paper's reading and in a network reading that weighs every device of the stage by its measured shift of V_IL and V_IH; the margins f and g in the fit reading (eqs. (9) to (13) with the fitted eq. (1)) and in the curve reading (each stage's own transfer curve, interpolated between ladder supplies); the normal CDF to 1e-15 relative, P_INV by eq. (28), the closed forms of eqs. (37), (40) and (41), the exact solution of eq. (29), blocks by eq. (42), the near-threshold supply rule, and `gist-floor vddmin`, which prints the carried prediction first |
 | Monte Carlo reference | one deck a sample (100 samples, the kit's mismatch section, a seed each) with a chain kind of every cell tapped at 3, 9 and 27 cells and loaded by one more cell, the block kind as one chain per length, and a lone copy of every arc state on its own supply; a sweep window from the curve-reading predictions; V_DDmin per tap by the paper's 50 % criterion, medians and 90th percentiles with bootstrap bands, a ramp of the chain supply for a sample whose sweep fails, and the CPU of every sample deck |
 | Model Monte Carlo | chains of equivalent inverters built from the fitted eq. (1), with no ngspice run: offsets drawn through eq. (20) by the tool's own generator, each stage's DC output solved from eq. (5) by a bracketed Newton iteration, V_DDmin per sample and tap by bisection with the 50 % criterion; the stage failure probability integrated over rays of the offset plane, [1 - p]^N = Y for any N and Y, blocks by eq. (42); `gist-floor vddmin -method closed|exact|model` |
