@@ -47,7 +47,7 @@ The model stage builds every chain kind of the study from the extraction files, 
 
 OpenSTA writes an SDF COND entry only for a timing group with `sdf_cond`, and without one it read every IOPATH of an input back onto all of that input's arcs, so that the last and fastest side state of a21oi_1 B1 replaced the slowest and cut the adder's arrival from 0.7793 to 0.6969 ns. Each conditional group therefore carries `sdf_cond` in the kit's form (for example `A1 == 1'b1 && A2 == 1'b0`).
 
-The nt stage sweeps each stage's input over the rails and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the arc's stages as a state of its own, with the output of an earlier stage (net1 of buf_8 and of xnor2_1 with the other input at 1) among them. Each node has a ground capacitance and a coupling to every moving gate of its transistors, the input or an earlier stage's output, so that the capacitances form a matrix when two nodes couple. Each transistor's drain current is read from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, a gate driven by an earlier node from -0.25 to 1.25 times the supply, the third terminal of a transistor with three in steps twice as long). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, a grid over three voltages runs in parts of 12 drain levels so that no log holds more than about 170 000 currents, and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The nt stage sweeps each stage's input over the rails (a later stage's input, an earlier stage's output, from -0.25 to 1.25 times the supply) and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. On an arc of two stages E0 and E2 integrate one node a stage, each stage's output driven by its network grid and coupled to the node that drives it. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the arc's stages as a state of its own, with the output of an earlier stage (net1 of buf_8 and of xnor2_1 with the other input at 1) among them. Each node has a ground capacitance and a coupling to every moving gate of its transistors, the input or an earlier stage's output, so that the capacitances form a matrix when two nodes couple. Each transistor's drain current is read from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, a gate driven by an earlier node from -0.25 to 1.25 times the supply, the third terminal of a transistor with three in steps twice as long). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, a grid over three voltages runs in parts of 12 drain levels so that no log holds more than about 170 000 currents, and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
@@ -111,6 +111,7 @@ The figures below come from the runs named in the last column, on this project's
 | the same on 2 cores at the final review commit | 2263 s, 2 s and 74 s (39.1 minutes in all); the chains stage 831 s, the anchor stages 715 s, the extract stages 200 s, the nt stage 203 s | `taskset -c 0,1 bash .ci/run` on a clean clone at 74e0f92, HOME empty, beside a six-core run that was green in 1195 s |
 | wall time of tests, flow and sign-off on 2 cores (`taskset -c 0,1`), HOME empty, with the multi-node model | 2416 s, 2 s and 116 s (42.3 minutes in all, 2538 s with set-up); the chains stage 779 s, the anchor stages 763 s, the extract stages 261 s, the nt stage 252 s (peak memory 270.9 MB) | `bash .ci/run` on a clean clone at 3f525e9, beside the six-core run below |
 | the same on 6 cores (`taskset -c 2-7`) | 1276 s, 3 s and 83 s (22.8 minutes in all); the chains stage 307 s, the anchor stages 362 s, the nt stage 165 s (peak memory 377.7 MB) | `bash .ci/run` on a clean clone at 3f525e9 |
+| wall time of tests, flow and sign-off on 2 cores (`taskset -c 4,5`), HOME empty, with buf_8 in the near-threshold library and the adder timed at V_NT | 2688 s, 3 s and 79 s (46.3 minutes in all, 2775 s with set-up); the chains stage 891 s, the anchor stages 603 s, the extract stages 217 s, the nt stage 559 s (peak memory 276.5 MB) | `bash .ci/run` on a clean clone at b689281, beside a two-core run of e87d717 on cores 2 and 3 for most of its time |
 | two-core CI before the cuts of the chain study | 3038 s (50.6 minutes) at 8d4844b, with the chains stage 1149 s for eight kinds; 3487 s for set-up and tests at bc80346, with the chains stage 1780 s for five kinds tapped to 81 cells | `bash .ci/run` on clean clones, `taskset -c 2,3` and `0,1` |
 
 ## 4 Operation
