@@ -206,9 +206,11 @@ dict set config nt grid_gate_high 1.25
 # steps this many times the output step. Halving the step of four moved M2
 # of nor2_1 B by up to 0.37 %, that of two by up to 0.10 %.
 dict set config nt grid_third_factor 2
-# Drain levels of one run of a grid over three voltages, so that no run's
-# log holds more than some 160 000 currents.
-dict set config nt grid_part_levels 12
+# Drain levels of one run of a grid over three voltages. The stage holds
+# the logs of one batch of runs at once: at 12 levels (about 170 000
+# currents a log) the CI cells peaked at 439.2 MB on six workers, at 4
+# levels at 283.5 MB, with the same library.
+dict set config nt grid_part_levels 4
 # Bound of a method on its scoring runs, the specification's 5 % or 2 ps.
 dict set config nt bound_pct      5.0
 dict set config nt bound_ps       2.0

@@ -47,7 +47,7 @@ The model stage builds every chain kind of the study from the extraction files, 
 
 OpenSTA writes an SDF COND entry only for a timing group with `sdf_cond`, and without one it read every IOPATH of an input back onto all of that input's arcs, so that the last and fastest side state of a21oi_1 B1 replaced the slowest and cut the adder's arrival from 0.7793 to 0.6969 ns. Each conditional group therefore carries `sdf_cond` in the kit's form (for example `A1 == 1'b1 && A2 == 1'b0`).
 
-The nt stage sweeps each stage's input over the rails (a later stage's input, an earlier stage's output, from -0.25 to 1.25 times the supply) and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. On an arc of two stages E0 and E2 integrate one node a stage, each stage's output driven by its network grid and coupled to the node that drives it. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the arc's stages as a state of its own, with the output of an earlier stage (net1 of buf_8 and of xnor2_1 with the other input at 1) among them. Each node has a ground capacitance and a coupling to every moving gate of its transistors, the input or an earlier stage's output, so that the capacitances form a matrix when two nodes couple. Each transistor's drain current is read from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, a gate driven by an earlier node from -0.25 to 1.25 times the supply, the third terminal of a transistor with three in steps twice as long). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, a grid over three voltages runs in parts of 12 drain levels so that no log holds more than about 170 000 currents, and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
+The nt stage sweeps each stage's input over the rails (a later stage's input, an earlier stage's output, from -0.25 to 1.25 times the supply) and its output from -0.6 to 1.6 times the supply in 80 by 176 steps, at V_NT and at 1.20 V, and reads both network currents. On an arc of two stages E0 and E2 integrate one node a stage, each stage's output driven by its network grid and coupled to the node that drives it. The one-node E model integrates (C_load + C_out + C_m) dV_out/dt = I_p - I_n + C_m dV_in/dt by classical Runge-Kutta with bilinear look-up in the grids, each step moving the output by at most 0.2 % of the supply and the input by at most 2 % of the ramp. The multi-node model keeps every internal net of the arc's stages as a state of its own, with the output of an earlier stage (net1 of buf_8 and of xnor2_1 with the other input at 1) among them. Each node has a ground capacitance and a coupling to every moving gate of its transistors, the input or an earlier stage's output, so that the capacitances form a matrix when two nodes couple. Each transistor's drain current is read from a grid over its moving terminals (gate, source and drain over the same steps as the network grids, a gate driven by an earlier node from -0.25 to 1.25 times the supply, the third terminal of a transistor with three in steps twice as long). It integrates all nodes together by a two-stage Rosenbrock scheme, which is L-stable, so that a stack node much faster than the output does not bound the step, with each step moving every node by at most 0.4 % of the supply, from the nodes' DC solution. The device decks print each sweep as one vector, a grid over three voltages runs in parts of 4 drain levels so that the logs of one batch of runs, which the stage holds at once, stay small (about 57 000 currents a log for nor2_1 B, 86 000 for xnor2_1), and a transistor with the same terminal roles gives the same deck in every cell, so the cache serves one run to all of them. The fits and points of both models run in child processes of `gist-floor nt-work`, as many at once as the ngspice runner has workers. Direct runs at V_NT use the anchor deck with its first step and settling time scaled by twice method A's k. A fit that finds no capacitances leaves its method without a value on that edge, and the stage prints its message. A cell with an edge table that no method brings within the bound is left out of the near-threshold library and stands on the pending list with every method's worst error. The delay spread is not built yet. Each of them stands on the pending list in `signoff/pending`, with its reason.
 
 ## 3 Results of this release
 
