@@ -112,6 +112,7 @@ The figures below come from the runs named in the last column, on this project's
 | wall time of tests, flow and sign-off on 2 cores (`taskset -c 0,1`), HOME empty, with the multi-node model | 2416 s, 2 s and 116 s (42.3 minutes in all, 2538 s with set-up); the chains stage 779 s, the anchor stages 763 s, the extract stages 261 s, the nt stage 252 s (peak memory 270.9 MB) | `bash .ci/run` on a clean clone at 3f525e9, beside the six-core run below |
 | the same on 6 cores (`taskset -c 2-7`) | 1276 s, 3 s and 83 s (22.8 minutes in all); the chains stage 307 s, the anchor stages 362 s, the nt stage 165 s (peak memory 377.7 MB) | `bash .ci/run` on a clean clone at 3f525e9 |
 | wall time of tests, flow and sign-off on 2 cores (`taskset -c 4,5`), HOME empty, with buf_8 in the near-threshold library and the adder timed at V_NT | 2688 s, 3 s and 79 s (46.3 minutes in all, 2775 s with set-up); the chains stage 891 s, the anchor stages 603 s, the extract stages 217 s, the nt stage 559 s (peak memory 276.5 MB) | `bash .ci/run` on a clean clone at b689281, beside a two-core run of e87d717 on cores 2 and 3 for most of its time |
+| the same with grids over three voltages in parts of 4 drain levels | 2245 s, 3 s and 73 s (38.8 minutes in all, 2326 s with set-up); the chains stage 688 s, the anchor stages 816 s, the extract stages 197 s, the nt stage 437 s (peak memory 193.5 MB) | `bash .ci/run` on a clean clone at bf0d3e0, `taskset -c 0,1`, HOME empty, beside a make full nt stage on cores 4 to 7 |
 | two-core CI before the cuts of the chain study | 3038 s (50.6 minutes) at 8d4844b, with the chains stage 1149 s for eight kinds; 3487 s for set-up and tests at bc80346, with the chains stage 1780 s for five kinds tapped to 81 cells | `bash .ci/run` on clean clones, `taskset -c 2,3` and `0,1` |
 
 ## 4 Operation
