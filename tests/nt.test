@@ -367,7 +367,7 @@ test buf8-inner-net-nt {buf_8 rise at V_NT off the grid: the direct stage delays
     if {$method in {M0 M2}} {
         set model [::gf::nt::node_model_of $inputs]
     } else {
-        set model [::gf::nt::stage_model_of $inputs nt [dict get $inputs stage_grids]]
+        set model [::gf::nt::stage_model_of $inputs]
     }
     set point [::gf::nt::node_point $model positive_unate rise $slew $load [dict get $inputs capacitances $method rise] \
         $supply $levels]

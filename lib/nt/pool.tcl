@@ -121,7 +121,7 @@ proc ::gf::nt::work {item} {
             set inputs [dict get $item inputs]
             switch -- [dict get $item model] {
                 nodes   { set model [node_model_of $inputs] }
-                nt      { set model [stage_model_of $inputs nt [dict get $inputs stage_grids]] }
+                nt      { set model [stage_model_of $inputs] }
                 nominal { set model [stage_model [dict get $inputs chain] [dict get $item grids]] }
                 default { ::gf::fail "unknown model [dict get $item model] of a node fit" }
             }
@@ -225,11 +225,12 @@ proc ::gf::nt::node_model_of {inputs} {
 }
 
 # The stage model of an arc state on its grids at V_NT, once per process.
-proc ::gf::nt::stage_model_of {inputs which grids} {
+proc ::gf::nt::stage_model_of {inputs} {
     variable stage_models
-    set key [list [dict get $inputs key] $which]
+    set key [list [dict get $inputs key] stages]
     if {![info exists stage_models($key)]} {
-        set stage_models($key) [dict merge [stage_model [dict get $inputs chain] $grids] [dict create name $key]]
+        set stage_models($key) [dict merge [stage_model [dict get $inputs chain] [dict get $inputs stage_grids]] \
+            [dict create name $key]]
     }
     return $stage_models($key)
 }

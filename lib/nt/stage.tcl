@@ -44,8 +44,9 @@ proc ::gf::nt::midpoints {axis} {
 # ---- per arc state -----------------------------------------------------------
 
 # The parts of one arc state that every method needs: its stages, the fit
-# at V_NT of the stage that drives the output, the first stage's grids at
-# V_NT and V_nom, every stage's grids, and k per output edge.
+# at V_NT of the stage that drives the output, its network grids at V_NT
+# and V_nom (grid and nominal for one stage, stage_grids and
+# nominal_stages for more), and k per output edge.
 proc ::gf::nt::arc_inputs {cell arc extraction grids supply vnom ut} {
     set key $cell/[dict get $arc pin]/[::gf::anchor::side_label [dict get $arc side]]
     set chain [dict get $extraction arcs $key chain]
@@ -64,9 +65,11 @@ proc ::gf::nt::arc_inputs {cell arc extraction grids supply vnom ut} {
             ::gf::fail "$key has [llength [dict get $stage_grids $which]] $which grids for [llength $chain] stages"
         }
     }
-    set result [dict create key $key arc $arc chain $chain fit $fit \
-        grid [lindex [dict get $stage_grids nt] 0] nominal [lindex [dict get $stage_grids nominal] 0]]
-    if {[llength $chain] > 1} {
+    set result [dict create key $key arc $arc chain $chain fit $fit]
+    if {[llength $chain] == 1} {
+        dict set result grid [lindex [dict get $stage_grids nt] 0]
+        dict set result nominal [lindex [dict get $stage_grids nominal] 0]
+    } else {
         dict set result stage_grids [dict get $stage_grids nt]
         dict set result nominal_stages [dict get $stage_grids nominal]
     }
@@ -108,7 +111,7 @@ proc ::gf::nt::predict {inputs method edge slew load supply levels} {
                 return {}
             }
             if {[llength [dict get $inputs chain]] > 1} {
-                set model [stage_model_of $inputs nt [dict get $inputs stage_grids]]
+                set model [stage_model_of $inputs]
                 set point [node_point $model $sense $edge $slew $load [dict get $inputs capacitances $method $edge] \
                     $supply $levels]
                 return [list [dict get $point delay] [dict get $point transition]]
@@ -306,8 +309,10 @@ proc ::gf::nt::run {build {full 0}} {
             set anchor_arc [lindex [dict get $anchor arcs] $arc_index]
             dict set inputs anchor [dict create index_1 [dict get $anchor index_1] index_2 [dict get $anchor index_2] \
                 tables [dict get $anchor_arc tables]]
-            dict set inputs fitted [fitted_grid [dict get $inputs fit] [grid_axes $supply $settings] $supply $ut]
             set stages [llength [dict get $inputs chain]]
+            if {$stages == 1} {
+                dict set inputs fitted [fitted_grid [dict get $inputs fit] [grid_axes $supply $settings] $supply $ut]
+            }
             dict set inputs network [dict get $networks $key]
             dict set inputs device_files [dict map {device name} [dict get $device_names $key] {
                 dict get $device_files $name
