@@ -9,7 +9,7 @@ The tool answers two questions for the library user.
 1. How low can the supply go? The minimum operating voltage V_DDmin of a gate chain, or of a combinational block given its gate counts, is predicted with the closed-form model of Fuketa et al., "A Closed-form Expression for Estimating Minimum Operating Voltage (V_DDmin) of CMOS Logic Gates" (DAC 2011). The model's parameters are fitted to DC sweeps of each cell's own transistors, and the prediction is checked against Monte Carlo runs of gate chains with the kit's mismatch.
 2. What do the cells look like there? At a near-threshold supply above the predicted V_DDmin, every arc gets NLDM delay and transition tables, each scored against direct ngspice runs, and later a sigma of ln(delay). They are written as a near-threshold Liberty library that OpenSTA and Yosys read.
 
-All runs use the kit's typical process at 25 C. The flow covers the cells sg13g2_inv_1, sg13g2_nor2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1 and sg13g2_buf_8. The unit of extraction, timing and variation is the arc state, which is one input switching with the side inputs held.
+All runs use the kit's typical process at 25 C. Every run uses the kit's schematic cell netlists, so both libraries (`gist_floor_tt_1p20V_25C` and `gist_floor_tt_0p40V_25C`) are pre-layout, and their tables and pin capacitances hold none of the parasitic capacitance of the cells' layouts. The flow covers the cells sg13g2_inv_1, sg13g2_nor2_1, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1 and sg13g2_buf_8. The unit of extraction, timing and variation is the arc state, which is one input switching with the side inputs held.
 
 ## 2 This release
 
